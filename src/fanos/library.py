@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# library.py    gathers measured tables into Liberty files
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from fanos import cells, liberty, mc, sens, tables
+
+LVF_TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+              "rise_transition": ("rise", "transition"),
+              "fall_transition": ("fall", "transition")}
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+def commit():
+    """Short hash of HEAD, marked when the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head} with local changes" if dirty else head
+
+
+def area_um2(cell_name):
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lef = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    if not lef.is_file():
+        raise LibraryError(f"kit LEF not found: {lef}")
+    text = lef.read_text()
+    match = re.search(rf"^MACRO {re.escape(cell_name)}\s*$(.*?)^END {re.escape(cell_name)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise LibraryError(f"{cell_name} has no MACRO in {lef}")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise LibraryError(f"{cell_name} has no SIZE in {lef}")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+# ----------------------------------------------------------------------------
+# LVF from method 1, where method 2 agreed
+# ----------------------------------------------------------------------------
+
+def lvf_tables(cell, summary, passed):
+    """LVF of every arc that passed the Monte Carlo comparison, in ns."""
+    lvf = {}
+    for arc in cell.arcs:
+        if not passed.get(arc.name):
+            continue
+        entry = {"index_1": summary["index_1"], "index_2": summary["index_2"]}
+        for table, (edge, quantity) in LVF_TABLES.items():
+            figures = summary["tables"][sens.key(arc.name, edge, quantity)]
+            std = scaled(figures["std_dev"], 1e9)
+            entry[table] = {"sigma": std, "std_dev": std,
+                            "mean_shift": scaled(figures["mean_shift"], 1e9),
+                            "skewness": figures["skewness"]}
+        lvf[arc.name] = entry
+    return lvf
+
+
+def scaled(table, factor):
+    return [[value * factor for value in row] for row in table]
+
+
+def verdict(build, corner, cell):
+    path = mc.folder_of(Path(build) / "mc", corner, cell) / "verdict.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Results and files
+# ----------------------------------------------------------------------------
+
+def results(cell, corner, thresholds, build, command, workers=None):
+    """One cell at one corner: nominal tables, pin capacitance and the LVF
+    tables that method 2 allowed. Returns (results, notes)."""
+    arcs, capacitance = tables.characterise(cell, corner, thresholds, Path(build) / "char",
+                                            workers)
+    notes = []
+    lvf = {}
+    summary_path = sens.folder_of(Path(build) / "sens", corner, cell) / "summary.json"
+    found = verdict(build, corner, cell)
+    if not summary_path.is_file():
+        notes.append(f"{cell.name} {corner.name}: no LVF, no sensitivity run (fanos sens)")
+    elif found is None:
+        notes.append(f"{cell.name} {corner.name}: no LVF, no Monte Carlo comparison (fanos mc)")
+    else:
+        summary = json.loads(summary_path.read_text())
+        lvf = lvf_tables(cell, summary, found["arcs"])
+        for arc, held in found["arcs"].items():
+            if not held:
+                notes.append(f"{cell.name} {corner.name} {arc}: LVF left out, the "
+                             f"sensitivity sigma missed the Monte Carlo sigma")
+
+    entries = []
+    for arc in cell.arcs:
+        entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
+                 "sense": arc.sense, "type": arc.type}
+        entry.update({table: values.tolist() for table, values in arcs[arc.name].items()})
+        entries.append(entry)
+    data = {"cell": cell.name, "corner": corner.name, "command": command, "commit": commit(),
+            "description": cell.description(), "index_1": list(cells.TRANSITION_INDEX),
+            "index_2": {pin: list(cell.load_index) for pin in cell.outputs},
+            "arcs": entries, "capacitance": capacitance, "area": area_um2(cell.name),
+            "lvf": lvf}
+    return data, notes
+
+
+def write(cell_names, corner, table, build, output, command, workers=None):
+    thresholds = table.thresholds()
+    header = table.library_header(corner)
+    written, notes, gathered = [], [], []
+    for name in cell_names:
+        cell = cells.load(name)
+        data, found = results(cell, corner, thresholds, build, command, workers)
+        notes += found
+        gathered.append(data)
+        written.append(liberty.write_cell_file(data, header, corner, output))
+    written.append(liberty.write_merged_file(gathered, header, corner, output, command,
+                                             gathered[0]["commit"]))
+    return written, notes

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# mc.py    method 2: Monte Carlo at the reference point
+# ----------------------------------------------------------------------------
+
+import csv
+import hashlib
+import io
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fanos import cells, jobs, netlist, rtn, spice, tables, transient
+
+SIGMA_SHARE = 0.20
+SIGMA_FLOOR = 1e-12
+
+
+class MonteCarloError(RuntimeError):
+    pass
+
+
+@dataclass
+class SampleTask:
+    cell:       cells.Cell
+    corner:     object
+    thresholds: object
+    row:        int
+    column:     int
+    netlist:    Path
+    subckt:     object
+    output:     Path
+    sample:     int
+    shifts:     dict
+    key:        str
+
+    @property
+    def label(self):
+        which = "nominal" if self.sample < 0 else f"sample {self.sample}"
+        return f"{self.cell.name} {self.corner.name} {which}"
+
+
+# ----------------------------------------------------------------------------
+# Sample keys
+# ----------------------------------------------------------------------------
+
+def digest(*parts):
+    hasher = hashlib.sha256()
+    for part in parts:
+        hasher.update(part if isinstance(part, bytes) else str(part).encode())
+        hasher.update(b"\0")
+    return hasher.hexdigest()
+
+
+def model_files(process):
+    files = []
+    for line in spice.model_lines(process):
+        if line.lower().startswith(".include"):
+            files.append(Path(line.split(None, 1)[1].strip().strip('"')))
+    return files
+
+
+def run_key(seed, netlist_path, corner, cell):
+    """What a stored sample depends on besides its own deck: seed, shift
+    model, netlist, device models and the cell description."""
+    model = (rtn.MODEL_STATEMENT, sorted(rtn.LOG_MU.items()), sorted(rtn.LOG_SIGMA_120.items()),
+             sorted(rtn.WIDTH_EXPONENT.items()))
+    files = [Path(netlist_path), Path(cell.source)] + model_files(corner.process)
+    return digest(seed, model, *(path.read_bytes() for path in files))
+
+
+def sample_key(base, task, deck_text):
+    return digest(base, task.sample, deck_text)
+
+
+# ----------------------------------------------------------------------------
+# One sample
+# ----------------------------------------------------------------------------
+
+def sample_point(folder, task):
+    started = tables.core_clock()
+    load = task.cell.load_index[task.column] * 1e-12
+    plan, plot, run = tables.run_point(folder, task, [transient.Variant(load, task.shifts)],
+                                       name="sample")
+    edges = transient.measure_edges(plot, plan, task.cell, 0, task.corner.vdd, task.thresholds)
+    figures = {f"{arc}/{edge}/{quantity}": getattr(e, quantity)
+               for (arc, edge), e in edges.items() for quantity in ("delay", "transition")}
+    result = {"sample": task.sample, "key": task.key, "retried": run.retried,
+              "core_seconds": tables.core_seconds(started), "figures": figures}
+    tables.write_atomic(task.output, result)
+    return result
+
+
+def first_deck(task):
+    """The deck a sample starts with, which its key covers."""
+    cell, corner = task.cell, task.corner
+    slew = cells.TRANSITION_INDEX[task.row] * 1e-9
+    load = cell.load_index[task.column] * 1e-12
+    plan = transient.plan(cell, slew, load, corner.vdd, task.thresholds)
+    return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell,
+                          [transient.Variant(load, task.shifts)], [task.netlist], "sample.raw")
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def folder_of(root, corner, cell):
+    return Path(root) / corner.name / cell.name
+
+
+def stored(path, key):
+    """A stored sample's figures if its key matches, else None."""
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        return None
+    return data if data.get("key") == key else None
+
+
+def run(cell, corner, thresholds, root, samples, seed, workers=None):
+    """Runs exactly the samples that are missing or were made by another
+    seed, model, netlist or deck; returns (nominal, rows, rerun count)."""
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    folder = folder_of(root, corner, cell)
+    base = run_key(seed, path, corner, cell)
+    names = [t.name for t in subckt.transistors]
+    draws = rtn.draw_shifts([t.kind for t in subckt.transistors],
+                            [t.width_m for t in subckt.transistors], seed, samples)
+    row, column = cells.REFERENCE_POINT
+
+    tasks, kept, stale = [], {}, 0
+    for sample in range(-1, samples):
+        shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
+        output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
+        task = SampleTask(cell, corner, thresholds, row, column, path, subckt, output, sample,
+                          shifts, "")
+        task.key = sample_key(base, task, first_deck(task))
+        found = stored(output, task.key)
+        if found is not None:
+            kept[sample] = found
+            continue
+        stale += output.is_file()
+        tasks.append(task)
+
+    results = jobs.run(sample_point, tasks, Path(root) / "runs", workers,
+                       label=f"{cell.name} {corner.name} Monte Carlo")
+    for result in results:
+        kept[result["sample"]] = result
+    nominal = kept.pop(-1)
+    rows = [kept[sample] for sample in range(samples)]
+    return nominal, rows, stale, draws, names
+
+
+def write_table(path, header, nominal, rows, draws, names):
+    labels = sorted(nominal["figures"])
+    buffer = io.StringIO()
+    buffer.write(f"# {header}\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["sample"] + labels + [f"shift_{name}" for name in names])
+    writer.writerow(["nominal"] + [f"{nominal['figures'][label]:.6e}" for label in labels]
+                    + ["0"] * len(names))
+    for row, shifts in zip(rows, draws):
+        writer.writerow([row["sample"]] + [f"{row['figures'][label]:.6e}" for label in labels]
+                        + [f"{value:.6e}" for value in shifts])
+    tables.write_text_atomic(path, buffer.getvalue())
+
+
+def read_table(path):
+    """Nominal figures and per-sample figures from a written table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"Monte Carlo table {path} not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise MonteCarloError(f"{path}: the first line must name the run")
+    reader = csv.reader(lines[1:])
+    try:
+        header = next(reader)
+        rows = [row for row in reader]
+    except StopIteration:
+        raise MonteCarloError(f"{path}: no column header") from None
+    if not rows or rows[0][0] != "nominal" or len(rows) < 3:
+        raise MonteCarloError(f"{path}: a nominal row and at least two samples are needed")
+    labels = [h for h in header[1:] if not h.startswith("shift_")]
+    try:
+        values = np.array([[float(x) for x in row[1:1 + len(labels)]] for row in rows])
+    except ValueError as error:
+        raise MonteCarloError(f"{path}: {error}") from None
+    if values.shape[1] != len(labels) or not np.all(np.isfinite(values)):
+        raise MonteCarloError(f"{path}: a row is short or holds a non-finite value")
+    return labels, values[0], values[1:]
+
+
+# ----------------------------------------------------------------------------
+# Method comparison
+# ----------------------------------------------------------------------------
+
+def sigma_holds(linear, monte_carlo):
+    """Sensitivity sigma within 20% or 1 ps of the Monte Carlo sigma."""
+    if not (np.isfinite(linear) and np.isfinite(monte_carlo)) or monte_carlo < 0 or linear < 0:
+        raise MonteCarloError(f"sigmas {linear!r} and {monte_carlo!r} can't be compared")
+    return abs(linear - monte_carlo) <= max(SIGMA_SHARE * monte_carlo, SIGMA_FLOOR)
+
+
+def compare(labels, nominal, samples, reference):
+    """Per label: Monte Carlo mean shift and sigma against the linear
+    method's exact figures at the same point."""
+    rows = {}
+    for number, label in enumerate(labels):
+        if label not in reference:
+            raise MonteCarloError(f"no sensitivity result for {label}")
+        shifts = samples[:, number] - nominal[number]
+        linear = reference[label]
+        sigma = float(np.std(shifts, ddof=1))
+        rows[label] = {"mc_mean": float(np.mean(shifts)), "mc_sigma": sigma,
+                       "linear_mean": float(linear["mean"]), "linear_sigma": float(linear["std"]),
+                       "error": (float(linear["std"]) - sigma) / sigma if sigma else float("inf"),
+                       "holds": sigma_holds(float(linear["std"]), sigma)}
+    return rows
+
+
+def arcs_passed(rows):
+    """Arcs whose every edge and quantity held."""
+    verdict = {}
+    for label, row in rows.items():
+        arc = label.split("/")[0]
+        verdict[arc] = verdict.get(arc, True) and row["holds"]
+    return verdict

@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# report.py    the commands' runs and their printed reports
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+from fanos import cells, library, mc, rtn, sens, tables
+
+PENDING = Path("signoff/pending")
+
+
+def pending_keys(path=PENDING):
+    if not path.is_file():
+        return set()
+    keys = set()
+    for line in path.read_text().splitlines():
+        text = line.strip()
+        if text and not text.startswith("#"):
+            keys.add(text.split()[0])
+    return keys
+
+
+def lvf_key(corner, cell, arc):
+    return f"lvf:{corner.name}:{cell}:{arc}"
+
+
+def ps(value):
+    return f"{value * 1e12:9.3f}"
+
+
+def emit(lines, path):
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    tables.write_text_atomic(path, text)
+
+
+# ----------------------------------------------------------------------------
+# fanos sens
+# ----------------------------------------------------------------------------
+
+def sens_report(summary, corner, command):
+    row, column = cells.REFERENCE_POINT
+    lines = [f"# {command}",
+             f"Method 1 sensitivities of {summary['cell']} at {corner.note}.",
+             rtn.MODEL_STATEMENT,
+             f"Reference point ({row + 1},{column + 1}); h = {summary['step'] * 1e3:g} mV.",
+             "",
+             f"{'arc/edge/quantity':32} {'nominal ps':>10} {'mean ps':>9} {'sigma ps':>9} "
+             f"{'skewness':>9} fit"]
+    for label in sorted(summary["reference"]):
+        figures = summary["reference"][label]
+        skew = "" if figures["skewness"] is None else f"{figures['skewness']:9.3f}"
+        lines.append(f"{label:32} {summary['reference_nominal'][label] * 1e12:10.2f} "
+                     f"{ps(figures['mean'])} {ps(figures['std'])} {skew:>9} "
+                     f"{'void' if figures['void'] else 'lognormal'}")
+    lines += ["", "Sigma interpolated from the sigma index against sigma computed at the "
+              "reference point (5% or 0.1 ps):",
+              f"{'arc/edge/quantity':32} {'interp ps':>9} {'direct ps':>9} verdict"]
+    for label in sorted(summary["interpolation"]):
+        entry = summary["interpolation"][label]
+        lines.append(f"{label:32} {ps(entry['interpolated'])} {ps(entry['computed'])} "
+                     f"{'holds' if entry['holds'] else 'misses'}")
+    lines += ["", "k at 2h against k at h on the strongest transistor "
+              f"(bound {sens.CURVATURE_BOUND:.0%}):"]
+    for label in sorted(summary["curvature"]):
+        entry = summary["curvature"][label]
+        lines.append(f"{label:32} {entry['transistor']:>5} k(h) {entry['k_step'] * 1e9:8.4f} "
+                     f"ps/mV  k(2h) {entry['k_double'] * 1e9:8.4f} ps/mV  "
+                     f"{entry['difference']:6.2%} {'holds' if entry['holds'] else 'misses'}")
+    return lines
+
+
+def sens(arguments, names, corner, table, command):
+    root = Path(arguments.build) / "sens"
+    for name in names:
+        cell = cells.load(name)
+        summary = sens.run(cell, corner, table.thresholds(), root, arguments.workers)
+        emit(sens_report(summary, corner, command),
+             sens.folder_of(root, corner, cell) / "report.txt")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# fanos mc
+# ----------------------------------------------------------------------------
+
+def mc_report(cell, corner, command, rows, stale, samples, seed):
+    lines = [f"# {command}",
+             f"Method 2 against method 1 for {cell} at {corner.note}, {samples} samples, "
+             f"seed {seed}.",
+             rtn.MODEL_STATEMENT]
+    if stale:
+        lines.append(f"{stale} stored samples of another seed, model, netlist or deck were run again.")
+    lines += ["", f"{'arc/edge/quantity':32} {'MC mean':>9} {'MC sigma':>9} {'lin mean':>9} "
+              f"{'lin sigma':>9} {'error':>8} verdict (20% or 1 ps)"]
+    for label in sorted(rows):
+        row = rows[label]
+        lines.append(f"{label:32} {ps(row['mc_mean'])} {ps(row['mc_sigma'])} "
+                     f"{ps(row['linear_mean'])} {ps(row['linear_sigma'])} "
+                     f"{row['error']:8.1%} {'holds' if row['holds'] else 'misses'}")
+    return lines
+
+
+def mc(arguments, names, corner, table, command):
+    root = Path(arguments.build) / "mc"
+    listed = pending_keys()
+    unlisted = []
+    for name in names:
+        cell = cells.load(name)
+        summary_path = sens.folder_of(Path(arguments.build) / "sens", corner, cell) / "summary.json"
+        if not summary_path.is_file():
+            raise mc.MonteCarloError(f"{summary_path} not found: run fanos sens --corner "
+                                     f"{corner.name} first")
+        summary = json.loads(summary_path.read_text())
+        nominal, rows, stale, draws, transistors = mc.run(
+            cell, corner, table.thresholds(), root, arguments.samples, arguments.seed,
+            arguments.workers)
+
+        folder = mc.folder_of(root, corner, cell)
+        header = (f"{command}; commit {library.commit()}; seed {arguments.seed}; "
+                  f"{corner.note}; shifts in volts")
+        mc.write_table(folder / "samples.csv", header, nominal, rows, draws, transistors)
+        labels, nominal_figures, sample_figures = mc.read_table(folder / "samples.csv")
+        compared = mc.compare(labels, nominal_figures, sample_figures, summary["reference"])
+        passed = mc.arcs_passed(compared)
+        tables.write_atomic(folder / "verdict.json", {"arcs": passed, "rows": compared,
+                                                      "samples": arguments.samples,
+                                                      "seed": arguments.seed})
+        emit(mc_report(cell.name, corner, command, compared, stale, arguments.samples,
+                       arguments.seed), folder / "report.txt")
+        unlisted += [lvf_key(corner, cell.name, arc) for arc, held in passed.items()
+                     if not held and lvf_key(corner, cell.name, arc) not in listed]
+    if unlisted:
+        print(f"fanos mc: sensitivity sigma misses Monte Carlo on {', '.join(unlisted)}, "
+              f"which signoff/pending does not list")
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# fanos lib
+# ----------------------------------------------------------------------------
+
+def lib(arguments, names, corner, table, command):
+    written, notes = library.write(names, corner, table, arguments.build, arguments.output,
+                                   command, arguments.workers)
+    for path in written:
+        print(f"wrote {path}")
+    for note in notes:
+        print(note)
+    return 0

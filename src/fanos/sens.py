@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------------
+# sens.py    method 1: linear threshold sensitivities
+# ----------------------------------------------------------------------------
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fanos import cells, jobs, netlist, rtn, tables, transient
+
+STEP = 0.010
+
+# A k whose effect over the step is below the crossing resolution of the
+# decks cannot be told from zero, so its sign is not used to void the fit.
+CROSSING_RESOLUTION = 0.02e-12
+K_FLOOR = CROSSING_RESOLUTION / STEP
+
+CURVATURE_BOUND = 0.05
+
+INTERPOLATION_SHARE = 0.05
+INTERPOLATION_FLOOR = 0.1e-12
+
+QUANTITIES = ("delay", "transition")
+
+
+class SensError(RuntimeError):
+    pass
+
+
+@dataclass
+class SensTask:
+    cell:       cells.Cell
+    corner:     object
+    thresholds: object
+    row:        int
+    column:     int
+    netlist:    Path
+    subckt:     object
+    output:     Path
+    shifts:     tuple = ()
+
+    @property
+    def label(self):
+        return f"{self.cell.name} {self.corner.name} sensitivities at ({self.row + 1},{self.column + 1})"
+
+
+def key(arc, edge, quantity):
+    return f"{arc}/{edge}/{quantity}"
+
+
+# ----------------------------------------------------------------------------
+# One index point
+# ----------------------------------------------------------------------------
+
+def sensitivity_point(folder, task):
+    """k of every transistor on every timed edge at one index point. Every
+    variant is an instance of one deck, so all share one time grid."""
+    started = tables.core_clock()
+    names = [t.name for t in task.subckt.transistors]
+    load = task.cell.load_index[task.column] * 1e-12
+    variants = [transient.Variant(load)]
+    variants += [transient.Variant(load, {name: STEP}) for name in names]
+    variants += [transient.Variant(load, {name: shift}) for name, shift in task.shifts]
+
+    plan, plot, run = tables.run_point(folder, task, variants, name="sens")
+    edges = [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,
+                                     task.thresholds) for number in range(len(variants))]
+
+    nominal, k, extra = {}, {}, {}
+    for (arc, edge), figures in edges[0].items():
+        for quantity in QUANTITIES:
+            base = getattr(figures, quantity)
+            name = key(arc, edge, quantity)
+            nominal[name] = base
+            k[name] = [(getattr(edges[1 + i][(arc, edge)], quantity) - base) / STEP
+                       for i in range(len(names))]
+            extra[name] = [getattr(edges[1 + len(names) + i][(arc, edge)], quantity) - base
+                           for i in range(len(task.shifts))]
+
+    result = {"row": task.row, "column": task.column, "step": STEP, "tmax": plan.tmax,
+              "stop": plan.stop, "retried": run.retried,
+              "core_seconds": tables.core_seconds(started), "transistors": names,
+              "nominal": nominal, "k": k}
+    if task.shifts:
+        result["shifts"] = [list(pair) for pair in task.shifts]
+        result["shifted"] = extra
+    tables.write_atomic(task.output, result)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Moments
+# ----------------------------------------------------------------------------
+
+def moments(k, transistors):
+    """Exact mean and sigma of the delay shift, and the moment-matched
+    lognormal, from k in s/V and each transistor's shift model."""
+    k = np.asarray(k, dtype=float)
+    if k.size != len(transistors) or not np.all(np.isfinite(k)):
+        raise SensError(f"{k.size} sensitivities for {len(transistors)} transistors, "
+                        f"or a non-finite k")
+    mu, s = zip(*(rtn.log_params(t.kind, t.width_m) for t in transistors))
+    exact = rtn.delay_shift_moments(k, mu, s)
+    settled = np.where(np.abs(k) < K_FLOOR, 0.0, k)
+    if not np.any(settled):
+        return exact
+    fitted = rtn.delay_shift_moments(settled, mu, s)
+    return rtn.Moments(exact.mean, exact.std, fitted.skewness, fitted.ln_mu,
+                       fitted.ln_sigma, fitted.void)
+
+
+def point_moments(result, transistors):
+    order = [t.name for t in transistors]
+    if result["transistors"] != order:
+        raise SensError("sensitivity file lists other transistors than the netlist")
+    return {name: moments(k, transistors) for name, k in result["k"].items()}
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def curvature(k_step, k_double):
+    """Relative difference of k at 2h against k at h."""
+    if not (np.isfinite(k_step) and np.isfinite(k_double)) or k_step == 0.0:
+        raise SensError(f"k at h = {k_step!r} and at 2h = {k_double!r} can't be compared")
+    return abs(k_double - k_step) / abs(k_step)
+
+
+def curvature_holds(k_step, k_double, bound=CURVATURE_BOUND):
+    return curvature(k_step, k_double) <= bound
+
+
+def bilinear(x_index, y_index, table, x, y):
+    """Linear interpolation in both axes, as an STA tool reads a table;
+    points outside the index are refused."""
+    x_index = np.asarray(x_index, dtype=float)
+    y_index = np.asarray(y_index, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (x_index.size, y_index.size) or x_index.size < 2 or y_index.size < 2:
+        raise SensError(f"table of shape {table.shape} against an index of "
+                        f"{x_index.size} x {y_index.size}")
+    if not np.all(np.isfinite(table)):
+        raise SensError("table holds a non-finite value")
+    if not (x_index[0] <= x <= x_index[-1] and y_index[0] <= y <= y_index[-1]):
+        raise SensError(f"point ({x:.6g}, {y:.6g}) lies outside the table")
+    i = min(max(np.searchsorted(x_index, x) - 1, 0), x_index.size - 2)
+    j = min(max(np.searchsorted(y_index, y) - 1, 0), y_index.size - 2)
+    u = (x - x_index[i]) / (x_index[i + 1] - x_index[i])
+    v = (y - y_index[j]) / (y_index[j + 1] - y_index[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def interpolation_holds(interpolated, computed):
+    bound = max(INTERPOLATION_SHARE * abs(computed), INTERPOLATION_FLOOR)
+    if not (np.isfinite(interpolated) and np.isfinite(computed)):
+        raise SensError("interpolated or computed sigma is not finite")
+    return abs(interpolated - computed) <= bound
+
+
+# ----------------------------------------------------------------------------
+# Whole cell
+# ----------------------------------------------------------------------------
+
+def folder_of(root, corner, cell):
+    return Path(root) / corner.name / cell.name
+
+
+def run(cell, corner, thresholds, root, workers=None):
+    """Sensitivities over the sigma index and at the Monte Carlo reference
+    point. The reference point also carries the strongest transistor of
+    its first arc at 2h, for the curvature check."""
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    folder = folder_of(root, corner, cell)
+
+    points = [(r, c) for r in cells.SIGMA_POINTS for c in cells.SIGMA_POINTS]
+    tasks = []
+    for row, column in points:
+        output = folder / "points" / f"{row}_{column}.json"
+        if not output.is_file():
+            tasks.append(SensTask(cell, corner, thresholds, row, column, path, subckt, output))
+    jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
+             label=f"{cell.name} {corner.name} sensitivities")
+
+    reference = folder / "points" / "reference.json"
+    if not reference.is_file():
+        strongest = strongest_transistor(folder, subckt)
+        row, column = cells.REFERENCE_POINT
+        task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
+                        ((strongest, 2 * STEP),))
+        jobs.run(sensitivity_point, [task], Path(root) / "runs", 1,
+                 label=f"{cell.name} {corner.name} reference point")
+    return summarise(cell, corner, subckt, folder)
+
+
+def strongest_transistor(folder, subckt):
+    """The transistor with the largest delay k on any arc at the sigma
+    point nearest the reference point."""
+    row, column = cells.SIGMA_POINTS[1], cells.SIGMA_POINTS[1]
+    result = json.loads((folder / "points" / f"{row}_{column}.json").read_text())
+    best, name = -1.0, None
+    for label, k in result["k"].items():
+        if not label.endswith("/delay"):
+            continue
+        index = int(np.argmax(np.abs(k)))
+        if abs(k[index]) > best:
+            best, name = abs(k[index]), result["transistors"][index]
+    if name is None:
+        raise SensError("no delay sensitivity to choose the strongest transistor from")
+    return name
+
+
+def summarise(cell, corner, subckt, folder):
+    transistors = subckt.transistors
+    size = len(cells.SIGMA_POINTS)
+    labels = None
+    tables_by_label = {}
+    for a, row in enumerate(cells.SIGMA_POINTS):
+        for b, column in enumerate(cells.SIGMA_POINTS):
+            path = folder / "points" / f"{row}_{column}.json"
+            if not path.is_file():
+                raise SensError(f"{path} missing: the point was not simulated")
+            found = point_moments(json.loads(path.read_text()), transistors)
+            labels = labels or sorted(found)
+            for label, figures in found.items():
+                entry = tables_by_label.setdefault(label, {
+                    "mean_shift": np.zeros((size, size)), "std_dev": np.zeros((size, size)),
+                    "skewness": np.zeros((size, size)), "void": np.zeros((size, size), bool)})
+                entry["mean_shift"][a, b] = figures.mean
+                entry["std_dev"][a, b] = figures.std
+                entry["void"][a, b] = figures.void
+                entry["skewness"][a, b] = figures.skewness if figures.skewness is not None else np.nan
+
+    reference = json.loads((folder / "points" / "reference.json").read_text())
+    at_reference = point_moments(reference, transistors)
+
+    index_1 = [cells.TRANSITION_INDEX[i] for i in cells.SIGMA_POINTS]
+    index_2 = [cell.load_index[i] for i in cells.SIGMA_POINTS]
+    row, column = cells.REFERENCE_POINT
+    interpolation = {}
+    for label, entry in tables_by_label.items():
+        guess = bilinear(index_1, index_2, entry["std_dev"],
+                         cells.TRANSITION_INDEX[row], cell.load_index[column])
+        computed = at_reference[label].std
+        interpolation[label] = {"interpolated": guess, "computed": computed,
+                                "holds": interpolation_holds(guess, computed)}
+
+    (name, shift), = reference["shifts"]
+    index = reference["transistors"].index(name)
+    checks = {}
+    for label, shifted in reference["shifted"].items():
+        k_step = reference["k"][label][index]
+        k_double = shifted[0] / shift
+        if label.endswith("/delay") and k_step != 0.0:
+            checks[label] = {"transistor": name, "k_step": k_step, "k_double": k_double,
+                             "difference": curvature(k_step, k_double),
+                             "holds": curvature_holds(k_step, k_double)}
+
+    summary = {
+        "cell": cell.name, "corner": corner.name, "step": STEP,
+        "index_1": index_1, "index_2": index_2,
+        "tables": {label: {key: value.tolist() for key, value in entry.items()}
+                   for label, entry in tables_by_label.items()},
+        "reference": {label: m._asdict() for label, m in at_reference.items()},
+        "reference_nominal": reference["nominal"],
+        "reference_k": {"transistors": reference["transistors"], "k": reference["k"]},
+        "interpolation": interpolation,
+        "curvature": checks,
+    }
+    tables.write_atomic(folder / "summary.json", summary)
+    return summary

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------------
+# spice.py    deck rendering, run folders and ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import string
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from fanos import rawfile
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Device models
+# ----------------------------------------------------------------------------
+
+def combined_library():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"device model library not found: {path}")
+    return path
+
+
+def model_lines(process="ss"):
+    """The lines of one .lib section of the combined library, with each
+    .include made absolute, in the section's own order."""
+    library = combined_library()
+    lines = library.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines)
+                     if line.strip().lower() == f".lib {process}")
+    except StopIteration:
+        raise SpiceError(f"process section '{process}' not in {library}") from None
+    section = []
+    for line in lines[start + 1:]:
+        word = line.strip().lower()
+        if word.startswith(".endl"):
+            return section
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if match:
+            section.append(f'.include "{library.parent / match.group(1)}"')
+        elif word and not word.startswith("*"):
+            section.append(line.strip())
+    raise SpiceError(f"process section '{process}' has no .endl in {library}")
+
+
+# ----------------------------------------------------------------------------
+# Deck templates
+# ----------------------------------------------------------------------------
+
+DECKS = Path(__file__).parent / "decks"
+
+
+def render(template, **fields):
+    path = DECKS / f"{template}.sp"
+    if not path.is_file():
+        raise SpiceError(f"deck template '{template}' not found in {DECKS}")
+    try:
+        return string.Template(path.read_text()).substitute(fields)
+    except KeyError as missing:
+        raise SpiceError(f"deck template '{template}' needs field {missing}") from None
+
+
+def spice_number(value):
+    return f"{value:.9g}"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+FAILURE_LINES = (
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+)
+
+
+@dataclass
+class Run:
+    deck:    Path
+    raw:     Path
+    log:     Path
+    retried: bool = False
+
+
+def run_ngspice(folder, name, deck_text, timeout_points=None):
+    """Writes the deck into folder and runs ngspice -b on it. Raises
+    SpiceError on a non-zero exit or on an error line in the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    for stale in folder.glob(f"{name}*.raw"):
+        stale.unlink()
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise SpiceError(f"ngspice exited {status} on {deck}")
+    for pattern in FAILURE_LINES:
+        match = pattern.search(text)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
+    return Run(deck, folder / f"{name}.raw", log)
+
+
+def check_complete(plots, stop, vectors, deck):
+    """A transient plot must hold every measured vector and reach its stop
+    time; ngspice exits 0 after an aborted transient and leaves a
+    consistent but truncated raw file."""
+    if not plots:
+        raise SpiceError(f"no plot in the raw file of {deck}")
+    plot = plots[-1]
+    for name in vectors:
+        try:
+            plot.vector(name)
+        except rawfile.RawFileError:
+            raise SpiceError(f"vector '{name}' missing from the raw file of {deck}") from None
+    time = plot.vector("time").real
+    if time.size == 0 or time[-1] < stop * (1.0 - 1e-9):
+        reached = time[-1] if time.size else 0.0
+        raise SpiceError(f"transient of {deck} stopped at {reached * 1e9:.4f} ns, "
+                         f"short of its stop time {stop * 1e9:.4f} ns")
+    return plot
+
+
+def simulate(folder, name, make_deck, stop, vectors):
+    """Runs one transient deck; make_deck(step_scale) gives its text. A
+    failed run is retried once at half the maximum step, and the retry
+    is recorded; a second failure fails the point."""
+    first_error = None
+    for scale in (1.0, 0.5):
+        try:
+            run = run_ngspice(folder, name, make_deck(scale))
+            plot = check_complete(rawfile.read(run.raw), stop, vectors, run.deck)
+            run.retried = first_error is not None
+            return run, plot
+        except (SpiceError, rawfile.RawFileError) as error:
+            if first_error is not None:
+                raise SpiceError(f"{error} (after a retry at half the step; first: {first_error})") from None
+            first_error = error

@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# transient.py    stimulus plan, deck and edge measurement
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from fanos import measure, netlist, spice
+
+SETTLE      = 0.5e-9
+FIRST_EDGE  = 1.0e-9
+STEPS_AN_EDGE = 20
+
+
+@dataclass(frozen=True)
+class Segment:
+    number:     int
+    pin:        str
+    to:         int
+    arc:        str
+    edge:       str
+    start:      float
+    ramp_start: float
+    stop:       float
+
+
+@dataclass
+class Plan:
+    slew:      float
+    load:      float
+    ramp:      float
+    segments:  list
+    sources:   dict
+    stop:      float
+    tmax:      float
+
+
+@dataclass
+class Variant:
+    """One instance of the cell in the deck: its load, the threshold shift
+    of each named transistor in volts, and optionally another subcircuit
+    of the same ports with its instance parameters."""
+    load:    float
+    shifts:  dict = field(default_factory=dict)
+    subckt:  str  = ""
+    params:  dict = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus plan
+# ----------------------------------------------------------------------------
+
+def ramp_time(slew, thresholds):
+    """Full 0-100% time of a straight ramp whose threshold-to-threshold
+    time, derated as the library says, equals the index value."""
+    rise = thresholds.slew_upper_rise - thresholds.slew_lower_rise
+    fall = thresholds.slew_upper_fall - thresholds.slew_lower_fall
+    if abs(rise - fall) > 1e-12:
+        raise measure.MeasureError("rise and fall slew thresholds differ, which one ramp can't serve")
+    return slew * thresholds.slew_derate / rise
+
+
+def plan(cell, slew, load, vdd, thresholds, tmax=None):
+    """Segment times for one index point. slew in s (the Liberty value),
+    load in F. Each segment covers settling, the ramp, the expected delay
+    and three expected output edges."""
+    ramp = ramp_time(slew, thresholds)
+    rc = cell.drive_kohm * 1e3 * load
+    delay = cell.delay_ns * 1e-9 + 0.5 * ramp + 0.7 * rc
+    out_edge = 50e-12 + 2.5 * rc
+
+    levels = {pin: cell.start[pin] for pin in cell.inputs}
+    points = {pin: [(0.0, levels[pin] * vdd)] for pin in cell.inputs}
+    segments = []
+    time = FIRST_EDGE - SETTLE
+    for number, step in enumerate(cell.steps):
+        start = time
+        ramp_start = start + SETTLE
+        if step.arc:
+            stop = ramp_start + ramp + delay + 3.0 * out_edge
+        else:
+            stop = ramp_start + ramp + 2.0 * cell.delay_ns * 1e-9
+        before = levels[step.pin] * vdd
+        after = step.to * vdd
+        points[step.pin].append((ramp_start, before))
+        points[step.pin].append((ramp_start + ramp, after))
+        levels[step.pin] = step.to
+        segments.append(Segment(number, step.pin, step.to, step.arc, step.edge, start,
+                                ramp_start, stop))
+        time = stop
+
+    if tmax is None:
+        tmax = min(ramp, out_edge) / STEPS_AN_EDGE
+    # The stop time is rounded up to a whole picosecond so that the deck
+    # prints it exactly and the completion check compares like with like.
+    stop = math.ceil((time + SETTLE) / 1e-12) * 1e-12
+    return Plan(slew, load, ramp, segments, points, stop, tmax)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def node(pin):
+    return pin.lower()
+
+
+def output_node(pin, instance):
+    return f"{pin.lower()}_{instance}"
+
+
+def source_name(pin):
+    return f"VIN_{pin}"
+
+
+def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, step_scale=1.0,
+         models=None):
+    sources = []
+    for pin, points in plan.sources.items():
+        pairs = " ".join(f"{spice.spice_number(t)} {spice.spice_number(v)}" for t, v in points)
+        sources.append(f"{source_name(pin)} {node(pin)} 0 PWL({pairs})")
+
+    supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    instances = []
+    alters = []
+    saves = [f"v({node(pin)})" for pin in cell.inputs]
+    saves += [f"i({source_name(pin)})" for pin in cell.inputs]
+    for number, variant in enumerate(variants):
+        connections = []
+        for port in subckt.ports:
+            if port in supplies:
+                connections.append(supplies[port])
+            elif port in cell.inputs:
+                connections.append(node(port))
+            elif port in cell.outputs:
+                connections.append(output_node(port, number))
+            else:
+                raise spice.SpiceError(f"{cell.name}: port '{port}' is neither supply nor pin")
+        params = " ".join(f"{key}={spice.spice_number(value)}"
+                          for key, value in sorted(variant.params.items()))
+        instances.append(f"X{number} {' '.join(connections)} {variant.subckt or subckt.name} "
+                         f"{params}".rstrip())
+        alters += netlist.delvto_alter_lines(subckt, f"X{number}", variant.shifts)
+        for pin in cell.outputs:
+            instances.append(f"CL{number}_{pin} {output_node(pin, number)} 0 "
+                             f"{spice.spice_number(variant.load)}")
+            saves.append(f"v({output_node(pin, number)})")
+
+    tmax = plan.tmax * step_scale
+    return spice.render(
+        "arcs",
+        title=title,
+        models="\n".join(models if models is not None else spice.model_lines(corner.process)),
+        netlists="\n".join(f'.include "{path}"' for path in netlist_paths),
+        temp=spice.spice_number(corner.temp),
+        vdd=spice.spice_number(vdd),
+        sources="\n".join(sources),
+        instances="\n".join(instances),
+        saves=" ".join(saves),
+        tstep=spice.spice_number(tmax),
+        tstop=spice.spice_number(plan.stop),
+        tmax=spice.spice_number(tmax),
+        raw=raw,
+        alters="\n".join(alters),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure_edges(plot, plan, cell, instance, vdd, thresholds):
+    """Delay and transition of every timed step for one instance, as
+    {(arc, edge): Edge}."""
+    time = plot.vector("time").real
+    edges = {}
+    for segment in plan.segments:
+        if not segment.arc:
+            continue
+        arc = cell.arc(segment.arc)
+        stimulus = plot.vector(f"v({node(segment.pin)})").real
+        response = plot.vector(f"v({output_node(arc.pin, instance)})").real
+        in_direction = "rise" if segment.to == 1 else "fall"
+        try:
+            edges[(segment.arc, segment.edge)] = measure.edge(
+                time, stimulus, response, vdd, in_direction, segment.edge,
+                segment.start, segment.stop, thresholds)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{cell.name} {segment.arc} {segment.edge} "
+                                       f"instance {instance}: {error}") from None
+    return edges
+
+
+def fastest_edge(edges, thresholds, ramp):
+    """The fastest full-swing edge of the transient, input or output."""
+    return min([ramp] + [ramp_time(e.transition, thresholds) for e in edges])
+
+
+def pin_charges(plot, plan, cell, vdd):
+    """Charge drawn from each input's source over the segments in which
+    it rises or falls, as {pin: {'rise': [C], 'fall': [C]}} in farads."""
+    time = plot.vector("time").real
+    found = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    for segment in plan.segments:
+        current = plot.vector(f"i({source_name(segment.pin)})").real
+        charge = -measure.charge(time, current, segment.start, segment.stop)
+        direction = "rise" if segment.to == 1 else "fall"
+        found[segment.pin][direction].append(abs(charge) / vdd)
+    return found
+

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* garbled.spice    device line missing its bulk node
+* ----------------------------------------------------------------------------
+
+.subckt garbled A Y VGND VNB
+X0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends garbled

@@ -610,10 +610,10 @@ def test_reversed_shift_source_fails_the_bound(polarity):
 # Delvto copies, ngspice
 # ----------------------------------------------------------------------------
 
-CORNER       = "hot125"
-SEED         = 11
-SAMPLES      = 8
-GATE_DRIVE   = 0.8
+CORNER     = "hot125"
+SEED       = 11
+SAMPLES    = 8
+GATE_DRIVE = 0.8
 
 
 def probe_copies(folder, cell, temperature, vdd):
@@ -736,7 +736,7 @@ def mean_shift_deck(folder):
 
 def shown(figures):
     return "; ".join(f"{arc} {edge} method {f.method / PS:.4f} ps, reference "
-                     f"{f.reference / PS:.4f} ps, difference {f.difference / PS:+.4f} ps "
+                     f"{f.reference / PS:.4f} ps, difference {f.difference / PS:+.6f} ps "
                      f"({f.difference / f.reference:+.2%}), limit {f.limit / PS:.4f} ps"
                      for (arc, edge), f in figures.items())
 

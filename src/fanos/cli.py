@@ -74,7 +74,7 @@ def main(argv=None):
             return 2
         names = cells.read_set(arguments.cells)
         corner = table.get(arguments.corner)
-        handler = getattr(report, arguments.command)
+        handler = getattr(report, f"run_{arguments.command}")
         return handler(arguments, names, corner, table, command)
     except KeyboardInterrupt:
         sys.stderr.write("fanos: interrupted; finished points are kept\n")

@@ -51,11 +51,23 @@ def area_um2(cell_name):
 # LVF from method 1, where method 2 agreed
 # ----------------------------------------------------------------------------
 
+def interpolation_passed(cell, summary):
+    """Arcs whose sigma, interpolated from the sigma index, held against
+    sigma computed between its points."""
+    held = {}
+    for label, entry in summary["interpolation"].items():
+        arc = label.split("/")[0]
+        held[arc] = held.get(arc, True) and entry["holds"]
+    return {arc.name: held.get(arc.name, False) for arc in cell.arcs}
+
+
 def lvf_tables(cell, summary, passed):
-    """LVF of every arc that passed the Monte Carlo comparison, in ns."""
+    """LVF of every arc that passed both the Monte Carlo comparison and the
+    interpolation check, in ns."""
     lvf = {}
+    between = interpolation_passed(cell, summary)
     for arc in cell.arcs:
-        if not passed.get(arc.name):
+        if not (passed.get(arc.name) and between[arc.name]):
             continue
         entry = {"index_1": summary["index_1"], "index_2": summary["index_2"]}
         for table, (edge, quantity) in LVF_TABLES.items():
@@ -103,6 +115,11 @@ def results(cell, corner, thresholds, build, command, workers=None):
             if not held:
                 notes.append(f"{cell.name} {corner.name} {arc}: LVF left out, the "
                              f"sensitivity sigma missed the Monte Carlo sigma")
+        for arc, held in interpolation_passed(cell, summary).items():
+            if not held:
+                notes.append(f"{cell.name} {corner.name} {arc}: LVF left out, sigma "
+                             f"interpolated between sigma-index points missed sigma "
+                             f"computed there")
 
     entries = []
     for arc in cell.arcs:

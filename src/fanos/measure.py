@@ -74,22 +74,24 @@ class Edge:
 
 def edge(time, stimulus, response, vdd, in_direction, out_direction, start, stop, thresholds):
     """Delay from the stimulus crossing to the response crossing and the
-    response transition, both inside [start, stop]. The response must be
-    settled at the far rail by stop."""
+    response transition, all inside [start, stop]. With a slow input the
+    response may cross before the stimulus does, so the response is
+    searched over the whole window. It must be settled at the far rail by
+    stop."""
     level_in = vdd * (thresholds.input_rise if in_direction == "rise" else thresholds.input_fall)
     level_out = vdd * (thresholds.output_rise if out_direction == "rise" else thresholds.output_fall)
     t_in = first_crossing(time, stimulus, level_in, in_direction, start, stop)
-    t_out = last_crossing(time, response, level_out, out_direction, t_in, stop)
+    t_out = last_crossing(time, response, level_out, out_direction, start, stop)
 
     if out_direction == "rise":
         low = vdd * thresholds.slew_lower_rise
         high = vdd * thresholds.slew_upper_rise
-        t_a = last_crossing(time, response, low, "rise", t_in, t_out)
+        t_a = last_crossing(time, response, low, "rise", start, t_out)
         t_b = first_crossing(time, response, high, "rise", t_out, stop)
     else:
         low = vdd * thresholds.slew_lower_fall
         high = vdd * thresholds.slew_upper_fall
-        t_a = last_crossing(time, response, high, "fall", t_in, t_out)
+        t_a = last_crossing(time, response, high, "fall", start, t_out)
         t_b = first_crossing(time, response, low, "fall", t_out, stop)
 
     settled_at(time, response, vdd if out_direction == "rise" else 0.0, vdd, stop)

@@ -71,7 +71,7 @@ def sens_report(summary, corner, command):
     return lines
 
 
-def sens(arguments, names, corner, table, command):
+def run_sens(arguments, names, corner, table, command):
     root = Path(arguments.build) / "sens"
     for name in names:
         cell = cells.load(name)
@@ -102,7 +102,7 @@ def mc_report(cell, corner, command, rows, stale, samples, seed):
     return lines
 
 
-def mc(arguments, names, corner, table, command):
+def run_mc(arguments, names, corner, table, command):
     root = Path(arguments.build) / "mc"
     listed = pending_keys()
     unlisted = []
@@ -142,7 +142,7 @@ def mc(arguments, names, corner, table, command):
 # fanos lib
 # ----------------------------------------------------------------------------
 
-def lib(arguments, names, corner, table, command):
+def run_lib(arguments, names, corner, table, command):
     written, notes = library.write(names, corner, table, arguments.build, arguments.output,
                                    command, arguments.workers)
     for path in written:

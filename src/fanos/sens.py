@@ -94,9 +94,25 @@ def sensitivity_point(folder, task):
 # Moments
 # ----------------------------------------------------------------------------
 
+def exact_skewness(k, mu, s):
+    """Skewness of sum(k_i dV_i) from the third cumulants of independent
+    lognormal terms, with no fitted distribution."""
+    k = np.asarray(k, dtype=float)
+    mu = np.asarray(mu, dtype=float)
+    s = np.asarray(s, dtype=float)
+    spread = np.expm1(s ** 2)
+    sigma = 1e-3 * np.exp(mu + s ** 2 / 2) * np.sqrt(spread)
+    third = np.sum((k * sigma) ** 3 * (spread + 3.0) * np.sqrt(spread))
+    variance = np.sum((k * sigma) ** 2)
+    if variance <= 0.0:
+        return 0.0
+    return float(third / variance ** 1.5)
+
+
 def moments(k, transistors):
     """Exact mean and sigma of the delay shift, and the moment-matched
-    lognormal, from k in s/V and each transistor's shift model."""
+    lognormal, from k in s/V and each transistor's shift model. Where the
+    fit is void the skewness is the exact one of the sum."""
     k = np.asarray(k, dtype=float)
     if k.size != len(transistors) or not np.all(np.isfinite(k)):
         raise SensError(f"{k.size} sensitivities for {len(transistors)} transistors, "
@@ -105,10 +121,11 @@ def moments(k, transistors):
     exact = rtn.delay_shift_moments(k, mu, s)
     settled = np.where(np.abs(k) < K_FLOOR, 0.0, k)
     if not np.any(settled):
-        return exact
+        return rtn.Moments(exact.mean, exact.std, 0.0, None, None, True)
     fitted = rtn.delay_shift_moments(settled, mu, s)
-    return rtn.Moments(exact.mean, exact.std, fitted.skewness, fitted.ln_mu,
-                       fitted.ln_sigma, fitted.void)
+    skewness = fitted.skewness if not fitted.void else exact_skewness(k, mu, s)
+    return rtn.Moments(exact.mean, exact.std, skewness, fitted.ln_mu, fitted.ln_sigma,
+                       fitted.void)
 
 
 def point_moments(result, transistors):

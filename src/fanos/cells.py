@@ -59,6 +59,24 @@ class Cell:
     latch:       dict = field(default_factory=dict)
     ring:        dict = field(default_factory=dict)
     source:      Path = None
+    refine:      int = 1
+
+    @property
+    def transition_index(self):
+        """Input transitions of the nominal tables, ns: the common index
+        with each interval split evenly in log where refine asks for it."""
+        return refined(TRANSITION_INDEX, self.refine)
+
+    @property
+    def table_loads(self):
+        """Loads of the nominal tables, pF, refined alike."""
+        return refined(self.load_index, self.refine)
+
+    @property
+    def reference(self):
+        """The Monte Carlo reference point as (slew ns, load pF)."""
+        row, column = REFERENCE_POINT
+        return TRANSITION_INDEX[row], self.load_index[column]
 
     def arc(self, name):
         for arc in self.arcs:
@@ -73,6 +91,16 @@ class Cell:
     def description(self):
         with open(self.source, "rb") as handle:
             return tomllib.load(handle)
+
+
+def refined(index, parts):
+    """The index with every interval split into parts, evenly in log; the
+    original points stay exactly as they are."""
+    values = [index[0]]
+    for low, high in zip(index, index[1:]):
+        inner = np.geomspace(low, high, parts + 1)[1:-1]
+        values += [float(f"{x:.7g}") for x in inner] + [high]
+    return tuple(values)
 
 
 # ----------------------------------------------------------------------------
@@ -161,11 +189,15 @@ def parse(data, path):
         if edges != {"rise", "fall"}:
             raise CellError(f"{path}: arc {arc.name} is not timed in both output directions")
 
+    refine = data.get("index_refine", 1)
+    if not isinstance(refine, int) or isinstance(refine, bool) or not 1 <= refine <= 4:
+        raise CellError(f"{path}: index_refine must be a whole number from 1 to 4")
+
     estimate = need(data, "estimate", "the cell")
     return Cell(name, data.get("footprint", ""), inputs, outputs, load_index, pins, arcs,
                 start, steps, float(need(estimate, "delay_ns", "[estimate]")),
                 float(need(estimate, "drive_kohm", "[estimate]")), data.get("latch", {}),
-                data.get("ring", {}), path)
+                data.get("ring", {}), path, refine)
 
 
 def read_set(path, folder=None):
@@ -184,6 +216,7 @@ def read_set(path, folder=None):
         names.append(text)
     if not names:
         raise CellError(f"cell set {path} names no cell")
-    if len(set(names)) != len(names):
-        raise CellError(f"cell set {path} names a cell twice")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CellError(f"cell set {path} names {', '.join(twice)} more than once")
     return names

@@ -6,12 +6,16 @@ import multiprocessing
 import os
 import sys
 import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 
 class JobError(RuntimeError):
     pass
 
+
+LOST = "a worker process ended without a result"
 
 _folder = None
 
@@ -48,6 +52,8 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True):
     tasks = list(tasks)
     if not tasks:
         return []
+    if workers is not None and workers < 1:
+        raise JobError(f"worker count {workers} is below 1")
     workers = min(workers or default_workers(), len(tasks))
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
@@ -65,21 +71,34 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True):
     for number in range(workers):
         queue.put(number)
 
-    with context.Pool(workers, initializer=_start, initargs=(queue, root)) as pool:
-        payloads = [(number, function, task) for number, task in enumerate(tasks)]
-        for number, ok, value in pool.imap_unordered(_call, payloads):
+    # A worker killed from outside (out of memory, a signal) breaks the
+    # executor, which then fails every unfinished task; multiprocessing.Pool
+    # would wait for the lost task for ever.
+    with ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
+                             initargs=(queue, root)) as pool:
+        futures = {pool.submit(_call, (number, function, task)): number
+                   for number, task in enumerate(tasks)}
+        for future in as_completed(futures):
+            number = futures[future]
             done += 1
+            try:
+                _, ok, value = future.result()
+            except BrokenProcessPool:
+                ok, value = False, f"{task_label(tasks[number])}: {LOST}"
+            except Exception as error:
+                ok, value = False, f"{task_label(tasks[number])}: {error}"
             if ok:
                 results[number] = value
             else:
-                failures.append(value)
+                failures.append((number, value))
                 if not keep_going:
-                    pool.terminate()
+                    pool.shutdown(wait=True, cancel_futures=True)
                     break
             progress()
     sys.stderr.write("\n")
 
     if failures:
+        failures.sort()
         more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
-        raise JobError(f"{len(failures)} of {len(tasks)} {label} failed: {failures[0]}{more}")
+        raise JobError(f"{len(failures)} of {len(tasks)} {label} failed: {failures[0][1]}{more}")
     return results

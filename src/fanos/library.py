@@ -128,8 +128,8 @@ def results(cell, corner, thresholds, build, command, workers=None):
         entry.update({table: values.tolist() for table, values in arcs[arc.name].items()})
         entries.append(entry)
     data = {"cell": cell.name, "corner": corner.name, "command": command, "commit": commit(),
-            "description": cell.description(), "index_1": list(cells.TRANSITION_INDEX),
-            "index_2": {pin: list(cell.load_index) for pin in cell.outputs},
+            "description": cell.description(), "index_1": list(cell.transition_index),
+            "index_2": {pin: list(cell.table_loads) for pin in cell.outputs},
             "arcs": entries, "capacitance": capacitance, "area": area_um2(cell.name),
             "lvf": lvf}
     return data, notes

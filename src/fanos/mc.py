@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import hashlib
 import io
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, jobs, netlist, rtn, spice, tables, transient
+from fanos import cells, jobs, netlist, rtn, tables, transient
 
 SIGMA_SHARE = 0.20
 SIGMA_FLOOR = 1e-12
@@ -36,6 +34,14 @@ class SampleTask:
     key:        str
 
     @property
+    def slew(self):
+        return cells.TRANSITION_INDEX[self.row]
+
+    @property
+    def load(self):
+        return self.cell.load_index[self.column]
+
+    @property
     def label(self):
         which = "nominal" if self.sample < 0 else f"sample {self.sample}"
         return f"{self.cell.name} {self.corner.name} {which}"
@@ -45,33 +51,16 @@ class SampleTask:
 # Sample keys
 # ----------------------------------------------------------------------------
 
-def digest(*parts):
-    hasher = hashlib.sha256()
-    for part in parts:
-        hasher.update(part if isinstance(part, bytes) else str(part).encode())
-        hasher.update(b"\0")
-    return hasher.hexdigest()
-
-
-def model_files(process):
-    files = []
-    for line in spice.model_lines(process):
-        if line.lower().startswith(".include"):
-            files.append(Path(line.split(None, 1)[1].strip().strip('"')))
-    return files
-
-
-def run_key(seed, netlist_path, corner, cell):
+def run_key(seed, netlist_path, corner, cell, thresholds):
     """What a stored sample depends on besides its own deck: seed, shift
-    model, netlist, device models and the cell description."""
+    model and the inputs of any stored point."""
     model = (rtn.MODEL_STATEMENT, sorted(rtn.LOG_MU.items()), sorted(rtn.LOG_SIGMA_120.items()),
              sorted(rtn.WIDTH_EXPONENT.items()))
-    files = [Path(netlist_path), Path(cell.source)] + model_files(corner.process)
-    return digest(seed, model, *(path.read_bytes() for path in files))
+    return tables.digest(seed, model, tables.inputs_key(netlist_path, cell, corner, thresholds))
 
 
 def sample_key(base, task, deck_text):
-    return digest(base, task.sample, deck_text)
+    return tables.point_key(tables.digest(base, task.sample), deck_text)
 
 
 # ----------------------------------------------------------------------------
@@ -92,16 +81,6 @@ def sample_point(folder, task):
     return result
 
 
-def first_deck(task):
-    """The deck a sample starts with, which its key covers."""
-    cell, corner = task.cell, task.corner
-    slew = cells.TRANSITION_INDEX[task.row] * 1e-9
-    load = cell.load_index[task.column] * 1e-12
-    plan = transient.plan(cell, slew, load, corner.vdd, task.thresholds)
-    return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell,
-                          [transient.Variant(load, task.shifts)], [task.netlist], "sample.raw")
-
-
 # ----------------------------------------------------------------------------
 # Whole run
 # ----------------------------------------------------------------------------
@@ -110,24 +89,13 @@ def folder_of(root, corner, cell):
     return Path(root) / corner.name / cell.name
 
 
-def stored(path, key):
-    """A stored sample's figures if its key matches, else None."""
-    if not path.is_file():
-        return None
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError:
-        return None
-    return data if data.get("key") == key else None
-
-
 def run(cell, corner, thresholds, root, samples, seed, workers=None):
     """Runs exactly the samples that are missing or were made by another
     seed, model, netlist or deck; returns (nominal, rows, rerun count)."""
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
-    base = run_key(seed, path, corner, cell)
+    base = run_key(seed, path, corner, cell, thresholds)
     names = [t.name for t in subckt.transistors]
     draws = rtn.draw_shifts([t.kind for t in subckt.transistors],
                             [t.width_m for t in subckt.transistors], seed, samples)
@@ -139,8 +107,10 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
         task = SampleTask(cell, corner, thresholds, row, column, path, subckt, output, sample,
                           shifts, "")
-        task.key = sample_key(base, task, first_deck(task))
-        found = stored(output, task.key)
+        load = cell.load_index[column] * 1e-12
+        deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
+        task.key = sample_key(base, task, deck)
+        found = tables.stored(output, task.key)
         if found is not None:
             kept[sample] = found
             continue
@@ -184,9 +154,19 @@ def read_table(path):
         rows = [row for row in reader]
     except StopIteration:
         raise MonteCarloError(f"{path}: no column header") from None
+    if not header or header[0] != "sample":
+        raise MonteCarloError(f"{path}: the column header must begin with 'sample'")
+    for number, row in enumerate(rows, 3):
+        if len(row) != len(header):
+            raise MonteCarloError(f"{path}:{number}: {len(row)} fields against "
+                                  f"{len(header)} columns")
     if not rows or rows[0][0] != "nominal" or len(rows) < 3:
         raise MonteCarloError(f"{path}: a nominal row and at least two samples are needed")
+    if [row[0] for row in rows[1:]] != [str(n) for n in range(len(rows) - 1)]:
+        raise MonteCarloError(f"{path}: samples are not numbered 0 to {len(rows) - 2} in order")
     labels = [h for h in header[1:] if not h.startswith("shift_")]
+    if not labels:
+        raise MonteCarloError(f"{path}: no figure column")
     try:
         values = np.array([[float(x) for x in row[1:1 + len(labels)]] for row in rows])
     except ValueError as error:

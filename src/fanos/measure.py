@@ -15,9 +15,7 @@ class MeasureError(ValueError):
 # Crossings
 # ----------------------------------------------------------------------------
 
-def crossings(time, value, level, direction):
-    """Times where value crosses level in the given direction ('rise' or
-    'fall'), by linear interpolation between the two bracketing points."""
+def waveform(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 2:
@@ -26,7 +24,13 @@ def crossings(time, value, level, direction):
         raise MeasureError("waveform holds a non-finite value")
     if np.any(np.diff(time) <= 0.0):
         raise MeasureError("time does not increase monotonically")
+    return time, value
 
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level in the given direction ('rise' or
+    'fall'), by linear interpolation between the two bracketing points."""
+    time, value = waveform(time, value)
     above = value >= level
     if direction == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -101,7 +105,7 @@ def edge(time, stimulus, response, vdd, in_direction, out_direction, start, stop
 
 def settled_at(time, value, rail, vdd, when, tolerance=0.02):
     """The value at `when` lies within tolerance * vdd of the rail."""
-    time = np.asarray(time, dtype=float)
+    time, value = waveform(time, value)
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"settling point {when * 1e9:.4f} ns lies outside the waveform")
     final = float(np.interp(when, time, value))
@@ -114,9 +118,10 @@ def settled_at(time, value, rail, vdd, when, tolerance=0.02):
 def charge(time, current, start, stop):
     """Integral of current over [start, stop] by the trapezoid rule on the
     simulator's own points, with both ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
+    time, current = waveform(time, current)
+    if stop <= start:
+        raise MeasureError(f"charge window {start * 1e9:.4f} to {stop * 1e9:.4f} ns is empty")
+    if start < time[0] or stop > time[-1]:
         raise MeasureError(f"charge window {start * 1e9:.4f} to {stop * 1e9:.4f} ns "
                            f"lies outside the waveform")
     inside = (time > start) & (time < stop)

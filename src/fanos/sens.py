@@ -40,6 +40,15 @@ class SensTask:
     subckt:     object
     output:     Path
     shifts:     tuple = ()
+    key:        str = ""
+
+    @property
+    def slew(self):
+        return cells.TRANSITION_INDEX[self.row]
+
+    @property
+    def load(self):
+        return self.cell.load_index[self.column]
 
     @property
     def label(self):
@@ -54,16 +63,29 @@ def key(arc, edge, quantity):
 # One index point
 # ----------------------------------------------------------------------------
 
+def deck_variants(task):
+    """The nominal instance, one instance per transistor shifted by h, and
+    any further shifted instances the task asks for."""
+    load = task.cell.load_index[task.column] * 1e-12
+    names = [t.name for t in task.subckt.transistors]
+    variants = [transient.Variant(load)]
+    variants += [transient.Variant(load, {name: STEP}) for name in names]
+    variants += [transient.Variant(load, {name: shift}) for name, shift in task.shifts]
+    return variants
+
+
+def keyed(task, base):
+    task.key = tables.point_key(base, tables.first_deck(task, deck_variants(task), "sens"))
+    return tables.stored(task.output, task.key) is None
+
+
 def sensitivity_point(folder, task):
     """k of every transistor on every timed edge at one index point. Every
     variant is an instance of one deck, so all share one time grid."""
     started = tables.core_clock()
     names = [t.name for t in task.subckt.transistors]
     load = task.cell.load_index[task.column] * 1e-12
-    variants = [transient.Variant(load)]
-    variants += [transient.Variant(load, {name: STEP}) for name in names]
-    variants += [transient.Variant(load, {name: shift}) for name, shift in task.shifts]
-
+    variants = deck_variants(task)
     plan, plot, run = tables.run_point(folder, task, variants, name="sens")
     edges = [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,
                                      task.thresholds) for number in range(len(variants))]
@@ -79,7 +101,8 @@ def sensitivity_point(folder, task):
             extra[name] = [getattr(edges[1 + len(names) + i][(arc, edge)], quantity) - base
                            for i in range(len(task.shifts))]
 
-    result = {"row": task.row, "column": task.column, "step": STEP, "tmax": plan.tmax,
+    result = {"key": task.key, "row": task.row, "column": task.column, "step": STEP,
+              "tmax": plan.tmax,
               "stop": plan.stop, "retried": run.retried,
               "core_seconds": tables.core_seconds(started), "transistors": names,
               "nominal": nominal, "k": k}
@@ -159,6 +182,8 @@ def bilinear(x_index, y_index, table, x, y):
     if table.shape != (x_index.size, y_index.size) or x_index.size < 2 or y_index.size < 2:
         raise SensError(f"table of shape {table.shape} against an index of "
                         f"{x_index.size} x {y_index.size}")
+    if not (np.all(np.diff(x_index) > 0) and np.all(np.diff(y_index) > 0)):
+        raise SensError("table index does not increase strictly")
     if not np.all(np.isfinite(table)):
         raise SensError("table holds a non-finite value")
     if not (x_index[0] <= x <= x_index[-1] and y_index[0] <= y <= y_index[-1]):
@@ -193,22 +218,24 @@ def run(cell, corner, thresholds, root, workers=None):
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
+    base = tables.inputs_key(path, cell, corner, thresholds)
 
     points = [(r, c) for r in cells.SIGMA_POINTS for c in cells.SIGMA_POINTS]
     tasks = []
     for row, column in points:
         output = folder / "points" / f"{row}_{column}.json"
-        if not output.is_file():
-            tasks.append(SensTask(cell, corner, thresholds, row, column, path, subckt, output))
+        task = SensTask(cell, corner, thresholds, row, column, path, subckt, output)
+        if keyed(task, base):
+            tasks.append(task)
     jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
              label=f"{cell.name} {corner.name} sensitivities")
 
     reference = folder / "points" / "reference.json"
-    if not reference.is_file():
-        strongest = strongest_transistor(folder, subckt)
-        row, column = cells.REFERENCE_POINT
-        task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
-                        ((strongest, 2 * STEP),))
+    strongest, _ = strongest_transistor(folder, subckt)
+    row, column = cells.REFERENCE_POINT
+    task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
+                    ((strongest, 2 * STEP),))
+    if keyed(task, base):
         jobs.run(sensitivity_point, [task], Path(root) / "runs", 1,
                  label=f"{cell.name} {corner.name} reference point")
     return summarise(cell, corner, subckt, folder)
@@ -216,19 +243,19 @@ def run(cell, corner, thresholds, root, workers=None):
 
 def strongest_transistor(folder, subckt):
     """The transistor with the largest delay k on any arc at the sigma
-    point nearest the reference point."""
+    point nearest the reference point, and that arc's label."""
     row, column = cells.SIGMA_POINTS[1], cells.SIGMA_POINTS[1]
     result = json.loads((folder / "points" / f"{row}_{column}.json").read_text())
-    best, name = -1.0, None
-    for label, k in result["k"].items():
+    best, name, chosen = -1.0, None, None
+    for label, k in sorted(result["k"].items()):
         if not label.endswith("/delay"):
             continue
         index = int(np.argmax(np.abs(k)))
         if abs(k[index]) > best:
-            best, name = abs(k[index]), result["transistors"][index]
+            best, name, chosen = abs(k[index]), result["transistors"][index], label
     if name is None:
         raise SensError("no delay sensitivity to choose the strongest transistor from")
-    return name
+    return name, chosen
 
 
 def summarise(cell, corner, subckt, folder):
@@ -266,16 +293,17 @@ def summarise(cell, corner, subckt, folder):
         interpolation[label] = {"interpolated": guess, "computed": computed,
                                 "holds": interpolation_holds(guess, computed)}
 
+    # k at 2h is judged on the arc where the doubled transistor is the
+    # strongest, since elsewhere its k can sit at the noise floor.
     (name, shift), = reference["shifts"]
     index = reference["transistors"].index(name)
-    checks = {}
-    for label, shifted in reference["shifted"].items():
-        k_step = reference["k"][label][index]
-        k_double = shifted[0] / shift
-        if label.endswith("/delay") and k_step != 0.0:
-            checks[label] = {"transistor": name, "k_step": k_step, "k_double": k_double,
-                             "difference": curvature(k_step, k_double),
-                             "holds": curvature_holds(k_step, k_double)}
+    k_row = {label: np.abs(k) for label, k in reference["k"].items() if label.endswith("/delay")}
+    label = max(k_row, key=lambda key: (k_row[key][index], key))
+    k_step = reference["k"][label][index]
+    k_double = reference["shifted"][label][0] / shift
+    checks = {label: {"transistor": name, "k_step": k_step, "k_double": k_double,
+                      "difference": curvature(k_step, k_double),
+                      "holds": curvature_holds(k_step, k_double)}}
 
     summary = {
         "cell": cell.name, "corner": corner.name, "step": STEP,

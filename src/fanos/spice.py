@@ -116,7 +116,8 @@ def run_ngspice(folder, name, deck_text, timeout_points=None):
     for pattern in FAILURE_LINES:
         match = pattern.search(text)
         if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            end = text.find("\n", match.end())
+            line = text[text.rfind("\n", 0, match.start()) + 1:end if end >= 0 else len(text)]
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
     return Run(deck, folder / f"{name}.raw", log)
 

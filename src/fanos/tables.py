@@ -2,6 +2,7 @@
 # tables.py    nominal delay, transition and capacitance tables
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 import os
 from dataclasses import dataclass
@@ -36,6 +37,15 @@ class PointTask:
     netlist:    Path
     subckt:     object
     output:     Path
+    key:        str = ""
+
+    @property
+    def slew(self):
+        return self.cell.transition_index[self.row]
+
+    @property
+    def load(self):
+        return self.cell.table_loads[self.column]
 
     @property
     def label(self):
@@ -51,8 +61,8 @@ def run_point(folder, task, variants=None, name="point"):
     whose fastest measured edge needs a finer step than the plan gave is
     run again once at that step."""
     cell, corner = task.cell, task.corner
-    slew = cells.TRANSITION_INDEX[task.row] * 1e-9
-    load = cell.load_index[task.column] * 1e-12
+    slew = task.slew * 1e-9
+    load = task.load * 1e-12
     plan = transient.plan(cell, slew, load, corner.vdd, task.thresholds)
     variants = variants or [transient.Variant(load)]
     vectors = ["time"] + [f"v({transient.output_node(p, i)})"
@@ -77,14 +87,64 @@ def nominal_point(folder, task):
     started = core_clock()
     plan, plot, run = run_point(folder, task)
     edges = transient.measure_edges(plot, plan, task.cell, 0, task.corner.vdd, task.thresholds)
-    result = {"row": task.row, "column": task.column, "tmax": plan.tmax, "stop": plan.stop,
+    result = {"key": task.key, "row": task.row, "column": task.column, "tmax": plan.tmax,
+              "stop": plan.stop,
               "retried": run.retried, "core_seconds": core_seconds(started),
               "edges": {f"{arc}/{edge}": {"delay": e.delay, "transition": e.transition}
                         for (arc, edge), e in edges.items()}}
-    if (task.row, task.column) == cells.REFERENCE_POINT:
+    if (task.slew, task.load) == task.cell.reference:
         result["capacitance"] = transient.pin_charges(plot, plan, task.cell, task.corner.vdd)
     write_atomic(task.output, result)
     return result
+
+
+# ----------------------------------------------------------------------------
+# Stored points and their keys
+# ----------------------------------------------------------------------------
+
+def digest(*parts):
+    hasher = hashlib.sha256()
+    for part in parts:
+        hasher.update(part if isinstance(part, bytes) else str(part).encode())
+        hasher.update(b"\0")
+    return hasher.hexdigest()
+
+
+def inputs_key(netlist_path, cell, corner, thresholds):
+    """What a stored point depends on besides its own deck: netlist, cell
+    description, every device model file the process section reaches,
+    the corner and the delay and slew thresholds."""
+    files = [Path(netlist_path), Path(cell.source)] + netlist.process_files(corner.process)
+    return digest(repr(corner), repr(thresholds), *(path.read_bytes() for path in files))
+
+
+def point_key(base, text):
+    """The key of one point. The project's own folder is taken out of the
+    deck text, so that a point keeps its key in another clone."""
+    return digest(base, text.replace(str(Path.cwd().resolve()), "$ROOT"))
+
+
+def first_deck(task, variants, name):
+    """The deck a point starts with, which its key covers."""
+    cell, corner = task.cell, task.corner
+    plan = transient.plan(cell, task.slew * 1e-9, task.load * 1e-12, corner.vdd, task.thresholds)
+    return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell, variants,
+                          [task.netlist], f"{name}.raw")
+
+
+def stored(path, key):
+    """A stored point if its key matches; anything else, a damaged file
+    among it, is run again."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    if not isinstance(data, dict) or data.get("key") != key:
+        return None
+    return data
 
 
 def core_clock():
@@ -119,25 +179,36 @@ def characterise(cell, corner, thresholds, root, workers=None):
     path = extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = Path(root) / corner.name / cell.name
+    base = inputs_key(path, cell, corner, thresholds)
     tasks = []
-    for row in range(len(cells.TRANSITION_INDEX)):
-        for column in range(len(cell.load_index)):
-            output = folder / "nominal" / f"{row}_{column}.json"
-            if not output.is_file():
-                tasks.append(PointTask(cell, corner, thresholds, row, column, path, subckt, output))
+    for row in range(len(cell.transition_index)):
+        for column in range(len(cell.table_loads)):
+            output = point_file(folder, cell, row, column)
+            task = PointTask(cell, corner, thresholds, row, column, path, subckt, output)
+            load = task.load * 1e-12
+            task.key = point_key(base, first_deck(task, [transient.Variant(load)], "point"))
+            if stored(output, task.key) is None:
+                tasks.append(task)
     jobs.run(nominal_point, tasks, Path(root) / "runs", workers,
              label=f"{cell.name} {corner.name} nominal")
     return assemble(cell, folder)
 
 
+def point_file(folder, cell, row, column):
+    """Points are stored by their index values, so a refined index reuses
+    the points it shares with a coarser one."""
+    slew, load = cell.transition_index[row], cell.table_loads[column]
+    return folder / "nominal" / f"{slew:.7g}ns_{load:.7g}pF.json"
+
+
 def assemble(cell, folder):
-    size = (len(cells.TRANSITION_INDEX), len(cell.load_index))
+    size = (len(cell.transition_index), len(cell.table_loads))
     arcs = {arc.name: {table: np.full(size, np.nan) for table in TABLES.values()}
             for arc in cell.arcs}
     capacitance = None
     for row in range(size[0]):
         for column in range(size[1]):
-            path = folder / "nominal" / f"{row}_{column}.json"
+            path = point_file(folder, cell, row, column)
             if not path.is_file():
                 raise TableError(f"{path} missing: the point was not simulated")
             point = json.loads(path.read_text())

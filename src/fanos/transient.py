@@ -79,7 +79,7 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
         if step.arc:
             stop = ramp_start + ramp + delay + 3.0 * out_edge
         else:
-            stop = ramp_start + ramp + 2.0 * cell.delay_ns * 1e-9
+            stop = ramp_start + ramp + cell.delay_ns * 1e-9
         before = levels[step.pin] * vdd
         after = step.to * vdd
         points[step.pin].append((ramp_start, before))
@@ -93,7 +93,9 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
         tmax = min(ramp, out_edge) / STEPS_AN_EDGE
     # The stop time is rounded up to a whole picosecond so that the deck
     # prints it exactly and the completion check compares like with like.
-    stop = math.ceil((time + SETTLE) / 1e-12) * 1e-12
+    # A sum of segment times may land a rounding error above a whole
+    # picosecond, so a millionth of one is ignored.
+    stop = math.ceil(round((time + SETTLE) / 1e-12, 6)) * 1e-12
     return Plan(slew, load, ramp, segments, points, stop, tmax)
 
 

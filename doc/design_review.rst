@@ -1,0 +1,176 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    design review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+=====================
+fanos design review
+=====================
+
+1. Scope
+========
+
+The plan of fanos was reviewed before design work by three reviewers, each
+hunting one kind of failure: ordinary operation, limits and errors, and
+budgets. A second review of the plan later added three cases. Building the
+first cells found further faults in the plan, which are listed here beside
+the reviewers' findings. Each row names the test or run that covers the
+finding, or the row of signoff/pending that says it is not built yet.
+
+2. First review
+===============
+
+The table below gives one row per finding of the first review, in the
+project's own terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Finding and fix
+     - Covered by
+   * - R1
+     - A 0.5 ps maximum step over windows of up to 80 ns made the planned
+       budgets three to seven times too low. Each transient now takes its
+       stop time and maximum step from its own index point, the sigma index
+       is 4 x 4, and the CI sample is measured on two cores and shrunk with
+       a record.
+     - tests/test_transient.py (plan, step rule); the CI time in the
+       README, measured with taskset on two cores; the ci:sample_shrink row
+       of signoff/pending.
+   * - R2
+     - The setup grid of the variable-frequency paper spans tens of
+       picoseconds while kit setups span nanoseconds, and no nominal value
+       existed to centre it on. Bisection from a -3 to +3 ns bracket comes
+       first.
+     - Not built yet: setup:bisection and setup:grid in signoff/pending.
+   * - R3
+     - RTN only raises the threshold, so the delay shift has a mean, which
+       a sigma-only library misses. The moment form of LVF is written
+       beside ocv_sigma.
+     - sta/lvf_load.tcl, run by tests/test_liberty.py and .ci/run, checks
+       both POCV modes of OpenSTA 3.1.0 at one grid point.
+   * - R4
+     - ngspice ends an aborted transient with a consistent but short raw
+       file. A run must reach its stop time, the abort messages fail it, and
+       one retry at half the step is recorded.
+     - tests/test_spice.py, with a deck that aborts on "Timestep too small".
+   * - R5
+     - The sigma of either method is blind to the sign of the shift. The
+       mean delay shift of the method's shifts is held to delvto on the
+       kit's inner devices, 5% of the shift or 0.1 ps.
+     - tests/test_netlist.py (mean delay shift against run-time copies of
+       the kit subcircuits); fault shift_sign in signoff/fanos.toml.
+   * - R6
+     - The allowed crossing error exceeded the finite-difference signal.
+       Every variant of a sensitivity deck is an instance of one deck on
+       one time grid, and k is compared at h and 2h.
+     - tests/test_sens.py; the curvature lines of the fanos sens report;
+       the step-halving test in tests/test_transient.py, whose 0.02 ps
+       bound is missed (check:step_halving).
+   * - R7
+     - Widths read as SI values under the models' scale option would make
+       sigma vanish. Widths are scaled by the option read from the models.
+     - tests/test_netlist.py pins W = 0.42e-6 m on dlxtn_1;
+       tests/test_rtn.py pins s = 0.509.
+   * - R8
+     - Headers copied from the 100 C file carried its temperature into the
+       125 C and 150 C libraries. Only the listed keys are read, from both
+       ss 1.60 V files, and the operating conditions come from the corner.
+     - tests/test_corners.py.
+   * - R9
+     - A resumed Monte Carlo run skipped or repeated samples, and a kill
+       could leave half a line. Each sample is one file written atomically
+       and a resume runs exactly the missing indices.
+     - tests/test_mc.py, with a killed run resumed on 1 and on 8 workers.
+   * - R10
+     - XSPICE d_tff keeps 1 ns default delays.
+     - Not built yet: method:ring:* in signoff/pending.
+   * - R11
+     - The kit-table median never judged freshly built output. CI rebuilds
+       cold40 and [[rebuilt]] ties the committed cold40 library to it.
+     - signoff run in .ci/run, [[rebuilt]] entries of signoff/fanos.toml.
+   * - R12
+     - Monte Carlo setup searches were budgeted far too low.
+     - Not built yet: setup:bisection in signoff/pending.
+   * - R13
+     - One counter count is a period in CV periods.
+     - Not built yet: method:ring:* in signoff/pending.
+   * - R14
+     - A deck keeping every vector grows past a gigabyte. Decks save only
+       the measured vectors and destroy each result after writing it.
+     - src/fanos/decks/arcs.sp; peak memory of a sensitivity deck in the
+       README.
+
+3. Second review
+================
+
+The second review read the plan and the specification; its cases are
+listed below with how this issue resolved them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Case
+     - Resolution
+   * - C1
+     - The clock-to-Q push-out rule cannot define setup against a latch's
+       closing edge, a clock gate's disable or a flip-flop's removal, where
+       the output must not move.
+     - Not built yet: setup:criterion in signoff/pending. Each constraint
+       will carry its own criterion, D-to-Q push-out against the closing
+       edge or a peak-voltage limit where the output must stay low, used
+       alike by both sigma methods.
+   * - C2
+     - A resumed Monte Carlo run reused samples of another seed or an older
+       model.
+     - Fixed. Every stored sample, sensitivity point and nominal point
+       carries a key of its seed, shift model, netlist, device model files,
+       cell description, thresholds and rendered deck; a point whose key
+       differs is run again. tests/test_mc.py.
+   * - C3
+     - Setup tables carried sigma but not the mean shift.
+     - Not built yet: setup:mean_shift in signoff/pending.
+
+4. Findings while building
+==========================
+
+The first cells showed the faults below in the plan or in the tools. Each
+is measured, and the row says what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Finding
+     - Covered by
+   * - B1
+     - A series gate source is not a threshold shift in these BSIM4 models.
+       Against delvto on the inner device it differs by up to 3% in drain
+       current at 30 mV, beyond the plan's 0.5%, and by 5 to 13% in the
+       mean delay shift of dlxtn_1. The methods therefore apply each shift
+       to the inner device's delvto, on top of the kit's own value.
+     - tests/test_netlist.py, whose series-source proof stays in as a
+       listed miss (check:shift_source_delvto).
+   * - B2
+     - OpenSTA 3.1.0 uses ocv_std_dev in normal mode whenever both forms
+       are present, and adds a skewness term in skew_normal mode. It finds
+       an ocv group's template only among the lu_table_templates.
+     - sta/lvf_load.tcl expects the skewness term; the writer gives each
+       sigma template under both group names; tests/test_liberty.py.
+   * - B3
+     - ngspice runs its BSIM4 devices on two threads unless the deck sets
+       num_threads, whatever OMP_NUM_THREADS says.
+     - Every deck sets num_threads to 1 before its analysis.
+   * - B4
+     - The step rule of one twentieth of the fastest edge leaves about
+       0.1 ps of crossing error, beyond the 0.02 ps bound at sensitivity
+       points, and smaller steps do not converge evenly.
+     - tests/test_transient.py, a listed miss (check:step_halving).
+       Sensitivities difference instances of one deck on one grid.
+   * - B5
+     - The ss models' special_nfet_01v8 sets no delvto on its inner device.
+     - The run-time copy adds one; tests/test_netlist.py.

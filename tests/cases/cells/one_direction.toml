@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# one_direction.toml    arc timed for a falling output only
+# ----------------------------------------------------------------------------
+
+name       = "one_direction"
+footprint  = "one_direction"
+inputs     = ["A"]
+outputs    = ["Y"]
+load_index = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]
+
+[pin.A]
+direction = "input"
+
+[pin.Y]
+direction = "output"
+function  = "!A"
+
+[[arc]]
+name    = "A_Y"
+related = "A"
+pin     = "Y"
+sense   = "negative_unate"
+type    = "combinational"
+
+[stimulus]
+start = {A = 0}
+steps = [
+  {pin = "A", to = 1, arc = "A_Y", edge = "fall"},
+  {pin = "A", to = 0},
+]
+
+[estimate]
+delay_ns   = 0.3
+drive_kohm = 10.0

@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* rc_step.sp    RC low-pass driven by one ramp, 5 ns
+* ----------------------------------------------------------------------------
+
+VIN in 0 PWL(0 0 1n 0 1.1n 1)
+R1 in out 1k
+C1 out 0 100f
+
+.control
+set num_threads=1
+set filetype=binary
+save v(in) v(out)
+tran 10p 5n 0 10p
+write ${name}.raw v(in) v(out)
+destroy all
+${ending}
+.endc
+
+.end

@@ -1,0 +1,324 @@
+# ----------------------------------------------------------------------------
+# test_cells.py    cell descriptions, cell sets and index constants
+# ----------------------------------------------------------------------------
+
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fanos import cells
+from fanos.cells import CellError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases" / "cells"
+SETS  = CASES / "sets"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+INV   = "sky130_fd_sc_hd__inv_1"
+
+
+def case_data(name="inverter"):
+    with open(CASES / f"{name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def parse_edited(edit, name="inverter"):
+    data = copy.deepcopy(case_data(name))
+    edit(data)
+    return cells.parse(data, CASES / f"{name}.toml")
+
+
+def one_line(error):
+    text = str(error.value)
+    assert "\n" not in text
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Shipped descriptions
+# ----------------------------------------------------------------------------
+
+def test_latch_description_loads():
+    cell = cells.load(LATCH, CELLS)
+    assert cell.inputs == ["D", "GATE_N"]
+    assert cell.outputs == ["Q"]
+    assert [arc.name for arc in cell.arcs] == ["D_Q", "GATE_N_Q"]
+    assert [(number, step.arc, step.edge) for number, step in cell.timed_steps] == [
+        (0, "D_Q", "rise"), (1, "D_Q", "fall"), (4, "GATE_N_Q", "rise"), (7, "GATE_N_Q", "fall")]
+    assert cell.arc("GATE_N_Q").type == "falling_edge"
+    assert cell.source == CELLS / f"{LATCH}.toml"
+
+
+def test_every_shipped_description_loads():
+    names = cells.known_cells(CELLS)
+    assert {LATCH, INV} <= set(names)
+    for name in names:
+        assert cells.load(name, CELLS).name == name
+
+
+def test_unknown_arc_of_a_cell():
+    cell = cells.load(INV, CELLS)
+    with pytest.raises(CellError) as error:
+        cell.arc("D_Q")
+    assert one_line(error) == f"{INV} has no arc 'D_Q'"
+
+
+def test_unknown_cell_lists_the_accepted_names():
+    with pytest.raises(CellError) as error:
+        cells.load("nokit", CELLS)
+    accepted = ", ".join(cells.known_cells(CELLS))
+    assert one_line(error) == f"unknown cell 'nokit': accepted {accepted}"
+    assert f"{LATCH}, {INV}" in one_line(error)
+
+
+def test_unknown_cell_in_an_empty_folder(tmp_path):
+    with pytest.raises(CellError) as error:
+        cells.load("nokit", tmp_path)
+    assert one_line(error) == "unknown cell 'nokit': accepted none"
+
+
+# ----------------------------------------------------------------------------
+# Malformed descriptions
+# ----------------------------------------------------------------------------
+
+def test_case_inverter_parses():
+    cell = cells.load("inverter", CASES)
+    assert cell.load_index == (0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05)
+    assert (cell.delay_ns, cell.drive_kohm) == (0.3, 10.0)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing_outputs", "'outputs' missing from the cell"),
+    ("one_direction",   "arc A_Y is not timed in both output directions"),
+    ("still_step",      "does not move its pin"),
+    ("unknown_sense",   "arc A_Y has sense 'inverting' or type 'combinational' outside "
+                        "['negative_unate', 'non_unate', 'positive_unate']"),
+    ("other_name",      "name 'inverter' differs from the file name"),
+    ("garbled",         "Invalid value (at line 34, column 14)"),
+])
+def test_malformed_description(name, words):
+    with pytest.raises(CellError) as error:
+        cells.load(name, CASES)
+    text = one_line(error)
+    assert text.startswith(str(CASES / f"{name}.toml"))
+    assert words in text
+
+
+def test_unknown_type():
+    def edit(data):
+        data["arc"][0]["type"] = "level"
+    with pytest.raises(CellError, match="type 'level' outside"):
+        parse_edited(edit)
+
+
+def test_arc_joining_an_unknown_pin():
+    def edit(data):
+        data["arc"][0]["related"] = "B"
+    with pytest.raises(CellError, match="arc A_Y joins unknown pins"):
+        parse_edited(edit)
+
+
+def test_two_arcs_sharing_a_name():
+    def edit(data):
+        data["arc"].append(dict(data["arc"][0]))
+    with pytest.raises(CellError, match="two arcs share a name"):
+        parse_edited(edit)
+
+
+def test_pin_without_its_table():
+    def edit(data):
+        del data["pin"]["Y"]
+    with pytest.raises(CellError, match=r"pin 'Y' has no \[pin.Y\] table"):
+        parse_edited(edit)
+
+
+@pytest.mark.parametrize("key", ["delay_ns", "drive_kohm"])
+def test_estimate_key_missing(key):
+    def edit(data):
+        del data["estimate"][key]
+    with pytest.raises(CellError, match=f"'{key}' missing from \\[estimate\\]"):
+        parse_edited(edit)
+
+
+def test_step_without_its_level():
+    def edit(data):
+        del data["stimulus"]["steps"][0]["to"]
+    with pytest.raises(CellError, match="'to' missing from a step"):
+        parse_edited(edit)
+
+
+# ----------------------------------------------------------------------------
+# Limits of the load index and the stimulus
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("loads", [
+    [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02],
+    [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1],
+    [0.0005, 0.001, 0.002, 0.002, 0.01, 0.02, 0.05],
+    [0.0005, 0.001, 0.002, 0.001, 0.01, 0.02, 0.05],
+    [0.0, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05],
+])
+def test_load_index_outside_its_limits(loads):
+    def edit(data):
+        data["load_index"] = loads
+    with pytest.raises(CellError, match="load_index must hold 7 increasing positive loads"):
+        parse_edited(edit)
+
+
+def test_smallest_positive_first_load_is_accepted():
+    def edit(data):
+        data["load_index"][0] = 1e-9
+    assert parse_edited(edit).load_index[0] == 1e-9
+
+
+@pytest.mark.parametrize("level", [2, -1])
+def test_start_level_other_than_0_or_1(level):
+    def edit(data):
+        data["stimulus"]["start"]["A"] = level
+    with pytest.raises(CellError, match="start must set every input to 0 or 1"):
+        parse_edited(edit)
+
+
+def test_start_missing_an_input():
+    def edit(data):
+        data["stimulus"]["start"] = {}
+    with pytest.raises(CellError, match="start must set every input to 0 or 1"):
+        parse_edited(edit)
+
+
+@pytest.mark.parametrize("pin, level", [("A", 2), ("B", 1)])
+def test_step_to_an_unknown_pin_or_level(pin, level):
+    def edit(data):
+        data["stimulus"]["steps"][0].update(pin=pin, to=level)
+    with pytest.raises(CellError, match="moves an unknown pin or to a level other than 0 or 1"):
+        parse_edited(edit)
+
+
+@pytest.mark.parametrize("arc, edge", [("B_Y", "fall"), ("A_Y", "down"), ("A_Y", "")])
+def test_step_timing_an_unknown_arc_or_edge(arc, edge):
+    def edit(data):
+        data["stimulus"]["steps"][0].update(arc=arc, edge=edge)
+    with pytest.raises(CellError, match="times an unknown arc or edge"):
+        parse_edited(edit)
+
+
+def test_arc_timed_twice_in_one_direction():
+    def edit(data):
+        data["stimulus"]["steps"][1]["edge"] = "fall"
+    with pytest.raises(CellError, match="arc A_Y is not timed in both output directions"):
+        parse_edited(edit)
+
+
+# ----------------------------------------------------------------------------
+# Cell sets
+# ----------------------------------------------------------------------------
+
+def test_set_with_comments_and_blank_lines():
+    assert cells.read_set(SETS / "commented.txt", CELLS) == [INV, LATCH]
+
+
+def test_shipped_set_reads():
+    assert cells.read_set(ROOT / "sets" / "powertrain.txt", CELLS) == [LATCH, INV]
+
+
+def test_set_of_comments_only():
+    path = SETS / "empty.txt"
+    with pytest.raises(CellError) as error:
+        cells.read_set(path, CELLS)
+    assert one_line(error) == f"cell set {path} names no cell"
+
+
+def test_set_of_no_bytes(tmp_path):
+    path = tmp_path / "nothing.txt"
+    path.write_text("")
+    with pytest.raises(CellError, match="names no cell"):
+        cells.read_set(path, CELLS)
+
+
+def test_set_naming_an_unknown_cell():
+    with pytest.raises(CellError) as error:
+        cells.read_set(SETS / "unknown.txt", CELLS)
+    assert one_line(error).startswith("unknown cell 'nokit': accepted ")
+
+
+def test_set_naming_a_cell_twice():
+    path = SETS / "twice.txt"
+    with pytest.raises(CellError) as error:
+        cells.read_set(path, CELLS)
+    assert one_line(error) == f"cell set {path} names {LATCH} more than once"
+
+
+def test_set_with_two_names_on_a_line():
+    path = SETS / "two_a_line.txt"
+    with pytest.raises(CellError) as error:
+        cells.read_set(path, CELLS)
+    assert one_line(error) == f"{path}:5: one cell name a line, found '{LATCH} {INV}'"
+
+
+def test_set_file_missing(tmp_path):
+    path = tmp_path / "nokit.txt"
+    with pytest.raises(CellError) as error:
+        cells.read_set(path, CELLS)
+    assert one_line(error) == f"cell set {path} not found"
+
+
+# ----------------------------------------------------------------------------
+# Index constants
+# ----------------------------------------------------------------------------
+
+def test_transition_index_spans_10_ps_to_5_ns_evenly_in_log():
+    index = cells.TRANSITION_INDEX
+    assert len(index) == 7
+    assert index[0] == 0.01 and index[-1] == 5.0
+    ratios = [b / a for a, b in zip(index, index[1:])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-6)
+    assert ratios[0] == pytest.approx(500.0 ** (1 / 6), rel=1e-6)
+
+
+@pytest.mark.parametrize("parts", [1, 2, 3, 4])
+def test_refined_index_keeps_its_points_and_splits_evenly_in_log(parts):
+    index = cells.refined(cells.TRANSITION_INDEX, parts)
+    assert len(index) == 6 * parts + 1
+    assert index[::parts] == cells.TRANSITION_INDEX
+    for low, high in zip(cells.TRANSITION_INDEX, cells.TRANSITION_INDEX[1:]):
+        inner = [x for x in index if low <= x <= high]
+        ratios = [b / a for a, b in zip(inner, inner[1:])]
+        assert ratios == pytest.approx([(high / low) ** (1 / parts)] * parts, rel=1e-6)
+
+
+def test_refined_index_of_two_points():
+    assert cells.refined((1.0, 4.0), 2) == (1.0, 2.0, 4.0)
+
+
+@pytest.mark.parametrize("refine", [1, 4])
+def test_index_refine_at_its_limits(refine):
+    def edit(data):
+        data["index_refine"] = refine
+    cell = parse_edited(edit)
+    assert len(cell.transition_index) == len(cell.table_loads) == 6 * refine + 1
+    assert cell.reference == (cells.TRANSITION_INDEX[3], cell.load_index[3])
+    assert cell.reference[0] in cell.transition_index
+    assert cell.reference[1] in cell.table_loads
+
+
+@pytest.mark.parametrize("refine", [0, 5, True, 2.0, "2"])
+def test_index_refine_past_its_limits(refine):
+    def edit(data):
+        data["index_refine"] = refine
+    with pytest.raises(CellError, match="index_refine must be a whole number from 1 to 4"):
+        parse_edited(edit)
+
+
+def test_index_refine_defaults_to_1():
+    cell = cells.load("inverter", CASES)
+    assert cell.refine == 1
+    assert cell.transition_index == cells.TRANSITION_INDEX
+    assert cell.table_loads == cell.load_index
+
+
+def test_sigma_points_and_reference_point_lie_in_the_index():
+    assert cells.SIGMA_POINTS == (0, 2, 4, 6)
+    assert all(0 <= row < len(cells.TRANSITION_INDEX) for row in cells.REFERENCE_POINT)
+    assert cells.REFERENCE_POINT == (3, 3)

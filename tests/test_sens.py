@@ -1,0 +1,397 @@
+# ----------------------------------------------------------------------------
+# test_sens.py    method 1 checks, moments and sensitivities
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from fanos import cells, corners, netlist, sens, spice, tables, transient
+from fanos.sens import SensError
+
+INV    = "sky130_fd_sc_hd__inv_1"
+CORNER = "hot125"
+STEP   = 0.010
+PS     = 1e-12
+PS_MV  = 1e-12 / 1e-3
+
+# Shift model of the RTN ring-oscillator paper, section 4.3 Table 1 and
+# section 4.5, typed here apart from rtn.py
+LOG_MU       = {"n": 2.2,   "p": 1.1}
+LOG_SIGMA    = {"n": 0.76,  "p": 0.75}
+EXPONENT     = {"n": -0.32, "p": -0.41}
+WIDTH_120_NM = 120e-9
+
+
+def transistor(name, kind, width_m):
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8_hvt"
+    return netlist.Transistor(name, kind, model, width_m, 0.15e-6, "d", "g", "s", "b")
+
+
+# ----------------------------------------------------------------------------
+# Bilinear interpolation
+# ----------------------------------------------------------------------------
+
+X_INDEX = [0.01, 0.0791, 0.626, 5.0]
+Y_INDEX = [0.0005, 0.0043, 0.0376, 0.11, 0.326]
+
+
+def plane(x, y):
+    return 1.5 + 2.0 * x - 7.0 * y + 11.0 * x * y
+
+
+def plane_table():
+    return [[plane(x, y) for y in Y_INDEX] for x in X_INDEX]
+
+
+def test_plane_table_corners_all_differ():
+    table = np.array(plane_table())
+    corners_of_cells = [table[i:i + 2, j:j + 2].ravel()
+                        for i in range(len(X_INDEX) - 1) for j in range(len(Y_INDEX) - 1)]
+    for values in corners_of_cells:
+        assert len(set(values.round(12))) == 4
+
+
+@pytest.mark.parametrize("x, y", [
+    (0.3,    0.02),
+    (3.1,    0.02),
+    (0.3,    0.2),
+    (3.1,    0.2),
+    (0.05,   0.001),
+    (4.999,  0.3259),
+    (0.626,  0.0376),
+    (5.0,    0.326),
+    (0.01,   0.0005),
+])
+def test_bilinear_reproduces_a_bilinear_function(x, y):
+    found = sens.bilinear(X_INDEX, Y_INDEX, plane_table(), x, y)
+    assert found == pytest.approx(plane(x, y), rel=1e-12, abs=1e-12)
+
+
+def test_bilinear_of_a_curved_function():
+    x_index = [0.0, 1.0, 2.0]
+    y_index = [0.0, 1.0, 2.0, 4.0]
+    table = [[x ** 2 + y ** 3 for y in y_index] for x in x_index]
+
+    # corners 9, 12, 65, 68 at weights 3/16, 1/16, 9/16, 3/16
+    assert sens.bilinear(x_index, y_index, table, 1.25, 3.5) == pytest.approx(51.75, rel=1e-12)
+    assert 1.25 ** 2 + 3.5 ** 3 != pytest.approx(51.75, rel=0.1)
+
+
+@pytest.mark.parametrize("x, y", [
+    (0.0099, 0.02), (5.0001, 0.02), (0.3, 0.00049), (0.3, 0.3261), (math.nan, 0.02),
+])
+def test_point_outside_the_table_fails(x, y):
+    with pytest.raises(SensError, match="outside the table"):
+        sens.bilinear(X_INDEX, Y_INDEX, plane_table(), x, y)
+
+
+def test_table_of_the_wrong_shape_fails():
+    transposed = np.array(plane_table()).T
+    with pytest.raises(SensError, match="table of shape"):
+        sens.bilinear(X_INDEX, Y_INDEX, transposed, 0.3, 0.02)
+    with pytest.raises(SensError, match="table of shape"):
+        sens.bilinear([1.0], [1.0, 2.0], [[1.0, 2.0]], 1.0, 1.5)
+
+
+def test_table_holding_nan_fails():
+    table = np.array(plane_table())
+    table[2, 3] = np.nan
+    with pytest.raises(SensError, match="non-finite"):
+        sens.bilinear(X_INDEX, Y_INDEX, table, 0.01, 0.0005)
+
+
+@pytest.mark.parametrize("x_index, y_index", [
+    ([0.01, 0.626, 0.0791, 5.0], Y_INDEX),
+    (X_INDEX, [0.0005, 0.0043, 0.0043, 0.11, 0.326]),
+])
+def test_index_that_does_not_increase_fails(x_index, y_index):
+    with pytest.raises(SensError, match="does not increase"):
+        sens.bilinear(x_index, y_index, plane_table(), 0.3, 0.02)
+
+
+# ----------------------------------------------------------------------------
+# Interpolated sigma against computed sigma
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("interpolated, computed, holds", [
+    (10.499, 10.0, True),
+    (10.501, 10.0, False),
+    (9.501,  10.0, True),
+    (9.499,  10.0, False),
+    (1.099,  1.0,  True),
+    (1.101,  1.0,  False),
+    (0.901,  1.0,  True),
+    (0.899,  1.0,  False),
+    (1.07,   1.0,  True),
+])
+def test_interpolation_bound(interpolated, computed, holds):
+    assert sens.interpolation_holds(interpolated * PS, computed * PS) is holds
+
+
+@pytest.mark.parametrize("interpolated, computed", [
+    (math.nan, 1.0 * PS), (1.0 * PS, math.nan), (math.inf, 1.0 * PS),
+])
+def test_interpolation_of_a_non_finite_sigma_fails(interpolated, computed):
+    with pytest.raises(SensError, match="not finite"):
+        sens.interpolation_holds(interpolated, computed)
+
+
+# ----------------------------------------------------------------------------
+# k at h against k at 2h
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("k_step, k_double, holds", [
+    (1.0,  1.0499,  True),
+    (1.0,  1.0501,  False),
+    (1.0,  0.9501,  True),
+    (1.0,  0.9499,  False),
+    (-1.0, -1.0499, True),
+    (-1.0, -1.0501, False),
+    (-1.0, 1.0,     False),
+])
+def test_curvature_bound(k_step, k_double, holds):
+    assert sens.curvature_holds(k_step * PS_MV, k_double * PS_MV) is holds
+
+
+def test_curvature_is_relative_to_k_at_h():
+    assert sens.curvature(2.0, 2.2) == pytest.approx(0.1, rel=1e-12)
+    assert sens.curvature(2.2, 2.0) == pytest.approx(0.2 / 2.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("k_step, k_double", [
+    (0.0, 1.0), (math.nan, 1.0), (1.0, math.nan), (1.0, math.inf),
+])
+def test_curvature_that_cannot_be_formed_fails(k_step, k_double):
+    with pytest.raises(SensError, match="can't be compared"):
+        sens.curvature_holds(k_step, k_double)
+
+
+# ----------------------------------------------------------------------------
+# Moments
+# ----------------------------------------------------------------------------
+
+def hand_moments(k, devices):
+    mean, variance = 0.0, 0.0
+    for k_i, device in zip(k, devices):
+        mu = LOG_MU[device.kind]
+        s = LOG_SIGMA[device.kind] * (device.width_m / WIDTH_120_NM) ** EXPONENT[device.kind]
+        mean += k_i * math.exp(mu + s * s / 2) * 1e-3
+        variance += k_i ** 2 * math.exp(2 * mu + s * s) * (math.exp(s * s) - 1) * 1e-6
+    return mean, variance
+
+
+def hand_skewness(k, devices):
+    third, variance = 0.0, 0.0
+    for k_i, device in zip(k, devices):
+        mu = LOG_MU[device.kind]
+        s = LOG_SIGMA[device.kind] * (device.width_m / WIDTH_120_NM) ** EXPONENT[device.kind]
+        spread = math.exp(s * s) - 1
+        third += k_i ** 3 * spread ** 2 * (spread + 3) * math.exp(3 * mu + 1.5 * s * s) * 1e-9
+        variance += k_i ** 2 * math.exp(2 * mu + s * s) * spread * 1e-6
+    return third / variance ** 1.5
+
+
+THREE = [transistor("X0", "n", 0.42e-6), transistor("X1", "p", 1.0e-6),
+         transistor("X2", "n", 0.65e-6)]
+
+
+def test_moments_of_three_transistors():
+    k = [0.26 * PS_MV, 0.35 * PS_MV, 0.04 * PS_MV]
+    mean, variance = hand_moments(k, THREE)
+    found = sens.moments(k, THREE)
+
+    assert found.mean == pytest.approx(mean, rel=1e-12)
+    assert found.std == pytest.approx(math.sqrt(variance), rel=1e-12)
+    assert not found.void
+
+    ln_variance = math.log(1 + variance / mean ** 2)
+    spread = math.exp(ln_variance) - 1
+    assert found.ln_sigma == pytest.approx(math.sqrt(ln_variance), rel=1e-12)
+    assert found.ln_mu == pytest.approx(math.log(mean) - ln_variance / 2, rel=1e-12)
+    assert found.skewness == pytest.approx((spread + 3) * math.sqrt(spread), rel=1e-12)
+
+
+def test_four_equal_nmos_terms_of_the_plan():
+    four = [transistor(f"X{i}", "n", 0.42e-6) for i in range(4)]
+    found = sens.moments([0.1 * PS_MV] * 4, four)
+    assert found.mean == pytest.approx(4.1 * PS, abs=0.05 * PS)
+    assert found.std == pytest.approx(1.1 * PS, abs=0.05 * PS)
+
+
+def test_all_negative_k_fits_the_mirrored_shift():
+    k = [-0.26 * PS_MV, -0.35 * PS_MV, -0.04 * PS_MV]
+    mean, variance = hand_moments(k, THREE)
+    found = sens.moments(k, THREE)
+    assert found.mean == pytest.approx(mean, rel=1e-12) and found.mean < 0
+    assert found.std == pytest.approx(math.sqrt(variance), rel=1e-12)
+    assert not found.void and found.skewness < 0
+
+
+@pytest.mark.parametrize("small, void", [
+    (-0.99 * sens.K_FLOOR, False),
+    (-1.01 * sens.K_FLOOR, True),
+])
+def test_opposite_k_voids_the_fit_only_above_the_floor(small, void):
+    k = [0.26 * PS_MV, 0.35 * PS_MV, small]
+    mean, variance = hand_moments(k, THREE)
+    found = sens.moments(k, THREE)
+    assert found.void is void
+    assert found.mean == pytest.approx(mean, rel=1e-12)
+    assert found.std == pytest.approx(math.sqrt(variance), rel=1e-12)
+    if void:
+        assert found.ln_mu is None and found.ln_sigma is None
+        assert found.skewness == pytest.approx(hand_skewness(k, THREE), rel=1e-9)
+    else:
+        kept_mean, kept_variance = hand_moments(k[:2] + [0.0], THREE)
+        assert found.ln_sigma == pytest.approx(
+            math.sqrt(math.log(1 + kept_variance / kept_mean ** 2)), rel=1e-12)
+
+
+def test_floor_is_the_crossing_resolution_over_the_step():
+    assert sens.K_FLOOR == pytest.approx(0.02 * PS / STEP, rel=1e-12)
+    assert sens.STEP == STEP
+
+
+@pytest.mark.parametrize("k", [
+    [0.26 * PS_MV, -0.35 * PS_MV, 0.04 * PS_MV],
+    [-0.26 * PS_MV, 0.35 * PS_MV, 0.04 * PS_MV],
+])
+def test_mixed_signs_above_the_floor_keep_exact_mean_and_std(k):
+    mean, variance = hand_moments(k, THREE)
+    found = sens.moments(k, THREE)
+    assert found.void
+    assert found.mean == pytest.approx(mean, rel=1e-12)
+    assert found.std == pytest.approx(math.sqrt(variance), rel=1e-12)
+    assert found.skewness == pytest.approx(hand_skewness(k, THREE), rel=1e-9)
+
+
+@pytest.mark.parametrize("k", [
+    [0.99 * sens.K_FLOOR, 0.5 * sens.K_FLOOR, 0.0],
+    [0.99 * sens.K_FLOOR, -0.5 * sens.K_FLOOR, 0.2 * sens.K_FLOOR],
+])
+def test_every_k_below_the_floor_gives_a_void_fit(k):
+    mean, variance = hand_moments(k, THREE)
+    found = sens.moments(k, THREE)
+    assert found.void and found.skewness == 0.0
+    assert found.mean == pytest.approx(mean, rel=1e-12)
+    assert found.std == pytest.approx(math.sqrt(variance), rel=1e-12)
+
+
+@pytest.mark.parametrize("k", [
+    [0.26 * PS_MV, 0.35 * PS_MV],
+    [0.26 * PS_MV, math.nan, 0.04 * PS_MV],
+])
+def test_moments_of_garbled_k_fail(k):
+    with pytest.raises(SensError, match="sensitivities for 3 transistors"):
+        sens.moments(k, THREE)
+
+
+# ----------------------------------------------------------------------------
+# k against a second simulation, ngspice
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter():
+    cell = cells.load(INV)
+    table = corners.load("corners.toml")
+    path = tables.extracted_path(INV)
+    return cell, table.get(CORNER), table.thresholds(), path, netlist.read_subckt(path, INV)
+
+
+@pytest.fixture(scope="module")
+def reference_point(inverter, tmp_path_factory):
+    cell, corner, thresholds, path, subckt = inverter
+    folder = tmp_path_factory.mktemp("sens")
+    row, column = cells.REFERENCE_POINT
+    task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt,
+                         folder / "reference.json", (("X0", 2 * STEP), ("X1", 2 * STEP)))
+    return sens.sensitivity_point(folder / "run", task)
+
+
+def crossing(time, wave, level, start, stop):
+    """First crossing of level inside [start, stop], either direction."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    above = v >= level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    if turns.size == 0:
+        raise AssertionError(f"no crossing of {level} V between {start} and {stop} s")
+    i = turns[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def delays_by_output_edge(plot, plan, instance, vdd, thresholds):
+    """Delay of each timed segment, named by the direction the output is
+    seen to move, from the raw waveforms."""
+    time = plot.vector("time").real
+    stimulus = plot.vector("v(a)").real
+    response = plot.vector(f"v(y_{instance})").real
+    found = {}
+    for segment in plan.segments:
+        if not segment.arc:
+            continue
+        falls = response[np.searchsorted(time, segment.ramp_start)] > vdd / 2
+        edge = "fall" if falls else "rise"
+        level_in = (thresholds.input_rise if segment.to == 1 else thresholds.input_fall) * vdd
+        level_out = (thresholds.output_fall if falls else thresholds.output_rise) * vdd
+        start = crossing(time, stimulus, level_in, segment.start, segment.stop)
+        found[edge] = crossing(time, response, level_out, start, segment.stop) - start
+    assert sorted(found) == ["fall", "rise"]
+    return found
+
+
+def second_simulation(folder, inverter, name):
+    cell, corner, thresholds, path, subckt = inverter
+    row, column = cells.REFERENCE_POINT
+    slew = cells.TRANSITION_INDEX[row] * 1e-9
+    load = cell.load_index[column] * 1e-12
+    plan = transient.plan(cell, slew, load, corner.vdd, thresholds)
+    variants = [transient.Variant(load), transient.Variant(load, {name: STEP})]
+    vectors = ["time", "v(a)", "v(y_0)", "v(y_1)"]
+
+    def make(scale):
+        return transient.deck(f"{INV} {name} shifted by {STEP} V", corner, corner.vdd, plan,
+                              subckt, cell, variants, [path], "second.raw", scale)
+
+    _, plot = spice.simulate(folder, "second", make, plan.stop, vectors)
+    nominal = delays_by_output_edge(plot, plan, 0, corner.vdd, thresholds)
+    shifted = delays_by_output_edge(plot, plan, 1, corner.vdd, thresholds)
+    return {edge: (shifted[edge] - nominal[edge]) / STEP for edge in nominal}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["X0", "X1"])
+def test_k_matches_a_second_simulation(inverter, reference_point, tmp_path, name):
+    direct = second_simulation(tmp_path, inverter, name)
+    index = reference_point["transistors"].index(name)
+    reported = {edge: reference_point["k"][f"A_Y/{edge}/delay"][index] for edge in direct}
+    shown = ", ".join(f"{edge} reported {reported[edge] / PS_MV:.5f} ps/mV, second "
+                      f"simulation {direct[edge] / PS_MV:.5f} ps/mV" for edge in direct)
+    print(f"{name}: {shown}")
+    for edge in direct:
+        assert reported[edge] == pytest.approx(direct[edge], rel=0.10), shown
+
+
+@pytest.mark.ngspice
+def test_nmos_drives_the_fall_and_pmos_the_rise(inverter, reference_point):
+    _, _, _, _, subckt = inverter
+    kinds = {t.name: t.kind for t in subckt.transistors}
+    for edge, kind in (("fall", "n"), ("rise", "p")):
+        k = reference_point["k"][f"A_Y/{edge}/delay"]
+        strongest = reference_point["transistors"][int(np.argmax(np.abs(k)))]
+        weakest = min(abs(value) for value in k)
+        assert kinds[strongest] == kind and max(k) > 20 * weakest, (edge, k)
+
+
+@pytest.mark.ngspice
+def test_k_at_h_and_2h_on_the_driving_transistors(reference_point):
+    for edge, name in (("fall", "X0"), ("rise", "X1")):
+        label = f"A_Y/{edge}/delay"
+        index = reference_point["transistors"].index(name)
+        k_step = reference_point["k"][label][index]
+        shifts = [pair[0] for pair in reference_point["shifts"]]
+        k_double = reference_point["shifted"][label][shifts.index(name)] / (2 * STEP)
+        print(f"{label} {name}: k(h) {k_step / PS_MV:.5f}, k(2h) {k_double / PS_MV:.5f} ps/mV")
+        assert sens.curvature_holds(k_step, k_double), (label, k_step, k_double)

@@ -12,7 +12,7 @@ SAMPLES ?= 200
 SEED    ?= 11
 JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: install extract demo test sample lib-samples clean
+.PHONY: install extract demo test sample commit-samples clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -20,7 +20,6 @@ JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
@@ -44,17 +43,40 @@ test: extract
 # Carlo of dlxtn_1 and inv_1 at hot125
 # ----------------------------------------------------------------------------
 
+# The costliest sensitivity points of dlxtn_1, those whose maximum step is
+# small over a long window, are read from the committed study rather than
+# simulated, which keeps CI inside its time. fanos sens runs again any of
+# them whose key no longer matches.
+SHRUNK       := reports/data/sens/hot125
+SHRUNK_CELL  := sky130_fd_sc_hd__dlxtn_1
+SHRUNK_POINT := 0_0 0_2 0_4 0_6 2_0 2_6 4_0 6_0 6_2
+
 sample: extract
 	$(FANOS) lib --corner cold40 -o build/ $(JOBS)
+	mkdir -p build/sens/hot125
+	cp -r $(SHRUNK)/. build/sens/hot125/
 	$(FANOS) sens --corner hot125 $(JOBS)
 	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
-# Committed samples are copies of a finished sample run
-lib-samples:
+# ----------------------------------------------------------------------------
+# Committed samples and study data, copied from a finished full run
+# ----------------------------------------------------------------------------
+
+commit-samples:
 	mkdir -p lib/cold40 lib/hot125
 	cp build/lib/cold40/*.lib lib/cold40/
 	cp build/lib/hot125/*.lib lib/hot125/
+	mkdir -p $(SHRUNK)/$(SHRUNK_CELL)/points
+	for point in $(SHRUNK_POINT); do \
+	  cp build/sens/hot125/$(SHRUNK_CELL)/points/$$point.json $(SHRUNK)/$(SHRUNK_CELL)/points/; \
+	done
+	for cell in $(CELLS); do \
+	  mkdir -p reports/data/mc/hot125 reports/hot125; \
+	  cp build/mc/hot125/$$cell/samples.csv reports/data/mc/hot125/$$cell.csv; \
+	  cp build/sens/hot125/$$cell/report.txt reports/hot125/$$cell.sens.txt; \
+	  cp build/mc/hot125/$$cell/report.txt reports/hot125/$$cell.mc.txt; \
+	done
 
 clean:
 	rm -rf build

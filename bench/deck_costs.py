@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import resource
 import sys
 import tempfile
@@ -22,14 +23,12 @@ def timed(function):
     return child_seconds() - before
 
 
-def load_only(folder, corner, subckt, path):
-    """The models and the cell with an operating point only."""
-    text = "\n".join([f"* model load of {subckt.name}",
-                      *spice.model_lines(corner.process),
-                      f'.include "{path}"',
-                      ".options klu",
-                      f".temp {corner.temp}",
-                      ".control", "set num_threads=1", "op", ".endc", ".end"])
+def load_only(folder, task, variants):
+    """The Monte Carlo deck with its transient replaced by an operating
+    point, which leaves the model load and set-up."""
+    text = tables.first_deck(task, variants, "load")
+    text = re.sub(r"^tran .*$", "op", text, flags=re.MULTILINE)
+    text = re.sub(r"^write .*$", "", text, flags=re.MULTILINE)
     spice.run_ngspice(folder, "load", text)
 
 
@@ -47,7 +46,8 @@ def main(argv=None):
     subckt = netlist.read_subckt(path, cell.name)
     row, column = cells.REFERENCE_POINT
     load = cell.load_index[column] * 1e-12
-    task = tables.PointTask(cell, corner, table.thresholds(), row, column, path, subckt, None)
+    task = tables.BasePointTask(cell, corner, table.thresholds(), row, column, path, subckt,
+                                None)
     names = [t.name for t in subckt.transistors]
     sensitivity = [transient.Variant(load)] + [transient.Variant(load, {n: 0.01}) for n in names]
     sample = [transient.Variant(load, {n: 0.01 for n in names})]
@@ -56,7 +56,7 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         for _ in range(arguments.repeats):
-            figures["load"].append(timed(lambda: load_only(folder, corner, subckt, path)))
+            figures["load"].append(timed(lambda: load_only(folder, task, sample)))
             figures["sample"].append(timed(lambda: tables.run_point(folder, task, sample, "mc")))
             figures["sensitivity"].append(
                 timed(lambda: tables.run_point(folder, task, sensitivity, "sens")))

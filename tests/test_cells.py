@@ -322,3 +322,19 @@ def test_sigma_points_and_reference_point_lie_in_the_index():
     assert cells.SIGMA_POINTS == (0, 2, 4, 6)
     assert all(0 <= row < len(cells.TRANSITION_INDEX) for row in cells.REFERENCE_POINT)
     assert cells.REFERENCE_POINT == (3, 3)
+
+
+@pytest.mark.parametrize("key, value", [("edge_ps", 0.0), ("edge_kohm", -8.5),
+                                        ("drive_kohm", True), ("delay_ns", "1.2")])
+def test_estimate_that_is_not_a_positive_number_is_refused(key, value):
+    def edit(data):
+        data["estimate"][key] = value
+    with pytest.raises(CellError, match=f"\\[estimate\\] {key} must be a positive number"):
+        parse_edited(edit)
+
+
+def test_estimate_without_its_edge_bound_is_refused():
+    def edit(data):
+        del data["estimate"]["edge_kohm"]
+    with pytest.raises(CellError, match="'edge_kohm' missing from \\[estimate\\]"):
+        parse_edited(edit)

@@ -202,7 +202,7 @@ def test_run_key_follows_seed_model_netlist_cell_and_thresholds(tmp_path, settin
 
 def test_sample_key_follows_sample_and_deck(setting):
     cell, corner, thresholds = setting
-    task = mc.SampleTask(cell, corner, thresholds, 3, 3, None, None, None, 4, {}, "")
+    task = mc.SampleTask(cell, corner, thresholds, 3, 3, None, None, None, 4, {})
     key = mc.sample_key("base", task, "deck")
     assert mc.sample_key("base", task, "deck") == key
     assert mc.sample_key("other", task, "deck") != key

@@ -31,8 +31,9 @@ HOT = corners.Corner("hot125", "ss", VDD, 125.0, "", "automotive grade 1")
 HALVING_BOUND = 0.02 * PS
 
 
-def inverter(delay_ns=0.3, drive_kohm=10.0):
-    return dataclasses.replace(cells.load(INV, CELLS), delay_ns=delay_ns, drive_kohm=drive_kohm)
+def inverter(delay_ns=0.3, drive_kohm=10.0, edge_ps=40.0, edge_kohm=8.5):
+    return dataclasses.replace(cells.load(INV, CELLS), delay_ns=delay_ns, drive_kohm=drive_kohm,
+                               edge_ps=edge_ps, edge_kohm=edge_kohm)
 
 
 def kit_hd_spice():
@@ -101,15 +102,15 @@ def test_plan_of_the_latch_chains_its_segments():
 # ----------------------------------------------------------------------------
 
 def test_max_step_from_the_input_ramp_when_it_is_faster():
-    # ramp 16.7 ps against an expected output edge of 100 ps
+    # ramp 16.7 ps against a fastest output edge of 40 ps + 8.5 kohm * 2 fF = 57 ps
     plan = transient.plan(inverter(), 10 * PS, 2 * FF, VDD, KIT)
     assert plan.tmax == pytest.approx(10 * PS / 0.6 / 20, rel=1e-12)
 
 
-def test_max_step_from_the_output_estimate_when_it_is_faster():
-    # ramp 1 ns against an expected output edge of 100 ps
+def test_max_step_from_the_output_bound_when_it_is_faster():
+    # ramp 1 ns against a fastest output edge of 57 ps
     plan = transient.plan(inverter(), 600 * PS, 2 * FF, VDD, KIT)
-    assert plan.tmax == pytest.approx(100 * PS / 20, rel=1e-12)
+    assert plan.tmax == pytest.approx(57 * PS / 20, rel=1e-12)
 
 
 def test_max_step_given_by_the_caller():

@@ -56,6 +56,8 @@ class Cell:
     steps:       list
     delay_ns:    float
     drive_kohm:  float
+    edge_ps:     float
+    edge_kohm:   float
     latch:       dict = field(default_factory=dict)
     ring:        dict = field(default_factory=dict)
     source:      Path = None
@@ -194,10 +196,15 @@ def parse(data, path):
         raise CellError(f"{path}: index_refine must be a whole number from 1 to 4")
 
     estimate = need(data, "estimate", "the cell")
+    figures = {}
+    for key in ("delay_ns", "drive_kohm", "edge_ps", "edge_kohm"):
+        value = need(estimate, key, "[estimate]")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CellError(f"{path}: [estimate] {key} must be a positive number")
+        figures[key] = float(value)
     return Cell(name, data.get("footprint", ""), inputs, outputs, load_index, pins, arcs,
-                start, steps, float(need(estimate, "delay_ns", "[estimate]")),
-                float(need(estimate, "drive_kohm", "[estimate]")), data.get("latch", {}),
-                data.get("ring", {}), path, refine)
+                start, steps, figures["delay_ns"], figures["drive_kohm"], figures["edge_ps"],
+                figures["edge_kohm"], data.get("latch", {}), data.get("ring", {}), path, refine)
 
 
 def read_set(path, folder=None):

@@ -19,6 +19,10 @@ class Parser(argparse.ArgumentParser):
         sys.stderr.write(f"fanos: {message}\n")
         sys.exit(2)
 
+    def options(self):
+        return [name for action in self._actions for name in action.option_strings
+                if name.startswith("--")]
+
 
 def count(text):
     try:
@@ -59,7 +63,7 @@ def parser(corner_names):
     lib = commands.add_parser("lib", help="Liberty with nominal NLDM and LVF tables")
     common(lib)
     lib.add_argument("-o", "--output", default="build/", metavar="FOLDER")
-    return top
+    return top, {"sens": sens, "mc": mc, "ro": ro, "compare": compare, "lib": lib}
 
 
 def main(argv=None):
@@ -67,7 +71,12 @@ def main(argv=None):
     command = "fanos " + " ".join(shlex.quote(word) for word in argv)
     try:
         table = corners.load("corners.toml")
-        arguments = parser(list(table.corners)).parse_args(argv)
+        top, subcommands = parser(list(table.corners))
+        arguments, unknown = top.parse_known_args(argv)
+        if unknown:
+            accepted = ", ".join(subcommands[arguments.command].options())
+            top.error(f"unknown option {' '.join(unknown)} for {arguments.command}: "
+                      f"accepted {accepted}")
         if arguments.command in ("ro", "compare"):
             sys.stderr.write(f"fanos {arguments.command}: not built yet "
                              f"(listed in signoff/pending)\n")

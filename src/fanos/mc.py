@@ -4,7 +4,7 @@
 
 import csv
 import io
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -20,26 +20,9 @@ class MonteCarloError(RuntimeError):
 
 
 @dataclass
-class SampleTask:
-    cell:       cells.Cell
-    corner:     object
-    thresholds: object
-    row:        int
-    column:     int
-    netlist:    Path
-    subckt:     object
-    output:     Path
-    sample:     int
-    shifts:     dict
-    key:        str
-
-    @property
-    def slew(self):
-        return cells.TRANSITION_INDEX[self.row]
-
-    @property
-    def load(self):
-        return self.cell.load_index[self.column]
+class SampleTask(tables.BasePointTask):
+    sample:  int  = -1
+    shifts:  dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -76,6 +59,7 @@ def sample_point(folder, task):
     figures = {f"{arc}/{edge}/{quantity}": getattr(e, quantity)
                for (arc, edge), e in edges.items() for quantity in ("delay", "transition")}
     result = {"sample": task.sample, "key": task.key, "retried": run.retried,
+              "refined": run.refined,
               "core_seconds": tables.core_seconds(started), "figures": figures}
     tables.write_atomic(task.output, result)
     return result
@@ -106,7 +90,7 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
         shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
         task = SampleTask(cell, corner, thresholds, row, column, path, subckt, output, sample,
-                          shifts, "")
+                          shifts)
         load = cell.load_index[column] * 1e-12
         deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
         task.key = sample_key(base, task, deck)

@@ -41,7 +41,7 @@ def emit(lines, path):
 
 def sens_report(summary, corner, command):
     row, column = cells.REFERENCE_POINT
-    lines = [f"# {command}",
+    lines = [f"# {command}; commit {library.commit()}",
              f"Method 1 sensitivities of {summary['cell']} at {corner.note}.",
              rtn.MODEL_STATEMENT,
              f"Reference point ({row + 1},{column + 1}); h = {summary['step'] * 1e3:g} mV.",
@@ -86,7 +86,7 @@ def run_sens(arguments, names, corner, table, command):
 # ----------------------------------------------------------------------------
 
 def mc_report(cell, corner, command, rows, stale, samples, seed):
-    lines = [f"# {command}",
+    lines = [f"# {command}; commit {library.commit()}",
              f"Method 2 against method 1 for {cell} at {corner.note}, {samples} samples, "
              f"seed {seed}.",
              rtn.MODEL_STATEMENT]

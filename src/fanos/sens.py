@@ -30,25 +30,8 @@ class SensError(RuntimeError):
 
 
 @dataclass
-class SensTask:
-    cell:       cells.Cell
-    corner:     object
-    thresholds: object
-    row:        int
-    column:     int
-    netlist:    Path
-    subckt:     object
-    output:     Path
-    shifts:     tuple = ()
-    key:        str = ""
-
-    @property
-    def slew(self):
-        return cells.TRANSITION_INDEX[self.row]
-
-    @property
-    def load(self):
-        return self.cell.load_index[self.column]
+class SensTask(tables.BasePointTask):
+    shifts:  tuple = ()
 
     @property
     def label(self):
@@ -103,7 +86,7 @@ def sensitivity_point(folder, task):
 
     result = {"key": task.key, "row": task.row, "column": task.column, "step": STEP,
               "tmax": plan.tmax,
-              "stop": plan.stop, "retried": run.retried,
+              "stop": plan.stop, "retried": run.retried, "refined": run.refined,
               "core_seconds": tables.core_seconds(started), "transistors": names,
               "nominal": nominal, "k": k}
     if task.shifts:

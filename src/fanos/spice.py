@@ -93,6 +93,7 @@ class Run:
     raw:     Path
     log:     Path
     retried: bool = False
+    refined: bool = False
 
 
 def run_ngspice(folder, name, deck_text, timeout_points=None):

@@ -5,7 +5,7 @@
 import hashlib
 import json
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +29,8 @@ def extracted_path(cell_name):
 
 @dataclass
 class PointTask:
+    """One index point of a nominal table; row and column count in the
+    cell's own, possibly refined, index."""
     cell:       cells.Cell
     corner:     object
     thresholds: object
@@ -37,7 +39,7 @@ class PointTask:
     netlist:    Path
     subckt:     object
     output:     Path
-    key:        str = ""
+    key:        str = field(default="", kw_only=True)
 
     @property
     def slew(self):
@@ -50,6 +52,20 @@ class PointTask:
     @property
     def label(self):
         return f"{self.cell.name} {self.corner.name} point ({self.row + 1},{self.column + 1})"
+
+
+@dataclass
+class BasePointTask(PointTask):
+    """A point of the common 7 x 7 index, which the sigma index and the
+    reference point are drawn from."""
+
+    @property
+    def slew(self):
+        return cells.TRANSITION_INDEX[self.row]
+
+    @property
+    def load(self):
+        return self.cell.load_index[self.column]
 
 
 # ----------------------------------------------------------------------------
@@ -74,6 +90,7 @@ def run_point(folder, task, variants=None, name="point"):
                                   variants, [task.netlist], f"{name}.raw", scale)
 
         run, plot = spice.simulate(folder, name, make, plan.stop, vectors)
+        run.refined = attempt > 0
         edges = transient.measure_edges(plot, plan, cell, 0, corner.vdd, task.thresholds)
         fastest = transient.fastest_edge(edges.values(), task.thresholds, plan.ramp)
         needed = fastest / transient.STEPS_AN_EDGE
@@ -89,7 +106,8 @@ def nominal_point(folder, task):
     edges = transient.measure_edges(plot, plan, task.cell, 0, task.corner.vdd, task.thresholds)
     result = {"key": task.key, "row": task.row, "column": task.column, "tmax": plan.tmax,
               "stop": plan.stop,
-              "retried": run.retried, "core_seconds": core_seconds(started),
+              "retried": run.retried, "refined": run.refined,
+              "core_seconds": core_seconds(started),
               "edges": {f"{arc}/{edge}": {"delay": e.delay, "transition": e.transition}
                         for (arc, edge), e in edges.items()}}
     if (task.slew, task.load) == task.cell.reference:

@@ -63,11 +63,14 @@ def ramp_time(slew, thresholds):
 def plan(cell, slew, load, vdd, thresholds, tmax=None):
     """Segment times for one index point. slew in s (the Liberty value),
     load in F. Each segment covers settling, the ramp, the expected delay
-    and three expected output edges."""
+    and three expected output edges. The maximum step comes from the
+    fastest edge the cell can give at this load, a lower bound, so that a
+    second run at a finer step is rarely needed."""
     ramp = ramp_time(slew, thresholds)
     rc = cell.drive_kohm * 1e3 * load
     delay = cell.delay_ns * 1e-9 + 0.5 * ramp + 0.7 * rc
     out_edge = 50e-12 + 2.5 * rc
+    fastest_out = cell.edge_ps * 1e-12 + cell.edge_kohm * 1e3 * load
 
     levels = {pin: cell.start[pin] for pin in cell.inputs}
     points = {pin: [(0.0, levels[pin] * vdd)] for pin in cell.inputs}
@@ -90,7 +93,7 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
         time = stop
 
     if tmax is None:
-        tmax = min(ramp, out_edge) / STEPS_AN_EDGE
+        tmax = min(ramp, fastest_out) / STEPS_AN_EDGE
     # The stop time is rounded up to a whole picosecond so that the deck
     # prints it exactly and the completion check compares like with like.
     # A sum of segment times may land a rounding error above a whole

@@ -32,3 +32,5 @@ steps = [
 [estimate]
 delay_ns   = 0.3
 drive_kohm = 
+edge_ps    = 40.0
+edge_kohm  = 8.5

@@ -31,3 +31,5 @@ steps = [
 [estimate]
 delay_ns   = 0.3
 drive_kohm = 10.0
+edge_ps    = 40.0
+edge_kohm  = 8.5

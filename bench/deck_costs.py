@@ -79,6 +79,8 @@ def main(argv=None):
     print(f"{'model load over transient, Monte Carlo deck':44} "
           f"{load_s / max(sample_s - load_s, 1e-9):9.3f}")
     print(f"{'sensitivity deck over Monte Carlo deck':44} {sensitivity_s / sample_s:9.2f}")
+    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    print(f"{'largest ngspice run, resident (MB)':44} {peak:9.0f}")
     return 0
 
 

@@ -96,7 +96,7 @@ class Run:
     refined: bool = False
 
 
-def run_ngspice(folder, name, deck_text, timeout_points=None):
+def run_ngspice(folder, name, deck_text):
     """Writes the deck into folder and runs ngspice -b on it. Raises
     SpiceError on a non-zero exit or on an error line in the log."""
     folder = Path(folder)

@@ -52,7 +52,40 @@ CI_TIME_PLACEHOLDER
 
 ## 6. Results
 
-RESULTS_PLACEHOLDER
+The figures below come from the runs named with each table. The reports and per-sample tables that hold them are committed under reports/, each with its command and commit in its first line.
+
+### 6.1 Nominal tables against the kit
+
+`signoff run signoff/fanos.toml` reports the median error of the cold40 delays and slews against the kit's ss_n40C_1v60 tables as 8.44%, inside the 10% bound for extracted netlists. Per cell, from the same run's reference table, dlxtn_1 lies at a median of 7.3% and inv_1 at 13.9%. The inv_1 rise is the outlier, and its cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF the kit table gives a rise delay of 3783 ps, the extracted netlist 4967 ps, and the kit's own plain netlist on the same device models 4700 ps. Most of the gap therefore lies between the kit's table and the device models, not in the extraction.
+
+### 6.2 dlxtn_1 at hot125
+
+The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` (reports/hot125). Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
+
+| Arc and edge | Nominal (ps) | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Sigma error |
+|---|---|---|---|---|---|---|
+| D to Q fall | 551.74 | 7.221 | 1.874 | 6.986 | 1.790 | 4.6% |
+| D to Q rise | 716.91 | 8.291 | 2.226 | 8.510 | 2.279 | -2.3% |
+| GATE_N to Q fall | 622.36 | 7.688 | 2.334 | 7.483 | 2.236 | 4.4% |
+| GATE_N to Q rise | 854.79 | 8.680 | 2.197 | 8.877 | 2.253 | -2.5% |
+
+Both arcs pass the Monte Carlo comparison. The GATE_N to Q tables carry LVF in lib/hot125. The D to Q tables do not, because the rise-delay sigma interpolated from the 4 x 4 sigma index misses the sigma computed at the reference point (2.458 against 2.226 ps, 10.4% against a bound of 5% or 0.1 ps).
+
+### 6.3 Deck costs
+
+`python bench/deck_costs.py` (reports/deck_costs.txt) runs the reference-point decks of dlxtn_1 at hot125 three times on one core each and reports medians. The table below gives its figures.
+
+| Figure | Value |
+|---|---|
+| Model load and operating point | 0.36 core-s |
+| Monte Carlo deck, one instance | 1.58 core-s |
+| Sensitivity deck, 19 instances | 33.44 core-s |
+| Model load over transient, Monte Carlo deck | 0.29 |
+| Sensitivity deck over Monte Carlo deck | 21.2 |
+| Largest ngspice run, resident | 292 MB |
+
+The sensitivity deck holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 292 MB, above the plan's 200 MB a worker; the row check:worker_memory lists it.
+
 
 ## 7. Open items
 

@@ -43,13 +43,13 @@ test: extract
 # Carlo of dlxtn_1 and inv_1 at hot125
 # ----------------------------------------------------------------------------
 
-# The costliest sensitivity points of dlxtn_1, those whose maximum step is
-# small over a long window, are read from the committed study rather than
-# simulated, which keeps CI inside its time. fanos sens runs again any of
+# The two costliest sensitivity points of dlxtn_1, whose maximum step is
+# small over a window of about 100 ns, are read from the committed study
+# rather than simulated, which keeps CI inside its time. fanos sens runs again any of
 # them whose key no longer matches.
 SHRUNK       := reports/data/sens/hot125
 SHRUNK_CELL  := sky130_fd_sc_hd__dlxtn_1
-SHRUNK_POINT := 0_0 0_2 0_4 0_6 2_0 2_6 4_0 6_0 6_2
+SHRUNK_POINT := 0_6 6_0
 
 sample: extract
 	$(FANOS) lib --corner cold40 -o build/ $(JOBS)

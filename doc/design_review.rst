@@ -99,8 +99,9 @@ project's own terms.
    * - R14
      - A deck keeping every vector grows past a gigabyte. Decks save only
        the measured vectors and destroy each result after writing it.
-     - src/fanos/decks/arcs.sp; peak memory of a sensitivity deck in the
-       README.
+     - src/fanos/decks/arcs.sp. A 19-instance sensitivity deck still peaks
+       at 292 MB, held by the kit's model cards in each instance rather
+       than by waveforms (bench/deck_costs.py, check:worker_memory).
 
 3. Second review
 ================

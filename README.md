@@ -12,7 +12,7 @@ Every figure comes from fanos's own ngspice runs on the kit layout with RC extra
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
 | 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, equation 3 and the counter ratio | not built yet |
 
-Each transistor's threshold shift is applied to the kit's inner BSIM4 device through its delvto, added to the kit's own value. The plan's series gate source was measured against delvto and differs by up to 3% in drain current, so it stays only as a listed miss (section 6).
+Each transistor's threshold shift is applied to the kit's inner BSIM4 device through its delvto, added to the kit's own value. The plan's series gate source was measured against delvto and differs by up to 3% in drain current, so it stays only as a listed miss (check:shift_source_delvto in signoff/pending).
 
 ## 2. Shift model
 
@@ -46,7 +46,7 @@ The default cell set is sets/powertrain.txt. The corners are cold40, hot100, hot
 
 `make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), checks the built libraries with OpenSTA and Yosys, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
-The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125, sensitivities over the sigma index at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. Nine of the sixteen sigma-index points of dlxtn_1, those whose maximum step is small over a long window, cost SHRUNK_COST core-minutes and are read from the committed study in reports/data rather than simulated. The row ci:sample_shrink in signoff/pending records this.
+The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125, sensitivities over the sigma index at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. Two of the sixteen sigma-index points of dlxtn_1, whose maximum step is small over a window of about 100 ns, cost 27 of the 59 core-minutes of the study's sensitivity runs (the point files record their core-seconds) and are read from the committed study in reports/data rather than simulated. The row ci:sample_shrink in signoff/pending records this.
 
 CI_TIME_PLACEHOLDER
 
@@ -77,11 +77,11 @@ Both arcs pass the Monte Carlo comparison. The GATE_N to Q tables carry LVF in l
 
 | Figure | Value |
 |---|---|
-| Model load and operating point | 0.36 core-s |
-| Monte Carlo deck, one instance | 1.58 core-s |
-| Sensitivity deck, 19 instances | 33.44 core-s |
-| Model load over transient, Monte Carlo deck | 0.29 |
-| Sensitivity deck over Monte Carlo deck | 21.2 |
+| Model load and operating point | 0.42 core-s |
+| Monte Carlo deck, one instance | 1.95 core-s |
+| Sensitivity deck, 19 instances | 38.40 core-s |
+| Model load over transient, Monte Carlo deck | 0.27 |
+| Sensitivity deck over Monte Carlo deck | 19.7 |
 | Largest ngspice run, resident | 292 MB |
 
 The sensitivity deck holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 292 MB, above the plan's 200 MB a worker; the row check:worker_memory lists it.

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from fanos import cells, corners, netlist, sens, spice, tables, transient
+from fanos import cells, corners, netlist, rtn, sens, spice, tables, transient
 from fanos.sens import SensError
 
 INV    = "sky130_fd_sc_hd__inv_1"
@@ -395,3 +395,30 @@ def test_k_at_h_and_2h_on_the_driving_transistors(reference_point):
         k_double = reference_point["shifted"][label][shifts.index(name)] / (2 * STEP)
         print(f"{label} {name}: k(h) {k_step / PS_MV:.5f}, k(2h) {k_double / PS_MV:.5f} ps/mV")
         assert sens.curvature_holds(k_step, k_double), (label, k_step, k_double)
+
+
+# ----------------------------------------------------------------------------
+# Exact skewness of a void fit
+# ----------------------------------------------------------------------------
+
+def test_exact_skewness_of_one_term_is_the_lognormal_skewness():
+    assert sens.exact_skewness([2e-9], [2.2], [0.5]) == pytest.approx(
+        rtn.lognormal_skewness(0.5), rel=1e-12)
+    assert sens.exact_skewness([-2e-9], [2.2], [0.5]) == pytest.approx(
+        -rtn.lognormal_skewness(0.5), rel=1e-12)
+
+
+def test_exact_skewness_of_mixed_signs_against_a_sample():
+    k = np.array([3e-10, -1.2e-10, 0.8e-10])
+    mu = np.array([2.2, 1.1, 2.2])
+    s = np.array([0.51, 0.45, 0.6])
+    generator = np.random.Generator(np.random.PCG64(20815))
+    shifts = 1e-3 * np.exp(mu + s * generator.standard_normal((2_000_000, 3)))
+    total = shifts @ k
+    centred = total - total.mean()
+    sample = np.mean(centred ** 3) / np.std(total) ** 3
+    assert sens.exact_skewness(k, mu, s) == pytest.approx(sample, rel=0.05)
+
+
+def test_exact_skewness_with_no_spread_is_zero():
+    assert sens.exact_skewness([0.0, 0.0], [2.2, 1.1], [0.5, 0.5]) == 0.0

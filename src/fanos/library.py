@@ -91,6 +91,16 @@ def verdict(build, corner, cell):
     return json.loads(path.read_text())
 
 
+def check_current(found, summary, cell):
+    """The Monte Carlo verdict must have judged the sensitivity figures now
+    on disk, not those of an earlier run."""
+    for label, row in found["rows"].items():
+        now = summary["reference"].get(label, {}).get("std")
+        if now is None or abs(row["linear_sigma"] - now) > 1e-6 * max(abs(now), 1e-15):
+            raise LibraryError(f"{cell.name}: the Monte Carlo verdict predates the sensitivity "
+                               f"run ({label}); run fanos mc again")
+
+
 # ----------------------------------------------------------------------------
 # Results and files
 # ----------------------------------------------------------------------------
@@ -110,6 +120,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
         notes.append(f"{cell.name} {corner.name}: no LVF, no Monte Carlo comparison (fanos mc)")
     else:
         summary = json.loads(summary_path.read_text())
+        check_current(found, summary, cell)
         lvf = lvf_tables(cell, summary, found["arcs"])
         for arc, held in found["arcs"].items():
             if not held:

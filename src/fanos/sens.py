@@ -67,7 +67,6 @@ def sensitivity_point(folder, task):
     variant is an instance of one deck, so all share one time grid."""
     started = tables.core_clock()
     names = [t.name for t in task.subckt.transistors]
-    load = task.cell.load_index[task.column] * 1e-12
     variants = deck_variants(task)
     plan, plot, run = tables.run_point(folder, task, variants, name="sens")
     edges = [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,

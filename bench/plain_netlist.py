@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from fanos import cells, corners, library, netlist, tables, transient
+from fanos import cells, corners, library, netlist, tables
 
 POINTS = ((3, 3), (3, 6), (0, 5))
 
@@ -53,8 +53,7 @@ def main(argv=None):
             for row, column in POINTS:
                 task = tables.BasePointTask(cell, corner, thresholds, row, column, path, subckt,
                                             None)
-                plan, plot, _ = tables.run_point(Path(scratch) / "run", task)
-                edges = transient.measure_edges(plot, plan, cell, 0, corner.vdd, thresholds)
+                _, _, _, edges = tables.run_point(Path(scratch) / "run", task)
                 for (arc, edge), figures in sorted(edges.items()):
                     print(f"{label:10} {task.slew:9.4g} {task.load:9.4g} {edge:>5} "
                           f"{figures.delay * 1e12:9.1f} {figures.transition * 1e12:10.1f}")

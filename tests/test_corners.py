@@ -2,13 +2,14 @@
 # test_corners.py    corner table and kit header matcher tests
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from fanos import corners
+from fanos import corners, liberty
 from fanos.corners import CornerError, HEADER_KEYS
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -305,17 +306,14 @@ def test_corners_in_file_order(kit):
     assert table.get("hot125").kit == ""
 
 
-@pytest.mark.parametrize("name, temp", [("hot125", 125.0), ("hot150", 150.0)])
-def test_operating_conditions_from_corner(kit, name, temp):
-    table = load_case("corners.toml")
-    header = table.library_header(name)
-    conditions = header.operating_conditions
-    assert (conditions.name, conditions.process, conditions.voltage,
-            conditions.temperature) == (name, 1.0, 1.6, temp)
-    assert header.default_operating_conditions == name
-    assert (header.nom_process, header.nom_voltage, header.nom_temperature) \
-        == (1.0, 1.6, temp)
-    assert header.attributes == table.header
+def written_header(table, corner):
+    """The library header that the Liberty writer gives for this corner,
+    from the example results of the writer's own tests."""
+    results = json.loads((ROOT / "tests" / "cases" / "liberty" / "hot125" /
+                          "sky130_fd_sc_hd__inv_1.json").read_text())
+    results["corner"] = corner.name
+    text = liberty.write_cell(results, table.header, corner)
+    return text[:text.index("cell (")]
 
 
 def test_nom_temperature_ignores_the_kit_file(kit):
@@ -328,11 +326,12 @@ def test_nom_temperature_ignores_the_kit_file(kit):
     table = load_case("swapped.toml")
     for name in ("hot100", "hot125", "hot150"):
         corner = table.get(name)
-        header = table.library_header(corner)
-        assert header.nom_temperature == corner.temp
-        assert header.operating_conditions.temperature == corner.temp
-        assert header.default_operating_conditions == name
-    assert table.library_header("hot125").nom_temperature != 100
+        header = written_header(table, corner)
+        assert f"nom_temperature : {corner.temp:.1f};" in header
+        assert f"temperature : {corner.temp:.1f};" in header.split("operating_conditions")[1]
+        assert f'default_operating_conditions : "{name}";' in header
+        assert "ss_100C_1v60" not in header
+    assert "nom_temperature : 100.0;" not in written_header(table, table.get("hot125"))
 
 
 def test_hot150_labelled_model_extrapolation(kit):
@@ -340,13 +339,13 @@ def test_hot150_labelled_model_extrapolation(kit):
     hot150 = table.get("hot150")
     assert hot150.extrapolated
     assert "model extrapolation" in hot150.note
-    assert "model extrapolation" in table.library_header("hot150").comment
+    assert "model extrapolation" in written_header(table, hot150)
     assert "150 C" in hot150.note
     for name in ("cold40", "hot100", "hot125"):
         corner = table.get(name)
         assert not corner.extrapolated
         assert "extrapolation" not in corner.note
-        assert name in table.library_header(name).comment
+        assert "extrapolation" not in written_header(table, corner)
     assert "automotive grade 1" in table.get("hot125").note
 
 
@@ -355,7 +354,6 @@ def test_unknown_corner_lists_accepted(kit):
     message = one_line_error(lambda: table.get("warm"))
     assert message == ("unknown corner 'warm': accepted cold40, hot100, "
                        "hot125, hot150")
-    one_line_error(lambda: table.library_header("warm"), "warm", "hot150")
 
 
 def test_unknown_unit_key_fails(kit):

@@ -52,7 +52,9 @@ def test_verdict_of_an_earlier_sensitivity_run_is_refused():
     cell = cells.load(LATCH)
     found = {"rows": {label: {"linear_sigma": 2e-12} for label in LABELS}}
     library.check_current(found, summary(), cell)
-    found["rows"]["D_Q/rise/delay"]["linear_sigma"] = 2.1e-12
+    found["rows"]["D_Q/rise/delay"]["linear_sigma"] = 2e-12 * (1 + 0.9e-6)
+    library.check_current(found, summary(), cell)
+    found["rows"]["D_Q/rise/delay"]["linear_sigma"] = 2e-12 * (1 + 1.1e-6)
     with pytest.raises(library.LibraryError, match="predates the sensitivity run"):
         library.check_current(found, summary(), cell)
 
@@ -61,3 +63,10 @@ def test_area_comes_from_the_kit_lef():
     assert library.area_um2("sky130_fd_sc_hd__inv_1") == pytest.approx(1.38 * 2.72, rel=1e-9)
     with pytest.raises(library.LibraryError, match="nokit"):
         library.area_um2("sky130_fd_sc_hd__nokit_1")
+
+
+def test_verdict_missing_a_figure_of_the_summary_is_refused():
+    cell = cells.load(LATCH)
+    found = {"rows": {"D_Q/rise/nokit": {"linear_sigma": 2e-12}}}
+    with pytest.raises(library.LibraryError, match="D_Q/rise/nokit"):
+        library.check_current(found, summary(), cell)

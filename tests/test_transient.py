@@ -286,7 +286,7 @@ def test_halving_the_step_moves_no_latch_delay_past_the_bound(tmp_path):
     task = tables.PointTask(cell, corner, thresholds, row, column, path, subckt,
                             tmp_path / "point.json")
 
-    plan, plot, run = tables.run_point(tmp_path / "full", task)
+    plan, plot, run, _ = tables.run_point(tmp_path / "full", task)
     assert not run.retried
     full = transient.measure_edges(plot, plan, cell, 0, corner.vdd, thresholds)
 

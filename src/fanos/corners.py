@@ -242,25 +242,6 @@ class Thresholds:
     slew_derate:     float
 
 
-@dataclass(frozen=True)
-class OperatingConditions:
-    name:        str
-    process:     float
-    voltage:     float
-    temperature: float
-
-
-@dataclass(frozen=True)
-class LibraryHeader:
-    comment:                      str
-    attributes:                   dict
-    operating_conditions:         OperatingConditions
-    default_operating_conditions: str
-    nom_process:                  float
-    nom_voltage:                  float
-    nom_temperature:              float
-
-
 class CornerTable:
 
     def __init__(self, corners, header, header_files):
@@ -300,24 +281,6 @@ class CornerTable:
                               f"{', '.join(UNIT_KEYS)}, capacitive_load_unit")
         match = _unit_match(key, self.header[key])
         return float(match.group(1)) * PREFIXES[match.group(2)]
-
-    def library_header(self, corner):
-        corner = self.get(corner)
-        conditions = OperatingConditions(
-            name        = corner.name,
-            process     = PROCESS_FACTOR,
-            voltage     = corner.vdd,
-            temperature = corner.temp,
-        )
-        return LibraryHeader(
-            comment                      = corner.note,
-            attributes                   = dict(self.header),
-            operating_conditions         = conditions,
-            default_operating_conditions = corner.name,
-            nom_process                  = PROCESS_FACTOR,
-            nom_voltage                  = corner.vdd,
-            nom_temperature              = corner.temp,
-        )
 
 
 # ----------------------------------------------------------------------------

@@ -74,7 +74,7 @@ def _corner_number(corner, key):
 
 
 def _header_keys(header):
-    attributes = getattr(header, "attributes", header)
+    attributes = header
     if not isinstance(attributes, dict):
         raise LibertyError("library header is not a table of header keys")
     missing = [key for key in HEADER_KEYS if key not in attributes]

@@ -148,7 +148,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
 
 def write(cell_names, corner, table, build, output, command, workers=None):
     thresholds = table.thresholds()
-    header = table.library_header(corner)
+    header = table.header
     written, notes, gathered = [], [], []
     for name in cell_names:
         cell = cells.load(name)

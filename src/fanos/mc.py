@@ -53,9 +53,8 @@ def sample_key(base, task, deck_text):
 def sample_point(folder, task):
     started = tables.core_clock()
     load = task.cell.load_index[task.column] * 1e-12
-    plan, plot, run = tables.run_point(folder, task, [transient.Variant(load, task.shifts)],
-                                       name="sample")
-    edges = transient.measure_edges(plot, plan, task.cell, 0, task.corner.vdd, task.thresholds)
+    _, _, run, edges = tables.run_point(folder, task, [transient.Variant(load, task.shifts)],
+                                        name="sample")
     figures = {f"{arc}/{edge}/{quantity}": getattr(e, quantity)
                for (arc, edge), e in edges.items() for quantity in ("delay", "transition")}
     result = {"sample": task.sample, "key": task.key, "retried": run.retried,

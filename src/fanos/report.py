@@ -25,6 +25,21 @@ def lvf_key(corner, cell, arc):
     return f"lvf:{corner.name}:{cell}:{arc}"
 
 
+def unlisted_misses(passed, corner, cell, listed):
+    """Arcs that missed the Monte Carlo comparison and stand on no row of
+    the pending list, as their keys."""
+    return [lvf_key(corner, cell, arc) for arc, held in sorted(passed.items())
+            if not held and lvf_key(corner, cell, arc) not in listed]
+
+
+# An accuracy gate never stands on the list: these keys fail CI
+ACCURACY_KEYS = ("gate:", "fanos:reference", "fanos:arcs")
+
+
+def accuracy_rows(path=PENDING):
+    return sorted(key for key in pending_keys(path) if key.startswith(ACCURACY_KEYS))
+
+
 def ps(value):
     return f"{value * 1e12:9.3f}"
 
@@ -129,8 +144,7 @@ def run_mc(arguments, names, corner, table, command):
                                                       "seed": arguments.seed})
         emit(mc_report(cell.name, corner, command, compared, stale, arguments.samples,
                        arguments.seed), folder / "report.txt")
-        unlisted += [lvf_key(corner, cell.name, arc) for arc, held in passed.items()
-                     if not held and lvf_key(corner, cell.name, arc) not in listed]
+        unlisted += unlisted_misses(passed, corner, cell.name, listed)
     if unlisted:
         print(f"fanos mc: sensitivity sigma misses Monte Carlo on {', '.join(unlisted)}, "
               f"which signoff/pending does not list")

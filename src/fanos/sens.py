@@ -68,9 +68,10 @@ def sensitivity_point(folder, task):
     started = tables.core_clock()
     names = [t.name for t in task.subckt.transistors]
     variants = deck_variants(task)
-    plan, plot, run = tables.run_point(folder, task, variants, name="sens")
-    edges = [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,
-                                     task.thresholds) for number in range(len(variants))]
+    plan, plot, run, first = tables.run_point(folder, task, variants, name="sens")
+    edges = [first] + [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,
+                                               task.thresholds)
+                       for number in range(1, len(variants))]
 
     nominal, k, extra = {}, {}, {}
     for (arc, edge), figures in edges[0].items():
@@ -213,7 +214,7 @@ def run(cell, corner, thresholds, root, workers=None):
              label=f"{cell.name} {corner.name} sensitivities")
 
     reference = folder / "points" / "reference.json"
-    strongest, _ = strongest_transistor(folder, subckt)
+    strongest = strongest_transistor(folder, subckt)
     row, column = cells.REFERENCE_POINT
     task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
                     ((strongest, 2 * STEP),))
@@ -225,19 +226,19 @@ def run(cell, corner, thresholds, root, workers=None):
 
 def strongest_transistor(folder, subckt):
     """The transistor with the largest delay k on any arc at the sigma
-    point nearest the reference point, and that arc's label."""
+    point nearest the reference point."""
     row, column = cells.SIGMA_POINTS[1], cells.SIGMA_POINTS[1]
     result = json.loads((folder / "points" / f"{row}_{column}.json").read_text())
-    best, name, chosen = -1.0, None, None
+    best, name = -1.0, None
     for label, k in sorted(result["k"].items()):
         if not label.endswith("/delay"):
             continue
         index = int(np.argmax(np.abs(k)))
         if abs(k[index]) > best:
-            best, name, chosen = abs(k[index]), result["transistors"][index], label
+            best, name = abs(k[index]), result["transistors"][index]
     if name is None:
         raise SensError("no delay sensitivity to choose the strongest transistor from")
-    return name, chosen
+    return name
 
 
 def summarise(cell, corner, subckt, folder):

@@ -73,9 +73,10 @@ class BasePointTask(PointTask):
 # ----------------------------------------------------------------------------
 
 def run_point(folder, task, variants=None, name="point"):
-    """Simulates one index point and returns (plan, plot, run). A point
-    whose fastest measured edge needs a finer step than the plan gave is
-    run again once at that step."""
+    """Simulates one index point and returns (plan, plot, run, edges), the
+    edges being those of the first instance. A point whose fastest
+    measured edge needs a finer step than the plan gave is run again once
+    at that step."""
     cell, corner = task.cell, task.corner
     slew = task.slew * 1e-9
     load = task.load * 1e-12
@@ -97,13 +98,12 @@ def run_point(folder, task, variants=None, name="point"):
         if plan.tmax <= needed * 1.0001 or attempt == 1:
             break
         plan = transient.plan(cell, slew, load, corner.vdd, task.thresholds, tmax=needed)
-    return plan, plot, run
+    return plan, plot, run, edges
 
 
 def nominal_point(folder, task):
     started = core_clock()
-    plan, plot, run = run_point(folder, task)
-    edges = transient.measure_edges(plot, plan, task.cell, 0, task.corner.vdd, task.thresholds)
+    plan, plot, run, edges = run_point(folder, task)
     result = {"key": task.key, "row": task.row, "column": task.column, "tmax": plan.tmax,
               "stop": plan.stop,
               "retried": run.retried, "refined": run.refined,

@@ -64,9 +64,12 @@ sample: extract
 # ----------------------------------------------------------------------------
 
 commit-samples:
-	mkdir -p lib/cold40 lib/hot125
+	rm -f lib/cold40/*.lib lib/hot100/*.lib lib/hot125/*.lib
+	mkdir -p lib/cold40 lib/hot100 lib/hot125
 	cp build/lib/cold40/*.lib lib/cold40/
+	cp build/lib/hot100/*.lib lib/hot100/
 	cp build/lib/hot125/*.lib lib/hot125/
+	rm -rf $(SHRUNK)/$(SHRUNK_CELL)/points
 	mkdir -p $(SHRUNK)/$(SHRUNK_CELL)/points
 	for point in $(SHRUNK_POINT); do \
 	  cp build/sens/hot125/$(SHRUNK_CELL)/points/$$point.json $(SHRUNK)/$(SHRUNK_CELL)/points/; \

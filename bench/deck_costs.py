@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from fanos import cells, corners, library, netlist, spice, tables, transient
+from fanos import cells, corners, library, netlist, sens, spice, tables, transient
 
 
 def child_seconds():
@@ -44,10 +44,9 @@ def main(argv=None):
     cell = cells.load(arguments.cell)
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
-    row, column = cells.REFERENCE_POINT
-    load = cell.load_index[column] * 1e-12
-    task = tables.BasePointTask(cell, corner, table.thresholds(), row, column, path, subckt,
-                                None)
+    row, column = cell.reference_position
+    task = sens.SensTask(cell, corner, table.thresholds(), row, column, path, subckt, None)
+    load = task.load * 1e-12
     names = [t.name for t in subckt.transistors]
     sensitivity = [transient.Variant(load)] + [transient.Variant(load, {n: 0.01}) for n in names]
     sample = [transient.Variant(load, {n: 0.01 for n in names})]

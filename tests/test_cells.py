@@ -338,3 +338,114 @@ def test_estimate_without_its_edge_bound_is_refused():
         del data["estimate"]["edge_kohm"]
     with pytest.raises(CellError, match="'edge_kohm' missing from \\[estimate\\]"):
         parse_edited(edit)
+
+
+# ----------------------------------------------------------------------------
+# Sigma index and left-out corners
+# ----------------------------------------------------------------------------
+
+def test_sigma_index_defaults_to_the_plan():
+    cell = cells.load("inverter", CASES)
+    assert cell.sigma.slews == cell.sigma.loads == (0, 2, 4, 6)
+    assert cell.sigma_slews == (0.01, cells.TRANSITION_INDEX[2], cells.TRANSITION_INDEX[4], 5.0)
+    assert cell.unseen_points() == [cell.reference,
+                                    (cells.TRANSITION_INDEX[5], cell.load_index[5])]
+
+
+def test_unseen_point_between_index_points_lies_evenly_in_log():
+    def edit(data):
+        data["sigma"] = {"slews": [0, 2, 3, 4, 5, 6], "loads": [0, 2, 3, 4, 5, 6],
+                         "unseen": [[5.5, 5.5], [1, 1]]}
+    cell = parse_edited(edit)
+    slew, load = cell.unseen_points()[0]
+    assert slew == pytest.approx((cells.TRANSITION_INDEX[5] * 5.0) ** 0.5, rel=1e-6)
+    assert load == pytest.approx((cell.load_index[5] * cell.load_index[6]) ** 0.5, rel=1e-6)
+    assert len(cell.unseen_points()) == 2
+
+
+@pytest.mark.parametrize("sigma, message", [
+    ({"slews": [0, 2, 4]},                       "slews must be increasing whole positions"),
+    ({"loads": [0, 4, 2, 6]},                    "loads must be increasing whole positions"),
+    ({"loads": [0, 2.5, 6]},                     "loads must be increasing whole positions"),
+    ({"unseen": [[5, 6]]},                       "is not two positions inside the index"),
+    ({"unseen": [[0, 5]]},                       "is not two positions inside the index"),
+    ({"unseen": [[4, 4]]},                       "lies on the sigma index"),
+    ({"unseen": [[1, 1]]},                       "needs an unseen point in the last interval"),
+    ({"unseen": [[3.9, 4.1]]},                   "needs an unseen point in the last interval"),
+    ({"slews": [0, 2, 3, 4, 6], "loads": [0, 2, 3, 4, 6], "unseen": [[5, 5]]},
+     "needs at least two unseen points"),
+    ({"unseen": [[4.1, 3.9]]},                   "needs an unseen point in the last interval"),
+    ({"unseen": "5 5"},                          "unseen must be a list of points"),
+    ({"unseen": 5},                              "unseen must be a list of points"),
+    ({"unseen": [[5, 5], [5, 5]]},               "names an unseen point twice"),
+    ({"unseen": [[5, 5], [3, 3]]},               "names an unseen point twice"),
+    ({"steps": [0, 6]},                          "unknown keys steps"),
+])
+def test_bad_sigma_index_is_refused(sigma, message):
+    def edit(data):
+        data["sigma"] = sigma
+    with pytest.raises(CellError, match=message) as error:
+        parse_edited(edit)
+    one_line(error)
+
+
+def test_unseen_point_just_inside_the_last_interval_is_taken():
+    def edit(data):
+        data["sigma"] = {"unseen": [[4.01, 4.01]]}
+    assert parse_edited(edit).sigma.unseen == ((4.01, 4.01),)
+
+
+@pytest.mark.parametrize("left_out", [{"cold40": ""}, {"cold40": 13.9}, "cold40"])
+def test_left_out_corner_needs_a_reason(left_out):
+    def edit(data):
+        data["left_out"] = left_out
+    with pytest.raises(CellError, match="\\[left_out\\] must give each corner a reason"):
+        parse_edited(edit)
+
+
+def test_left_out_corners_are_read():
+    def edit(data):
+        data["left_out"] = {"cold40": "own kit median 13.9%"}
+    assert parse_edited(edit).left_out == {"cold40": "own kit median 13.9%"}
+
+
+def test_sigma_positions_follow_a_refined_index():
+    def edit(data):
+        data["index_refine"] = 2
+    cell = parse_edited(edit)
+    assert cell.sigma.slews == cell.sigma.loads == (0, 4, 8, 12)
+    assert cell.sigma.unseen == ((10, 10),)
+    assert cell.reference_position == (6, 6)
+    assert cell.sigma_slews == (0.01, cells.TRANSITION_INDEX[2], cells.TRANSITION_INDEX[4], 5.0)
+    assert cell.unseen_points()[0] == cell.reference
+
+
+def test_refined_sigma_index_reaches_its_last_position():
+    def edit(data):
+        data["index_refine"] = 2
+        data["sigma"] = {"slews": list(range(13)), "loads": list(range(13)),
+                         "unseen": [[0.5, 0.5], [11.5, 11.5]]}
+    cell = parse_edited(edit)
+    assert len(cell.sigma_slews) == 13
+    assert cell.unseen_points()[1][0] == pytest.approx((cell.transition_index[11] * 5.0) ** 0.5,
+                                                       rel=1e-6)
+
+    def past(data):
+        edit(data)
+        data["sigma"]["slews"] = list(range(14))
+    with pytest.raises(CellError, match="slews must be increasing whole positions from 0 to 12"):
+        parse_edited(past)
+
+
+def test_sigma_that_is_not_a_table_is_refused():
+    def edit(data):
+        data["sigma"] = 3
+    with pytest.raises(CellError, match="\\[sigma\\] must be a table"):
+        parse_edited(edit)
+
+
+def test_left_out_reason_of_two_lines_is_refused():
+    def edit(data):
+        data["left_out"] = {"cold40": "first line\nsecond line"}
+    with pytest.raises(CellError, match="reason of one line"):
+        parse_edited(edit)

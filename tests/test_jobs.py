@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import string
 import subprocess
 import sys
 import time
@@ -11,8 +12,11 @@ from pathlib import Path
 
 import pytest
 
-from fanos import jobs
+from fanos import jobs, rawfile, spice
 from fanos.jobs import JobError
+
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
+NS    = 1e-9
 
 
 @dataclass
@@ -24,6 +28,27 @@ class Task:
     @property
     def label(self):
         return f"task {self.number}"
+
+
+@dataclass
+class Point:
+    """A transient of case decks, "deck:ending" at full and at half step,
+    whose end time is written to output."""
+    label:  str
+    first:  str
+    retry:  str
+    output: Path
+    before: str = ""
+    after:  str = ""
+
+    def deck(self, scale):
+        deck, _, ending = (self.first if scale == 1.0 else self.retry).partition(":")
+        return case_deck(deck, ending)
+
+
+def case_deck(deck, ending=""):
+    return string.Template((CASES / f"{deck}.sp").read_text()).substitute(name="point",
+                                                                           ending=ending)
 
 
 # ----------------------------------------------------------------------------
@@ -47,6 +72,17 @@ def where(folder, task):
 
 def silent_failure(folder, task):
     raise RuntimeError()
+
+
+def transient(folder, point):
+    if point.before:
+        raise ValueError(point.before)
+    run, plot = spice.simulate(folder, "point", point.deck, 5 * NS, ["time", "v(out)"])
+    if point.after:
+        raise ValueError(point.after)
+    end = float(plot.vector("time")[-1])
+    point.output.write_text(f"{end!r}\n")
+    return end, run.retried
 
 
 # ----------------------------------------------------------------------------
@@ -163,3 +199,138 @@ def test_progress_line(tmp_path, capfd):
     jobs.run(square, [Task(0), Task(1)], tmp_path, workers=1, label="points")
     err = capfd.readouterr().err
     assert err.endswith("\rpoints: 2/2 done, 0 failed\n")
+
+
+# ----------------------------------------------------------------------------
+# Failed points
+# ----------------------------------------------------------------------------
+
+ABORTS = "ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.00052e-09"
+
+
+def failed_run(tmp_path, points):
+    with pytest.raises(JobError) as error:
+        jobs.run(transient, points, tmp_path / "runs", workers=1, label="points")
+    text = str(error.value)
+    assert "\n" not in text
+    return text
+
+
+def end_time(path):
+    return float(rawfile.read(path)[-1].vector("time")[-1])
+
+
+@pytest.mark.ngspice
+def test_failed_point_keeps_both_attempts_past_the_next_point(tmp_path):
+    failing = Point("inv_1 hot125 point (1,2)", "aborts", "rc_step:quit 3", tmp_path / "a.txt")
+    good = Point("inv_1 hot125 point (1,3)", "rc_step", "aborts", tmp_path / "b.txt")
+    text = failed_run(tmp_path, [failing, good])
+
+    kept = tmp_path / "failed" / "inv_1_hot125_point_1_2" / "1"
+    assert text.startswith(f"1 of 2 points failed: inv_1 hot125 point (1,2): ngspice exited 3 "
+                           f"on {kept / 'retry' / 'point.sp'} (after a retry at half the step; "
+                           f"first: {ABORTS}")
+    assert text.endswith(f" on {kept / 'point.sp'})")
+
+    assert sorted(str(path.relative_to(kept)) for path in kept.rglob("*")) == [
+        "point.log", "point.raw", "point.sp", "retry",
+        "retry/point.log", "retry/point.raw", "retry/point.sp"]
+    assert (kept / "point.sp").read_text() == case_deck("aborts")
+    assert (kept / "retry" / "point.sp").read_text() == case_deck("rc_step", "quit 3")
+    assert "Timestep too small" in (kept / "point.log").read_text()
+    assert "Timestep too small" not in (kept / "retry" / "point.log").read_text()
+    assert 1.99 * NS < end_time(kept / "point.raw") < 2.01 * NS
+    assert end_time(kept / "retry" / "point.raw") == 5 * NS
+
+    # The next point ran in the same run folder
+    worker = tmp_path / "runs" / "worker00"
+    assert (worker / "point.sp").read_text() == case_deck("rc_step")
+    assert end_time(worker / "point.raw") == 5 * NS
+    assert float(good.output.read_text()) == 5 * NS
+    assert not failing.output.exists()
+
+
+@pytest.mark.ngspice
+def test_failed_measurement_keeps_the_runs_it_measured(tmp_path):
+    point = Point("dlxtn_1 cold40 point (7,7)", "aborts", "rc_step", tmp_path / "a.txt",
+                  after="no 50% crossing of v(out)")
+    text = failed_run(tmp_path, [point])
+
+    kept = tmp_path / "failed" / "dlxtn_1_cold40_point_7_7" / "1"
+    assert text == (f"1 of 1 points failed: dlxtn_1 cold40 point (7,7): no 50% crossing of "
+                    f"v(out) (its runs are kept in {kept})")
+    assert (kept / "point.sp").read_text() == case_deck("aborts")
+    assert (kept / "retry" / "point.sp").read_text() == case_deck("rc_step")
+    assert (kept / "retry" / "point.log").is_file()
+    assert end_time(kept / "retry" / "point.raw") == 5 * NS
+
+
+@pytest.mark.ngspice
+def test_second_failure_of_a_point_gets_a_folder_of_its_own(tmp_path):
+    label = "inv_1 hot125 point (1,2)"
+    failed_run(tmp_path, [Point(label, "aborts", "rc_step:quit 3", tmp_path / "a.txt")])
+    points = tmp_path / "failed" / "inv_1_hot125_point_1_2"
+    first = {path: path.read_bytes() for path in points.rglob("*") if path.is_file()}
+    assert len(first) == 6
+
+    text = failed_run(tmp_path, [Point(label, "rc_step", "aborts", tmp_path / "a.txt",
+                                       after="no 50% crossing of v(out)")])
+    assert text.endswith(f"(its runs are kept in {points / '2'})")
+    assert {path: path.read_bytes() for path in (points / "1").rglob("*")
+            if path.is_file()} == first
+    assert sorted(path.name for path in (points / "2").iterdir()) == [
+        "point.log", "point.raw", "point.sp"]
+    assert (points / "2" / "point.sp").read_text() == case_deck("rc_step")
+
+
+@pytest.mark.ngspice
+def test_failed_folder_beside_a_relative_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    point = Point("inv_1 hot125 point (1,2)", "aborts", "aborts", tmp_path / "a.txt")
+    with pytest.raises(JobError) as error:
+        jobs.run(transient, [point], Path("build") / "sens" / "runs", workers=1)
+    kept = Path("build") / "sens" / "failed" / "inv_1_hot125_point_1_2" / "1"
+    assert str(error.value).startswith(f"1 of 1 runs failed: inv_1 hot125 point (1,2): "
+                                       f"{ABORTS}")
+    assert str(error.value).endswith(f" on {kept / 'point.sp'})")
+    assert (kept / "retry" / "point.sp").read_text() == case_deck("aborts")
+
+
+@pytest.mark.ngspice
+def test_failure_before_any_run_keeps_nothing(tmp_path):
+    good = Point("inv_1 hot125 point (1,1)", "rc_step", "aborts", tmp_path / "a.txt")
+    early = Point("inv_1 hot125 point (1,2)", "rc_step", "aborts", tmp_path / "b.txt",
+                  before="no deck for this point")
+    text = failed_run(tmp_path, [good, early])
+    assert text == "1 of 2 points failed: inv_1 hot125 point (1,2): no deck for this point"
+    assert not (tmp_path / "failed").exists()
+    assert (tmp_path / "runs" / "worker00" / "point.sp").read_text() == case_deck("rc_step")
+
+
+@pytest.mark.ngspice
+def test_failed_folder_that_cannot_be_written(tmp_path):
+    (tmp_path / "failed").write_text("")
+    point = Point("inv_1 hot125 point (1,2)", "aborts", "aborts", tmp_path / "a.txt")
+    text = failed_run(tmp_path, [point])
+    worker = tmp_path / "runs" / "worker00"
+    assert text.startswith(f"1 of 1 points failed: inv_1 hot125 point (1,2): {ABORTS}")
+    assert text.endswith(f"on {worker / 'point.sp'}) (its runs could not be kept: [Errno 20] "
+                         f"Not a directory: '{tmp_path / 'failed' / 'inv_1_hot125_point_1_2'}')")
+    assert (worker / "retry" / "point.sp").read_text() == case_deck("aborts")
+
+
+@pytest.mark.parametrize("label, name", [
+    ("sky130_fd_sc_hd__inv_1 hot125 point (1,2)", "sky130_fd_sc_hd__inv_1_hot125_point_1_2"),
+    ("dlxtn_1 cold40 sample 7", "dlxtn_1_cold40_sample_7"),
+    ("../../etc", "etc"),
+    ("a/b\\c", "a_b_c"),
+    ("(..)", "task"),
+])
+def test_label_made_safe_for_a_file_name(label, name):
+    assert jobs.safe_name(label) == name
+
+
+def test_numbered_folders_fill_the_first_free_number(tmp_path):
+    (tmp_path / "1").mkdir()
+    (tmp_path / "3").write_text("")
+    assert [jobs.numbered_folder(tmp_path).name for _ in range(3)] == ["2", "4", "5"]

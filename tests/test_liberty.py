@@ -675,19 +675,26 @@ def yosys_map(tmp_path, library):
                           text=True, timeout=300)
 
 
-def test_yosys_maps_onto_the_merged_library(tmp_path):
-    library = write(tmp_path, liberty.merge([results(LATCH), results(INV)],
-                                            HEADER, HOT125))
-    run = yosys_map(tmp_path, library)
+@pytest.mark.parametrize("cells, design", [
+    ((LATCH, INV), "inv_latch"),
+    ((INV, LATCH), "inv_latch"),
+    ((LATCH,),     "latch"),
+    ((INV,),       "inverters"),
+])
+def test_yosys_maps_the_design_of_the_cells_written(tmp_path, cells, design):
+    if len(cells) == 1:
+        text = liberty.write_cell(results(cells[0]), HEADER, HOT125)
+    else:
+        text = liberty.merge([results(cell) for cell in cells], HEADER, HOT125)
+    run = yosys_map(tmp_path, write(tmp_path, text))
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "inv_latch mapped" in run.stdout
+    assert f"map: {design} mapped" in run.stdout
 
 
 def test_yosys_map_fails(tmp_path):
-    inverter = write(tmp_path, liberty.write_cell(results(INV), HEADER, HOT125),
-                     "inv.lib")
-    run = yosys_map(tmp_path, inverter)
-    assert run.returncode != 0 and "not supported" in run.stderr
+    other = liberty.write_cell(results(INV), HEADER, HOT125).replace(INV, "sky130_fd_sc_hd__nokit_1")
+    run = yosys_map(tmp_path, write(tmp_path, other, "other.lib"))
+    assert run.returncode != 0 and "holds neither" in run.stderr
 
     merged = liberty.merge([results(LATCH), results(INV)], HEADER, HOT125)
     run = yosys_map(tmp_path, write(tmp_path, merged[:len(merged) // 3]))

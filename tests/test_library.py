@@ -2,9 +2,16 @@
 # test_library.py    which LVF tables reach the written library
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from fanos import cells, library
+from fanos import cells, corners, liberty, library, sens
+
+INV = "sky130_fd_sc_hd__inv_1"
+LIBERTY_CASES = Path(__file__).parent / "cases" / "liberty" / "hot125"
 
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 LABELS = [f"{arc}/{edge}/{quantity}" for arc in ("D_Q", "GATE_N_Q")
@@ -21,7 +28,11 @@ def summary(missed=()):
         "index_2": [0.0005, 0.004, 0.0327, 0.264],
         "tables": {label: {"std_dev": table(2e-12), "mean_shift": table(8e-12),
                            "skewness": table(1.0)} for label in LABELS},
-        "interpolation": {label: {"holds": label not in missed} for label in LABELS},
+        "interpolation": [{"slew": slew, "load": load,
+                           "labels": {label: {"holds": (number, label) not in missed}
+                                      for label in LABELS}}
+                          for number, (slew, load) in enumerate(((0.224, 0.0115),
+                                                                 (1.77, 0.0929)))],
         "reference": {label: {"std": 2e-12} for label in LABELS},
     }
 
@@ -30,8 +41,10 @@ def summary(missed=()):
     ({"D_Q": True, "GATE_N_Q": True}, (), ["D_Q", "GATE_N_Q"]),
     ({"D_Q": True, "GATE_N_Q": False}, (), ["D_Q"]),
     ({"D_Q": False, "GATE_N_Q": True}, (), ["GATE_N_Q"]),
-    ({"D_Q": True, "GATE_N_Q": True}, ("D_Q/rise/delay",), ["GATE_N_Q"]),
-    ({"D_Q": True, "GATE_N_Q": True}, ("GATE_N_Q/fall/transition",), ["D_Q"]),
+    ({"D_Q": True, "GATE_N_Q": True}, ((0, "D_Q/rise/delay"),), ["GATE_N_Q"]),
+    ({"D_Q": True, "GATE_N_Q": True}, ((1, "D_Q/rise/delay"),), ["GATE_N_Q"]),
+    ({"D_Q": True, "GATE_N_Q": True}, ((0, "GATE_N_Q/fall/transition"),), ["D_Q"]),
+    ({"D_Q": True, "GATE_N_Q": True}, ((1, "GATE_N_Q/fall/transition"),), ["D_Q"]),
 ])
 def test_lvf_only_for_arcs_that_passed_both_checks(passed, missed, written):
     cell = cells.load(LATCH)
@@ -70,3 +83,62 @@ def test_verdict_missing_a_figure_of_the_summary_is_refused():
     found = {"rows": {"D_Q/rise/nokit": {"linear_sigma": 2e-12}}}
     with pytest.raises(library.LibraryError, match="D_Q/rise/nokit"):
         library.check_current(found, summary(), cell)
+
+
+# ----------------------------------------------------------------------------
+# Sigma index of the summary and left-out corners
+# ----------------------------------------------------------------------------
+
+def test_summary_of_another_sigma_index_is_refused():
+    cell = cells.load(LATCH)
+    made = summary()
+    made["sigma"] = sens.sigma_record(cell)
+    library.check_sigma_index(made, cell)
+    made["sigma"]["unseen"] = [[1, 1]]
+    with pytest.raises(library.LibraryError, match="another sigma index"):
+        library.check_sigma_index(made, cell)
+    del made["sigma"]
+    with pytest.raises(library.LibraryError, match="another sigma index"):
+        library.check_sigma_index(made, cell)
+
+
+def test_summary_of_the_earlier_form_is_refused():
+    made = summary()
+    made["interpolation"] = {label: {"holds": True} for label in LABELS}
+    with pytest.raises(library.LibraryError, match="holds no interpolation checks"):
+        library.lvf_tables(cells.load(LATCH), made, {"D_Q": True, "GATE_N_Q": True})
+
+
+def left_out_at(corner):
+    def load(name):
+        cell = cells.parse(tomllib.loads(Path(f"cells/{name}.toml").read_text()),
+                           Path(f"cells/{name}.toml"))
+        return dataclasses.replace(cell, left_out={corner: "a test reason"}) \
+            if name == INV else cell
+    return load
+
+
+def test_left_out_cell_is_not_written_and_its_old_file_goes(tmp_path, monkeypatch):
+    table = corners.load("corners.toml")
+    corner = table.get("hot125")
+    monkeypatch.setattr(cells, "load", left_out_at("hot125"))
+    monkeypatch.setattr(library, "results",
+                        lambda cell, *rest, **options: (liberty.read_results(
+                            LIBERTY_CASES / f"{cell.name}.json"), []))
+    stale = liberty.cell_path(tmp_path, corner, INV)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("an earlier run's library")
+
+    written, notes = library.write([LATCH, INV], corner, table, tmp_path, tmp_path, "test")
+    assert [path.name for path in written] == [f"{LATCH}.lib", "fanos_hot125.lib"]
+    assert not stale.exists()
+    assert notes == [f"{INV} hot125: left out of the library, a test reason"]
+    merged = liberty.merged_path(tmp_path, corner).read_text()
+    assert f'cell ("{LATCH}")' in merged and INV not in merged
+
+
+def test_left_out_corner_that_is_unknown_is_refused(tmp_path, monkeypatch):
+    table = corners.load("corners.toml")
+    monkeypatch.setattr(cells, "load", left_out_at("cold_40"))
+    with pytest.raises(library.LibraryError, match="unknown corners cold_40: accepted cold40"):
+        library.write([LATCH, INV], table.get("cold40"), table, tmp_path, tmp_path, "test")

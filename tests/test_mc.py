@@ -192,12 +192,29 @@ def test_run_key_follows_seed_model_netlist_cell_and_thresholds(tmp_path, settin
     assert mc.run_key(SEED, edited, corner, cell, thresholds) != base
 
     source = tmp_path / Path(cell.source).name
-    source.write_text(Path(cell.source).read_text() + "# one more line\n")
+    source.write_text(Path(cell.source).read_text().replace("delay_ns   = 0.3", "delay_ns   = 0.4"))
     assert mc.run_key(SEED, path, corner, dataclasses.replace(cell, source=source),
                       thresholds) != base
 
     moved = dataclasses.replace(thresholds, input_rise=0.45)
     assert mc.run_key(SEED, path, corner, cell, moved) != base
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[left_out]",                "# a comment\n[left_out]"),
+    ("[11.5, 11.5]]",             "[10.5, 10.5]]"),
+    ("hot100 = ",                 "hot150 = \"a reason\"\nhot100 = "),
+])
+def test_run_key_ignores_comments_and_unkeyed_tables(tmp_path, setting, old, new):
+    cell, corner, thresholds = setting
+    path = tables.extracted_path(INV)
+    base = mc.run_key(SEED, path, corner, cell, thresholds)
+    text = Path(cell.source).read_text()
+    assert old in text
+    source = tmp_path / Path(cell.source).name
+    source.write_text(text.replace(old, new))
+    assert mc.run_key(SEED, path, corner, dataclasses.replace(cell, source=source),
+                      thresholds) == base
 
 
 def test_sample_key_follows_sample_and_deck(setting):
@@ -477,7 +494,7 @@ def test_monte_carlo_shift_follows_the_linear_prediction(setting, uninterrupted,
     assert np.array_equal(draws, rtn.draw_shifts([t.kind for t in subckt.transistors],
                                                  [t.width_m for t in subckt.transistors],
                                                  SEED, SIGMA_SAMPLES))
-    row, column = cells.REFERENCE_POINT
+    row, column = cell.reference_position
     task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt,
                          tmp_path / "reference.json")
     point = sens.sensitivity_point(tmp_path / "sens", task)

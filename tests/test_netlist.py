@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fanos import cells, corners, netlist, rawfile, rtn, spice, tables, transient
+from fanos import corners, netlist, polarity, rawfile, spice
 from fanos.netlist import NetlistError
 
 CASES     = Path(__file__).parent / "cases" / "netlist"
@@ -20,11 +20,6 @@ INV       = "sky130_fd_sc_hd__inv_1"
 
 VDD         = 1.6
 TEMPERATURE = 125
-SHIFT       = 0.03
-PROBE_SHIFT = 0.005
-GATE_BIASES = (0.8, 1.2, 1.6)
-SINGLES     = ("nfet_01v8_w0p42", "nfet_01v8_w1p00",
-               "pfet_01v8_hvt_w0p42", "pfet_01v8_hvt_w1p00")
 
 
 def dlxtn():
@@ -223,6 +218,92 @@ def test_inner_device_paths():
 def test_alter_of_unknown_device_fails():
     with pytest.raises(NetlistError, match="no transistor X99"):
         netlist.delvto_alter_lines(dlxtn(), "Xdut", {"X99": 0.01})
+
+
+# ----------------------------------------------------------------------------
+# Model bins and mobility-field terms
+# ----------------------------------------------------------------------------
+
+INV_BINS = {"X0": "nshort_model.40", "X1": "phighvt_model.40"}
+
+
+def inv():
+    return netlist.read_subckt(FIXTURES / f"{INV}.spice", INV)
+
+
+def test_mobility_field_terms():
+    terms = netlist.MOBILITY_FIELD_TERMS
+    assert len(terms) == len(set(terms)) == 24
+    for base in ("ua", "ub", "uc"):
+        assert {f"{prefix}{base}{suffix}" for prefix in ("", "l", "w", "p")
+                for suffix in ("", "1")} <= set(terms)
+
+
+def test_bin_probe_asks_ngspice_for_every_device():
+    deck = netlist.bin_probe_deck(dlxtn())
+    lines = deck.splitlines()
+    assert "set altshow" in lines
+    assert f"Xbin 0 0 0 0 0 0 0 {DLXTN}" in lines
+    shows = [line for line in lines if line.startswith("show ")]
+    assert len(shows) == 18
+    assert "show m.xbin.x5.msky130_fd_pr__nfet_01v8 : l" in shows
+    assert lines.index("op") < lines.index(shows[0])
+
+
+def test_bins_read_from_the_report():
+    text = (CASES / "bins_inv_1.txt").read_text()
+    assert netlist.read_model_bins(text, inv()) == INV_BINS
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bins_missing.txt",   "reports no model for X1 of sky130_fd_sc_hd__inv_1"),
+    ("bins_garbled.txt",   "report on X0 of sky130_fd_sc_hd__inv_1 names no model"),
+    ("bins_elsewhere.txt", "model xother.x1:phighvt_model.40 for X1 .* outside instance Xbin"),
+    ("bins_twice.txt",     "reports the model of X0 of sky130_fd_sc_hd__inv_1 twice"),
+])
+def test_bad_bin_report_fails(case, message):
+    with pytest.raises(NetlistError, match=message) as error:
+        netlist.read_model_bins((CASES / case).read_text(), inv())
+    assert "\n" not in str(error.value)
+
+
+def test_empty_bin_report_fails():
+    with pytest.raises(NetlistError, match="reports no model for X0, X1"):
+        netlist.read_model_bins("", inv())
+
+
+def test_mobility_lines_of_one_instance():
+    lines = netlist.mobility_field_lines(inv(), "Xdut", INV_BINS)
+    assert len(lines) == 48
+    assert lines[0] == "altermod xdut.x0:nshort_model.40 ua=0"
+    assert lines[23] == "altermod xdut.x0:nshort_model.40 puc1=0"
+    assert lines[24] == "altermod xdut.x1:phighvt_model.40 ua=0"
+    assert [line.split()[2] for line in lines[:24]] == [f"{term}=0" for term
+                                                        in netlist.MOBILITY_FIELD_TERMS]
+
+
+def test_mobility_lines_of_a_nested_instance():
+    lines = netlist.mobility_field_lines(inv(), "X3.Xa", INV_BINS)
+    assert lines[0] == "altermod x3.xa.x0:nshort_model.40 ua=0"
+
+
+def test_mobility_lines_of_a_deck():
+    lines = netlist.deck_mobility_field_lines(inv(), ["X0", "X1", "X2"], INV_BINS)
+    assert len(lines) == 3 * 2 * 24
+    assert [line.split()[1].split(".")[0] for line in lines[::48]] == ["x0", "x1", "x2"]
+    assert len(set(lines)) == len(lines)
+
+
+@pytest.mark.parametrize("bins, instances, message", [
+    ({"X0": "nshort_model.40"},                           ["X0"],       "no model bin for X1"),
+    (dict(INV_BINS, X9="nshort_model.1"),                 ["X0"],       "bins name X9, not in"),
+    (INV_BINS,                                            [],           "no instance of"),
+    (INV_BINS,                                            ["X0", "x0"], "named twice"),
+])
+def test_bad_mobility_request_fails(bins, instances, message):
+    with pytest.raises(NetlistError, match=message) as error:
+        netlist.deck_mobility_field_lines(inv(), instances, bins)
+    assert "\n" not in str(error.value)
 
 
 # ----------------------------------------------------------------------------
@@ -447,6 +528,124 @@ def test_bad_mean_shift_input_fails(method, reference, message):
 
 
 # ----------------------------------------------------------------------------
+# Polarity figures
+# ----------------------------------------------------------------------------
+
+def test_device_names_and_sweeps():
+    assert [device.name for device in polarity.DEVICES] == [
+        "nfet_01v8_w0p42", "nfet_01v8_w1p00", "pfet_01v8_hvt_w0p42", "pfet_01v8_hvt_w1p00"]
+    assert polarity.gate_sweep("n", 1.6) == pytest.approx((0.8, 1.6, 0.4))
+    assert polarity.gate_sweep("p", 1.6) == pytest.approx((0.0, 0.8, 0.4))
+
+
+@pytest.mark.parametrize("up, down, sign", [
+    (0.765, 0.755,   1.0),
+    (0.755, 0.765,  -1.0),
+    (-0.741, -0.751, -1.0),
+    (-0.751, -0.741,  1.0),
+])
+def test_raising_sign_in_either_order(up, down, sign):
+    assert polarity.raising_sign("device", {"up": up, "down": down}) == sign
+
+
+def test_raising_sign_of_equal_thresholds_fails():
+    with pytest.raises(polarity.PolarityError, match="delvto of either sign gives"):
+        polarity.raising_sign("device", {"up": 0.76, "down": -0.76})
+
+
+def test_largest_in_either_order():
+    assert polarity.largest([1e-7, -3e-7]) == pytest.approx(3e-7)
+    assert polarity.largest([-3e-7, 1e-7]) == pytest.approx(3e-7)
+
+
+def test_linear_prediction_by_hand():
+    k = [0.1e-9, -0.02e-9, 0.0]
+    shifts = [[0.010, 0.005, 0.003], [0.020, 0.0, 0.001]]
+    assert polarity.linear_prediction(k, shifts) == pytest.approx([0.9e-12, 2.0e-12], rel=1e-12)
+
+
+@pytest.mark.parametrize("k, shifts, message", [
+    ([1e-10, 2e-10], [[0.01, 0.01, 0.01]], "2 sensitivities against shifts of shape"),
+    ([1e-10],        [0.01],               "against shifts of shape"),
+    ([],             np.zeros((2, 0)),     "no sensitivities or no samples"),
+    ([1e-10],        np.zeros((0, 1)),     "no sensitivities or no samples"),
+    ([np.nan],       [[0.01]],             "not finite"),
+    ([1e-10],        [[np.inf]],           "not finite"),
+])
+def test_bad_linear_prediction_fails(k, shifts, message):
+    with pytest.raises(polarity.PolarityError, match=message):
+        polarity.linear_prediction(k, shifts)
+
+
+def synthetic_run(kind, cards, series=1.0, direct=1.0, copy=1.0, reversed_=1.2, sign=None):
+    """A device run whose currents are the given multiples of a delvto
+    current of 1, 10 and 100 uA."""
+    base = np.array([1e-6, 10e-6, 100e-6])
+    raising = netlist.RAISING_DELVTO_SIGN[kind] if sign is None else sign
+    vth = {"up": 0.76, "down": 0.75} if raising > 0 else {"up": 0.75, "down": 0.76}
+    currents = {"unshifted": 1.5 * base, "delvto": base, "series": series * base,
+                "reversed": reversed_ * base, "direct": direct * series * base,
+                "copy": copy * base}
+    device = polarity.DEVICES[0 if kind == "n" else 2]
+    return polarity.DeviceRun(device, kind, cards, vth, np.array(polarity.GATE_BIASES), currents)
+
+
+def synthetic_figures(**zeroed):
+    figures = []
+    for device in polarity.DEVICES:
+        kind = "n" if "nfet" in device.model else "p"
+        kit = synthetic_run(kind, "kit", series=1.02)
+        run = synthetic_run(kind, "zeroed", **zeroed)
+        figures.append(polarity.DeviceFigures(device, kit, run))
+    return figures
+
+
+CORNER_125 = corners.Corner("hot125", "ss", 1.6, 125, "ss_100C_1v60", "automotive grade 1")
+
+
+def test_report_of_agreeing_routes():
+    text, passed = polarity.report(synthetic_figures(series=1.0049), CORNER_125,
+                                   "python -m fanos.polarity", "0000000")
+    assert passed
+    assert "The check passes on all 4 devices." in text
+    assert "differ by 2.00% to 2.00% in drain current" in text
+    assert "(ss, 1.60 V, 125 C, automotive grade 1)" in text
+
+
+@pytest.mark.parametrize("zeroed, message", [
+    ({"series": 1.0051},   "The check fails on nfet_01v8_w0p42, nfet_01v8_w1p00"),
+    ({"series": 0.9949},   "The check fails on nfet_01v8_w0p42, nfet_01v8_w1p00"),
+    ({"direct": 1.000002}, "The second routes do not hold on nfet_01v8_w0p42"),
+    ({"copy": 0.999998},   "The second routes do not hold on nfet_01v8_w0p42"),
+    ({"reversed_": 1.004}, "The second routes do not hold on nfet_01v8_w0p42"),
+    ({"sign": -1.0},       "The second routes do not hold on nfet_01v8_w0p42, nfet_01v8_w1p00"),
+])
+def test_report_past_a_limit_fails(zeroed, message):
+    text, passed = polarity.report(synthetic_figures(**zeroed), CORNER_125,
+                                   "python -m fanos.polarity", "0000000")
+    assert not passed
+    assert message in text
+
+
+def test_report_of_nothing_fails():
+    with pytest.raises(polarity.PolarityError, match="no device figures"):
+        polarity.report([], CORNER_125, "python -m fanos.polarity", "0000000")
+
+
+def test_device_run_without_its_files_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError, match="vth_up.raw: cannot read") as error:
+        polarity.read_device_run(tmp_path, polarity.DEVICES[0], "n", "kit", 1.6)
+    assert "\n" not in str(error.value)
+
+
+def test_command_without_corner_table_fails(tmp_path):
+    with pytest.raises(SystemExit) as exit:
+        polarity.main(["--corners", str(tmp_path / "nokit.toml"), "--folder", str(tmp_path)])
+    assert str(exit.value).startswith("polarity: corner table not found")
+    assert "\n" not in str(exit.value)
+
+
+# ----------------------------------------------------------------------------
 # Shift sources in the cell, ngspice
 # ----------------------------------------------------------------------------
 
@@ -503,116 +702,179 @@ def test_shift_sources_and_alter_reach_the_devices(tmp_path):
             assert value(f"delvto_{name}") == pytest.approx(raised, abs=1e-12), device.name
 
 
+
+# ----------------------------------------------------------------------------
+# Model bins and zeroed cards, ngspice
+# ----------------------------------------------------------------------------
+
+def bin_limits(models):
+    """{(model, bin): (lmin, lmax, wmin, wmax)} in metres for every size bin
+    of the models, read from the kit's own cards."""
+    limits = {}
+    found = netlist.find_kit_subckts(models, netlist.process_files("ss"))
+    for model, (_, _, lines) in found.items():
+        for _, statement in netlist.logical_lines("\n".join(lines)):
+            words = netlist.split_parameters(statement)
+            if words[0].lower() != ".model":
+                continue
+            values = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            limits[(model, words[1].lower())] = tuple(
+                netlist.parse_value(values[key]) for key in ("lmin", "lmax", "wmin", "wmax"))
+    return limits
+
+
+def holds(value, low, high):
+    return low * (1.0 - 1e-9) <= value <= high * (1.0 + 1e-9)
+
+
+@pytest.mark.ngspice
+def test_reported_bins_hold_each_device_size(tmp_path):
+    cell = dlxtn()
+    bins = netlist.model_bins(tmp_path, cell)
+    assert sorted(bins) == sorted(device.name for device in cell.transistors)
+    assert len(set(bins.values())) > 1
+    limits = bin_limits(dlxtn_models())
+    for device in cell.transistors:
+        lmin, lmax, wmin, wmax = limits[(device.model, bins[device.name].lower())]
+        assert holds(device.length_m, lmin, lmax), (device.name, bins[device.name])
+        assert holds(device.width_m, wmin, wmax), (device.name, bins[device.name])
+
+
+def shown_terms(log, marker):
+    """{device path: {term: value}} printed by showmod after an echo of
+    marker and a device path."""
+    values = {}
+    device = None
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == marker:
+            device = words[1]
+            values[device] = {}
+        elif device and len(words) == 2 and words[0] in netlist.MOBILITY_FIELD_TERMS:
+            values[device][words[0]] = float(words[1])
+        elif words[:1] == ["end"]:
+            device = None
+    return values
+
+
+@pytest.mark.ngspice
+def test_zeroed_cards_reach_every_device(tmp_path):
+    cell = dlxtn()
+    bins = netlist.model_bins(tmp_path / "bins", cell)
+    copies = netlist.delvto_copies(tmp_path, dlxtn_models())
+    instances = {"X0": cell.name, "X1": "dlxtn_shifted", "X2": "dlxtn_dv"}
+    grounded = " ".join("0" for _ in cell.ports)
+    lines = ["* mobility-field terms of every device"]
+    lines += spice.model_lines("ss")
+    lines += [f'.include "{copies}"', "\n".join(cell.lines),
+              netlist.insert_shift_sources(cell, name="dlxtn_shifted"),
+              netlist.rewrite_with_copies(cell, "dlxtn_dv")]
+    lines += [f"{instance} {grounded} {subckt}" for instance, subckt in instances.items()]
+    lines += [".control", "set num_threads=1", "op"]
+    terms = " ".join(netlist.MOBILITY_FIELD_TERMS)
+
+    def show(marker):
+        shown = []
+        for instance in instances:
+            for path in netlist.inner_device_paths(cell, instance).values():
+                shown += [f"echo {marker} {path}", f"showmod {path} : {terms}", "echo end"]
+        return shown
+
+    lines += show("kit")
+    lines += netlist.deck_mobility_field_lines(cell, instances, bins)
+    lines += show("zeroed")
+    lines += [".endc", ".end"]
+    run = spice.run_ngspice(tmp_path, "zeroed", "\n".join(lines) + "\n")
+    log = run.log.read_text()
+
+    kit, zeroed = shown_terms(log, "kit"), shown_terms(log, "zeroed")
+    assert len(kit) == len(zeroed) == 3 * len(cell.transistors)
+    for path, values in zeroed.items():
+        assert sorted(values) == sorted(netlist.MOBILITY_FIELD_TERMS), path
+        assert all(value == 0.0 for value in values.values()), path
+        assert any(value != 0.0 for value in kit[path].values()), path
+
+
 # ----------------------------------------------------------------------------
 # Polarity against delvto, ngspice
 # ----------------------------------------------------------------------------
 
-def polarity_deck(cell, plain, shifted):
-    kind = cell.transistors[0].kind
-    path = netlist.inner_device_paths(cell, "Xref")["X1"]
-    if kind == "n":
-        rail, drain, sweep = "0", VDD, "dc Vg 0.8 1.6 0.4"
-        middle = 1.2
-    else:
-        rail, drain, sweep = "vdd", 0.0, "dc Vg 0 0.8 0.4"
-        middle = 0.4
-    lines = ["* gate shift source against inner delvto"]
-    lines += spice.model_lines("ss")
-    lines += [f".temp {TEMPERATURE}", plain, shifted,
-              f"Vdd vdd 0 {VDD}",
-              f"Vg g 0 {middle}"]
-    for role, argument in (("ref", ""), ("shift", f"sh_X1={SHIFT}"), ("wrong", f"sh_X1={-SHIFT}")):
-        subckt = cell.name if role == "ref" else "shifted"
-        lines += [f"Vd_{role} d_{role} 0 {drain}",
-                  f"X{role} d_{role} g {rail} {rail} {subckt} {argument}"]
-    lines += [".control",
-              "set num_threads=1",
-              f"let delvto_kit = @{path}[delvto]"]
-    for label, delta in (("up", PROBE_SHIFT), ("down", -PROBE_SHIFT)):
-        lines += [f"alter @{path}[delvto] = delvto_kit + ({delta})",
-                  "op",
-                  f"let vth = @{path}[vth]",
-                  f"write vth_{label}.raw vth"]
-    for label, delta in (("up", SHIFT), ("down", -SHIFT)):
-        lines += [f"alter @{path}[delvto] = delvto_kit + ({delta})",
-                  sweep,
-                  f"write currents_{label}.raw i(vd_ref) i(vd_shift) i(vd_wrong)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+DEVICE_NAMES = [device.name for device in polarity.DEVICES]
 
 
-def raising_sign(device, vth):
-    """The sign of a small delvto that gave the larger |vth|, from the
-    threshold read with +delvto ('up') and -delvto ('down')."""
-    if abs(vth["up"]) == abs(vth["down"]):
-        raise AssertionError(f"{device}: delvto of either sign gives |vth| {abs(vth['up']):.6f} V")
-    return 1.0 if abs(vth["up"]) > abs(vth["down"]) else -1.0
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    corner = corners.load("corners.toml").get(polarity.CORNER)
+    folder = tmp_path_factory.mktemp("polarity")
+    return corner, {device.name: polarity.measure_device(device, folder, corner)
+                    for device in polarity.DEVICES}
 
 
-def run_polarity(single, folder):
-    """Gate-source biases, the delvto sign that raised |vth|, and the drain
-    currents of the reference, the shift source and its reverse."""
-    cell = netlist.read_subckt(CASES / "single_devices.spice", single)
-    plain = "\n".join(cell.lines)
-    shifted = netlist.insert_shift_sources(cell, name="shifted")
-    spice.run_ngspice(folder, "polarity", polarity_deck(cell, plain, shifted))
-
-    vth = {label: float(np.real(rawfile.read_vectors(folder / f"vth_{label}.raw", "vth")["vth"])[0])
-           for label in ("up", "down")}
-    sign = raising_sign(single, vth)
-
-    plots = {label: rawfile.read(folder / f"currents_{label}.raw")[-1] for label in ("up", "down")}
-    plot = plots["up"]
-    sweep = np.real(plot.vector("v(v-sweep)"))
-    biases = sweep if cell.transistors[0].kind == "n" else VDD - sweep
-    order = np.argsort(biases)
-    if not np.allclose(biases[order], GATE_BIASES, atol=1e-9):
-        raise AssertionError(f"{single}: gate biases {biases} are not {GATE_BIASES}")
-    reference = plots["up" if sign > 0 else "down"]
-    return {
-        "kind":      cell.transistors[0].kind,
-        "sign":      sign,
-        "vth":       vth,
-        "biases":    biases[order],
-        "reference": np.real(reference.vector("i(vd_ref)"))[order],
-        "shift":     np.real(plot.vector("i(vd_shift)"))[order],
-        "wrong":     np.real(plot.vector("i(vd_wrong)"))[order],
-    }
-
-
-@pytest.fixture(scope="module", params=SINGLES)
-def polarity(request, tmp_path_factory):
-    return run_polarity(request.param, tmp_path_factory.mktemp(request.param))
+def differences(run, route, reference="delvto"):
+    return ", ".join(f"{difference + 0.0:+.2e} at |Vgs| {bias:.1f} V"
+                     for difference, bias in zip(run.difference(route, reference), run.biases))
 
 
 @pytest.mark.ngspice
-def test_delvto_sign_raising_threshold(polarity):
-    assert polarity["sign"] == netlist.RAISING_DELVTO_SIGN[polarity["kind"]]
+@pytest.mark.parametrize("name", DEVICE_NAMES)
+def test_delvto_sign_raising_threshold(measured, name):
+    figures = measured[1][name]
+    for run in (figures.kit, figures.zeroed):
+        assert run.raising_sign == netlist.RAISING_DELVTO_SIGN[run.kind], run.cards
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: check:shift_source_delvto in signoff/pending; "
-                                       "series source differs from delvto by up to 3% in drain current")
-def test_shift_source_matches_delvto(polarity):
-    differences = (polarity["shift"] - polarity["reference"]) / polarity["reference"]
-    shown = ", ".join(f"{difference:+.3%} at |Vgs| {bias:.1f} V"
-                      for difference, bias in zip(differences, polarity["biases"]))
-    assert netlist.currents_agree(polarity["shift"], polarity["reference"]), (
-        f"series source against delvto: {shown}")
+@pytest.mark.parametrize("name", DEVICE_NAMES)
+def test_shift_source_matches_delvto(measured, name):
+    figures = measured[1][name]
+    print(f"{name} zeroed cards: {differences(figures.zeroed, 'series')}; "
+          f"kit cards, not gated: {differences(figures.kit, 'series')}")
+    assert figures.agrees, f"series source against delvto: {differences(figures.zeroed, 'series')}"
+    assert netlist.currents_agree(figures.zeroed.currents["series"],
+                                  figures.zeroed.currents["delvto"])
 
 
 @pytest.mark.ngspice
-def test_reversed_shift_source_fails_the_bound(polarity):
-    assert not netlist.currents_agree(polarity["wrong"], polarity["reference"])
+@pytest.mark.parametrize("name", DEVICE_NAMES)
+def test_reversed_shift_source_fails_the_bound(measured, name):
+    for run in (measured[1][name].kit, measured[1][name].zeroed):
+        assert not netlist.currents_agree(run.currents["reversed"], run.currents["delvto"])
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", DEVICE_NAMES)
+def test_series_source_equals_the_gate_driven_directly(measured, name):
+    for run in (measured[1][name].kit, measured[1][name].zeroed):
+        assert polarity.largest(run.difference("series", "direct")) <= polarity.SECOND_ROUTE, (
+            f"{run.cards}: {differences(run, 'series', 'direct')}")
+        assert polarity.largest(run.difference("unshifted", "series")) > 0.05, run.cards
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", DEVICE_NAMES)
+def test_delvto_alter_equals_the_copy(measured, name):
+    for run in (measured[1][name].kit, measured[1][name].zeroed):
+        assert polarity.largest(run.difference("delvto", "copy")) <= polarity.SECOND_ROUTE, (
+            f"{run.cards}: {differences(run, 'delvto', 'copy')}")
+
+
+@pytest.mark.ngspice
+def test_report_of_the_measured_devices(measured):
+    corner, figures = measured
+    text, passed = polarity.report(list(figures.values()), corner, "python -m fanos.polarity",
+                                   "0000000")
+    assert passed
+    assert text.splitlines()[0] == ("Generated by `python -m fanos.polarity` at commit "
+                                    "0000000.")
+    assert "The check passes on all 4 devices." in text
+    assert "mobmod = 0" in text
+    assert sum(line.endswith(" pass") for line in text.splitlines()) == 12
 
 
 # ----------------------------------------------------------------------------
 # Delvto copies, ngspice
 # ----------------------------------------------------------------------------
 
-CORNER     = "hot125"
-SEED       = 11
-SAMPLES    = 8
 GATE_DRIVE = 0.8
 
 
@@ -620,6 +882,7 @@ def probe_copies(folder, cell, temperature, vdd):
     """Threshold and delvto of a bare device of each model in the cell, on
     the kit subcircuit and on its copy with dv = +PROBE_SHIFT ('up') and
     -PROBE_SHIFT ('down'), at one operating point."""
+    shift = polarity.PROBE_SHIFT
     models = list(dict.fromkeys(device.model for device in cell.transistors))
     copies = netlist.delvto_copies(folder, models)
     scale = netlist.width_scale()
@@ -635,8 +898,8 @@ def probe_copies(folder, cell, temperature, vdd):
         size = f"w={device.width_m / scale:.6g} l={device.length_m / scale:.6g}"
         nodes = "vdd gn 0 0" if device.kind == "n" else "0 gp vdd vdd"
         for role, subckt, argument in (("kit", model, ""),
-                                       ("up", netlist.copy_name(model), f"dv={PROBE_SHIFT}"),
-                                       ("down", netlist.copy_name(model), f"dv={-PROBE_SHIFT}")):
+                                       ("up", netlist.copy_name(model), f"dv={shift}"),
+                                       ("down", netlist.copy_name(model), f"dv={-shift}")):
             lines.append(f"X{role}_{index} {nodes} {subckt} {size} {argument}".rstrip())
             saved += [f"vth_{role}_{index}", f"delvto_{role}_{index}"]
     lines += [".control", "set num_threads=1", "op"]
@@ -662,7 +925,7 @@ def copy_signs(probe):
     """The dv sign that raises |Vth| on each kind, agreed by all its models."""
     signs = {}
     for model, figures in probe.items():
-        sign = raising_sign(model, figures["vth"])
+        sign = polarity.raising_sign(model, figures["vth"])
         if signs.setdefault(figures["kind"], sign) != sign:
             raise AssertionError(f"{model}: raising sign {sign:+.0f} differs from the other "
                                  f"{figures['kind']}MOS models")
@@ -677,76 +940,52 @@ def test_copies_add_dv_to_the_kit_delvto(tmp_path):
     assert len(probe) == 3
     for model, figures in probe.items():
         delvto = figures["delvto"]
-        assert delvto["up"] - delvto["kit"] == pytest.approx(PROBE_SHIFT, abs=1e-12), model
-        assert delvto["down"] - delvto["kit"] == pytest.approx(-PROBE_SHIFT, abs=1e-12), model
+        shift = polarity.PROBE_SHIFT
+        assert delvto["up"] - delvto["kit"] == pytest.approx(shift, abs=1e-12), model
+        assert delvto["down"] - delvto["kit"] == pytest.approx(-shift, abs=1e-12), model
         vth = figures["vth"]
         assert min(vth["up"], vth["down"]) < vth["kit"] < max(vth["up"], vth["down"]), model
+    assert copy_signs(probe) == netlist.RAISING_DELVTO_SIGN
 
 
-def mean_shift_deck(folder):
-    """One transient of dlxtn_1 at hot125 and the reference point: instance
-    0 nominal, 1 to 8 the method's shifts by alter, 9 to 16 the same
-    shifts on the delvto copies. Returns (method, reference) delay shifts."""
-    cell = cells.load(DLXTN)
-    table = corners.load("corners.toml")
-    corner = table.get(CORNER)
-    thresholds = table.thresholds()
-    path = tables.extracted_path(DLXTN)
-    subckt = netlist.read_subckt(path, DLXTN)
+# ----------------------------------------------------------------------------
+# Mean delay shift, ngspice
+# ----------------------------------------------------------------------------
 
-    signs = copy_signs(probe_copies(folder / "probe", subckt, corner.temp, corner.vdd))
-    models = list(dict.fromkeys(device.model for device in subckt.transistors))
-    copies = netlist.delvto_copies(folder, models, corner.process)
-    rewritten = folder / "dlxtn_dv.spice"
-    rewritten.write_text(netlist.rewrite_with_copies(subckt, "dlxtn_dv"))
-
-    row, column = cells.REFERENCE_POINT
-    slew = cells.TRANSITION_INDEX[row] * 1e-9
-    load = cell.load_index[column] * 1e-12
-    plan = transient.plan(cell, slew, load, corner.vdd, thresholds)
-    devices = subckt.transistors
-    shifts = rtn.draw_shifts([d.kind for d in devices], [d.width_m for d in devices], SEED, SAMPLES)
-
-    variants = [transient.Variant(load)]
-    variants += [transient.Variant(load, shifts={d.name: float(sample[i])
-                                                 for i, d in enumerate(devices)})
-                 for sample in shifts]
-    variants += [transient.Variant(load, subckt="dlxtn_dv",
-                                   params={f"dv_{d.name}": signs[d.kind] * float(sample[i])
-                                           for i, d in enumerate(devices)})
-                 for sample in shifts]
-    vectors = ["time"] + [f"v({transient.output_node(pin, number)})"
-                          for number in range(len(variants)) for pin in cell.outputs]
-
-    def make(scale):
-        return transient.deck(f"{DLXTN} {CORNER} mean delay shift", corner, corner.vdd, plan,
-                              subckt, cell, variants, [path, rewritten, copies],
-                              "mean_shift.raw", scale)
-
-    _, plot = spice.simulate(folder, "mean_shift", make, plan.stop, vectors)
-    edges = [transient.measure_edges(plot, plan, cell, number, corner.vdd, thresholds)
-             for number in range(len(variants))]
-    method = {key: [edges[1 + sample][key].delay - edge.delay for sample in range(SAMPLES)]
-              for key, edge in edges[0].items()}
-    reference = {key: [edges[1 + SAMPLES + sample][key].delay - edge.delay
-                       for sample in range(SAMPLES)]
-                 for key, edge in edges[0].items()}
-    return method, reference
+@pytest.fixture(scope="module")
+def mean_shift(tmp_path_factory):
+    return polarity.mean_shift_run(tmp_path_factory.mktemp("mean_shift"))
 
 
-def shown(figures):
-    return "; ".join(f"{arc} {edge} method {f.method / PS:.4f} ps, reference "
-                     f"{f.reference / PS:.4f} ps, difference {f.difference / PS:+.6f} ps "
+def shown(figures, method="series", reference="copies"):
+    return "; ".join(f"{arc} {edge} {method} {f.method / PS:.4f} ps, {reference} "
+                     f"{f.reference / PS:.4f} ps, difference {f.difference / PS:+.4f} ps "
                      f"({f.difference / f.reference:+.2%}), limit {f.limit / PS:.4f} ps"
                      for (arc, edge), f in figures.items())
 
 
 @pytest.mark.ngspice
-def test_mean_delay_shift_matches_delvto_copies(tmp_path):
-    method, reference = mean_shift_deck(tmp_path)
-    ok, figures = netlist.mean_shift_agrees(method, reference)
+def test_mean_delay_shift_matches_delvto_copies(mean_shift):
+    ok, figures = netlist.mean_shift_agrees(mean_shift.method, mean_shift.reference)
     print(shown(figures))
     assert len(figures) == 4
     for key, figure in figures.items():
         assert figure.reference > 0.0, f"{key}: RTN did not slow the cell, {shown(figures)}"
-    assert ok, f"mean delay shift of the method against the delvto copies: {shown(figures)}"
+    assert ok, f"mean delay shift of the series sources against the delvto copies: {shown(figures)}"
+
+
+@pytest.mark.ngspice
+def test_mean_delay_shift_near_linear_prediction(mean_shift):
+    assert mean_shift.shifts.shape == (polarity.MEAN_SHIFT_SAMPLES, len(mean_shift.devices))
+    for measured, name in ((mean_shift.method, "series"), (mean_shift.reference, "copies")):
+        ok, figures = netlist.mean_shift_agrees(mean_shift.prediction, measured)
+        print(shown(figures, "linear", name))
+        assert ok, f"linear prediction against the {name}: {shown(figures, 'linear', name)}"
+
+
+@pytest.mark.ngspice
+def test_nominal_instances_of_both_routes_agree(mean_shift):
+    for key, (series, copies) in mean_shift.nominal.items():
+        print(f"{key}: series nominal {series / PS:.4f} ps, copies nominal {copies / PS:.4f} ps")
+        assert abs(series - copies) <= 0.02 * PS, (
+            f"{key}: series nominal {series / PS:.4f} ps, copies nominal {copies / PS:.4f} ps")

@@ -2,7 +2,13 @@
 # test_report.py    pending-list rows that fanos mc and CI read
 # ----------------------------------------------------------------------------
 
-from fanos import corners, report
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fanos import cells, corners, library, report
 
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 
@@ -39,3 +45,30 @@ def test_accuracy_rows_are_found_and_others_are_not(tmp_path):
 
 def test_the_committed_list_holds_no_accuracy_row():
     assert report.accuracy_rows() == []
+
+
+def test_every_left_out_cell_stands_on_the_list():
+    listed = report.pending_keys()
+    for name in cells.known_cells():
+        for corner in cells.load(name).left_out:
+            assert f"fanos:liberty:{name}/{corner}/present" in listed, (name, corner)
+
+
+def test_a_set_whose_every_cell_is_left_out_fails(tmp_path, monkeypatch):
+    table = corners.load("corners.toml")
+    monkeypatch.setattr(cells, "load", lambda name: dataclasses.replace(
+        cells.parse(tomllib.loads(Path(f"cells/{name}.toml").read_text()),
+                    Path(f"cells/{name}.toml")),
+        left_out={"cold40": "a test reason"}))
+    with pytest.raises(library.LibraryError, match="every cell of the set is left out at cold40"):
+        library.write([LATCH], table.get("cold40"), table, tmp_path, tmp_path, "test")
+
+
+def test_lvf_expected_leaves_out_listed_and_left_out_cells(tmp_path):
+    names = [LATCH, "sky130_fd_sc_hd__inv_1"]
+    empty = pending(tmp_path, "# nothing\n")
+    assert report.lvf_expected("hot125", names, empty) == names
+    assert report.lvf_expected("hot125", names[::-1], empty) == names[::-1]
+    listed = pending(tmp_path, f"lvf:hot125:{LATCH}:D_Q  a miss\n")
+    assert report.lvf_expected("hot125", names, listed) == ["sky130_fd_sc_hd__inv_1"]
+    assert report.lvf_expected("cold40", names, listed) == [LATCH]

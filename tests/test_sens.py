@@ -2,12 +2,14 @@
 # test_sens.py    method 1 checks, moments and sensitivities
 # ----------------------------------------------------------------------------
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fanos import cells, corners, netlist, rtn, sens, spice, tables, transient
+from fanos import cells, corners, mc, netlist, report, rtn, sens, spice, tables, transient
 from fanos.sens import SensError
 
 INV    = "sky130_fd_sc_hd__inv_1"
@@ -304,7 +306,7 @@ def inverter():
 def reference_point(inverter, tmp_path_factory):
     cell, corner, thresholds, path, subckt = inverter
     folder = tmp_path_factory.mktemp("sens")
-    row, column = cells.REFERENCE_POINT
+    row, column = cell.reference_position
     task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt,
                          folder / "reference.json", (("X0", 2 * STEP), ("X1", 2 * STEP)))
     return sens.sensitivity_point(folder / "run", task)
@@ -353,7 +355,8 @@ def second_simulation(folder, inverter, name):
 
     def make(scale):
         return transient.deck(f"{INV} {name} shifted by {STEP} V", corner, corner.vdd, plan,
-                              subckt, cell, variants, [path], "second.raw", scale)
+                              subckt, cell, variants, [path], "second.raw", scale,
+                              shift_sources=True)
 
     _, plot = spice.simulate(folder, "second", make, plan.stop, vectors)
     nominal = delays_by_output_edge(plot, plan, 0, corner.vdd, thresholds)
@@ -422,3 +425,123 @@ def test_exact_skewness_of_mixed_signs_against_a_sample():
 
 def test_exact_skewness_with_no_spread_is_zero():
     assert sens.exact_skewness([0.0, 0.0], [2.2, 1.1], [0.5, 0.5]) == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Shift route of the method decks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [INV, "sky130_fd_sc_hd__dlxtn_1"])
+def test_method_decks_shift_through_series_sources_only(name):
+    cell = cells.load(name)
+    table = corners.load("corners.toml")
+    corner, thresholds = table.get(CORNER), table.thresholds()
+    path = tables.extracted_path(name)
+    subckt = netlist.read_subckt(path, name)
+    row, column = cell.reference_position
+    task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt, None)
+    sample = mc.SampleTask(cell, corner, thresholds, *cells.REFERENCE_POINT, path, subckt, None,
+                           0, {t.name: 0.01 for t in subckt.transistors})
+    decks = {"sens": tables.first_deck(task, sens.deck_variants(task), "sens"),
+             "sample": tables.first_deck(sample, [transient.Variant(sample.load * 1e-12,
+                                                                    sample.shifts)], "sample")}
+    for kind, text in decks.items():
+        assert "delvto" not in text.lower(), kind
+        sources = [line.split()[0] for line in text.splitlines() if line.startswith("VSH_")]
+        assert sorted(sources) == sorted(f"VSH_{t.name}" for t in subckt.transistors), kind
+
+
+# ----------------------------------------------------------------------------
+# Summary of stored points, no ngspice
+# ----------------------------------------------------------------------------
+
+CELL_CASES = Path(__file__).parent / "cases" / "cells"
+
+
+def stored_points(folder, cell, transistors, sigma_of, costs=None):
+    """Point files whose delay sigma is sigma_of(slew, load) ps on every
+    label, carried by the first transistor alone."""
+    _, s = rtn.log_params(transistors[0].kind, transistors[0].width_m)
+    mu, _ = rtn.log_params(transistors[0].kind, transistors[0].width_m)
+    spread = 1e-3 * math.exp(mu + s ** 2 / 2) * math.sqrt(math.expm1(s ** 2))
+    names = [t.name for t in transistors]
+    labels = [f"A_Y/{edge}/{quantity}" for edge in ("rise", "fall")
+              for quantity in ("delay", "transition")]
+
+    def write(name, slew, load, extra=None):
+        k = [sigma_of(slew, load) * 1e-12 / spread] + [0.0] * (len(names) - 1)
+        data = {"key": "", "transistors": names, "nominal": {label: 1e-10 for label in labels},
+                "k": {label: k for label in labels},
+                "core_seconds": (costs or {}).get(name, 1.0)}
+        data.update(extra or {})
+        (folder / "points").mkdir(parents=True, exist_ok=True)
+        (folder / "points" / f"{name}.json").write_text(json.dumps(data))
+
+    for row in cell.sigma.slews:
+        for column in cell.sigma.loads:
+            write(f"{row}_{column}", cell.transition_index[row], cell.table_loads[column])
+    for (row, column), (slew, load) in zip(cell.sigma.unseen, cell.configured_unseen()):
+        write(f"unseen_{row:g}_{column:g}", slew, load)
+    slew, load = cell.reference
+    k = sigma_of(slew, load) * 1e-12 / spread
+    write("reference", slew, load, {"shifts": [[names[0], 2 * STEP]],
+                                    "shifted": {label: [2 * STEP * k] for label in labels}})
+
+
+@pytest.fixture
+def case_cell():
+    cell = cells.load("inverter", CELL_CASES)
+    subckt = netlist.read_subckt(FIXTURES_INV, INV)
+    return cell, subckt, corners.load("corners.toml").get(CORNER)
+
+
+FIXTURES_INV = Path(__file__).parent / "fixtures" / "netlist" / f"{INV}.spice"
+
+
+def test_summary_of_a_bilinear_sigma_holds_at_every_unseen_point(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y))
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    assert [(p["slew"], p["load"]) for p in summary["interpolation"]] == cell.unseen_points()
+    for point in summary["interpolation"]:
+        for label, entry in point["labels"].items():
+            assert entry["computed"] == pytest.approx(plane(point["slew"], point["load"]) * 1e-12,
+                                                      rel=1e-9), label
+            assert entry["holds"], label
+    assert summary["sigma"] == sens.sigma_record(cell)
+    assert summary["index_1"] == list(cell.sigma_slews)
+
+
+def test_summary_finds_a_miss_in_the_last_interval(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: 1.0 + x * x)
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    reference, last = summary["interpolation"]
+    assert all(entry["holds"] for entry in reference["labels"].values())
+    assert not any(entry["holds"] for entry in last["labels"].values())
+
+
+def test_summary_without_an_unseen_point_fails(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y))
+    (tmp_path / "points" / "unseen_5_5.json").unlink()
+    with pytest.raises(SensError, match="unseen_5_5.json missing"):
+        sens.summarise(cell, corner, subckt, tmp_path)
+
+
+@pytest.mark.parametrize("costly", ["0_6", "6_0"])
+def test_costliest_point_is_named_in_either_order(tmp_path, case_cell, costly):
+    cell, subckt, corner = case_cell
+    costs = {"0_6": 50.0, "6_0": 40.0}
+    costs[costly] = 90.0
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y), costs)
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    assert summary["core_seconds"][costly] == 90.0
+    lines = report.sens_report(summary, corner, "test")
+    assert any(line.endswith(f"90 at the costliest ({costly}).") for line in lines)
+
+
+def test_nearest_position_takes_the_lower_of_a_tie_in_either_order():
+    assert sens.nearest((2, 4), 3) == 2
+    assert sens.nearest((4, 2), 3) == 2
+    assert sens.nearest((0, 2, 4, 6), 5.2) == 6

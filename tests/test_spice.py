@@ -232,8 +232,11 @@ def test_retry_at_half_the_step_is_recorded(tmp_path):
     run, plot = spice.simulate(tmp_path, "point", decks, 5 * NS, ["time", "v(out)"])
     assert decks.scales == [1.0, 0.5]
     assert run.retried is True
-    assert (run.deck, run.raw) == (tmp_path / "point.sp", tmp_path / "point.raw")
+    retry = tmp_path / "retry"
+    assert (run.deck, run.raw) == (retry / "point.sp", retry / "point.raw")
     assert plot.vector("time")[-1] == 5 * NS
+    assert (tmp_path / "point.sp").read_text() == case_deck("aborts", "point")
+    assert "Timestep too small" in (tmp_path / "point.log").read_text()
 
 
 @pytest.mark.ngspice
@@ -243,9 +246,13 @@ def test_second_failure_fails_the_point(tmp_path):
         spice.simulate(tmp_path, "point", decks, 5 * NS, ["time", "v(out)"])
     assert decks.scales == [1.0, 0.5]
     text = one_line(error)
-    assert text.startswith(f"ngspice exited 3 on {tmp_path / 'point.sp'} (after a retry at "
-                           f"half the step; first: ngspice reported 'doAnalyses: TRAN:  "
-                           f"Timestep too small;")
+    assert text.startswith(f"ngspice exited 3 on {tmp_path / 'retry' / 'point.sp'} (after a "
+                           f"retry at half the step; first: ngspice reported 'doAnalyses: "
+                           f"TRAN:  Timestep too small;")
+    assert text.endswith(f"on {tmp_path / 'point.sp'})")
+    assert (tmp_path / "point.sp").read_text() == case_deck("aborts", "point")
+    assert (tmp_path / "retry" / "point.sp").read_text() == case_deck("rc_step", "point",
+                                                                      "quit 3")
 
 
 @pytest.mark.ngspice
@@ -254,8 +261,9 @@ def test_short_transient_fails_after_its_retry(tmp_path):
     with pytest.raises(SpiceError) as error:
         spice.simulate(tmp_path, "point", decks, 10 * NS, ["time", "v(out)"])
     assert decks.scales == [1.0, 0.5]
-    assert one_line(error).startswith(f"transient of {tmp_path / 'point.sp'} stopped at "
-                                      f"5.0000 ns, short of its stop time 10.0000 ns")
+    assert one_line(error).startswith(f"transient of {tmp_path / 'retry' / 'point.sp'} "
+                                      f"stopped at 5.0000 ns, short of its stop time "
+                                      f"10.0000 ns")
 
 
 @pytest.mark.ngspice
@@ -266,6 +274,40 @@ def test_stale_raw_file_is_never_read_back(tmp_path):
     with pytest.raises(SpiceError) as error:
         spice.simulate(tmp_path, "point", silent, 5 * NS, ["time", "v(out)"])
     assert "point.raw: cannot read" in one_line(error)
+    assert spice.point_files() == [tmp_path / "point.sp", tmp_path / "point.log",
+                                   tmp_path / "retry" / "point.sp",
+                                   tmp_path / "retry" / "point.log"]
+
+
+# ----------------------------------------------------------------------------
+# Runs of the point in hand
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_point_files_are_those_of_the_latest_simulate(tmp_path):
+    retried = Decks(**{"1.0": "aborts", "0.5": "rc_step"})
+    spice.simulate(tmp_path, "point", retried, 5 * NS, ["time", "v(out)"])
+    both = [tmp_path / "point.sp", tmp_path / "point.log", tmp_path / "point.raw"]
+    both += [tmp_path / "retry" / name for name in ("point.sp", "point.log", "point.raw")]
+    assert spice.point_files() == both
+
+    # The retry folder of the earlier point is left out
+    first_time = Decks(**{"1.0": "rc_step"})
+    spice.simulate(tmp_path, "point", first_time, 5 * NS, ["time", "v(out)"])
+    assert spice.point_files() == both[:3]
+    assert (tmp_path / "retry" / "point.sp").is_file()
+
+    spice.begin_point()
+    assert spice.point_files() == []
+
+
+@pytest.mark.ngspice
+def test_point_files_of_a_run_outside_simulate(tmp_path):
+    spice.begin_point()
+    spice.run_ngspice(tmp_path / "a", "rc_step", case_deck("rc_step", "rc_step"))
+    spice.run_ngspice(tmp_path / "b", "rc_step", case_deck("rc_step", "rc_step"))
+    assert spice.point_files() == [tmp_path / folder / f"rc_step.{suffix}"
+                                   for folder in ("a", "b") for suffix in ("sp", "log", "raw")]
 
 
 # ----------------------------------------------------------------------------

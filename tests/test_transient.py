@@ -164,11 +164,11 @@ def inverter_subckt():
     return netlist.read_subckt(kit_hd_spice(), INV)
 
 
-def deck_lines(subckt, variants, step_scale=1.0):
+def deck_lines(subckt, variants, step_scale=1.0, **options):
     plan = transient.plan(inverter(), 60 * PS, 2 * FF, VDD, KIT)
     text = transient.deck("inverter deck test", HOT, VDD, plan, subckt, inverter(), variants,
                           [Path("/netlists/inv_1.spice")], "point.raw", step_scale,
-                          models=["* models"])
+                          models=["* models"], **options)
     return plan, text.splitlines()
 
 
@@ -186,13 +186,40 @@ def test_deck_drives_ramps_and_loads(inverter_subckt):
     tmax = spice.spice_number(plan.tmax)
     assert f"tran {tmax} 3.528e-09 0 {tmax}" in lines
     assert not any(line.lower().lstrip().startswith(".meas") for line in lines)
+    assert not any(line.startswith("VSH_") for line in lines)
+
+
+def test_shifts_go_through_the_series_sources(inverter_subckt):
+    _, lines = deck_lines(inverter_subckt, [transient.Variant(2 * FF),
+                                            transient.Variant(2 * FF, {"X0": 0.01, "X1": 0.02})],
+                          shift_sources=True)
+    text = "\n".join(lines)
+    assert "delvto" not in text.lower()
+    assert "alter" not in text.lower()
+    sources = [line for line in lines if line.startswith("VSH_")]
+    assert sorted(line.split()[0] for line in sources) == ["VSH_X0", "VSH_X1"]
+    assert f".subckt {INV}__sh A VGND VNB VPB VPWR Y" in lines
+    assert f"X0 a vgnd vgnd vpwr vpwr y_0 {INV}__sh" in lines
+    assert f"X1 a vgnd vgnd vpwr vpwr y_1 {INV}__sh sh_X0=0.01 sh_X1=0.02" in lines
+
+
+def test_shift_without_series_sources_fails(inverter_subckt):
+    with pytest.raises(spice.SpiceError, match="shifts need the series shift sources"):
+        deck_lines(inverter_subckt, [transient.Variant(2 * FF, {"X0": 0.01})])
+
+
+def test_shift_of_an_unknown_transistor_fails(inverter_subckt):
+    with pytest.raises(spice.SpiceError, match="no transistor X9 to shift"):
+        deck_lines(inverter_subckt, [transient.Variant(2 * FF, {"X9": 0.01})],
+                   shift_sources=True)
 
 
 def test_deck_control_order(inverter_subckt):
-    _, lines = deck_lines(inverter_subckt, [transient.Variant(2 * FF, {"X0": 0.01})])
+    _, lines = deck_lines(inverter_subckt, [transient.Variant(2 * FF, {"X0": 0.01})],
+                          shift_sources=True, controls=["altermod probe_model ua=0"])
     order = [next(n for n, line in enumerate(lines) if line.startswith(word))
-             for word in ("set num_threads=1", "alter @m.x0.x0", "tran ", "write point.raw",
-                          "destroy all")]
+             for word in (".control", "set num_threads=1", "altermod probe_model", "tran ",
+                          "write point.raw", "destroy all", ".endc")]
     assert order == sorted(order)
 
 

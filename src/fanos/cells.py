@@ -17,10 +17,11 @@ class CellError(ValueError):
 # from 10 ps to 5 ns
 TRANSITION_INDEX = tuple(float(f"{x:.7g}") for x in np.geomspace(0.01, 5.0, 7))
 
-# Sigma index and the Monte Carlo reference point, as positions in the
-# nominal 7 x 7 index (counted from 1 in the plan, from 0 here)
+# Default sigma index and the Monte Carlo reference point, as positions in
+# the common 7 x 7 index (counted from 1 in the plan, from 0 here)
 SIGMA_POINTS     = (0, 2, 4, 6)
 REFERENCE_POINT  = (3, 3)
+UNSEEN_POINTS    = ((5, 5),)
 
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
 TYPES  = {"combinational", "rising_edge", "falling_edge"}
@@ -43,6 +44,16 @@ class Step:
     edge: str = ""
 
 
+@dataclass(frozen=True)
+class SigmaIndex:
+    """Sigma-index positions in the cell's nominal index, and the points
+    between them where sigma is computed to check its interpolation. A
+    fractional position lies between two index points, evenly in log."""
+    slews:  tuple
+    loads:  tuple
+    unseen: tuple
+
+
 @dataclass
 class Cell:
     name:        str
@@ -62,6 +73,8 @@ class Cell:
     ring:        dict = field(default_factory=dict)
     source:      Path = None
     refine:      int = 1
+    sigma:       "SigmaIndex" = None
+    left_out:    dict = field(default_factory=dict)
 
     @property
     def transition_index(self):
@@ -80,6 +93,38 @@ class Cell:
         row, column = REFERENCE_POINT
         return TRANSITION_INDEX[row], self.load_index[column]
 
+    @property
+    def sigma_slews(self):
+        return tuple(self.transition_index[i] for i in self.sigma.slews)
+
+    @property
+    def sigma_loads(self):
+        return tuple(self.table_loads[i] for i in self.sigma.loads)
+
+    @property
+    def reference_position(self):
+        """The Monte Carlo reference point in the cell's nominal index."""
+        row, column = REFERENCE_POINT
+        return row * self.refine, column * self.refine
+
+    def configured_unseen(self):
+        """The configured unseen points as (slew ns, load pF)."""
+        return [(position(self.transition_index, row), position(self.table_loads, column))
+                for row, column in self.sigma.unseen]
+
+    @property
+    def reference_unseen(self):
+        """Whether the reference point lies off the sigma index, where it
+        serves as one more unseen point."""
+        row, column = self.reference_position
+        return not (row in self.sigma.slews and column in self.sigma.loads)
+
+    def unseen_points(self):
+        """Points off the sigma index where sigma is computed, as (slew ns,
+        load pF): the reference point where it is unseen, then the
+        configured ones."""
+        return [self.reference] * self.reference_unseen + self.configured_unseen()
+
     def arc(self, name):
         for arc in self.arcs:
             if arc.name == name:
@@ -93,6 +138,16 @@ class Cell:
     def description(self):
         with open(self.source, "rb") as handle:
             return tomllib.load(handle)
+
+
+def position(index, place):
+    """The index value at a position that may fall between two points,
+    taken evenly in log."""
+    low = int(place)
+    if low == place:
+        return index[low]
+    fraction = place - low
+    return float(f"{index[low] * (index[low + 1] / index[low]) ** fraction:.7g}")
 
 
 def refined(index, parts):
@@ -195,6 +250,13 @@ def parse(data, path):
     if not isinstance(refine, int) or isinstance(refine, bool) or not 1 <= refine <= 4:
         raise CellError(f"{path}: index_refine must be a whole number from 1 to 4")
 
+    sigma = parse_sigma(data.get("sigma", {}), path, refine)
+    left_out = data.get("left_out", {})
+    if not isinstance(left_out, dict) or not all(
+            isinstance(reason, str) and reason.strip() and "\n" not in reason
+            for reason in left_out.values()):
+        raise CellError(f"{path}: [left_out] must give each corner a reason of one line")
+
     estimate = need(data, "estimate", "the cell")
     figures = {}
     for key in ("delay_ns", "drive_kohm", "edge_ps", "edge_kohm"):
@@ -204,7 +266,60 @@ def parse(data, path):
         figures[key] = float(value)
     return Cell(name, data.get("footprint", ""), inputs, outputs, load_index, pins, arcs,
                 start, steps, figures["delay_ns"], figures["drive_kohm"], figures["edge_ps"],
-                figures["edge_kohm"], data.get("latch", {}), data.get("ring", {}), path, refine)
+                figures["edge_kohm"], data.get("latch", {}), data.get("ring", {}), path, refine,
+                sigma, dict(left_out))
+
+
+def parse_sigma(table, path, refine=1):
+    """The [sigma] table: slews and loads as whole positions of the cell's
+    nominal index, increasing, with both ends; unseen points strictly
+    inside the index and off its points, at least one in the last interval
+    of both axes. The defaults are the plan's points 1, 3, 5 and 7 of the
+    common index and one unseen point at its point 6."""
+    size = 6 * refine + 1
+    if not isinstance(table, dict):
+        raise CellError(f"{path}: [sigma] must be a table")
+    unknown = set(table) - {"slews", "loads", "unseen"}
+    if unknown:
+        raise CellError(f"{path}: [sigma] has unknown keys {', '.join(sorted(unknown))}")
+    axes = {}
+    for axis in ("slews", "loads"):
+        values = table.get(axis, [point * refine for point in SIGMA_POINTS])
+        if (not isinstance(values, list) or len(values) < 2
+                or any(isinstance(v, bool) or not isinstance(v, int) for v in values)
+                or any(b <= a for a, b in zip(values, values[1:]))
+                or values[0] != 0 or values[-1] != size - 1):
+            raise CellError(f"{path}: [sigma] {axis} must be increasing whole positions "
+                            f"from 0 to {size - 1}")
+        axes[axis] = tuple(values)
+
+    unseen = []
+    default = [[row * refine, column * refine] for row, column in UNSEEN_POINTS]
+    points = table.get("unseen", default)
+    if not isinstance(points, list):
+        raise CellError(f"{path}: [sigma] unseen must be a list of points")
+    for point in points:
+        if (not isinstance(point, list) or len(point) != 2
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in point)
+                or not all(0 < v < size - 1 for v in point)):
+            raise CellError(f"{path}: [sigma] unseen point {point!r} is not two positions "
+                            f"inside the index")
+        if point[0] in axes["slews"] and point[1] in axes["loads"]:
+            raise CellError(f"{path}: [sigma] unseen point {point!r} lies on the sigma index")
+        unseen.append(tuple(int(v) if v == int(v) else float(v) for v in point))
+
+    reference = (REFERENCE_POINT[0] * refine, REFERENCE_POINT[1] * refine)
+    reference_unseen = not (reference[0] in axes["slews"] and reference[1] in axes["loads"])
+    if len(set(unseen)) < len(unseen) or (reference_unseen and reference in unseen):
+        raise CellError(f"{path}: [sigma] names an unseen point twice, or the reference "
+                        f"point, which is checked already")
+    points = set(unseen) | ({reference} if reference_unseen else set())
+    last = (axes["slews"][-2], axes["loads"][-2])
+    if not any(row > last[0] and column > last[1] for row, column in points):
+        raise CellError(f"{path}: [sigma] needs an unseen point in the last interval of both axes")
+    if len(points) < 2:
+        raise CellError(f"{path}: [sigma] needs at least two unseen points")
+    return SigmaIndex(axes["slews"], axes["loads"], tuple(unseen))
 
 
 def read_set(path, folder=None):

@@ -55,9 +55,14 @@ def interpolation_passed(cell, summary):
     """Arcs whose sigma, interpolated from the sigma index, held against
     sigma computed between its points."""
     held = {}
-    for label, entry in summary["interpolation"].items():
-        arc = label.split("/")[0]
-        held[arc] = held.get(arc, True) and entry["holds"]
+    points = summary.get("interpolation")
+    if not isinstance(points, list):
+        raise LibraryError(f"{cell.name}: the sensitivity summary holds no interpolation "
+                           f"checks of unseen points; run fanos sens again")
+    for point in points:
+        for label, entry in point["labels"].items():
+            arc = label.split("/")[0]
+            held[arc] = held.get(arc, True) and entry["holds"]
     return {arc.name: held.get(arc.name, False) for arc in cell.arcs}
 
 
@@ -91,6 +96,14 @@ def verdict(build, corner, cell):
     return json.loads(path.read_text())
 
 
+def check_sigma_index(summary, cell):
+    """The sensitivity summary must have been made over the sigma index and
+    unseen points that the cell description now gives."""
+    if summary.get("sigma") != sens.sigma_record(cell):
+        raise LibraryError(f"{cell.name}: the sensitivity summary was made over another sigma "
+                           f"index or other unseen points; run fanos sens again")
+
+
 def check_current(found, summary, cell):
     """The Monte Carlo verdict must have judged the sensitivity figures now
     on disk, not those of an earlier run."""
@@ -120,6 +133,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
         notes.append(f"{cell.name} {corner.name}: no LVF, no Monte Carlo comparison (fanos mc)")
     else:
         summary = json.loads(summary_path.read_text())
+        check_sigma_index(summary, cell)
         check_current(found, summary, cell)
         lvf = lvf_tables(cell, summary, found["arcs"])
         for arc, held in found["arcs"].items():
@@ -149,13 +163,29 @@ def results(cell, corner, thresholds, build, command, workers=None):
 def write(cell_names, corner, table, build, output, command, workers=None):
     thresholds = table.thresholds()
     header = table.header
+    known = list(table.corners)
+    loaded = [cells.load(name) for name in cell_names]
+    for cell in loaded:
+        unknown = sorted(set(cell.left_out) - set(known))
+        if unknown:
+            raise LibraryError(f"{cell.name}: [left_out] names unknown corners "
+                               f"{', '.join(unknown)}: accepted {', '.join(known)}")
+
     written, notes, gathered = [], [], []
-    for name in cell_names:
-        cell = cells.load(name)
+    for cell in loaded:
+        if corner.name in cell.left_out:
+            # A file of the cell from an earlier run would still be read
+            # with the corner's libraries, so it goes.
+            liberty.cell_path(output, corner, cell.name).unlink(missing_ok=True)
+            notes.append(f"{cell.name} {corner.name}: left out of the library, "
+                         f"{cell.left_out[corner.name]}")
+            continue
         data, found = results(cell, corner, thresholds, build, command, workers)
         notes += found
         gathered.append(data)
         written.append(liberty.write_cell_file(data, header, corner, output))
+    if not gathered:
+        raise LibraryError(f"every cell of the set is left out at {corner.name}")
     written.append(liberty.write_merged_file(gathered, header, corner, output, command,
                                              gathered[0]["commit"]))
     return written, notes

@@ -6,6 +6,7 @@ import csv
 import io
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import ClassVar
 
 import numpy as np
 
@@ -23,6 +24,8 @@ class MonteCarloError(RuntimeError):
 class SampleTask(tables.BasePointTask):
     sample:  int  = -1
     shifts:  dict = field(default_factory=dict)
+
+    shift_sources: ClassVar[bool] = True
 
     @property
     def label(self):

@@ -335,6 +335,101 @@ def delvto_alter_lines(subckt, instance, shifts):
 
 
 # ----------------------------------------------------------------------------
+# Mobility-field terms
+# ----------------------------------------------------------------------------
+
+# The kit's cards use mobmod = 0, whose mobility is built from the field
+# (Vgsteff + 2 Vth)/toxe. A delvto raises that field and a gate source
+# does not, so the two routes are compared with these terms at zero.
+MOBILITY_FIELD_TERMS = (
+    "ua", "lua", "wua", "pua", "ua1", "lua1", "wua1", "pua1",
+    "ub", "lub", "wub", "pub", "ub1", "lub1", "wub1", "pub1",
+    "uc", "luc", "wuc", "puc", "uc1", "luc1", "wuc1", "puc1",
+)
+
+BIN_PROBE    = "Xbin"
+SHOWN_DEVICE = re.compile(r"^(m\.\S+):\s*$")
+SHOWN_MODEL  = re.compile(r"^\s+model\s+=\s+([^\s:]+):(\S+)\s*$")
+
+
+def bin_probe_deck(subckt, process="ss"):
+    """A deck that has ngspice report the model of each inner device of
+    the cell, instantiated once with every port on ground."""
+    paths = inner_device_paths(subckt, BIN_PROBE)
+    return spice.render(
+        "bins",
+        title=f"size bins of {subckt.name}",
+        models="\n".join(spice.model_lines(process)),
+        cell="\n".join(subckt.lines),
+        instance=f"{BIN_PROBE} {' '.join('0' for _ in subckt.ports)} {subckt.name}",
+        shows="\n".join(f"show {path} : l" for path in paths.values()),
+    )
+
+
+def read_model_bins(text, subckt, instance=BIN_PROBE):
+    """Each transistor's model bin, as {name: bin}, from the report of
+    ngspice's show command under `set altshow`."""
+    paths = inner_device_paths(subckt, instance)
+    devices = {path: name for name, path in paths.items()}
+    lines = text.splitlines()
+    bins = {}
+    for index, line in enumerate(lines):
+        shown = SHOWN_DEVICE.match(line)
+        if not shown or shown.group(1) not in devices:
+            continue
+        name = devices[shown.group(1)]
+        model = SHOWN_MODEL.match(lines[index + 1]) if index + 1 < len(lines) else None
+        if not model:
+            raise NetlistError(f"ngspice's report on {name} of {subckt.name} names no model")
+        if model.group(1) != f"{instance}.{name}".lower():
+            raise NetlistError(f"ngspice reports model {model.group(1)}:{model.group(2)} for "
+                               f"{name} of {subckt.name}, outside instance {instance}")
+        if name in bins:
+            raise NetlistError(f"ngspice reports the model of {name} of {subckt.name} twice")
+        bins[name] = model.group(2)
+    missing = [name for name in paths if name not in bins]
+    if missing:
+        raise NetlistError(f"ngspice reports no model for {', '.join(missing)} of {subckt.name}")
+    return bins
+
+
+def model_bins(folder, subckt, process="ss"):
+    """Each transistor's model bin, as ngspice chose it. At a bin edge the
+    choice depends on the ngspice version and its options, so it is read
+    from ngspice rather than computed from lmin, lmax, wmin and wmax."""
+    run = spice.run_ngspice(folder, "bins", bin_probe_deck(subckt, process))
+    return read_model_bins(run.log.read_text(errors="replace"), subckt)
+
+
+def mobility_field_lines(subckt, instance, bins):
+    """Control lines that set every mobility-field term of each device of
+    the cell, instantiated as `instance` (a dotted path when nested), to
+    zero, on the device's own copy of its bin. altermod sets only the
+    first parameter of a line, so each term takes a line of its own."""
+    names = [transistor.name for transistor in subckt.transistors]
+    unknown = sorted(set(bins) - set(names))
+    if unknown:
+        raise NetlistError(f"bins name {', '.join(unknown)}, not in {subckt.name}")
+    lines = []
+    for name in names:
+        if name not in bins:
+            raise NetlistError(f"no model bin for {name} of {subckt.name}")
+        model = f"{instance}.{name}:{bins[name]}".lower()
+        lines += [f"altermod {model} {term}=0" for term in MOBILITY_FIELD_TERMS]
+    return lines
+
+
+def deck_mobility_field_lines(subckt, instances, bins):
+    """The same lines for every instance of the cell in a deck."""
+    instances = list(instances)
+    if not instances:
+        raise NetlistError(f"no instance of {subckt.name} to zero")
+    if len(set(instance.lower() for instance in instances)) != len(instances):
+        raise NetlistError(f"an instance of {subckt.name} is named twice")
+    return [line for instance in instances for line in mobility_field_lines(subckt, instance, bins)]
+
+
+# ----------------------------------------------------------------------------
 # Run-time delvto copies
 # ----------------------------------------------------------------------------
 

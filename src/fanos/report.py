@@ -40,6 +40,15 @@ def accuracy_rows(path=PENDING):
     return sorted(key for key in pending_keys(path) if key.startswith(ACCURACY_KEYS))
 
 
+def lvf_expected(corner, names, path=PENDING):
+    """Cells of the set that must carry LVF at a corner: those written
+    there with no lvf row of theirs on the list."""
+    listed = pending_keys(path)
+    return [name for name in names
+            if corner not in cells.load(name).left_out
+            and not any(key.startswith(f"lvf:{corner}:{name}:") for key in listed)]
+
+
 def ps(value):
     return f"{value * 1e12:9.3f}"
 
@@ -55,11 +64,12 @@ def emit(lines, path):
 # ----------------------------------------------------------------------------
 
 def sens_report(summary, corner, command):
-    row, column = cells.REFERENCE_POINT
+    slew, load = summary["reference_point"]
     lines = [f"# {command}; commit {library.commit()}",
              f"Method 1 sensitivities of {summary['cell']} at {corner.note}.",
              rtn.MODEL_STATEMENT,
-             f"Reference point ({row + 1},{column + 1}); h = {summary['step'] * 1e3:g} mV.",
+             f"The reference point lies at {slew:g} ns and {load:g} pF, and h is "
+             f"{summary['step'] * 1e3:g} mV.",
              "",
              f"{'arc/edge/quantity':32} {'nominal ps':>10} {'mean ps':>9} {'sigma ps':>9} "
              f"{'skewness':>9} fit"]
@@ -69,13 +79,24 @@ def sens_report(summary, corner, command):
         lines.append(f"{label:32} {summary['reference_nominal'][label] * 1e12:10.2f} "
                      f"{ps(figures['mean'])} {ps(figures['std'])} {skew:>9} "
                      f"{'void' if figures['void'] else 'lognormal'}")
-    lines += ["", "Sigma interpolated from the sigma index against sigma computed at the "
-              "reference point (5% or 0.1 ps):",
-              f"{'arc/edge/quantity':32} {'interp ps':>9} {'direct ps':>9} verdict"]
-    for label in sorted(summary["interpolation"]):
-        entry = summary["interpolation"][label]
-        lines.append(f"{label:32} {ps(entry['interpolated'])} {ps(entry['computed'])} "
-                     f"{'holds' if entry['holds'] else 'misses'}")
+    slews = ", ".join(f"{value:g}" for value in summary["index_1"])
+    loads = ", ".join(f"{value:g}" for value in summary["index_2"])
+    lines += ["", f"The sigma index holds slews of {slews} ns and loads of {loads} pF.",
+              "Sigma interpolated from the sigma index against sigma computed at each unseen "
+              "point (5% or 0.1 ps):",
+              f"{'point':20} {'arc/edge/quantity':32} {'interp ps':>9} {'direct ps':>9} "
+              f"{'error':>7} verdict"]
+    for point in summary["interpolation"]:
+        where = f"{point['slew']:g} ns {point['load']:g} pF"
+        for label, entry in sorted(point["labels"].items()):
+            error = (entry["interpolated"] - entry["computed"]) / entry["computed"] \
+                if entry["computed"] else float("inf")
+            lines.append(f"{where:20} {label:32} {ps(entry['interpolated'])} "
+                         f"{ps(entry['computed'])} {error:7.1%} "
+                         f"{'holds' if entry['holds'] else 'misses'}")
+    costs = summary["core_seconds"]
+    lines += ["", f"Core-seconds: {sum(costs.values()):.0f} over {len(costs)} points, "
+              f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)})."]
     lines += ["", "k at 2h against k at h on the strongest transistor "
               f"(bound {sens.CURVATURE_BOUND:.0%}):"]
     for label in sorted(summary["curvature"]):

@@ -5,6 +5,7 @@
 import json
 from dataclasses import dataclass
 from pathlib import Path
+from typing import ClassVar
 
 import numpy as np
 
@@ -30,11 +31,25 @@ class SensError(RuntimeError):
 
 
 @dataclass
-class SensTask(tables.BasePointTask):
+class SensTask(tables.PointTask):
     shifts:  tuple = ()
+    at:      tuple = ()
+
+    shift_sources: ClassVar[bool] = True
+
+    @property
+    def slew(self):
+        return self.at[0] if self.at else super().slew
+
+    @property
+    def load(self):
+        return self.at[1] if self.at else super().load
 
     @property
     def label(self):
+        if self.at:
+            return (f"{self.cell.name} {self.corner.name} sensitivities at unseen point "
+                    f"({self.row + 1:g},{self.column + 1:g})")
         return f"{self.cell.name} {self.corner.name} sensitivities at ({self.row + 1},{self.column + 1})"
 
 
@@ -49,7 +64,7 @@ def key(arc, edge, quantity):
 def deck_variants(task):
     """The nominal instance, one instance per transistor shifted by h, and
     any further shifted instances the task asks for."""
-    load = task.cell.load_index[task.column] * 1e-12
+    load = task.load * 1e-12
     names = [t.name for t in task.subckt.transistors]
     variants = [transient.Variant(load)]
     variants += [transient.Variant(load, {name: STEP}) for name in names]
@@ -194,28 +209,38 @@ def folder_of(root, corner, cell):
     return Path(root) / corner.name / cell.name
 
 
+def unseen_file(folder, row, column):
+    return folder / "points" / f"unseen_{row:g}_{column:g}.json"
+
+
 def run(cell, corner, thresholds, root, workers=None):
-    """Sensitivities over the sigma index and at the Monte Carlo reference
-    point. The reference point also carries the strongest transistor of
-    its first arc at 2h, for the curvature check."""
+    """Sensitivities over the cell's sigma index, at its unseen points and
+    at the Monte Carlo reference point. The reference point also carries
+    the strongest transistor of its first arc at 2h, for the curvature
+    check."""
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
     base = tables.inputs_key(path, cell, corner, thresholds)
 
-    points = [(r, c) for r in cells.SIGMA_POINTS for c in cells.SIGMA_POINTS]
     tasks = []
-    for row, column in points:
-        output = folder / "points" / f"{row}_{column}.json"
-        task = SensTask(cell, corner, thresholds, row, column, path, subckt, output)
+    for row in cell.sigma.slews:
+        for column in cell.sigma.loads:
+            output = folder / "points" / f"{row}_{column}.json"
+            task = SensTask(cell, corner, thresholds, row, column, path, subckt, output)
+            if keyed(task, base):
+                tasks.append(task)
+    for (row, column), at in zip(cell.sigma.unseen, cell.configured_unseen()):
+        task = SensTask(cell, corner, thresholds, row, column, path, subckt,
+                        unseen_file(folder, row, column), at=at)
         if keyed(task, base):
             tasks.append(task)
     jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
              label=f"{cell.name} {corner.name} sensitivities")
 
     reference = folder / "points" / "reference.json"
-    strongest = strongest_transistor(folder, subckt)
-    row, column = cells.REFERENCE_POINT
+    strongest = strongest_transistor(folder, cell, subckt)
+    row, column = cell.reference_position
     task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
                     ((strongest, 2 * STEP),))
     if keyed(task, base):
@@ -224,10 +249,15 @@ def run(cell, corner, thresholds, root, workers=None):
     return summarise(cell, corner, subckt, folder)
 
 
-def strongest_transistor(folder, subckt):
+def nearest(positions, target):
+    return min(positions, key=lambda place: (abs(place - target), place))
+
+
+def strongest_transistor(folder, cell, subckt):
     """The transistor with the largest delay k on any arc at the sigma
     point nearest the reference point."""
-    row, column = cells.SIGMA_POINTS[1], cells.SIGMA_POINTS[1]
+    row = nearest(cell.sigma.slews, cell.reference_position[0])
+    column = nearest(cell.sigma.loads, cell.reference_position[1])
     result = json.loads((folder / "points" / f"{row}_{column}.json").read_text())
     best, name = -1.0, None
     for label, k in sorted(result["k"].items()):
@@ -241,40 +271,52 @@ def strongest_transistor(folder, subckt):
     return name
 
 
+def read_point(path, transistors):
+    if not path.is_file():
+        raise SensError(f"{path} missing: the point was not simulated")
+    return point_moments(json.loads(path.read_text()), transistors)
+
+
+def interpolation_checks(cell, tables_by_label, unseen):
+    """Sigma interpolated from the sigma index against sigma computed at
+    each unseen point, as a list of points with a verdict per label."""
+    checks = []
+    for (slew, load), computed in unseen:
+        labels = {}
+        for label, entry in sorted(tables_by_label.items()):
+            guess = bilinear(cell.sigma_slews, cell.sigma_loads, entry["std_dev"], slew, load)
+            direct = computed[label].std
+            labels[label] = {"interpolated": guess, "computed": direct,
+                             "holds": interpolation_holds(guess, direct)}
+        checks.append({"slew": slew, "load": load, "labels": labels})
+    return checks
+
+
 def summarise(cell, corner, subckt, folder):
     transistors = subckt.transistors
-    size = len(cells.SIGMA_POINTS)
-    labels = None
+    shape = (len(cell.sigma.slews), len(cell.sigma.loads))
     tables_by_label = {}
-    for a, row in enumerate(cells.SIGMA_POINTS):
-        for b, column in enumerate(cells.SIGMA_POINTS):
-            path = folder / "points" / f"{row}_{column}.json"
-            if not path.is_file():
-                raise SensError(f"{path} missing: the point was not simulated")
-            found = point_moments(json.loads(path.read_text()), transistors)
-            labels = labels or sorted(found)
+    for a, row in enumerate(cell.sigma.slews):
+        for b, column in enumerate(cell.sigma.loads):
+            found = read_point(folder / "points" / f"{row}_{column}.json", transistors)
             for label, figures in found.items():
                 entry = tables_by_label.setdefault(label, {
-                    "mean_shift": np.zeros((size, size)), "std_dev": np.zeros((size, size)),
-                    "skewness": np.zeros((size, size)), "void": np.zeros((size, size), bool)})
+                    "mean_shift": np.zeros(shape), "std_dev": np.zeros(shape),
+                    "skewness": np.zeros(shape), "void": np.zeros(shape, bool)})
                 entry["mean_shift"][a, b] = figures.mean
                 entry["std_dev"][a, b] = figures.std
                 entry["void"][a, b] = figures.void
                 entry["skewness"][a, b] = figures.skewness if figures.skewness is not None else np.nan
 
-    reference = json.loads((folder / "points" / "reference.json").read_text())
-    at_reference = point_moments(reference, transistors)
+    reference_path = folder / "points" / "reference.json"
+    at_reference = read_point(reference_path, transistors)
+    reference = json.loads(reference_path.read_text())
 
-    index_1 = [cells.TRANSITION_INDEX[i] for i in cells.SIGMA_POINTS]
-    index_2 = [cell.load_index[i] for i in cells.SIGMA_POINTS]
-    row, column = cells.REFERENCE_POINT
-    interpolation = {}
-    for label, entry in tables_by_label.items():
-        guess = bilinear(index_1, index_2, entry["std_dev"],
-                         cells.TRANSITION_INDEX[row], cell.load_index[column])
-        computed = at_reference[label].std
-        interpolation[label] = {"interpolated": guess, "computed": computed,
-                                "holds": interpolation_holds(guess, computed)}
+    computed = [at_reference] * cell.reference_unseen
+    computed += [read_point(unseen_file(folder, row, column), transistors)
+                 for row, column in cell.sigma.unseen]
+    interpolation = interpolation_checks(cell, tables_by_label,
+                                         list(zip(cell.unseen_points(), computed)))
 
     # k at 2h is judged on the arc where the doubled transistor is the
     # strongest, since elsewhere its k can sit at the noise floor.
@@ -290,7 +332,9 @@ def summarise(cell, corner, subckt, folder):
 
     summary = {
         "cell": cell.name, "corner": corner.name, "step": STEP,
-        "index_1": index_1, "index_2": index_2,
+        "sigma": sigma_record(cell),
+        "reference_point": list(cell.reference),
+        "index_1": list(cell.sigma_slews), "index_2": list(cell.sigma_loads),
         "tables": {label: {key: value.tolist() for key, value in entry.items()}
                    for label, entry in tables_by_label.items()},
         "reference": {label: m._asdict() for label, m in at_reference.items()},
@@ -298,6 +342,22 @@ def summarise(cell, corner, subckt, folder):
         "reference_k": {"transistors": reference["transistors"], "k": reference["k"]},
         "interpolation": interpolation,
         "curvature": checks,
+        "core_seconds": point_costs(folder, cell),
     }
     tables.write_atomic(folder / "summary.json", summary)
     return summary
+
+
+def sigma_record(cell):
+    """The sigma index and unseen points a summary was made with."""
+    return {"slews": list(cell.sigma.slews), "loads": list(cell.sigma.loads),
+            "unseen": [list(point) for point in cell.sigma.unseen]}
+
+
+def point_costs(folder, cell):
+    """Core-seconds of each point the summary used, by file name."""
+    paths = [folder / "points" / f"{row}_{column}.json"
+             for row in cell.sigma.slews for column in cell.sigma.loads]
+    paths += [unseen_file(folder, row, column) for row, column in cell.sigma.unseen]
+    paths.append(folder / "points" / "reference.json")
+    return {path.stem: json.loads(path.read_text())["core_seconds"] for path in paths}

@@ -73,6 +73,31 @@ def spice_number(value):
 
 
 # ----------------------------------------------------------------------------
+# Runs of the point in hand
+# ----------------------------------------------------------------------------
+
+# Each run adds its folder and name here, and simulate starts the list
+# afresh, so that a failed point keeps the runs it measured and no older.
+_point_runs = []
+
+
+def begin_point():
+    _point_runs.clear()
+
+
+def point_files():
+    """Deck, log and raw files of the runs of the point in hand that are
+    on disk, in the order of the runs."""
+    files = []
+    for folder, name in _point_runs:
+        for path in (folder / f"{name}.sp", folder / f"{name}.log",
+                     *sorted(folder.glob(f"{name}*.raw"))):
+            if path.is_file() and path not in files:
+                files.append(path)
+    return files
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -85,6 +110,9 @@ FAILURE_LINES = (
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
 )
+
+
+RETRY = "retry"
 
 
 @dataclass
@@ -101,6 +129,7 @@ def run_ngspice(folder, name, deck_text):
     SpiceError on a non-zero exit or on an error line in the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    _point_runs.append((folder, name))
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -146,11 +175,13 @@ def check_complete(plots, stop, vectors, deck):
 def simulate(folder, name, make_deck, stop, vectors):
     """Runs one transient deck; make_deck(step_scale) gives its text. A
     failed run is retried once at half the maximum step, and the retry
-    is recorded; a second failure fails the point."""
+    is recorded; a second failure fails the point. The retry runs in the
+    subfolder retry, so that the first attempt's files stay as they were."""
+    _point_runs.clear()
     first_error = None
-    for scale in (1.0, 0.5):
+    for scale, place in ((1.0, Path(folder)), (0.5, Path(folder) / RETRY)):
         try:
-            run = run_ngspice(folder, name, make_deck(scale))
+            run = run_ngspice(place, name, make_deck(scale))
             plot = check_complete(rawfile.read(run.raw), stop, vectors, run.deck)
             run.retried = first_error is not None
             return run, plot

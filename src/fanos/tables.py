@@ -7,6 +7,7 @@ import json
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import ClassVar
 
 import numpy as np
 
@@ -40,6 +41,8 @@ class PointTask:
     subckt:     object
     output:     Path
     key:        str = field(default="", kw_only=True)
+
+    shift_sources: ClassVar[bool] = False
 
     @property
     def slew(self):
@@ -88,7 +91,8 @@ def run_point(folder, task, variants=None, name="point"):
     for attempt in range(2):
         def make(scale, plan=plan):
             return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell,
-                                  variants, [task.netlist], f"{name}.raw", scale)
+                                  variants, [task.netlist], f"{name}.raw", scale,
+                                  shift_sources=task.shift_sources)
 
         run, plot = spice.simulate(folder, name, make, plan.stop, vectors)
         run.refined = attempt > 0
@@ -128,12 +132,25 @@ def digest(*parts):
     return hasher.hexdigest()
 
 
+# Parts of a cell description that choose which points run and which cells
+# are written, but change no point's figures
+UNKEYED = ("sigma", "left_out")
+
+
+def description_key(cell):
+    """The cell description as read, less its unkeyed parts, so that a
+    comment or a grown sigma index keeps the stored points."""
+    data = {key: value for key, value in cell.description().items() if key not in UNKEYED}
+    return json.dumps(data, sort_keys=True)
+
+
 def inputs_key(netlist_path, cell, corner, thresholds):
     """What a stored point depends on besides its own deck: netlist, cell
     description, every device model file the process section reaches,
     the corner and the delay and slew thresholds."""
-    files = [Path(netlist_path), Path(cell.source)] + netlist.process_files(corner.process)
-    return digest(repr(corner), repr(thresholds), *(path.read_bytes() for path in files))
+    files = [Path(netlist_path)] + netlist.process_files(corner.process)
+    return digest(repr(corner), repr(thresholds), description_key(cell),
+                  *(path.read_bytes() for path in files))
 
 
 def point_key(base, text):
@@ -147,7 +164,7 @@ def first_deck(task, variants, name):
     cell, corner = task.cell, task.corner
     plan = transient.plan(cell, task.slew * 1e-9, task.load * 1e-12, corner.vdd, task.thresholds)
     return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell, variants,
-                          [task.netlist], f"{name}.raw")
+                          [task.netlist], f"{name}.raw", shift_sources=task.shift_sources)
 
 
 def stored(path, key):

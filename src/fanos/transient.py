@@ -118,16 +118,26 @@ def source_name(pin):
     return f"VIN_{pin}"
 
 
+def shifted_name(subckt):
+    return f"{subckt.name}__sh"
+
+
 def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, step_scale=1.0,
-         models=None):
+         models=None, shift_sources=False, controls=()):
+    """The arcs deck. With shift_sources every instance is the cell with a
+    series source on each gate, and a variant's shifts set those sources;
+    without, a variant may carry no shift. Control lines go before the
+    transient."""
+    if not shift_sources and any(variant.shifts for variant in variants):
+        raise spice.SpiceError(f"{cell.name}: shifts need the series shift sources")
     sources = []
     for pin, points in plan.sources.items():
         pairs = " ".join(f"{spice.spice_number(t)} {spice.spice_number(v)}" for t, v in points)
         sources.append(f"{source_name(pin)} {node(pin)} 0 PWL({pairs})")
 
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    devices = {transistor.name: transistor for transistor in subckt.transistors}
     instances = []
-    alters = []
     saves = [f"v({node(pin)})" for pin in cell.inputs]
     saves += [f"i({source_name(pin)})" for pin in cell.inputs]
     for number, variant in enumerate(variants):
@@ -141,22 +151,31 @@ def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, s
                 connections.append(output_node(port, number))
             else:
                 raise spice.SpiceError(f"{cell.name}: port '{port}' is neither supply nor pin")
+        parameters = dict(variant.params)
+        for name, shift in variant.shifts.items():
+            if name not in devices:
+                raise spice.SpiceError(f"{cell.name}: no transistor {name} to shift")
+            parameters[netlist.shift_parameter(devices[name])] = shift
         params = " ".join(f"{key}={spice.spice_number(value)}"
-                          for key, value in sorted(variant.params.items()))
-        instances.append(f"X{number} {' '.join(connections)} {variant.subckt or subckt.name} "
+                          for key, value in sorted(parameters.items()))
+        default = shifted_name(subckt) if shift_sources else subckt.name
+        instances.append(f"X{number} {' '.join(connections)} {variant.subckt or default} "
                          f"{params}".rstrip())
-        alters += netlist.delvto_alter_lines(subckt, f"X{number}", variant.shifts)
         for pin in cell.outputs:
             instances.append(f"CL{number}_{pin} {output_node(pin, number)} 0 "
                              f"{spice.spice_number(variant.load)}")
             saves.append(f"v({output_node(pin, number)})")
+
+    netlists = [f'.include "{path}"' for path in netlist_paths]
+    if shift_sources:
+        netlists.append(netlist.insert_shift_sources(subckt, name=shifted_name(subckt)).rstrip())
 
     tmax = plan.tmax * step_scale
     return spice.render(
         "arcs",
         title=title,
         models="\n".join(models if models is not None else spice.model_lines(corner.process)),
-        netlists="\n".join(f'.include "{path}"' for path in netlist_paths),
+        netlists="\n".join(netlists),
         temp=spice.spice_number(corner.temp),
         vdd=spice.spice_number(vdd),
         sources="\n".join(sources),
@@ -166,7 +185,7 @@ def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, s
         tstop=spice.spice_number(plan.stop),
         tmax=spice.spice_number(tmax),
         raw=raw,
-        alters="\n".join(alters),
+        controls="\n".join(controls),
     )
 
 

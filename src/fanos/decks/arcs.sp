@@ -24,7 +24,7 @@ $instances
 set num_threads=1
 set filetype=binary
 save $saves
-$alters
+$controls
 tran $tstep $tstop 0 $tmax
 write $raw $saves
 destroy all

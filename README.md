@@ -12,7 +12,9 @@ Every figure comes from fanos's own ngspice runs on the kit layout with RC extra
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
 | 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, equation 3 and the counter ratio | not built yet |
 
-Each transistor's threshold shift is applied to the kit's inner BSIM4 device through its delvto, added to the kit's own value. The plan's series gate source was measured against delvto and differs by up to 3% in drain current, so it stays only as a listed miss (check:shift_source_delvto in signoff/pending).
+Each transistor's threshold shift is a DC source in series with its gate, VSH_ followed by the transistor's name, which lowers an nMOS gate and raises a pMOS gate by the shift. A trapped charge moves the flat-band voltage, so the channel behaves as the unshifted device at the shifted gate voltage, vertical field included. The decks of both methods hold no delvto.
+
+The source is proven against a delvto of the same size on the kit's inner BSIM4 device, which is the reference and nothing more. On the kit's own cards the two routes differ by 0.17% to 3.03% in drain current at 30 mV and 125 C, because the cards use mobmod = 0. Its mobility term is built from the vertical field (Vgsteff + 2 Vth)/toxe, which a delvto raises and the series source does not. With ua, ub and uc and their length, width, product and temperature terms set to zero by altermod in both routes, the two agree within 1.3e-10 of the current on nfet_01v8 and pfet_01v8_hvt at 0.42 and 1.0 um, against the specification's 0.5% (reports/shift_source.txt, from `python -m fanos.polarity`). Section 6.3 gives both routes at each bias.
 
 ## 2. Shift model
 
@@ -31,16 +33,20 @@ The command line has five subcommands, each writing under build/ and ending with
 
 | Command | Output |
 |---|---|
-| `fanos sens --corner hot125` | k of every transistor on every arc over the 4 x 4 sigma index and at the reference point, with the mean shift, sigma and skewness |
+| `fanos sens --corner hot125` | k of every transistor on every arc over each cell's sigma index, at its unseen points and at the reference point, with the mean shift, sigma and skewness, and sigma interpolated at each unseen point against sigma computed there |
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
-| `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib |
+| `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
 | `fanos ro`, `fanos compare` | exit 2 with "not built yet" |
+
+Two further commands write short reports. `python -m fanos.polarity -o reports/shift_source.txt` runs the series shift source against delvto on bare devices, and `python -m fanos.kitmedian build/signoff/fanos` gives each cell's own median against the kit's tables from the reference tables of a signoff run.
 
 The default cell set is sets/powertrain.txt. The corners are cold40, hot100, hot125 and hot150, all at ss and 1.60 V. hot150 lies outside the range over which the kit's models were fitted and is labelled model extrapolation wherever it appears.
 
+Each cell description in cells/ gives the cell's sigma index in its [sigma] table, as positions in the cell's nominal index, with the unseen points where sigma is computed to check the interpolation. Its [left_out] table names the corners at which the cell is left out of the written library, each with its reason. Neither table enters the keys of stored points, so growing a sigma index reruns only the new points.
+
 ## 4. Sign-off
 
-`signoff run signoff/fanos.toml` is the project's sign-off. It reads every committed library in lib/ with OpenSTA and Yosys, compares delays and slews with fresh ngspice runs on and between grid points, compares the cold40 tables with the kit's, holds the committed libraries to the ones just rebuilt, and plants the project's faults. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+`signoff run signoff/fanos.toml` is the project's sign-off. It reads every committed library in lib/ with OpenSTA and Yosys, compares delays and slews with fresh ngspice runs on and between grid points, compares the cold40 and hot100 tables with the kit's, holds the committed libraries to the ones just rebuilt, and plants the project's faults. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Tests and CI
 

@@ -50,48 +50,87 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 ## 5. Tests and CI
 
-`make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), checks the built libraries with OpenSTA and Yosys, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
+`make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
-The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125, sensitivities over the sigma index at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. Two of the sixteen sigma-index points of dlxtn_1, whose maximum step is small over a window of about 100 ns, cost 27 of the 59 core-minutes of the study's sensitivity runs (the point files record their core-seconds) and are read from the committed study in reports/data rather than simulated. The row ci:sample_shrink in signoff/pending records this.
+The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 12 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 77 of its 107 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds). Each has a small maximum step from 10 ps input ramps or a window of about 100 ns. The row ci:sample_shrink in signoff/pending records this.
 
-`.ci/run` on a clean clone of commit 890ee37, with an empty HOME and `taskset -c 0,1`, ended green in 30 minutes 3 seconds of wall time (1803 s by its own clock), inside the 40-minute target. Of that, the unit tests took 88 s and signoff 2 minutes, and the rest was the sample rebuild.
+CI_TIME_PARAGRAPH
 
 ## 6. Results
 
 The figures below come from the runs named with each table. The reports and per-sample tables that hold them are committed under reports/, each with its command and commit in its first line.
 
-### 6.1 Nominal tables against the kit
+### 6.1 Each cell against the kit
 
-`signoff run signoff/fanos.toml` reports the median error of the cold40 delays and slews against the kit's ss_n40C_1v60 tables as 8.44%, inside the 10% bound for extracted netlists. Per cell, from the same run's reference table, dlxtn_1 lies at a median of 7.3% and inv_1 at 13.9%. The inv_1 rise is the outlier, and its cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF the kit table gives a rise delay of 3783 ps, the extracted netlist 4967 ps, and the kit's own plain netlist on the same device models 4700 ps. Most of the gap therefore lies between the kit's table and the device models, not in the extraction.
+signoff's kit-table median is one figure over every entry of a corner, so a cell with a finer index weighs more than the others (inv_1's 13 x 13 index gave it 676 of 1068 entries at cold40). Each cell's own median is therefore taken from signoff's reference tables by `python -m fanos.kitmedian` (reports/kit_median.txt). The table below gives the medians of a steering run, `signoff run signoff/fanos.toml --only reference` on a copy of the project whose lib/cold40 and lib/hot100 held the libraries of both cells from `fanos lib`, on the same decks as the committed ones.
 
-### 6.2 dlxtn_1 at hot125
+| Corner | dlxtn_1 | inv_1 | Both cells, by signoff |
+|---|---|---|---|
+| cold40 | 7.33% | 13.94% | 8.44% |
+| hot100 | 7.23% | 17.54% | 14.51% |
 
-The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` (reports/hot125). Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
+inv_1 misses the specification's 10% at both corners, so its description leaves it out of the cold40 and hot100 libraries, and signoff/pending lists it there. Its rise is the outlier, and the cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF and -40 C signoff reads a rise delay of 3783 ps from the kit's table, against 4967 ps on the extracted netlist and 4700 ps on the kit's own plain netlist with the same device models. Most of the gap therefore lies between the kit's table and the device models, not in the extraction. inv_1 stays in the hot125 library, where the kit ships no table, and its netlist serves the ring. With inv_1 left out, `signoff run signoff/fanos.toml` at commit aed97a2 reports the library medians as 7.33% at cold40 and 7.23% at hot100, and ends SIGNOFF OPEN with only listed items open.
+
+### 6.2 The series source against delvto
+
+`python -m fanos.polarity` (reports/shift_source.txt) drives each bare device at |Vds| = 1.60 V and 125 C with a shift of 30 mV and compares the drain current through the series source with the current through delvto on the inner device. The table below gives the difference, series minus delvto, on the kit's own cards at three gate biases, and the largest difference on cards whose mobility-field terms are zeroed in both routes.
+
+| Device | W (um) | \|Vgs\| 0.8 V | 1.2 V | 1.6 V | Zeroed cards, largest |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.42 | +1.31% | +1.38% | +1.38% | 8.5e-15 |
+| nfet_01v8 | 1.00 | +0.59% | +0.84% | +0.94% | 3.4e-13 |
+| pfet_01v8_hvt | 0.42 | -3.03% | -1.48% | +0.31% | 1.3e-10 |
+| pfet_01v8_hvt | 1.00 | -2.93% | -1.46% | +0.17% | 1.1e-11 |
+
+The zeroed check holds the specification's 0.5%, and the difference on the kit's cards is the mobility model's field term, as section 1 says. On the same zeroed cards the mean delay shift of dlxtn_1 at hot125 over 8 samples of seed 11 agrees with delvto on the inner devices within 0.03% on every edge (tests/test_netlist.py), and a linear prediction from k at 10 mV agrees with both within 0.5%.
+
+### 6.3 dlxtn_1 at hot125
+
+The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` at commit 5ef6352 (reports/hot125), with every shift through the series source. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
 
 | Arc and edge | Nominal (ps) | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Sigma error |
 |---|---|---|---|---|---|---|
-| D to Q fall | 551.74 | 7.221 | 1.874 | 6.986 | 1.790 | 4.6% |
-| D to Q rise | 716.91 | 8.291 | 2.226 | 8.510 | 2.279 | -2.3% |
-| GATE_N to Q fall | 622.36 | 7.688 | 2.334 | 7.483 | 2.236 | 4.4% |
-| GATE_N to Q rise | 854.79 | 8.680 | 2.197 | 8.877 | 2.253 | -2.5% |
+| D to Q fall | 551.74 | 6.324 | 1.576 | 6.133 | 1.531 | 3.0% |
+| D to Q rise | 716.91 | 7.767 | 2.040 | 7.963 | 2.093 | -2.5% |
+| GATE_N to Q fall | 622.36 | 6.930 | 2.122 | 6.761 | 2.036 | 4.2% |
+| GATE_N to Q rise | 854.79 | 8.192 | 1.999 | 8.385 | 2.064 | -3.1% |
 
-Both arcs pass the Monte Carlo comparison. The GATE_N to Q tables carry LVF in lib/hot125. The D to Q tables do not, because the rise-delay sigma interpolated from the 4 x 4 sigma index misses the sigma computed at the reference point (2.458 against 2.226 ps, 10.4% against a bound of 5% or 0.1 ps).
+Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source. delvto gives the larger mean and sigma on both edges, as the field term predicts.
 
-### 6.3 Deck costs
+| D to Q edge | Route | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) |
+|---|---|---|---|---|---|
+| fall | delvto | 7.221 | 1.874 | 6.986 | 1.790 |
+| fall | series source | 6.324 | 1.576 | 6.133 | 1.531 |
+| rise | delvto | 8.291 | 2.226 | 8.510 | 2.279 |
+| rise | series source | 7.767 | 2.040 | 7.963 | 2.093 |
 
-`python bench/deck_costs.py` (reports/deck_costs.txt) runs the reference-point decks of dlxtn_1 at hot125 three times on one core each and reports medians. The table below gives its figures.
+### 6.4 Sigma index and unseen points
+
+Each cell's sigma index grew where sigma interpolated at an unseen point missed sigma computed there, and the check runs at the middles of the first and last intervals of both axes and at the reference point where it lies off the index. The table below gives the worst delay and transition errors at each unseen point, from the same fanos sens reports.
+
+| Cell | Sigma index | Unseen point | Worst delay error | Worst transition error | Verdict |
+|---|---|---|---|---|---|
+| dlxtn_1 | 6 x 6 (positions 0, 2, 3, 4, 5, 6) | 0.0282 ns, 1.42 fF | -0.1% | 22.8% (0.019 ps) | holds |
+| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 16.9% (D to Q fall) | 3.7% | misses |
+| inv_1 | 13 x 13 (the whole refined index) | 0.0130 ns, 0.65 fF | 0.4% | 5.6% (0.004 ps) | holds |
+| inv_1 | 13 x 13 | 3.859 ns, 248.7 fF | 3.7% | 11.8% (fall, 0.46 ps) | misses |
+
+Both cells' arcs miss in the last interval, so no LVF is written at hot125 and signoff/pending lists each arc with its error. Two causes were measured. Sigma is concave over dlxtn_1's last interval, where the D to Q fall delay sigma is 4.78, 9.95, 10.13 and 13.09 ps at the corners and 7.18 ps at the middle. The default reltol of 1e-3 also moves sigma at single slow points by up to 20%: a probe of the same five points at reltol 1e-4 gave +13.8% in place of +16.9%. The earlier 4 x 4 index missed at the reference point already (D to Q rise delay 11.5%), and GATE_N to Q, whose LVF the earlier landing wrote, was never checked in the last interval.
+
+### 6.5 Deck costs
+
+`python bench/deck_costs.py` (reports/deck_costs.txt) runs the reference-point decks of dlxtn_1 at hot125 three times on one core each and reports medians. The table below gives its figures for the decks with the series sources.
 
 | Figure | Value |
 |---|---|
-| Model load and operating point | 0.42 core-s |
-| Monte Carlo deck, one instance | 1.95 core-s |
-| Sensitivity deck, 19 instances | 38.40 core-s |
-| Model load over transient, Monte Carlo deck | 0.27 |
-| Sensitivity deck over Monte Carlo deck | 19.7 |
-| Largest ngspice run, resident | 292 MB |
+| Model load and operating point | 0.57 core-s |
+| Monte Carlo deck, one instance | 1.73 core-s |
+| Sensitivity deck, 19 instances | 46.72 core-s |
+| Model load over transient, Monte Carlo deck | 0.49 |
+| Sensitivity deck over Monte Carlo deck | 27.0 |
+| Largest ngspice run, resident | 293 MB |
 
-The sensitivity deck holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 292 MB, above the plan's 200 MB a worker; the row check:worker_memory lists it.
-
+The sensitivity deck with the series sources costs 22% more than the earlier one with delvto (38.40 core-s at commit 1b8ec4c). It holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 293 MB, above the plan's 200 MB a worker. The row check:worker_memory lists it. The study's 39 sensitivity points of dlxtn_1 cost 107 core-minutes and its 172 points of inv_1 about 3 (reports/hot125).
 
 ## 7. Open items
 

@@ -123,14 +123,14 @@ Both cells' arcs miss in the last interval, so no LVF is written at hot125 and s
 
 | Figure | Value |
 |---|---|
-| Model load and operating point | 0.57 core-s |
-| Monte Carlo deck, one instance | 1.73 core-s |
-| Sensitivity deck, 19 instances | 46.72 core-s |
-| Model load over transient, Monte Carlo deck | 0.49 |
-| Sensitivity deck over Monte Carlo deck | 27.0 |
+| Model load and operating point | 0.61 core-s |
+| Monte Carlo deck, one instance | 2.20 core-s |
+| Sensitivity deck, 19 instances | 54.01 core-s |
+| Model load over transient, Monte Carlo deck | 0.38 |
+| Sensitivity deck over Monte Carlo deck | 24.6 |
 | Largest ngspice run, resident | 293 MB |
 
-The sensitivity deck with the series sources costs 22% more than the earlier one with delvto (38.40 core-s at commit 1b8ec4c). It holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 293 MB, above the plan's 200 MB a worker. The row check:worker_memory lists it. The study's 39 sensitivity points of dlxtn_1 cost 107 core-minutes and its 172 points of inv_1 about 3 (reports/hot125).
+The earlier sensitivity deck with delvto took 38.40 core-s at commit 1b8ec4c. Three runs of this bench on the same code gave 46.7, 49.3 and 54.0 core-s for the deck with the series sources, so the series sources cost more, by an amount that the bench's own spread blurs. The deck holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 293 MB, above the plan's 200 MB a worker. The row check:worker_memory lists it. The study's 39 sensitivity points of dlxtn_1 cost 107 core-minutes and its 172 points of inv_1 about 3 (reports/hot125).
 
 ## 7. Open items
 

@@ -54,7 +54,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 12 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 77 of its 107 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds). Each has a small maximum step from 10 ps input ramps or a window of about 100 ns. The row ci:sample_shrink in signoff/pending records this.
 
-CI_TIME_PARAGRAPH
+`.ci/run` on a clean clone of commit ab3a9c8, with an empty HOME and `taskset -c 0,1`, ended green in 1847 s by its own clock (30 minutes 47 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN. Of that, the unit tests took 157 s and signoff about 4 minutes, of which its planted faults took 183 s, and the rest was the sample rebuild.
 
 ## 6. Results
 

@@ -124,12 +124,14 @@ def test_left_out_cell_is_not_written_and_its_old_file_goes(tmp_path, monkeypatc
     monkeypatch.setattr(cells, "load", left_out_at("hot125"))
     monkeypatch.setattr(library, "results",
                         lambda cell, *rest, **options: (liberty.read_results(
-                            LIBERTY_CASES / f"{cell.name}.json"), []))
+                            LIBERTY_CASES / f"{cell.name}.json"), [], ["D_Q"]))
     stale = liberty.cell_path(tmp_path, corner, INV)
     stale.parent.mkdir(parents=True)
     stale.write_text("an earlier run's library")
 
-    written, notes = library.write([LATCH, INV], corner, table, tmp_path, tmp_path, "test")
+    written, notes, missed = library.write([LATCH, INV], corner, table, tmp_path, tmp_path,
+                                           "test")
+    assert missed == [(LATCH, "D_Q")]
     assert [path.name for path in written] == [f"{LATCH}.lib", "fanos_hot125.lib"]
     assert not stale.exists()
     assert notes == [f"{INV} hot125: left out of the library, a test reason"]

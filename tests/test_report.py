@@ -72,3 +72,22 @@ def test_lvf_expected_leaves_out_listed_and_left_out_cells(tmp_path):
     listed = pending(tmp_path, f"lvf:hot125:{LATCH}:D_Q  a miss\n")
     assert report.lvf_expected("hot125", names, listed) == ["sky130_fd_sc_hd__inv_1"]
     assert report.lvf_expected("cold40", names, listed) == [LATCH]
+
+
+def test_unlisted_lvf_in_both_orders():
+    corner = corners.load("corners.toml").get("hot125")
+    listed = {f"lvf:hot125:{LATCH}:D_Q"}
+    inv = "sky130_fd_sc_hd__inv_1"
+    for missed in ([(LATCH, "D_Q"), (inv, "A_Y")], [(inv, "A_Y"), (LATCH, "D_Q")]):
+        assert report.unlisted_lvf(missed, corner, listed) == [f"lvf:hot125:{inv}:A_Y"]
+    assert report.unlisted_lvf([(LATCH, "D_Q")], corner, listed) == []
+
+
+def test_committed_libraries_leave_out_only_listed_lvf():
+    corner = corners.load("corners.toml").get("hot125")
+    listed = report.pending_keys()
+    for name in cells.known_cells():
+        text = Path(f"lib/hot125/{name}.lib").read_text()
+        missed = [(name, arc.name) for arc in cells.load(name).arcs
+                  if f'related_pin : "{arc.related}"' in text and "ocv_sigma_cell_rise" not in text]
+        assert report.unlisted_lvf(missed, corner, listed) == []

@@ -120,11 +120,13 @@ def check_current(found, summary, cell):
 
 def results(cell, corner, thresholds, build, command, workers=None):
     """One cell at one corner: nominal tables, pin capacitance and the LVF
-    tables that method 2 allowed. Returns (results, notes)."""
+    tables that method 2 allowed. Returns (results, notes, the names of
+    arcs whose LVF was judged and left out)."""
     arcs, capacitance = tables.characterise(cell, corner, thresholds, Path(build) / "char",
                                             workers)
     notes = []
     lvf = {}
+    missed = []
     summary_path = sens.folder_of(Path(build) / "sens", corner, cell) / "summary.json"
     found = verdict(build, corner, cell)
     if not summary_path.is_file():
@@ -136,6 +138,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
         check_sigma_index(summary, cell)
         check_current(found, summary, cell)
         lvf = lvf_tables(cell, summary, found["arcs"])
+        missed = [arc.name for arc in cell.arcs if arc.name not in lvf]
         for arc, held in found["arcs"].items():
             if not held:
                 notes.append(f"{cell.name} {corner.name} {arc}: LVF left out, the "
@@ -157,7 +160,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
             "index_2": {pin: list(cell.table_loads) for pin in cell.outputs},
             "arcs": entries, "capacitance": capacitance, "area": area_um2(cell.name),
             "lvf": lvf}
-    return data, notes
+    return data, notes, missed
 
 
 def write(cell_names, corner, table, build, output, command, workers=None):
@@ -171,7 +174,7 @@ def write(cell_names, corner, table, build, output, command, workers=None):
             raise LibraryError(f"{cell.name}: [left_out] names unknown corners "
                                f"{', '.join(unknown)}: accepted {', '.join(known)}")
 
-    written, notes, gathered = [], [], []
+    written, notes, gathered, missed = [], [], [], []
     for cell in loaded:
         if corner.name in cell.left_out:
             # A file of the cell from an earlier run would still be read
@@ -180,12 +183,13 @@ def write(cell_names, corner, table, build, output, command, workers=None):
             notes.append(f"{cell.name} {corner.name}: left out of the library, "
                          f"{cell.left_out[corner.name]}")
             continue
-        data, found = results(cell, corner, thresholds, build, command, workers)
+        data, found, left = results(cell, corner, thresholds, build, command, workers)
         notes += found
+        missed += [(cell.name, arc) for arc in left]
         gathered.append(data)
         written.append(liberty.write_cell_file(data, header, corner, output))
     if not gathered:
         raise LibraryError(f"every cell of the set is left out at {corner.name}")
     written.append(liberty.write_merged_file(gathered, header, corner, output, command,
                                              gathered[0]["commit"]))
-    return written, notes
+    return written, notes, missed

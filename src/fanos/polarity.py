@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, corners, netlist, rawfile, rtn, spice, tables, transient
+from fanos import cells, corners, netlist, rawfile, rtn, sens, spice, tables, transient
 
 
 class PolarityError(RuntimeError):
@@ -226,7 +226,6 @@ def measure_device(device, folder, corner):
 MEAN_SHIFT_CELL    = "sky130_fd_sc_hd__dlxtn_1"
 MEAN_SHIFT_SEED    = 11
 MEAN_SHIFT_SAMPLES = 8
-SENSITIVITY_STEP   = 0.01
 
 
 @dataclass
@@ -243,7 +242,7 @@ class MeanShiftRun:
 
 
 def mean_shift_run(folder, cell_name=MEAN_SHIFT_CELL, corner_name=CORNER, seed=MEAN_SHIFT_SEED,
-                   samples=MEAN_SHIFT_SAMPLES, step=SENSITIVITY_STEP, corner_file="corners.toml"):
+                   samples=MEAN_SHIFT_SAMPLES, step=sens.STEP, corner_file="corners.toml"):
     """One transient of the cell at the reference point, every instance on
     cards with the mobility-field terms zeroed.
 

@@ -177,11 +177,23 @@ def run_mc(arguments, names, corner, table, command):
 # fanos lib
 # ----------------------------------------------------------------------------
 
+def unlisted_lvf(missed, corner, listed):
+    """LVF left out of arcs, given as (cell, arc), that stand on no row of
+    the pending list, as their keys."""
+    return sorted(lvf_key(corner, cell, arc) for cell, arc in missed
+                  if lvf_key(corner, cell, arc) not in listed)
+
+
 def run_lib(arguments, names, corner, table, command):
-    written, notes = library.write(names, corner, table, arguments.build, arguments.output,
-                                   command, arguments.workers)
+    written, notes, missed = library.write(names, corner, table, arguments.build,
+                                           arguments.output, command, arguments.workers)
     for path in written:
         print(f"wrote {path}")
     for note in notes:
         print(note)
+    unlisted = unlisted_lvf(missed, corner, pending_keys())
+    if unlisted:
+        print(f"fanos lib: LVF left out of {', '.join(unlisted)}, which signoff/pending "
+              f"does not list")
+        return 1
     return 0

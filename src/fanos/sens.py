@@ -209,6 +209,10 @@ def folder_of(root, corner, cell):
     return Path(root) / corner.name / cell.name
 
 
+def point_file(folder, row, column):
+    return folder / "points" / f"{row}_{column}.json"
+
+
 def unseen_file(folder, row, column):
     return folder / "points" / f"unseen_{row:g}_{column:g}.json"
 
@@ -226,8 +230,8 @@ def run(cell, corner, thresholds, root, workers=None):
     tasks = []
     for row in cell.sigma.slews:
         for column in cell.sigma.loads:
-            output = folder / "points" / f"{row}_{column}.json"
-            task = SensTask(cell, corner, thresholds, row, column, path, subckt, output)
+            task = SensTask(cell, corner, thresholds, row, column, path, subckt,
+                            point_file(folder, row, column))
             if keyed(task, base):
                 tasks.append(task)
     for (row, column), at in zip(cell.sigma.unseen, cell.configured_unseen()):
@@ -258,7 +262,7 @@ def strongest_transistor(folder, cell, subckt):
     point nearest the reference point."""
     row = nearest(cell.sigma.slews, cell.reference_position[0])
     column = nearest(cell.sigma.loads, cell.reference_position[1])
-    result = json.loads((folder / "points" / f"{row}_{column}.json").read_text())
+    result = json.loads(point_file(folder, row, column).read_text())
     best, name = -1.0, None
     for label, k in sorted(result["k"].items()):
         if not label.endswith("/delay"):
@@ -298,7 +302,7 @@ def summarise(cell, corner, subckt, folder):
     tables_by_label = {}
     for a, row in enumerate(cell.sigma.slews):
         for b, column in enumerate(cell.sigma.loads):
-            found = read_point(folder / "points" / f"{row}_{column}.json", transistors)
+            found = read_point(point_file(folder, row, column), transistors)
             for label, figures in found.items():
                 entry = tables_by_label.setdefault(label, {
                     "mean_shift": np.zeros(shape), "std_dev": np.zeros(shape),
@@ -356,7 +360,7 @@ def sigma_record(cell):
 
 def point_costs(folder, cell):
     """Core-seconds of each point the summary used, by file name."""
-    paths = [folder / "points" / f"{row}_{column}.json"
+    paths = [point_file(folder, row, column)
              for row in cell.sigma.slews for column in cell.sigma.loads]
     paths += [unseen_file(folder, row, column) for row, column in cell.sigma.unseen]
     paths.append(folder / "points" / "reference.json")

@@ -32,7 +32,11 @@ extract: install
 # Main job and tests
 # ----------------------------------------------------------------------------
 
+# The whole chain on the default set: sensitivities, then Monte Carlo against
+# them, then Liberty with the LVF tables that passed
 demo: extract
+	$(FANOS) sens --corner hot125 $(JOBS)
+	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
 test: extract

@@ -1,85 +1,133 @@
 # ----------------------------------------------------------------------------
-# deck_costs.py    model load and deck costs, as ratios
+# deck_costs.py    deck costs before and after, as ratios
 # ----------------------------------------------------------------------------
 
 import argparse
 import re
-import resource
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from fanos import cells, corners, library, netlist, sens, spice, tables, transient
+from fanos import cells, corners, library, netlist, rawfile, sens, spice, tables, transient
+
+RELTOL = re.compile(r"^(\.options\b.*?)\s+reltol=\S+", re.MULTILINE)
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+@dataclass
+class Deck:
+    label:    str
+    position: tuple
+    kind:     str
 
 
-def timed(function):
-    before = child_seconds()
-    function()
-    return child_seconds() - before
+# ----------------------------------------------------------------------------
+# Deck texts
+# ----------------------------------------------------------------------------
+
+def current_text(task, variants, name):
+    return tables.first_deck(task, variants, name)
 
 
-def load_only(folder, task, variants):
-    """The Monte Carlo deck with its transient replaced by an operating
-    point, which leaves the model load and set-up."""
-    text = tables.first_deck(task, variants, "load")
-    text = re.sub(r"^tran .*$", "op", text, flags=re.MULTILINE)
-    text = re.sub(r"^write .*$", "", text, flags=re.MULTILINE)
-    spice.run_ngspice(folder, "load", text)
+def default_reltol(text):
+    """The same deck at ngspice's default reltol of 1e-3."""
+    if not RELTOL.search(text):
+        raise RuntimeError("deck holds no reltol option to take out")
+    return RELTOL.sub(r"\1", text)
+
+
+def whole_section(text, include):
+    """The same deck on the whole ss section in its own order."""
+    line = models_line(include)
+    if text.count(line) != 1:
+        raise RuntimeError("deck holds no generated include to replace")
+    return text.replace(line, "\n".join(spice.model_lines("ss")))
+
+
+def models_line(include):
+    return f'.include "{Path(include).resolve()}"'
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_deck(folder, name, text, stop, vectors):
+    run = spice.run_ngspice(folder, name, text)
+    spice.check_complete(rawfile.read(run.raw), stop, vectors, run.deck)
+    return run
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="deck cost ratios on one core")
+    parser = argparse.ArgumentParser(description="deck costs before and after on one core each")
     parser.add_argument("--cell", default="sky130_fd_sc_hd__dlxtn_1")
     parser.add_argument("--corner", default="hot125")
-    parser.add_argument("--repeats", type=int, default=3)
+    parser.add_argument("--points", nargs="+", default=["0_6", "6_0"],
+                        help="sensitivity points as ROW_COLUMN in the common index")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
     table = corners.load("corners.toml")
     corner = table.get(arguments.corner)
+    thresholds = table.thresholds()
     cell = cells.load(arguments.cell)
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
-    row, column = cell.reference_position
-    task = sens.SensTask(cell, corner, table.thresholds(), row, column, path, subckt, None)
-    load = task.load * 1e-12
-    names = [t.name for t in subckt.transistors]
-    sensitivity = [transient.Variant(load)] + [transient.Variant(load, {n: 0.01}) for n in names]
-    sample = [transient.Variant(load, {n: 0.01 for n in names})]
 
-    figures = {"load": [], "sample": [], "sensitivity": []}
+    decks = [Deck("Monte Carlo deck, reference point", cell.reference_position, "sample"),
+             Deck("sensitivity deck, reference point", cell.reference_position, "sens")]
+    for point in arguments.points:
+        row, column = (int(part) for part in point.split("_"))
+        decks.append(Deck(f"sensitivity deck, point {row}_{column}", (row, column), "sens"))
+
+    jobs = []
     with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(scratch)
-        for _ in range(arguments.repeats):
-            figures["load"].append(timed(lambda: load_only(folder, task, sample)))
-            figures["sample"].append(timed(lambda: tables.run_point(folder, task, sample, "mc")))
-            figures["sensitivity"].append(
-                timed(lambda: tables.run_point(folder, task, sensitivity, "sens")))
+        include, lines = tables.cell_models(subckt, corner)
+        for number, deck in enumerate(decks):
+            row, column = deck.position
+            task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt,
+                                 Path(scratch) / "point.json", models=lines)
+            load = task.load * 1e-12
+            if deck.kind == "sample":
+                variants = [transient.Variant(load, {t.name: 0.01 for t in subckt.transistors})]
+            else:
+                variants = sens.deck_variants(task)
+            after = current_text(task, variants, deck.kind)
+            include_only = default_reltol(after)
+            before = whole_section(include_only, include)
+            plan = transient.plan(cell, task.slew * 1e-9, load, corner.vdd, thresholds)
+            vectors = ["time"] + [f"v({transient.output_node(pin, index)})"
+                                  for index in range(len(variants)) for pin in cell.outputs]
+            for when, text in (("before", before), ("include", include_only), ("after", after)):
+                folder = Path(scratch) / f"{number}_{when}"
+                jobs.append((deck, when, folder, text, plan.stop, vectors))
 
-    def median(values):
-        return sorted(values)[len(values) // 2]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            runs = list(pool.map(lambda job: run_deck(job[2], job[0].kind, *job[3:]), jobs))
 
-    load_s = median(figures["load"])
-    sample_s = median(figures["sample"])
-    sensitivity_s = median(figures["sensitivity"])
+    figures = {}
+    for (deck, when, *_), run in zip(jobs, runs):
+        figures.setdefault(deck.label, {})[when] = run
+
     print(f"# python bench/deck_costs.py --cell {cell.name} --corner {corner.name} "
-          f"--repeats {arguments.repeats}; commit {library.commit()}")
-    print(f"Deck costs of {cell.name} at {corner.note}, reference point "
-          f"({row + 1},{column + 1}), median core-seconds of {arguments.repeats} runs.")
+          f"--points {' '.join(arguments.points)}; commit {library.commit()}")
+    print(f"Deck costs of {cell.name} at {corner.note}, one ngspice run a figure on one core.")
+    print("Before is the whole ss section at ngspice's default reltol of 1e-3, include is the")
+    print("cell's generated model include at 1e-3, and after is that include at reltol 1e-4,")
+    print("all on the same maximum step and stop time.")
     print()
-    print(f"{'figure':44} {'value':>9}")
-    print(f"{'model load and operating point (s)':44} {load_s:9.2f}")
-    print(f"{'Monte Carlo deck, one instance (s)':44} {sample_s:9.2f}")
-    print(f"{'sensitivity deck, ' + str(len(sensitivity)) + ' instances (s)':44} {sensitivity_s:9.2f}")
-    print(f"{'model load over transient, Monte Carlo deck':44} "
-          f"{load_s / max(sample_s - load_s, 1e-9):9.3f}")
-    print(f"{'sensitivity deck over Monte Carlo deck':44} {sensitivity_s / sample_s:9.2f}")
-    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    print(f"{'largest ngspice run, resident (MB)':44} {peak:9.0f}")
+    print(f"{'deck':40} {'before (s)':>11} {'include (s)':>12} {'after (s)':>10} "
+          f"{'after/before':>13} {'before (MB)':>12} {'after (MB)':>11}")
+    for label, trio in figures.items():
+        before, include_only, after = trio["before"], trio["include"], trio["after"]
+        print(f"{label:40} {before.core_seconds:11.2f} {include_only.core_seconds:12.2f} "
+              f"{after.core_seconds:10.2f} {after.core_seconds / before.core_seconds:13.3f} "
+              f"{before.resident_mb:12.0f} {after.resident_mb:11.0f}")
+    largest = max(trio["after"].resident_mb for trio in figures.values())
+    print()
+    print(f"The largest resident size after is {largest:.0f} MB against the specification's "
+          f"{spice.WORKER_MEMORY_MB:.0f} MB a worker.")
     return 0
 
 

@@ -100,9 +100,11 @@ project's own terms.
    * - R14
      - A deck keeping every vector grows past a gigabyte. Decks save only
        the measured vectors and destroy each result after writing it.
-     - src/fanos/decks/arcs.sp. A 19-instance sensitivity deck still peaks
-       at 292 MB, held by the kit's model cards in each instance rather
-       than by waveforms (bench/deck_costs.py, check:worker_memory).
+     - src/fanos/decks/arcs.sp. Every deck now includes a model file
+       generated for its cell, holding only the device subcircuits and
+       size bins that the cell reaches, which brings a 19-instance
+       sensitivity deck from 292 MB to under 60 MB (bench/deck_costs.py,
+       tests/test_models.py).
 
 3. Second review
 ================
@@ -207,8 +209,11 @@ each row states, and the row names what now covers it.
      - Not built yet: setup:criterion in signoff/pending.
    * - R25
      - At ngspice's default reltol the Newton tolerance, not the step, set
-       the step-halving error. Every deck is to set reltol = 1e-4.
-     - Not built yet: check:step_halving in signoff/pending.
+       the step-halving error. Every deck sets reltol = 1e-4.
+     - src/fanos/decks/*.sp; the step-halving test in
+       tests/test_transient.py and bench/step_halving.py, whose moves now
+       shrink fourfold with each halving. The 0.02 ps bound is still
+       missed (check:step_halving, B4).
    * - R26
      - A ring stage driven by one edge from rest is not the stage in a
        running ring. The direct reference is driven by a pulse train at the
@@ -247,10 +252,22 @@ is measured, and the row says what now covers it.
      - Every deck sets num_threads to 1 before its analysis.
    * - B4
      - The step rule of one twentieth of the fastest edge leaves about
-       0.1 ps of crossing error, beyond the 0.02 ps bound at sensitivity
-       points, and smaller steps do not converge evenly.
-     - tests/test_transient.py, a listed miss (check:step_halving).
-       Sensitivities difference instances of one deck on one grid.
+       0.1 ps of integration error, beyond the 0.02 ps bound at
+       sensitivity points. At reltol 1e-4 each halving cuts the move by
+       four, as a second-order method should, and a cubic crossing moves
+       as the linear one does, so the step and not the crossing sets it.
+     - tests/test_transient.py, a listed miss (check:step_halving);
+       bench/step_halving.py (reports/step_halving.txt). Sensitivities
+       difference instances of one deck on one grid.
    * - B5
      - The ss models' special_nfet_01v8 sets no delvto on its inner device.
      - The run-time copy adds one; tests/test_netlist.py.
+   * - B6
+     - A maximum step taken from the output edges alone, with the ramp
+       corners as ngspice breakpoints, would cut point (1,7) of dlxtn_1
+       from about 1250 to 20 core-seconds, but halving that step moved its
+       nominal delays by up to 5.2 ps and its shifted delays by up to
+       1.2 ps. The fast internal edges that follow a 10 ps input need the
+       step of the input ramp, so the step rule of the specification stays.
+     - Measured on the sensitivity deck of point (1,7) at steps of 114 and
+       57 ps; the ci:sample_shrink row of signoff/pending.

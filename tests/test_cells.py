@@ -264,6 +264,27 @@ def test_set_file_missing(tmp_path):
     assert one_line(error) == f"cell set {path} not found"
 
 
+def test_set_with_dos_line_endings():
+    assert cells.read_set(SETS / "crlf.txt", CELLS) == [LATCH, INV]
+
+
+@pytest.mark.parametrize("content, line, offset", [
+    (b"\xff\xfe" + INV.encode(), 1, 0),
+    (f"{INV}\n".encode() + b"\x00\x00", 2, len(INV) + 1),
+    (f"{INV}\n{LATCH}\n".encode() + b"sky130_\xc3(", 3, len(INV) + len(LATCH) + 9),
+    (f"{INV}\x1f\n".encode(), 1, len(INV)),
+    (f"{INV}\n\x7f".encode(), 2, len(INV) + 1),
+    (b"\x00\n\xff", 1, 0),
+    (b"\xff\n\x00", 1, 0),
+])
+def test_set_of_binary_bytes_names_file_and_line(tmp_path, content, line, offset):
+    path = tmp_path / "binary.txt"
+    path.write_bytes(content)
+    with pytest.raises(CellError) as error:
+        cells.read_set(path, CELLS)
+    assert one_line(error) == f"{path}:{line}: not text at byte offset {offset}"
+
+
 # ----------------------------------------------------------------------------
 # Index constants
 # ----------------------------------------------------------------------------

@@ -1,10 +1,18 @@
 # ----------------------------------------------------------------------------
-# test_cli.py    command line refusals and unbuilt commands
+# test_cli.py    command line refusals, project folder, unbuilt commands
 # ----------------------------------------------------------------------------
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from fanos import cli
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run(capsys, *words):
@@ -69,3 +77,99 @@ def test_unknown_cell_in_a_set_lists_the_accepted_ones(capsys, tmp_path):
     status, error = run(capsys, "lib", "--corner", "cold40", "--cells", str(named))
     assert status == 1
     assert "sky130_fd_sc_hd__nokit_1" in error and "sky130_fd_sc_hd__dlxtn_1" in error
+
+
+def test_set_of_binary_bytes_is_one_line(capsys, tmp_path):
+    path = tmp_path / "binary.txt"
+    path.write_bytes(b"sky130_fd_sc_hd__inv_1\n\x89PNG\r\n")
+    status, error = run(capsys, "sens", "--corner", "hot125", "--cells", str(path))
+    assert status == 1
+    assert error == f"fanos: {path}:2: not text at byte offset 23\n"
+
+
+# ----------------------------------------------------------------------------
+# Project folder
+# ----------------------------------------------------------------------------
+
+def fanos(folder, *words):
+    return subprocess.run([sys.executable, "-m", "fanos.cli", *words], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+
+
+def project(folder, corners=True, cell_folder=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    if corners:
+        (folder / "corners.toml").write_text("")
+    if cell_folder:
+        (folder / "cells").mkdir()
+    return folder
+
+
+@pytest.mark.parametrize("words, shown", [(("--help",), "--project DIR"),
+                                          (("sens", "--help"), "--cells SET")])
+def test_help_from_another_folder(tmp_path, words, shown):
+    done = fanos(tmp_path, *words)
+    assert done.returncode == 0, done.stderr
+    assert shown in done.stdout
+    assert done.stderr == ""
+
+
+def test_argument_error_from_another_folder(tmp_path):
+    done = fanos(tmp_path, "sens", "--corner", "warm")
+    assert done.returncode == 2
+    assert "'warm'" in done.stderr and "hot125" in done.stderr
+    assert done.stderr.count("\n") == 1
+
+
+@pytest.mark.parametrize("corners, cell_folder", [(False, True), (True, False), (False, False)])
+def test_project_without_its_table_or_cells_is_one_line(tmp_path, corners, cell_folder):
+    folder = project(tmp_path / "nokit", corners, cell_folder)
+    done = fanos(tmp_path, "--project", "nokit", "sens", "--corner", "hot125")
+    assert done.returncode == 1
+    assert done.stderr == (f"fanos: --project nokit: {folder} holds no corners.toml "
+                           f"and cells/ folder\n")
+
+
+def test_relative_cell_set_is_taken_from_the_callers_folder(capsys, tmp_path, monkeypatch):
+    (tmp_path / "set.txt").write_text("# nothing here\n")
+    monkeypatch.chdir(tmp_path)
+    status, error = run(capsys, "--project", os.path.relpath(ROOT, tmp_path), "sens",
+                        "--corner", "hot125", "--cells", "set.txt")
+    assert status == 1
+    assert error == f"fanos: cell set {tmp_path / 'set.txt'} names no cell\n"
+    assert Path.cwd() == tmp_path
+
+
+def test_given_paths_from_the_caller_and_defaults_from_the_project(tmp_path):
+    arguments = argparse.Namespace(cells=None, build="out", output="/nokit/lib")
+    cli.from_caller(arguments, tmp_path)
+    assert arguments.cells == "sets/powertrain.txt"
+    assert arguments.build == str(tmp_path / "out")
+    assert arguments.output == "/nokit/lib"
+
+
+def test_project_found_upward_nearest_first(tmp_path):
+    outer = project(tmp_path)
+    inner = project(tmp_path / "a" / "b")
+    (inner / "c").mkdir()
+    assert cli.find_project(start=inner / "c", checkout=tmp_path / "nokit") == inner
+    assert cli.find_project(start=tmp_path / "a", checkout=tmp_path / "nokit") == outer
+
+
+def test_project_from_the_checkout_when_none_lies_above(tmp_path):
+    checkout = project(tmp_path / "checkout")
+    (tmp_path / "elsewhere").mkdir()
+    assert cli.find_project(start=tmp_path / "elsewhere", checkout=checkout) == checkout
+
+
+def test_no_project_anywhere_names_the_option(tmp_path):
+    with pytest.raises(cli.ProjectError) as error:
+        cli.find_project(start=tmp_path, checkout=project(tmp_path / "nokit", corners=False))
+    text = str(error.value)
+    assert "\n" not in text and "--project DIR" in text
+
+
+def test_given_project_wins_over_the_one_above(tmp_path):
+    project(tmp_path)
+    given = project(tmp_path / "given")
+    assert cli.find_project(str(given), start=tmp_path, checkout=tmp_path) == given

@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_jobs.py    worker pool: order, failures, run folders
+# test_jobs.py    worker pool: order, failures, run folders, progress
 # ----------------------------------------------------------------------------
 
+import io
+import json
 import os
 import string
 import subprocess
@@ -195,10 +197,141 @@ def test_more_workers_than_tasks(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["worker00", "worker01"]
 
 
+# ----------------------------------------------------------------------------
+# Progress line
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Stored:
+    output: Path
+
+
+class Clock:
+    def __init__(self):
+        self.now = 100.0
+
+    def __call__(self):
+        return self.now
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def stored(path, key, **fields):
+    path.write_text(json.dumps({"key": key, **fields}))
+    return Stored(path)
+
+
+def test_estimate_from_stored_files_with_the_median_for_a_missing_one(tmp_path):
+    tasks = [stored(tmp_path / "a.json", "stale", core_seconds=40.0),
+             Stored(tmp_path / "missing.json"),
+             stored(tmp_path / "c.json", "current", core_seconds=20.5)]
+    assert jobs.stored_costs(tasks) == [40.0, 30.25, 20.5]
+    assert jobs.stored_costs(tasks[::-1]) == [20.5, 30.25, 40.0]
+
+
+def test_kept_points_give_the_median_when_no_task_has_a_figure(tmp_path):
+    kept = [stored(tmp_path / "k1.json", "current", core_seconds=3.0).output,
+            stored(tmp_path / "k2.json", "current", core_seconds=2.0).output,
+            tmp_path / "gone.json"]
+    tasks = [Stored(tmp_path / "missing1.json"), Stored(tmp_path / "missing2.json")]
+    assert jobs.stored_costs(tasks, kept) == [2.5, 2.5]
+    assert jobs.stored_costs(tasks, kept[::-1]) == [2.5, 2.5]
+
+
+def test_longest_point_bounds_the_wall_estimate():
+    stream = io.StringIO()
+    jobs.Progress("points", 3, 8, [600.0, 10.0, 10.0], stream, Clock()).show()
+    assert stream.getvalue().endswith("elapsed of about 0:10:00\n")
+
+
+def test_no_stored_figure_is_no_estimate(tmp_path):
+    (tmp_path / "garbled.json").write_bytes(b"\x89{\"core_seconds\": 4")
+    tasks = [Stored(tmp_path / "missing.json"), Stored(tmp_path / "garbled.json"),
+             stored(tmp_path / "older.json", "key"), Task(0)]
+    assert jobs.stored_costs(tasks) is None
+
+
+@pytest.mark.parametrize("value, taken", [(0, 0.0), (-0.01, None), (True, None),
+                                          ("12", None), (float("nan"), None)])
+def test_recorded_figure_must_be_a_number_from_zero(tmp_path, value, taken):
+    path = stored(tmp_path / "a.json", "key", core_seconds=value).output
+    assert jobs.recorded_cost(path) == taken
+
+
+def test_start_line_names_points_workers_and_estimate():
+    stream = io.StringIO()
+    jobs.Progress("dlxtn_1 hot125 sensitivities", 19, 8, [120.0] * 19, stream, Clock()).show()
+    assert stream.getvalue() == ("dlxtn_1 hot125 sensitivities: 0/19 points done on 8 workers, "
+                                 "0 failed, 0:00:00 elapsed of about 0:04:45\n")
+
+
+def test_start_line_without_an_estimate_says_so():
+    stream = io.StringIO()
+    jobs.Progress("points", 1, 1, None, stream, Clock()).show()
+    assert stream.getvalue() == ("points: 0/1 points done on 1 worker, 0 failed, "
+                                 "0:00:00 elapsed, no estimate\n")
+
+
+def test_log_gets_a_line_at_most_every_interval_and_at_the_end():
+    stream, clock = io.StringIO(), Clock()
+    progress = jobs.Progress("points", 3, 2, [10.0, 20.0, 30.0], stream, clock)
+    for seconds in (0.0, 29.9, 30.0, 59.9, 61.0):
+        clock.now = 100.0 + seconds
+        progress.show()
+    progress.done = 3
+    clock.now = 162.0
+    progress.show(last=True)
+    assert [line.split(", ")[-1] for line in stream.getvalue().splitlines()] == [
+        "0:00:00 elapsed of about 0:00:30", "0:00:30 elapsed of about 0:00:30",
+        "0:01:01 elapsed of about 0:00:30", "0:01:02 elapsed of about 0:00:30"]
+
+
+def test_terminal_line_is_rewritten_in_place():
+    stream, clock = Terminal(), Clock()
+    progress = jobs.Progress("points", 12, 2, None, stream, clock)
+    progress.done = 10
+    progress.show()
+    progress.done = 9
+    clock.now += 1.0
+    progress.show()
+    clock.now += 1.0
+    progress.show(last=True)
+    first, second, last = stream.getvalue().split("\r")[1:]
+    assert "\n" not in first + second and last.endswith("\n")
+    assert len(second) == len(first) and second.startswith("points: 9/12 ")
+
+
+@pytest.mark.parametrize("seconds, text", [(0.4, "0:00:00"), (3599.6, "1:00:00"),
+                                           (90061.0, "25:01:01")])
+def test_clock_text(seconds, text):
+    assert jobs.clock_text(seconds) == text
+
+
 def test_progress_line(tmp_path, capfd):
     jobs.run(square, [Task(0), Task(1)], tmp_path, workers=1, label="points")
-    err = capfd.readouterr().err
-    assert err.endswith("\rpoints: 2/2 done, 0 failed\n")
+    lines = capfd.readouterr().err.splitlines()
+    assert lines[0] == "points: 0/2 points done on 1 worker, 0 failed, 0:00:00 elapsed, no estimate"
+    assert lines[-1].startswith("points: 2/2 points done on 1 worker, 0 failed, ")
+
+
+def test_progress_refreshed_while_a_point_runs(tmp_path, capfd, monkeypatch):
+    monkeypatch.setattr(jobs, "REFRESH", 0.05)
+    monkeypatch.setattr(jobs, "LOG_INTERVAL", 0.0)
+    jobs.run(square, [Task(0, pause=1.0)], tmp_path, workers=1, label="points",
+             estimate=[1.0])
+    lines = capfd.readouterr().err.splitlines()
+    assert sum(line.startswith("points: 0/1 points done") for line in lines) >= 4
+    assert lines[-1].startswith("points: 1/1 points done on 1 worker, 0 failed, ")
+
+
+@pytest.mark.parametrize("estimate", [[], [1.0, 2.0, 3.0]])
+def test_estimate_of_another_length_is_refused(tmp_path, estimate):
+    with pytest.raises(JobError) as error:
+        jobs.run(square, [Task(0), Task(1)], tmp_path, workers=1, estimate=estimate)
+    assert str(error.value) == f"{len(estimate)} estimates for 2 tasks"
 
 
 # ----------------------------------------------------------------------------

@@ -301,7 +301,7 @@ def test_pin_charges_of_the_inverter():
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="check:step_halving: halving the step at the dlxtn_1 hot125 "
-                          "reference point moves D_Q rise by 0.129 ps against 0.02 ps")
+                          "reference point moves D_Q rise by 0.085 ps against 0.02 ps")
 def test_halving_the_step_moves_no_latch_delay_past_the_bound(tmp_path):
     table = corners.load(ROOT / "corners.toml")
     corner, thresholds = table.get("hot125"), table.thresholds()

@@ -327,8 +327,21 @@ def read_set(path, folder=None):
     path = Path(path)
     if not path.is_file():
         raise CellError(f"cell set {path} not found")
+
+    # Undecodable or control bytes
+    data = path.read_bytes()
+    bad = next((place for place, byte in enumerate(data)
+                if byte == 0x7f or (byte < 0x20 and chr(byte) not in "\t\n\r")), None)
+    try:
+        content = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        bad = error.start if bad is None else min(bad, error.start)
+    if bad is not None:
+        line = data.count(b"\n", 0, bad) + 1
+        raise CellError(f"{path}:{line}: not text at byte offset {bad}")
+
     names = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(content.splitlines(), 1):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue

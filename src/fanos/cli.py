@@ -3,13 +3,20 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import shlex
 import sys
 from pathlib import Path
 
 from fanos import cells, corners, report
 
-DEFAULT_SET = "sets/powertrain.txt"
+CHECKOUT = Path(__file__).resolve().parents[2]
+
+# Defaults lie in the project folder, while paths the user gives are taken
+# from the folder fanos was started in
+DEFAULTS = {"cells":  "sets/powertrain.txt",
+            "build":  "build",
+            "output": "build/"}
 
 
 class Parser(argparse.ArgumentParser):
@@ -24,6 +31,10 @@ class Parser(argparse.ArgumentParser):
                 if name.startswith("--")]
 
 
+class ProjectError(ValueError):
+    pass
+
+
 def count(text):
     try:
         value = int(text)
@@ -34,16 +45,67 @@ def count(text):
     return value
 
 
+# ----------------------------------------------------------------------------
+# Project folder
+# ----------------------------------------------------------------------------
+
+def holds_project(folder):
+    return (folder / "corners.toml").is_file() and (folder / "cells").is_dir()
+
+
+def find_project(given=None, start=None, checkout=CHECKOUT):
+    if given is not None:
+        folder = Path(given).resolve()
+        if not holds_project(folder):
+            raise ProjectError(f"--project {given}: {folder} holds no corners.toml "
+                               f"and cells/ folder")
+        return folder
+
+    start = Path(start or Path.cwd()).resolve()
+    for folder in (start, *start.parents):
+        if holds_project(folder):
+            return folder
+    if holds_project(checkout):
+        return checkout
+    raise ProjectError(f"no folder holding corners.toml and cells/ at or above {start}, "
+                       f"nor in the checkout {checkout}: name one with --project DIR")
+
+
+def project_option(argv):
+    first = Parser(prog="fanos", add_help=False, allow_abbrev=False)
+    first.add_argument("--project", metavar="DIR")
+    known, _ = first.parse_known_args(argv)
+    return known.project
+
+
+def from_caller(arguments, caller):
+    for name, default in DEFAULTS.items():
+        if not hasattr(arguments, name):
+            continue
+        value = getattr(arguments, name)
+        setattr(arguments, name, default if value is None else str(caller / value))
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
 def parser(corner_names):
-    top = Parser(prog="fanos", description="RTN widening of sequential-cell timing")
+    top = Parser(prog="fanos", description="RTN widening of sequential-cell timing",
+                 allow_abbrev=False)
+    top.add_argument("--project", metavar="DIR",
+                     help="folder holding corners.toml and cells/ (default: the first such "
+                          "folder from here upward, else the installed checkout)")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     def common(sub, set_option=True):
         sub.add_argument("--corner", required=True, choices=corner_names)
         if set_option:
-            sub.add_argument("--cells", default=DEFAULT_SET, metavar="SET")
+            sub.add_argument("--cells", metavar="SET",
+                             help=f"cell set (default: {DEFAULTS['cells']} in the project)")
         sub.add_argument("--workers", type=count, default=None)
-        sub.add_argument("--build", default="build", metavar="FOLDER")
+        sub.add_argument("--build", metavar="FOLDER",
+                         help=f"build folder (default: {DEFAULTS['build']} in the project)")
 
     sens = commands.add_parser("sens", help="method 1: linear sensitivities")
     common(sens)
@@ -62,14 +124,18 @@ def parser(corner_names):
 
     lib = commands.add_parser("lib", help="Liberty with nominal NLDM and LVF tables")
     common(lib)
-    lib.add_argument("-o", "--output", default="build/", metavar="FOLDER")
+    lib.add_argument("-o", "--output", metavar="FOLDER",
+                     help=f"Liberty folder (default: {DEFAULTS['output']} in the project)")
     return top, {"sens": sens, "mc": mc, "ro": ro, "compare": compare, "lib": lib}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     command = "fanos " + " ".join(shlex.quote(word) for word in argv)
+    caller = Path.cwd()
     try:
+        project = find_project(project_option(argv))
+        os.chdir(project)
         table = corners.load("corners.toml")
         top, subcommands = parser(list(table.corners))
         arguments, unknown = top.parse_known_args(argv)
@@ -81,6 +147,7 @@ def main(argv=None):
             sys.stderr.write(f"fanos {arguments.command}: not built yet "
                              f"(listed in signoff/pending)\n")
             return 2
+        from_caller(arguments, caller)
         names = cells.read_set(arguments.cells)
         corner = table.get(arguments.corner)
         handler = getattr(report, f"run_{arguments.command}")
@@ -91,6 +158,8 @@ def main(argv=None):
     except (ValueError, RuntimeError, OSError) as error:
         sys.stderr.write(f"fanos: {error}\n")
         return 1
+    finally:
+        os.chdir(caller)
 
 
 if __name__ == "__main__":

@@ -3,12 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import json
+import math
 import multiprocessing
 import os
 import re
 import shutil
+import statistics
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
@@ -20,6 +24,9 @@ class JobError(RuntimeError):
 
 
 LOST = "a worker process ended without a result"
+
+REFRESH      = 2.0
+LOG_INTERVAL = 30.0
 
 _folder = None
 _failed = None
@@ -96,6 +103,84 @@ def keep_failed(task, detail):
 
 
 # ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+def recorded_cost(path):
+    """Core-seconds a stored point file records, or None."""
+    if path is None:
+        return None
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+    cost = data.get("core_seconds") if isinstance(data, dict) else None
+    if isinstance(cost, bool) or not isinstance(cost, (int, float)):
+        return None
+    if not math.isfinite(cost) or cost < 0:
+        return None
+    return float(cost)
+
+
+def stored_costs(tasks, kept=()):
+    """Core-seconds of each task from the file at its output path, which an
+    earlier run of the point leaves even where its key no longer matches.
+    A task without a figure takes the median of those with one and of the
+    kept points' files; None when there is no figure at all."""
+    costs = [recorded_cost(getattr(task, "output", None)) for task in tasks]
+    known = [cost for cost in costs if cost is not None]
+    known += [cost for cost in map(recorded_cost, kept) if cost is not None]
+    if not known:
+        return None
+    middle = statistics.median(known)
+    return [middle if cost is None else cost for cost in costs]
+
+
+def clock_text(seconds):
+    seconds = int(round(seconds))
+    return f"{seconds // 3600}:{seconds // 60 % 60:02d}:{seconds % 60:02d}"
+
+
+class Progress:
+    """One line on stderr. A terminal sees it rewritten in place; a log
+    gets a new line at most every LOG_INTERVAL seconds and at the end, so
+    that CI logs stay short."""
+
+    def __init__(self, label, total, workers, estimate=None, stream=None, clock=time.monotonic):
+        self.label    = label
+        self.total    = total
+        self.workers  = workers
+        self.wall     = None if estimate is None else max(sum(estimate) / workers, max(estimate))
+        self.stream   = stream or sys.stderr
+        self.terminal = getattr(self.stream, "isatty", lambda: False)()
+        self.clock    = clock
+        self.started  = clock()
+        self.written  = None
+        self.width    = 0
+        self.done     = 0
+        self.failed   = 0
+
+    def line(self, now):
+        elapsed = clock_text(now - self.started)
+        timing = (f"{elapsed} elapsed, no estimate" if self.wall is None
+                  else f"{elapsed} elapsed of about {clock_text(self.wall)}")
+        plural = "" if self.workers == 1 else "s"
+        return (f"{self.label}: {self.done}/{self.total} points done on {self.workers} "
+                f"worker{plural}, {self.failed} failed, {timing}")
+
+    def show(self, last=False):
+        now = self.clock()
+        if self.terminal:
+            text = self.line(now)
+            self.stream.write("\r" + text.ljust(self.width) + ("\n" if last else ""))
+            self.width = len(text)
+        elif last or self.written is None or now - self.written >= LOG_INTERVAL:
+            self.stream.write(self.line(now) + "\n")
+            self.written = now
+        self.stream.flush()
+
+
+# ----------------------------------------------------------------------------
 # Pool
 # ----------------------------------------------------------------------------
 
@@ -103,28 +188,28 @@ def default_workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run(function, tasks, root, workers=None, label="runs", keep_going=True):
+def run(function, tasks, root, workers=None, label="runs", keep_going=True, estimate=None):
     """Runs function(folder, task) over tasks on a pool of processes, one
     run folder a worker. Returns results in task order. Failures are
     collected and raised together once every task has been tried, so that
     finished work is not lost. A failed point's ngspice files are moved
-    to the failed folder beside root, which the message names."""
+    to the failed folder beside root, which the message names. estimate
+    holds the core-seconds of each task, or is None."""
     tasks = list(tasks)
     if not tasks:
         return []
     if workers is not None and workers < 1:
         raise JobError(f"worker count {workers} is below 1")
+    if estimate is not None and len(estimate) != len(tasks):
+        raise JobError(f"{len(estimate)} estimates for {len(tasks)} tasks")
     workers = min(workers or default_workers(), len(tasks))
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
 
     results = [None] * len(tasks)
     failures = []
-    done = 0
-
-    def progress():
-        sys.stderr.write(f"\r{label}: {done}/{len(tasks)} done, {len(failures)} failed")
-        sys.stderr.flush()
+    progress = Progress(label, len(tasks), workers, estimate)
+    progress.show()
 
     context = multiprocessing.get_context("fork")
     queue = context.Queue()
@@ -134,28 +219,35 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True):
     # A worker killed from outside (out of memory, a signal) breaks the
     # executor, which then fails every unfinished task; multiprocessing.Pool
     # would wait for the lost task for ever.
-    with ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
-                             initargs=(queue, root)) as pool:
-        futures = {pool.submit(_call, (number, function, task)): number
-                   for number, task in enumerate(tasks)}
-        for future in as_completed(futures):
-            number = futures[future]
-            done += 1
-            try:
-                _, ok, value = future.result()
-            except BrokenProcessPool:
-                ok, value = False, f"{task_label(tasks[number])}: {LOST}"
-            except Exception as error:
-                ok, value = False, f"{task_label(tasks[number])}: {error}"
-            if ok:
-                results[number] = value
-            else:
-                failures.append((number, value))
-                if not keep_going:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    break
-            progress()
-    sys.stderr.write("\n")
+    try:
+        with ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
+                                 initargs=(queue, root)) as pool:
+            futures = {pool.submit(_call, (number, function, task)): number
+                       for number, task in enumerate(tasks)}
+            pending = set(futures)
+            while pending:
+                finished, pending = wait(pending, timeout=REFRESH, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    number = futures[future]
+                    progress.done += 1
+                    try:
+                        _, ok, value = future.result()
+                    except BrokenProcessPool:
+                        ok, value = False, f"{task_label(tasks[number])}: {LOST}"
+                    except Exception as error:
+                        ok, value = False, f"{task_label(tasks[number])}: {error}"
+                    if ok:
+                        results[number] = value
+                        continue
+                    failures.append((number, value))
+                    progress.failed += 1
+                    if not keep_going:
+                        pool.shutdown(wait=True, cancel_futures=True)
+                        pending = set()
+                        break
+                progress.show()
+    finally:
+        progress.show(last=True)
 
     if failures:
         failures.sort()

@@ -37,12 +37,13 @@ class SampleTask(tables.BasePointTask):
 # Sample keys
 # ----------------------------------------------------------------------------
 
-def run_key(seed, netlist_path, corner, cell, thresholds):
+def run_key(seed, netlist_path, corner, cell, thresholds, include=None):
     """What a stored sample depends on besides its own deck: seed, shift
     model and the inputs of any stored point."""
     model = (rtn.MODEL_STATEMENT, sorted(rtn.LOG_MU.items()), sorted(rtn.LOG_SIGMA_120.items()),
              sorted(rtn.WIDTH_EXPONENT.items()))
-    return tables.digest(seed, model, tables.inputs_key(netlist_path, cell, corner, thresholds))
+    return tables.digest(seed, model, tables.inputs_key(netlist_path, cell, corner, thresholds,
+                                                        include))
 
 
 def sample_key(base, task, deck_text):
@@ -62,7 +63,8 @@ def sample_point(folder, task):
                for (arc, edge), e in edges.items() for quantity in ("delay", "transition")}
     result = {"sample": task.sample, "key": task.key, "retried": run.retried,
               "refined": run.refined,
-              "core_seconds": tables.core_seconds(started), "figures": figures}
+              "core_seconds": tables.core_seconds(started),
+              "resident_mb": round(run.resident_mb, 1), "figures": figures}
     tables.write_atomic(task.output, result)
     return result
 
@@ -81,30 +83,33 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
-    base = run_key(seed, path, corner, cell, thresholds)
+    include, lines = tables.cell_models(subckt, corner)
+    base = run_key(seed, path, corner, cell, thresholds, include)
     names = [t.name for t in subckt.transistors]
     draws = rtn.draw_shifts([t.kind for t in subckt.transistors],
                             [t.width_m for t in subckt.transistors], seed, samples)
     row, column = cells.REFERENCE_POINT
 
-    tasks, kept, stale = [], {}, 0
+    tasks, kept, kept_files, stale = [], {}, [], 0
     for sample in range(-1, samples):
         shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
         task = SampleTask(cell, corner, thresholds, row, column, path, subckt, output, sample,
-                          shifts)
+                          shifts, models=lines)
         load = cell.load_index[column] * 1e-12
         deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
         task.key = sample_key(base, task, deck)
         found = tables.stored(output, task.key)
         if found is not None:
             kept[sample] = found
+            kept_files.append(output)
             continue
         stale += output.is_file()
         tasks.append(task)
 
     results = jobs.run(sample_point, tasks, Path(root) / "runs", workers,
-                       label=f"{cell.name} {corner.name} Monte Carlo")
+                       label=f"{cell.name} {corner.name} Monte Carlo",
+                       estimate=jobs.stored_costs(tasks, kept_files))
     for result in results:
         kept[result["sample"]] = result
     nominal = kept.pop(-1)

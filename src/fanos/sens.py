@@ -102,7 +102,8 @@ def sensitivity_point(folder, task):
     result = {"key": task.key, "row": task.row, "column": task.column, "step": STEP,
               "tmax": plan.tmax,
               "stop": plan.stop, "retried": run.retried, "refined": run.refined,
-              "core_seconds": tables.core_seconds(started), "transistors": names,
+              "core_seconds": tables.core_seconds(started),
+              "resident_mb": round(run.resident_mb, 1), "transistors": names,
               "nominal": nominal, "k": k}
     if task.shifts:
         result["shifts"] = [list(pair) for pair in task.shifts]
@@ -225,31 +226,33 @@ def run(cell, corner, thresholds, root, workers=None):
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
-    base = tables.inputs_key(path, cell, corner, thresholds)
+    include, lines = tables.cell_models(subckt, corner)
+    base = tables.inputs_key(path, cell, corner, thresholds, include)
 
     tasks = []
     for row in cell.sigma.slews:
         for column in cell.sigma.loads:
             task = SensTask(cell, corner, thresholds, row, column, path, subckt,
-                            point_file(folder, row, column))
+                            point_file(folder, row, column), models=lines)
             if keyed(task, base):
                 tasks.append(task)
     for (row, column), at in zip(cell.sigma.unseen, cell.configured_unseen()):
         task = SensTask(cell, corner, thresholds, row, column, path, subckt,
-                        unseen_file(folder, row, column), at=at)
+                        unseen_file(folder, row, column), at=at, models=lines)
         if keyed(task, base):
             tasks.append(task)
     jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
-             label=f"{cell.name} {corner.name} sensitivities")
+             label=f"{cell.name} {corner.name} sensitivities", estimate=jobs.stored_costs(tasks))
 
     reference = folder / "points" / "reference.json"
     strongest = strongest_transistor(folder, cell, subckt)
     row, column = cell.reference_position
     task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
-                    ((strongest, 2 * STEP),))
+                    ((strongest, 2 * STEP),), models=lines)
     if keyed(task, base):
         jobs.run(sensitivity_point, [task], Path(root) / "runs", 1,
-                 label=f"{cell.name} {corner.name} reference point")
+                 label=f"{cell.name} {corner.name} reference point",
+                 estimate=jobs.stored_costs([task]))
     return summarise(cell, corner, subckt, folder)
 
 

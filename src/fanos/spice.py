@@ -115,13 +115,25 @@ FAILURE_LINES = (
 RETRY = "retry"
 
 
+# The specification's bound on a worker's resident size
+WORKER_MEMORY_MB = 200.0
+
+
 @dataclass
 class Run:
-    deck:    Path
-    raw:     Path
-    log:     Path
-    retried: bool = False
-    refined: bool = False
+    deck:         Path
+    raw:          Path
+    log:          Path
+    retried:      bool  = False
+    refined:      bool  = False
+    resident_mb:  float = 0.0
+    core_seconds: float = 0.0
+
+
+def memory_holds(resident_mb, bound=WORKER_MEMORY_MB):
+    if not (resident_mb > 0.0 and resident_mb < float("inf")):
+        raise SpiceError(f"resident size {resident_mb!r} MB was not measured")
+    return resident_mb <= bound
 
 
 def run_ngspice(folder, name, deck_text):
@@ -138,8 +150,9 @@ def run_ngspice(folder, name, deck_text):
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment).returncode
+        status, resident_mb, core_seconds = wait_for(subprocess.Popen(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+            stderr=subprocess.STDOUT, env=environment))
     text = log.read_text(errors="replace")
     if status != 0:
         raise SpiceError(f"ngspice exited {status} on {deck}")
@@ -149,7 +162,22 @@ def run_ngspice(folder, name, deck_text):
             end = text.find("\n", match.end())
             line = text[text.rfind("\n", 0, match.start()) + 1:end if end >= 0 else len(text)]
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
-    return Run(deck, folder / f"{name}.raw", log)
+    return Run(deck, folder / f"{name}.raw", log, resident_mb=resident_mb,
+               core_seconds=core_seconds)
+
+
+def wait_for(process):
+    """Exit status, peak resident size in MB and processor seconds of one
+    ngspice run. The run is killed if waiting is interrupted, as
+    subprocess.run does."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_maxrss / 1024.0, usage.ru_utime + usage.ru_stime
 
 
 def check_complete(plots, stop, vectors, deck):

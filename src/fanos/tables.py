@@ -11,7 +11,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from fanos import cells, jobs, netlist, spice, transient
+from fanos import cells, jobs, models, netlist, spice, transient
 
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
@@ -40,7 +40,8 @@ class PointTask:
     netlist:    Path
     subckt:     object
     output:     Path
-    key:        str = field(default="", kw_only=True)
+    key:        str   = field(default="", kw_only=True)
+    models:     tuple = field(default=(), kw_only=True)
 
     shift_sources: ClassVar[bool] = False
 
@@ -92,6 +93,7 @@ def run_point(folder, task, variants=None, name="point"):
         def make(scale, plan=plan):
             return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell,
                                   variants, [task.netlist], f"{name}.raw", scale,
+                                  models=list(task.models) or None,
                                   shift_sources=task.shift_sources)
 
         run, plot = spice.simulate(folder, name, make, plan.stop, vectors)
@@ -112,6 +114,7 @@ def nominal_point(folder, task):
               "stop": plan.stop,
               "retried": run.retried, "refined": run.refined,
               "core_seconds": core_seconds(started),
+              "resident_mb": round(run.resident_mb, 1),
               "edges": {f"{arc}/{edge}": {"delay": e.delay, "transition": e.transition}
                         for (arc, edge), e in edges.items()}}
     if (task.slew, task.load) == task.cell.reference:
@@ -144,13 +147,25 @@ def description_key(cell):
     return json.dumps(data, sort_keys=True)
 
 
-def inputs_key(netlist_path, cell, corner, thresholds):
+def inputs_key(netlist_path, cell, corner, thresholds, include=None):
     """What a stored point depends on besides its own deck: netlist, cell
     description, every device model file the process section reaches,
-    the corner and the delay and slew thresholds."""
+    the cell's generated model include, the corner and the delay and
+    slew thresholds."""
     files = [Path(netlist_path)] + netlist.process_files(corner.process)
+    if include is not None:
+        files.append(Path(include))
     return digest(repr(corner), repr(thresholds), description_key(cell),
                   *(path.read_bytes() for path in files))
+
+
+def cell_models(subckt, corner):
+    """The cell's generated model include, as (path, deck lines). It lies
+    beside the extracted netlists whatever the build folder, so that the
+    keys of stored points do not change with it."""
+    path = models.write([subckt], Path("build") / "models" / corner.process, corner.process,
+                        name=subckt.name)
+    return path.resolve(), tuple(models.lines(path))
 
 
 def point_key(base, text):
@@ -164,7 +179,8 @@ def first_deck(task, variants, name):
     cell, corner = task.cell, task.corner
     plan = transient.plan(cell, task.slew * 1e-9, task.load * 1e-12, corner.vdd, task.thresholds)
     return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell, variants,
-                          [task.netlist], f"{name}.raw", shift_sources=task.shift_sources)
+                          [task.netlist], f"{name}.raw", models=list(task.models) or None,
+                          shift_sources=task.shift_sources)
 
 
 def stored(path, key):
@@ -214,18 +230,20 @@ def characterise(cell, corner, thresholds, root, workers=None):
     path = extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = Path(root) / corner.name / cell.name
-    base = inputs_key(path, cell, corner, thresholds)
+    include, lines = cell_models(subckt, corner)
+    base = inputs_key(path, cell, corner, thresholds, include)
     tasks = []
     for row in range(len(cell.transition_index)):
         for column in range(len(cell.table_loads)):
             output = point_file(folder, cell, row, column)
-            task = PointTask(cell, corner, thresholds, row, column, path, subckt, output)
+            task = PointTask(cell, corner, thresholds, row, column, path, subckt, output,
+                             models=lines)
             load = task.load * 1e-12
             task.key = point_key(base, first_deck(task, [transient.Variant(load)], "point"))
             if stored(output, task.key) is None:
                 tasks.append(task)
     jobs.run(nominal_point, tasks, Path(root) / "runs", workers,
-             label=f"{cell.name} {corner.name} nominal")
+             label=f"{cell.name} {corner.name} nominal", estimate=jobs.stored_costs(tasks))
     return assemble(cell, folder)
 
 

@@ -7,7 +7,9 @@
 $models
 $netlists
 
-.options klu
+* The Newton tolerance, not the step, set the error at ngspice's default
+* reltol of 1e-3 (the specification, section 6).
+.options klu reltol=1e-4
 .temp $temp
 
 * Supplies

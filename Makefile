@@ -48,13 +48,15 @@ test: extract
 # ----------------------------------------------------------------------------
 
 # The sensitivity points of dlxtn_1 that cost more than 150 core-seconds in
-# the study, 12 of its 39 and 77 of its 107 core-minutes, are read from the
+# the study, 13 of its 39 and 88 of its 116 core-minutes, are read from the
 # committed study rather than simulated, which keeps CI inside its time. Each
-# has a small maximum step (10 ps input ramps) or a window of about 100 ns.
-# fanos sens runs again any of them whose key no longer matches.
+# has a small maximum step (10 ps input ramps) or a window of about 100 ns,
+# and a maximum step from the output edges alone was measured and refused
+# (reports/output_step.txt). fanos sens runs again any whose key no longer
+# matches.
 SHRUNK       := reports/data/sens/hot125
 SHRUNK_CELL  := sky130_fd_sc_hd__dlxtn_1
-SHRUNK_POINT := 0_0 0_2 0_3 0_4 0_5 0_6 2_6 5_0 5_2 6_0 6_2 6_3
+SHRUNK_POINT := 0_0 0_2 0_3 0_4 0_5 0_6 2_6 4_0 5_0 5_2 6_0 6_2 6_3
 
 sample: extract
 	$(FANOS) lib --corner cold40 -o build/ $(JOBS)

@@ -103,8 +103,9 @@ project's own terms.
      - src/fanos/decks/arcs.sp. Every deck now includes a model file
        generated for its cell, holding only the device subcircuits and
        size bins that the cell reaches, which brings a 19-instance
-       sensitivity deck from 292 MB to under 60 MB (bench/deck_costs.py,
-       tests/test_models.py).
+       sensitivity deck of dlxtn_1 from 292 MB to 59 MB at the reference
+       point and from 376 MB to 124 MB at its costliest point
+       (reports/deck_costs.txt, tests/test_models.py).
 
 3. Second review
 ================
@@ -264,10 +265,11 @@ is measured, and the row says what now covers it.
      - The run-time copy adds one; tests/test_netlist.py.
    * - B6
      - A maximum step taken from the output edges alone, with the ramp
-       corners as ngspice breakpoints, would cut point (1,7) of dlxtn_1
-       from about 1250 to 20 core-seconds, but halving that step moved its
-       nominal delays by up to 5.2 ps and its shifted delays by up to
-       1.2 ps. The fast internal edges that follow a 10 ps input need the
-       step of the input ramp, so the step rule of the specification stays.
-     - Measured on the sensitivity deck of point (1,7) at steps of 114 and
-       57 ps; the ci:sample_shrink row of signoff/pending.
+       corners as ngspice breakpoints, would cut the sensitivity deck of
+       dlxtn_1 at point (1,7) from about 1250 to 19 core-seconds. Halving
+       that step moved its nominal delays by up to 4.9 ps and the shifted
+       ones, against nominal, by up to 1.1 ps. The fast internal edges that
+       follow a 10 ps input need the step of the input ramp, so the step
+       rule of the specification stays.
+     - bench/output_step.py (reports/output_step.txt); the
+       ci:sample_shrink row of signoff/pending.

@@ -385,9 +385,12 @@ def test_unseen_point_between_index_points_lies_evenly_in_log():
 
 
 @pytest.mark.parametrize("sigma, message", [
-    ({"slews": [0, 2, 4]},                       "slews must be increasing whole positions"),
-    ({"loads": [0, 4, 2, 6]},                    "loads must be increasing whole positions"),
-    ({"loads": [0, 2.5, 6]},                     "loads must be increasing whole positions"),
+    ({"slews": [0, 2, 4]},                       "slews must be increasing positions"),
+    ({"loads": [0, 4, 2, 6]},                    "loads must be increasing positions"),
+    ({"loads": [0, 2.5, 2.5, 6]},                "loads must be increasing positions"),
+    ({"loads": [0.5, 2, 6]},                     "loads must be increasing positions"),
+    ({"loads": [0, 2, 6.5]},                     "loads must be increasing positions"),
+    ({"loads": [0, "2", 6]},                     "loads must be increasing positions"),
     ({"unseen": [[5, 6]]},                       "is not two positions inside the index"),
     ({"unseen": [[0, 5]]},                       "is not two positions inside the index"),
     ({"unseen": [[4, 4]]},                       "lies on the sigma index"),
@@ -408,6 +411,30 @@ def test_bad_sigma_index_is_refused(sigma, message):
     with pytest.raises(CellError, match=message) as error:
         parse_edited(edit)
     one_line(error)
+
+
+def test_fractional_sigma_position_lies_between_index_points_in_log():
+    def edit(data):
+        data["sigma"] = {"slews": [0, 2, 4, 5, 5.5, 6], "loads": [0, 2, 4, 5.5, 6],
+                         "unseen": [[1, 1], [5.75, 5.75]]}
+    cell = parse_edited(edit)
+    assert cell.sigma.slews == (0, 2, 4, 5, 5.5, 6)
+    assert isinstance(cell.sigma.slews[0], int) and isinstance(cell.sigma.slews[4], float)
+    assert cell.sigma_slews[4] == pytest.approx((cells.TRANSITION_INDEX[5] * 5.0) ** 0.5,
+                                                rel=1e-6)
+    assert cell.sigma_loads[3] == pytest.approx((cell.load_index[5] * cell.load_index[6]) ** 0.5,
+                                                rel=1e-6)
+    assert cell.sigma_slews[3] == cells.TRANSITION_INDEX[5]
+    assert cell.unseen_points()[-1][0] == pytest.approx(
+        cells.TRANSITION_INDEX[5] ** 0.25 * 5.0 ** 0.75, rel=1e-6)
+
+
+def test_unseen_point_on_a_fractional_sigma_position_is_refused():
+    def edit(data):
+        data["sigma"] = {"slews": [0, 2, 4, 5.5, 6], "loads": [0, 2, 4, 5.5, 6],
+                         "unseen": [[1, 1], [5.5, 5.5]]}
+    with pytest.raises(CellError, match="lies on the sigma index"):
+        parse_edited(edit)
 
 
 def test_unseen_point_just_inside_the_last_interval_is_taken():
@@ -454,7 +481,7 @@ def test_refined_sigma_index_reaches_its_last_position():
     def past(data):
         edit(data)
         data["sigma"]["slews"] = list(range(14))
-    with pytest.raises(CellError, match="slews must be increasing whole positions from 0 to 12"):
+    with pytest.raises(CellError, match="slews must be increasing positions from 0 to 12"):
         parse_edited(past)
 
 

@@ -479,7 +479,8 @@ def stored_points(folder, cell, transistors, sigma_of, costs=None):
 
     for row in cell.sigma.slews:
         for column in cell.sigma.loads:
-            write(f"{row}_{column}", cell.transition_index[row], cell.table_loads[column])
+            write(f"{row:g}_{column:g}", cells.position(cell.transition_index, row),
+                  cells.position(cell.table_loads, column))
     for (row, column), (slew, load) in zip(cell.sigma.unseen, cell.configured_unseen()):
         write(f"unseen_{row:g}_{column:g}", slew, load)
     slew, load = cell.reference
@@ -510,6 +511,34 @@ def test_summary_of_a_bilinear_sigma_holds_at_every_unseen_point(tmp_path, case_
             assert entry["holds"], label
     assert summary["sigma"] == sens.sigma_record(cell)
     assert summary["index_1"] == list(cell.sigma_slews)
+
+
+def test_summary_over_a_fractional_sigma_position(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    cell.sigma = cells.SigmaIndex((0, 2, 4, 5, 5.5, 6), (0, 2, 4, 5.5, 6), ((1, 1), (5.75, 5.75)))
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y))
+    assert (tmp_path / "points" / "5.5_5.5.json").is_file()
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    assert summary["index_1"][4] == pytest.approx((cell.transition_index[5] * 5.0) ** 0.5,
+                                                  rel=1e-6)
+    assert summary["sigma"]["slews"] == [0, 2, 4, 5, 5.5, 6]
+    assert all(entry["holds"] for point in summary["interpolation"]
+               for entry in point["labels"].values())
+
+
+def test_task_at_a_fractional_position_is_no_unseen_point(case_cell):
+    cell, subckt, corner = case_cell
+    at = (cells.position(cell.transition_index, 5.5), cells.position(cell.table_loads, 5.5))
+    task = sens.SensTask(cell, corner, None, 5.5, 5.5, Path("cell.spice"), subckt, None,
+                         at=at, unseen=False)
+    assert (task.slew, task.load) == at
+    assert task.label.endswith("sensitivities at point (6.5,6.5)")
+    unseen = sens.SensTask(cell, corner, None, 5.5, 5.5, Path("cell.spice"), subckt, None, at=at)
+    assert unseen.label.endswith("sensitivities at unseen point (6.5,6.5)")
+    whole = sens.SensTask(cell, corner, None, 5, 6, Path("cell.spice"), subckt, None)
+    assert whole.label.endswith("sensitivities at (6,7)")
+    assert sens.point_file(Path("f"), 5.5, 6).name == "5.5_6.json"
+    assert sens.point_file(Path("f"), 5, 6).name == "5_6.json"
 
 
 def test_summary_finds_a_miss_in_the_last_interval(tmp_path, case_cell):

@@ -95,11 +95,11 @@ class Cell:
 
     @property
     def sigma_slews(self):
-        return tuple(self.transition_index[i] for i in self.sigma.slews)
+        return tuple(position(self.transition_index, place) for place in self.sigma.slews)
 
     @property
     def sigma_loads(self):
-        return tuple(self.table_loads[i] for i in self.sigma.loads)
+        return tuple(position(self.table_loads, place) for place in self.sigma.loads)
 
     @property
     def reference_position(self):
@@ -271,8 +271,9 @@ def parse(data, path):
 
 
 def parse_sigma(table, path, refine=1):
-    """The [sigma] table: slews and loads as whole positions of the cell's
-    nominal index, increasing, with both ends; unseen points strictly
+    """The [sigma] table: slews and loads as positions of the cell's
+    nominal index, increasing, with both ends, where a fractional position
+    lies between two index points evenly in log; unseen points strictly
     inside the index and off its points, at least one in the last interval
     of both axes. The defaults are the plan's points 1, 3, 5 and 7 of the
     common index and one unseen point at its point 6."""
@@ -286,12 +287,12 @@ def parse_sigma(table, path, refine=1):
     for axis in ("slews", "loads"):
         values = table.get(axis, [point * refine for point in SIGMA_POINTS])
         if (not isinstance(values, list) or len(values) < 2
-                or any(isinstance(v, bool) or not isinstance(v, int) for v in values)
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in values)
                 or any(b <= a for a, b in zip(values, values[1:]))
                 or values[0] != 0 or values[-1] != size - 1):
-            raise CellError(f"{path}: [sigma] {axis} must be increasing whole positions "
+            raise CellError(f"{path}: [sigma] {axis} must be increasing positions "
                             f"from 0 to {size - 1}")
-        axes[axis] = tuple(values)
+        axes[axis] = tuple(int(v) if v == int(v) else float(v) for v in values)
 
     unseen = []
     default = [[row * refine, column * refine] for row, column in UNSEEN_POINTS]

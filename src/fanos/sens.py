@@ -34,6 +34,7 @@ class SensError(RuntimeError):
 class SensTask(tables.PointTask):
     shifts:  tuple = ()
     at:      tuple = ()
+    unseen:  bool  = True
 
     shift_sources: ClassVar[bool] = True
 
@@ -48,7 +49,8 @@ class SensTask(tables.PointTask):
     @property
     def label(self):
         if self.at:
-            return (f"{self.cell.name} {self.corner.name} sensitivities at unseen point "
+            where = "unseen point" if self.unseen else "point"
+            return (f"{self.cell.name} {self.corner.name} sensitivities at {where} "
                     f"({self.row + 1:g},{self.column + 1:g})")
         return f"{self.cell.name} {self.corner.name} sensitivities at ({self.row + 1},{self.column + 1})"
 
@@ -211,7 +213,7 @@ def folder_of(root, corner, cell):
 
 
 def point_file(folder, row, column):
-    return folder / "points" / f"{row}_{column}.json"
+    return folder / "points" / f"{row:g}_{column:g}.json"
 
 
 def unseen_file(folder, row, column):
@@ -229,20 +231,23 @@ def run(cell, corner, thresholds, root, workers=None):
     include, lines = tables.cell_models(subckt, corner)
     base = tables.inputs_key(path, cell, corner, thresholds, include)
 
-    tasks = []
+    tasks, kept = [], []
     for row in cell.sigma.slews:
         for column in cell.sigma.loads:
             task = SensTask(cell, corner, thresholds, row, column, path, subckt,
                             point_file(folder, row, column), models=lines)
-            if keyed(task, base):
-                tasks.append(task)
+            if not (isinstance(row, int) and isinstance(column, int)):
+                task.at = (cells.position(cell.transition_index, row),
+                           cells.position(cell.table_loads, column))
+                task.unseen = False
+            (tasks if keyed(task, base) else kept).append(task)
     for (row, column), at in zip(cell.sigma.unseen, cell.configured_unseen()):
         task = SensTask(cell, corner, thresholds, row, column, path, subckt,
                         unseen_file(folder, row, column), at=at, models=lines)
-        if keyed(task, base):
-            tasks.append(task)
+        (tasks if keyed(task, base) else kept).append(task)
     jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
-             label=f"{cell.name} {corner.name} sensitivities", estimate=jobs.stored_costs(tasks))
+             label=f"{cell.name} {corner.name} sensitivities",
+             estimate=jobs.stored_costs(tasks, [task.output for task in kept]))
 
     reference = folder / "points" / "reference.json"
     strongest = strongest_transistor(folder, cell, subckt)

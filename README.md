@@ -12,6 +12,8 @@ Every figure comes from fanos's own ngspice runs on the kit layout with RC extra
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
 | 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, equation 3 and the counter ratio | not built yet |
 
+Each deck includes a model file generated for its cell from the kit's ss section by `fanos.models`. It keeps the section's parameters and options in their order and only the device subcircuits and size bins that the cell's transistors reach (for dlxtn_1, 6 of the section's model cards). A transient of each cell gives a raw file whose data is bit-identical to one from the whole section (tests/test_models.py), and every deck sets reltol = 1e-4.
+
 Each transistor's threshold shift is a DC source in series with its gate, VSH_ followed by the transistor's name, which lowers an nMOS gate and raises a pMOS gate by the shift. A trapped charge moves the flat-band voltage, so the channel behaves as the unshifted device at the shifted gate voltage, vertical field included. The decks of both methods hold no delvto.
 
 The source is proven against a delvto of the same size on the kit's inner BSIM4 device, which is the reference and nothing more. On the kit's own cards the two routes differ by 0.17% to 3.03% in drain current at 30 mV and 125 C, because the cards use mobmod = 0. Its mobility term is built from the vertical field (Vgsteff + 2 Vth)/toxe, which a delvto raises and the series source does not. With ua, ub and uc and their length, width, product and temperature terms set to zero by altermod in both routes, the two agree within 1.3e-10 of the current on nfet_01v8 and pfet_01v8_hvt at 0.42 and 1.0 um, against the specification's 0.5% (reports/shift_source.txt, from `python -m fanos.polarity`). Section 6.3 gives both routes at each bias.
@@ -26,10 +28,14 @@ A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs `fanos lib --corner hot125 -o build/` on the default cell set |
+| `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs the whole chain at hot125 on the default cell set: `fanos sens`, then `fanos mc --samples 200 --seed 11`, then `fanos lib` |
 | `make test` | installs and extracts likewise, then runs the test suite |
 
+The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. DEMO_TIME
+
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
+
+fanos finds its project folder, the one holding corners.toml and cells/, by looking upward from the current folder and then in the checkout it was installed from. `fanos --project DIR` names another. Paths given with `--cells`, `--build` and `-o` are taken from the folder fanos runs in, while their defaults lie in the project folder. While points run, a line on stderr gives the point and worker counts, the points done and failed, the elapsed time and an estimate from the core-seconds that earlier runs of the same points stored. A terminal sees it rewritten in place, and a log gets a line at most every 30 seconds.
 
 | Command | Output |
 |---|---|

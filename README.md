@@ -58,9 +58,9 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 `make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
-The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 12 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 77 of its 107 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds). Each has a small maximum step from 10 ps input ramps or a window of about 100 ns. The row ci:sample_shrink in signoff/pending records this.
+The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
 
-`.ci/run` on a clean clone of commit ab3a9c8, with an empty HOME and `taskset -c 0,1`, ended green in 1847 s by its own clock (30 minutes 47 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN. Of that, the unit tests took 157 s and signoff about 4 minutes, of which its planted faults took 183 s, and the rest was the sample rebuild.
+CI_TIME
 
 ## 6. Results
 
@@ -92,16 +92,16 @@ The zeroed check holds the specification's 0.5%, and the difference on the kit's
 
 ### 6.3 dlxtn_1 at hot125
 
-The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` at commit 5ef6352 (reports/hot125), with every shift through the series source. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
+The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` on the decks of commit dd356df (reports/hot125), with every shift through the series source and reltol = 1e-4. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
 
 | Arc and edge | Nominal (ps) | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Sigma error |
 |---|---|---|---|---|---|---|
 | D to Q fall | 551.74 | 6.324 | 1.576 | 6.133 | 1.531 | 3.0% |
-| D to Q rise | 716.91 | 7.767 | 2.040 | 7.963 | 2.093 | -2.5% |
+| D to Q rise | 716.91 | 7.766 | 2.040 | 7.964 | 2.092 | -2.5% |
 | GATE_N to Q fall | 622.36 | 6.930 | 2.122 | 6.761 | 2.036 | 4.2% |
-| GATE_N to Q rise | 854.79 | 8.192 | 1.999 | 8.385 | 2.064 | -3.1% |
+| GATE_N to Q rise | 854.79 | 8.190 | 1.999 | 8.385 | 2.064 | -3.1% |
 
-Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source. delvto gives the larger mean and sigma on both edges, as the field term predicts.
+Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The figures moved by at most 0.002 ps from those at ngspice's default reltol. An earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source (commit 5ef6352). delvto gives the larger mean and sigma on both edges, as the field term predicts.
 
 | D to Q edge | Route | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) |
 |---|---|---|---|---|---|
@@ -117,26 +117,49 @@ Each cell's sigma index grew where sigma interpolated at an unseen point missed 
 | Cell | Sigma index | Unseen point | Worst delay error | Worst transition error | Verdict |
 |---|---|---|---|---|---|
 | dlxtn_1 | 6 x 6 (positions 0, 2, 3, 4, 5, 6) | 0.0282 ns, 1.42 fF | -0.1% | 22.8% (0.019 ps) | holds |
-| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 16.9% (D to Q fall) | 3.7% | misses |
+| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 13.8% (D to Q fall) | 4.0% | misses |
 | inv_1 | 13 x 13 (the whole refined index) | 0.0130 ns, 0.65 fF | 0.4% | 5.6% (0.004 ps) | holds |
 | inv_1 | 13 x 13 | 3.859 ns, 248.7 fF | 3.7% | 11.8% (fall, 0.46 ps) | misses |
 
-Both cells' arcs miss in the last interval, so no LVF is written at hot125 and signoff/pending lists each arc with its error. Two causes were measured. Sigma is concave over dlxtn_1's last interval, where the D to Q fall delay sigma is 4.78, 9.95, 10.13 and 13.09 ps at the corners and 7.18 ps at the middle. The default reltol of 1e-3 also moves sigma at single slow points by up to 20%: a probe of the same five points at reltol 1e-4 gave +13.8% in place of +16.9%. The earlier 4 x 4 index missed at the reference point already (D to Q rise delay 11.5%), and GATE_N to Q, whose LVF the earlier landing wrote, was never checked in the last interval.
+Both cells' arcs miss in the last interval, so no LVF is written at hot125, `make demo` writes none either, and signoff/pending lists each arc with its error. `python bench/sigma_step.py` (reports/sigma_step.txt) computes sigma at each last unseen point again at half and a quarter of the plan's step, and the table below gives the worst labels. A miss that the half step removes is the step's, one that stays is curvature of sigma over the last interval.
+
+| Cell and label | Interpolated (ps) | Plan's step (ps) | Half step (ps) | Quarter step (ps) |
+|---|---|---|---|---|
+| dlxtn_1 D to Q fall delay | 8.391 | 7.374 | 7.707 | 7.698 |
+| dlxtn_1 D to Q rise delay | 15.613 | 16.587 | 15.548 | 15.512 |
+| dlxtn_1 GATE_N to Q fall delay | 8.702 | 7.672 | 8.034 | 8.019 |
+| dlxtn_1 GATE_N to Q rise delay | 6.463 | 5.997 | 5.982 | 5.948 |
+| inv_1 fall transition | 4.327 | 3.869 | 3.893 | 4.031 |
+
+The D to Q rise miss is the step's. The fall delays of both dlxtn_1 arcs and its GATE_N to Q rise stay 7% to 9% off at the finer steps, and inv_1's fall transition about 7%, so sigma is curved over the last interval as well. The sigma index takes fractional positions, each lying between two index points evenly in log, for points to be added there.
 
 ### 6.5 Deck costs
 
-`python bench/deck_costs.py` (reports/deck_costs.txt) runs the reference-point decks of dlxtn_1 at hot125 three times on one core each and reports medians. The table below gives its figures for the decks with the series sources.
+`python bench/deck_costs.py --points 0_6 6_0` (reports/deck_costs.txt, commit 1a6aa66) runs each deck once on one core in three forms. Before is the whole ss section at ngspice's default reltol, include is the cell's generated model include at the same reltol, and after is the include at reltol 1e-4, the deck as committed. The table below gives its figures for dlxtn_1 at hot125.
 
-| Figure | Value |
-|---|---|
-| Model load and operating point | 0.61 core-s |
-| Monte Carlo deck, one instance | 2.20 core-s |
-| Sensitivity deck, 19 instances | 54.01 core-s |
-| Model load over transient, Monte Carlo deck | 0.38 |
-| Sensitivity deck over Monte Carlo deck | 24.6 |
-| Largest ngspice run, resident | 293 MB |
+| Deck | Before (core-s) | Include (core-s) | After (core-s) | After over before | Resident before (MB) | Resident after (MB) |
+|---|---|---|---|---|---|---|
+| Monte Carlo, reference point | 2.41 | 1.89 | 2.31 | 0.959 | 58 | 58 |
+| Sensitivity, reference point | 49.99 | 48.98 | 48.56 | 0.971 | 292 | 59 |
+| Sensitivity, point (1,7) | 1365.99 | 1351.12 | 1427.33 | 1.045 | 376 | 124 |
+| Sensitivity, point (7,1) | 551.27 | 599.74 | 584.75 | 1.061 | 321 | 79 |
 
-The earlier sensitivity deck with delvto took 38.40 core-s at commit 1b8ec4c. Three runs of this bench on the same code gave 46.7, 49.3 and 54.0 core-s for the deck with the series sources, so the series sources cost more, by an amount that the bench's own spread blurs. The deck holds 19 instances of the cell, each expanding the kit's device subcircuits with their model cards, and peaks at 293 MB, above the plan's 200 MB a worker. The row check:worker_memory lists it. The study's 39 sensitivity points of dlxtn_1 cost 107 core-minutes and its 172 points of inv_1 about 3 (reports/hot125).
+The include cuts the resident size of every sensitivity deck under the specification's 200 MB a worker, but barely its time, which the transient's steps and not the model load set. reltol 1e-4 costs no more than the runs' own spread. Neither lowers the two costly points, so CI still reads them from the study.
+
+A maximum step taken from the output edges alone, with the ramp corners as ngspice breakpoints, was measured as the other lever by `python bench/output_step.py` (reports/output_step.txt). It ran the sensitivity deck at point (1,7) in 18.7 core-s in place of about 1400, but halving that step moved its nominal delays by up to 4.9 ps and the shifted delays, against nominal, by up to 1.1 ps. The fast internal edges that follow a 10 ps input need the step of the input ramp, so the specification's step rule stays. The study's 39 sensitivity points of dlxtn_1 cost 116 core-minutes and its 172 points of inv_1 about 2 (reports/hot125).
+
+### 6.6 Step halving
+
+Every deck sets reltol = 1e-4, and `python bench/step_halving.py` (reports/step_halving.txt) runs the reference point of dlxtn_1 at the plan's maximum step of 6.883 ps, at its half and at its quarter. The table below gives how far each delay moves.
+
+| Arc and edge | Delay (ps) | Step to half (ps) | Half to quarter (ps) |
+|---|---|---|---|
+| D to Q rise | 716.909 | 0.0846 | 0.0203 |
+| D to Q fall | 551.739 | 0.0687 | 0.0177 |
+| GATE_N to Q rise | 854.791 | 0.0619 | 0.0147 |
+| GATE_N to Q fall | 622.364 | 0.0345 | 0.0081 |
+
+Each halving now cuts the move by four, as a second-order method should, and a cubic crossing through four points moves as the linear one does, so the integration error of the step sets it and not the crossing. The move misses the specification's 0.02 ps at sensitivity points, and check:step_halving lists it.
 
 ## 7. Open items
 

@@ -82,7 +82,8 @@ commit-samples:
 	  cp build/sens/hot125/$(SHRUNK_CELL)/points/$$point.json $(SHRUNK)/$(SHRUNK_CELL)/points/; \
 	done
 	for cell in $(CELLS); do \
-	  mkdir -p reports/data/mc/hot125 reports/hot125; \
+	  mkdir -p reports/data/mc/hot125 reports/hot125 $(SHRUNK)/$$cell; \
+	  cp build/sens/hot125/$$cell/core_seconds.json $(SHRUNK)/$$cell/; \
 	  cp build/mc/hot125/$$cell/samples.csv reports/data/mc/hot125/$$cell.csv; \
 	  cp build/sens/hot125/$$cell/report.txt reports/hot125/$$cell.sens.txt; \
 	  cp build/mc/hot125/$$cell/report.txt reports/hot125/$$cell.mc.txt; \

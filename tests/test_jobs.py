@@ -241,6 +241,16 @@ def test_kept_points_give_the_median_when_no_task_has_a_figure(tmp_path):
     assert jobs.stored_costs(tasks, kept[::-1]) == [2.5, 2.5]
 
 
+def test_named_figures_stand_in_for_missing_files(tmp_path):
+    tasks = [stored(tmp_path / "0_6.json", "stale", core_seconds=1300.0),
+             Stored(tmp_path / "6_0.json"), Stored(tmp_path / "3_3.json"),
+             Stored(tmp_path / "2_2.json")]
+    named = {"0_6": 1.0, "6_0": 560.0, "3_3": True, "2_2": float("nan")}
+    assert jobs.stored_costs(tasks, named=named) == [1300.0, 560.0, 930.0, 930.0]
+    assert jobs.stored_costs(tasks[::-1], named=named) == [930.0, 930.0, 560.0, 1300.0]
+    assert jobs.stored_costs(tasks[1:2], named={}) is None
+
+
 def test_longest_point_bounds_the_wall_estimate():
     stream = io.StringIO()
     jobs.Progress("points", 3, 8, [600.0, 10.0, 10.0], stream, Clock()).show()

@@ -570,6 +570,29 @@ def test_costliest_point_is_named_in_either_order(tmp_path, case_cell, costly):
     assert any(line.endswith(f"90 at the costliest ({costly}).") for line in lines)
 
 
+def test_study_costs_are_read_by_point_name(tmp_path, case_cell):
+    cell, _, corner = case_cell
+    folder = tmp_path / corner.name / cell.name
+    folder.mkdir(parents=True)
+    assert sens.study_costs(corner, cell, tmp_path) == {}
+    (folder / sens.COSTS).write_text('{"0_6": 1388.2, "3_3": 52.0}')
+    assert sens.study_costs(corner, cell, tmp_path) == {"0_6": 1388.2, "3_3": 52.0}
+    (folder / sens.COSTS).write_bytes(b"\x89{\"0_6\": 13")
+    assert sens.study_costs(corner, cell, tmp_path) == {}
+    (folder / sens.COSTS).write_text("[1, 2]")
+    assert sens.study_costs(corner, cell, tmp_path) == {}
+
+
+def test_summary_writes_the_costs_of_its_points(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    costs = {"0_6": 50.0, "6_0": 40.0}
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y), costs)
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    written = json.loads((tmp_path / sens.COSTS).read_text())
+    assert written == summary["core_seconds"]
+    assert written["0_6"] == 50.0 and written["reference"] == 1.0
+
+
 def test_nearest_position_takes_the_lower_of_a_tie_in_either_order():
     assert sens.nearest((2, 4), 3) == 2
     assert sens.nearest((4, 2), 3) == 2

@@ -122,12 +122,25 @@ def recorded_cost(path):
     return float(cost)
 
 
-def stored_costs(tasks, kept=()):
+def named_cost(named, task):
+    output = getattr(task, "output", None)
+    if not named or output is None:
+        return None
+    cost = named.get(Path(output).stem)
+    if isinstance(cost, bool) or not isinstance(cost, (int, float)):
+        return None
+    return float(cost) if math.isfinite(cost) and cost >= 0 else None
+
+
+def stored_costs(tasks, kept=(), named=None):
     """Core-seconds of each task from the file at its output path, which an
-    earlier run of the point leaves even where its key no longer matches.
-    A task without a figure takes the median of those with one and of the
-    kept points' files; None when there is no figure at all."""
+    earlier run of the point leaves even where its key no longer matches,
+    or else from named, a table of figures by file name. A task without a
+    figure takes the median of those with one and of the kept points'
+    files; None when there is no figure at all."""
     costs = [recorded_cost(getattr(task, "output", None)) for task in tasks]
+    costs = [named_cost(named, task) if cost is None else cost
+             for cost, task in zip(costs, tasks)]
     known = [cost for cost in costs if cost is not None]
     known += [cost for cost in map(recorded_cost, kept) if cost is not None]
     if not known:

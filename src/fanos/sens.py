@@ -25,6 +25,11 @@ INTERPOLATION_FLOOR = 0.1e-12
 
 QUANTITIES = ("delay", "transition")
 
+# Core-seconds of each point of a finished run, by file name, which the
+# committed study keeps so that a fresh run has an estimate
+COSTS = "core_seconds.json"
+STUDY = Path("reports") / "data" / "sens"
+
 
 class SensError(RuntimeError):
     pass
@@ -247,7 +252,8 @@ def run(cell, corner, thresholds, root, workers=None):
         (tasks if keyed(task, base) else kept).append(task)
     jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
              label=f"{cell.name} {corner.name} sensitivities",
-             estimate=jobs.stored_costs(tasks, [task.output for task in kept]))
+             estimate=jobs.stored_costs(tasks, [task.output for task in kept],
+                                        study_costs(corner, cell)))
 
     reference = folder / "points" / "reference.json"
     strongest = strongest_transistor(folder, cell, subckt)
@@ -259,6 +265,17 @@ def run(cell, corner, thresholds, root, workers=None):
                  label=f"{cell.name} {corner.name} reference point",
                  estimate=jobs.stored_costs([task]))
     return summarise(cell, corner, subckt, folder)
+
+
+def study_costs(corner, cell, study=STUDY):
+    """Core-seconds of each point in the committed study, by file name;
+    empty where the study holds none or a damaged file."""
+    path = Path(study) / corner.name / cell.name / COSTS
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return {}
+    return data if isinstance(data, dict) else {}
 
 
 def nearest(positions, target):
@@ -357,6 +374,7 @@ def summarise(cell, corner, subckt, folder):
         "core_seconds": point_costs(folder, cell),
     }
     tables.write_atomic(folder / "summary.json", summary)
+    tables.write_atomic(folder / COSTS, summary["core_seconds"])
     return summary
 
 

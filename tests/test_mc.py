@@ -334,7 +334,7 @@ def test_uninterrupted_run(setting, uninterrupted):
     cell, _, _ = setting
     nominal, rows, stale, draws, names = result
     assert titles == {title(sample) for sample in range(-1, SAMPLES)}
-    assert stale == 0
+    assert stale == mc.Reruns(0, 0)
     assert [row["sample"] for row in rows] == list(range(SAMPLES))
     assert sorted(nominal["figures"]) == list(LABELS)
 
@@ -345,7 +345,7 @@ def test_uninterrupted_run(setting, uninterrupted):
     assert np.array_equal(draws, expected)
 
     again, titles = run(setting, root)
-    assert titles == set() and again[2] == 0
+    assert titles == set() and again[2] == mc.Reruns(0, 0)
     assert figures(again) == figures(result)
 
 
@@ -355,7 +355,7 @@ def resume(setting, root, workers, missing):
     before = len(list((root / "runs").glob("worker*")))
     result, titles = run(setting, root, workers=workers)
     assert titles == {title(sample) for sample in missing}
-    assert result[2] == 0
+    assert result[2] == mc.Reruns(0, 0)
     for name, stamp in kept.items():
         assert (folder / name).stat().st_mtime_ns == stamp, f"{name} was written again"
     pool = sorted(path.name for path in (root / "runs").glob("worker*"))
@@ -445,7 +445,7 @@ def test_other_seed_runs_every_sample_again(setting, uninterrupted, tmp_path):
 
     # The nominal deck does not depend on the seed, but its key holds the
     # seed like every other, so it runs again and gives the same figures.
-    assert result[2] == SAMPLES + 1
+    assert result[2] == mc.Reruns(stale=SAMPLES + 1, damaged=0)
     assert titles == {title(sample) for sample in range(-1, SAMPLES)}
     assert figures(result)[0] == figures(complete)[0]
     for new, old in zip(figures(result)[1:], figures(complete)[1:]):
@@ -467,7 +467,7 @@ def test_edited_key_and_half_written_file_run_again(setting, uninterrupted, tmp_
     (folder / file_name(4)).write_text(text[:len(text) // 2])
 
     result, titles = run(setting, root)
-    assert result[2] == 2
+    assert result[2] == mc.Reruns(stale=1, damaged=1)
     assert titles == {title(2), title(4)}
     assert figures(result) == figures(complete)
     for sample in (2, 4):
@@ -484,7 +484,7 @@ def test_monte_carlo_shift_follows_the_linear_prediction(setting, uninterrupted,
     source, complete, _ = uninterrupted
     root = copy_state(source, tmp_path)
     (nominal, rows, stale, draws, names), titles = run(setting, root, samples=SIGMA_SAMPLES)
-    assert stale == 0
+    assert stale == mc.Reruns(0, 0)
     assert titles == {title(sample) for sample in range(SAMPLES, SIGMA_SAMPLES)}
     assert figures((nominal, rows))[:SAMPLES + 1] == figures(complete)
 

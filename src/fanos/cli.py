@@ -8,9 +8,13 @@ import shlex
 import sys
 from pathlib import Path
 
-from fanos import cells, corners, report
+from fanos import cells, corners, jobs, report
 
 CHECKOUT = Path(__file__).resolve().parents[2]
+
+# The folder under the build folder that each command runs its points in,
+# which one run at a time may hold
+RUN_FOLDERS = {"sens": "sens", "mc": "mc", "lib": "char"}
 
 # Defaults lie in the project folder, while paths the user gives are taken
 # from the folder fanos was started in
@@ -42,6 +46,15 @@ def count(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def samples(text):
+    """A sample count, checked before any file is touched: a sigma needs at
+    least two samples."""
+    value = count(text)
+    if value < 2:
+        raise argparse.ArgumentTypeError(f"{value} is below 2, and a sigma needs two samples")
     return value
 
 
@@ -112,7 +125,7 @@ def parser(corner_names):
 
     mc = commands.add_parser("mc", help="method 2: Monte Carlo at the reference point")
     common(mc)
-    mc.add_argument("--samples", type=count, default=200)
+    mc.add_argument("--samples", type=samples, default=200)
     mc.add_argument("--seed", type=int, default=11)
 
     ro = commands.add_parser("ro", help="method 3: heterogeneous ring")
@@ -151,7 +164,8 @@ def main(argv=None):
         names = cells.read_set(arguments.cells)
         corner = table.get(arguments.corner)
         handler = getattr(report, f"run_{arguments.command}")
-        return handler(arguments, names, corner, table, command)
+        with jobs.claim(Path(arguments.build) / RUN_FOLDERS[arguments.command]):
+            return handler(arguments, names, corner, table, command)
     except KeyboardInterrupt:
         sys.stderr.write("fanos: interrupted; finished points are kept\n")
         return 130

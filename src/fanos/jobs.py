@@ -2,6 +2,8 @@
 # jobs.py    worker pool with one run folder a worker
 # ----------------------------------------------------------------------------
 
+import contextlib
+import fcntl
 import itertools
 import json
 import math
@@ -9,6 +11,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import statistics
 import sys
 import time
@@ -24,6 +27,8 @@ class JobError(RuntimeError):
 
 
 LOST = "a worker process ended without a result"
+LOCK = ".lock"
+SPARE_FOLDERS = 3
 
 REFRESH      = 2.0
 LOG_INTERVAL = 30.0
@@ -32,22 +37,103 @@ _folder = None
 _failed = None
 
 
-def _start(queue, root):
+def _start(queue, root, parent):
     global _folder, _failed
+    spice.end_with_parent(parent)
+
+    # The command's own process answers an interrupt, and ngspice inherits
+    # the ignored signal, so one Ctrl-C never fails points one by one.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     os.environ["OMP_NUM_THREADS"] = "1"
     _folder = Path(root) / f"worker{queue.get():02d}"
-    _folder.mkdir(parents=True, exist_ok=True)
     _failed = failed_root(root)
+    with contextlib.suppress(OSError):
+        clear_folder(_folder)
 
 
 def _call(payload):
+    global _folder
     number, function, task = payload
     spice.begin_point()
     try:
+        _folder = usable_folder(_folder)
         return number, True, function(_folder, task)
     except Exception as error:
         detail = str(error) or type(error).__name__
         return number, False, f"{task_label(task)}: {keep_failed(task, detail)}"
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+def clear_folder(folder):
+    """Empties a worker's folder, so that nothing an earlier run left there
+    is read as this run's."""
+    folder = Path(folder)
+    if folder.is_symlink() or folder.is_file():
+        folder.unlink()
+    folder.mkdir(parents=True, exist_ok=True)
+    for entry in folder.iterdir():
+        if entry.is_dir() and not entry.is_symlink():
+            shutil.rmtree(entry)
+        else:
+            entry.unlink()
+
+
+def writable(folder):
+    probe = Path(folder) / f".probe.{os.getpid()}"
+    probe.write_text("")
+    probe.unlink()
+
+
+def usable_folder(folder):
+    """The worker's folder, or where it cannot be written, the first of a
+    few spare folders beside it that can, so that one broken folder does
+    not fail every point its worker takes."""
+    folder = Path(folder)
+    base = folder.name.split(".")[0]
+    candidates = [folder] + [folder.with_name(f"{base}.{number}")
+                             for number in range(1, SPARE_FOLDERS + 1)
+                             if folder.with_name(f"{base}.{number}") != folder]
+    reasons = []
+    for candidate in candidates:
+        try:
+            candidate.mkdir(parents=True, exist_ok=True)
+            writable(candidate)
+            if candidate != folder:
+                clear_folder(candidate)
+            return candidate
+        except OSError as error:
+            reasons.append(f"{candidate}: {error.strerror or error}")
+    raise JobError(f"no usable run folder ({'; '.join(reasons)})")
+
+
+@contextlib.contextmanager
+def claim(folder):
+    """Holds a command's build folder for one run. A second run on the
+    same folder is refused rather than sharing its worker folders. The
+    lock ends with the process, however it ends."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = open(folder / LOCK, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip()
+        handle.close()
+        by = f" (process {holder})" if holder.isdigit() else ""
+        raise JobError(f"{folder} is in use by another run{by}; wait for it to end or "
+                       f"give another --build") from None
+    try:
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        yield folder
+    finally:
+        handle.close()
 
 
 def task_label(task):
@@ -197,6 +283,33 @@ class Progress:
 # Pool
 # ----------------------------------------------------------------------------
 
+def stop(pool):
+    """Ends a pool at once on an interrupt: its workers are killed, which
+    ends their ngspice runs with them, and finished points stay on disk.
+    Interrupts are held off meanwhile, so that a second Ctrl-C does not
+    break off the clean-up."""
+    previous = hold_interrupts()
+    try:
+        # ProcessPoolExecutor of Python 3.11 has no public way to end its
+        # workers, so its table of worker processes is read.
+        for process in list((getattr(pool, "_processes", None) or {}).values()):
+            with contextlib.suppress(OSError, ValueError):
+                process.kill()
+        pool.shutdown(wait=True, cancel_futures=True)
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGINT, previous)
+
+
+def hold_interrupts():
+    """Ignores SIGINT and returns the former handler; None off the main
+    thread, where Python allows no handler to be set."""
+    try:
+        return signal.signal(signal.SIGINT, signal.SIG_IGN)
+    except ValueError:
+        return None
+
+
 def default_workers():
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -232,33 +345,37 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True, esti
     # A worker killed from outside (out of memory, a signal) breaks the
     # executor, which then fails every unfinished task; multiprocessing.Pool
     # would wait for the lost task for ever.
+    pool = ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
+                               initargs=(queue, root, os.getpid()))
     try:
-        with ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
-                                 initargs=(queue, root)) as pool:
-            futures = {pool.submit(_call, (number, function, task)): number
-                       for number, task in enumerate(tasks)}
-            pending = set(futures)
-            while pending:
-                finished, pending = wait(pending, timeout=REFRESH, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    number = futures[future]
-                    progress.done += 1
-                    try:
-                        _, ok, value = future.result()
-                    except BrokenProcessPool:
-                        ok, value = False, f"{task_label(tasks[number])}: {LOST}"
-                    except Exception as error:
-                        ok, value = False, f"{task_label(tasks[number])}: {error}"
-                    if ok:
-                        results[number] = value
-                        continue
-                    failures.append((number, value))
-                    progress.failed += 1
-                    if not keep_going:
-                        pool.shutdown(wait=True, cancel_futures=True)
-                        pending = set()
-                        break
-                progress.show()
+        futures = {pool.submit(_call, (number, function, task)): number
+                   for number, task in enumerate(tasks)}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, timeout=REFRESH, return_when=FIRST_COMPLETED)
+            for future in finished:
+                number = futures[future]
+                progress.done += 1
+                try:
+                    _, ok, value = future.result()
+                except BrokenProcessPool:
+                    ok, value = False, f"{task_label(tasks[number])}: {LOST}"
+                except Exception as error:
+                    ok, value = False, f"{task_label(tasks[number])}: {error}"
+                if ok:
+                    results[number] = value
+                    continue
+                failures.append((number, value))
+                progress.failed += 1
+                if not keep_going:
+                    pool.shutdown(wait=True, cancel_futures=True)
+                    pending = set()
+                    break
+            progress.show()
+        pool.shutdown(wait=True)
+    except BaseException:
+        stop(pool)
+        raise
     finally:
         progress.show(last=True)
 

@@ -14,10 +14,19 @@ from fanos import cells, jobs, netlist, rtn, tables, transient
 
 SIGMA_SHARE = 0.20
 SIGMA_FLOOR = 1e-12
+RETRIED     = "retried"
 
 
 class MonteCarloError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Reruns:
+    """Stored samples run again: those of another seed, model, netlist or
+    deck, and those that could not be read."""
+    stale:   int = 0
+    damaged: int = 0
 
 
 @dataclass
@@ -78,8 +87,9 @@ def folder_of(root, corner, cell):
 
 
 def run(cell, corner, thresholds, root, samples, seed, workers=None):
-    """Runs exactly the samples that are missing or were made by another
-    seed, model, netlist or deck; returns (nominal, rows, rerun count)."""
+    """Runs exactly the samples that are missing, damaged or made by another
+    seed, model, netlist or deck; returns (nominal, rows, Reruns, draws,
+    transistor names)."""
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
@@ -90,7 +100,7 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
                             [t.width_m for t in subckt.transistors], seed, samples)
     row, column = cells.REFERENCE_POINT
 
-    tasks, kept, kept_files, stale = [], {}, [], 0
+    tasks, kept, kept_files, states = [], {}, [], []
     for sample in range(-1, samples):
         shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
@@ -99,12 +109,12 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
         load = cell.load_index[column] * 1e-12
         deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
         task.key = sample_key(base, task, deck)
-        found = tables.stored(output, task.key)
-        if found is not None:
+        state, found = tables.stored_state(output, task.key)
+        if state == "current":
             kept[sample] = found
             kept_files.append(output)
             continue
-        stale += output.is_file()
+        states.append(state)
         tasks.append(task)
 
     results = jobs.run(sample_point, tasks, Path(root) / "runs", workers,
@@ -114,21 +124,27 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
         kept[result["sample"]] = result
     nominal = kept.pop(-1)
     rows = [kept[sample] for sample in range(samples)]
-    return nominal, rows, stale, draws, names
+    return nominal, rows, Reruns(states.count("stale"), states.count("damaged")), draws, names
 
 
-def write_table(path, header, nominal, rows, draws, names):
+def table_text(header, nominal, rows, draws, names):
+    """The per-sample table: figures, shifts and whether the sample was
+    retried at half the step."""
     labels = sorted(nominal["figures"])
     buffer = io.StringIO()
     buffer.write(f"# {header}\n")
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(["sample"] + labels + [f"shift_{name}" for name in names])
+    writer.writerow(["sample"] + labels + [f"shift_{name}" for name in names] + [RETRIED])
     writer.writerow(["nominal"] + [f"{nominal['figures'][label]:.6e}" for label in labels]
-                    + ["0"] * len(names))
+                    + ["0"] * len(names) + [int(bool(nominal.get("retried")))])
     for row, shifts in zip(rows, draws):
         writer.writerow([row["sample"]] + [f"{row['figures'][label]:.6e}" for label in labels]
-                        + [f"{value:.6e}" for value in shifts])
-    tables.write_text_atomic(path, buffer.getvalue())
+                        + [f"{value:.6e}" for value in shifts] + [int(bool(row.get("retried")))])
+    return buffer.getvalue()
+
+
+def write_table(path, header, nominal, rows, draws, names):
+    tables.write_text_atomic(path, table_text(header, nominal, rows, draws, names))
 
 
 def read_table(path):
@@ -136,7 +152,21 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise MonteCarloError(f"Monte Carlo table {path} not found")
-    lines = path.read_text().splitlines()
+    return parse_table(path.read_text(), path)
+
+
+def retried_samples(text, path):
+    """The samples of a table marked as retried, 'nominal' among them."""
+    rows = list(csv.reader(text.splitlines()[1:]))
+    if not rows or RETRIED not in rows[0]:
+        return []
+    column = rows[0].index(RETRIED)
+    return [row[0] for row in rows[1:] if len(row) > column and row[column] == "1"]
+
+
+def parse_table(text, path):
+    """The figures of a table given as text; path names it in errors."""
+    lines = text.splitlines()
     if not lines or not lines[0].startswith("#"):
         raise MonteCarloError(f"{path}: the first line must name the run")
     reader = csv.reader(lines[1:])
@@ -155,9 +185,15 @@ def read_table(path):
         raise MonteCarloError(f"{path}: a nominal row and at least two samples are needed")
     if [row[0] for row in rows[1:]] != [str(n) for n in range(len(rows) - 1)]:
         raise MonteCarloError(f"{path}: samples are not numbered 0 to {len(rows) - 2} in order")
-    labels = [h for h in header[1:] if not h.startswith("shift_")]
+    labels = [h for h in header[1:] if not h.startswith("shift_") and h != RETRIED]
     if not labels:
         raise MonteCarloError(f"{path}: no figure column")
+    if RETRIED in header:
+        column = header.index(RETRIED)
+        marks = {row[column] for row in rows}
+        if not marks <= {"0", "1"}:
+            raise MonteCarloError(f"{path}: the {RETRIED} column holds "
+                                  f"{', '.join(sorted(marks - {'0', '1'}))}, not 0 or 1")
     try:
         values = np.array([[float(x) for x in row[1:1 + len(labels)]] for row in rows])
     except ValueError as error:

@@ -97,6 +97,9 @@ def sens_report(summary, corner, command):
     costs = summary["core_seconds"]
     lines += ["", f"Core-seconds: {sum(costs.values()):.0f} over {len(costs)} points, "
               f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)})."]
+    retried = summary.get("retried", [])
+    lines.append(f"Retried at half the maximum step after a failed run: {', '.join(retried)}."
+                 if retried else "No point was retried.")
     lines += ["", "k at 2h against k at h on the strongest transistor "
               f"(bound {sens.CURVATURE_BOUND:.0%}):"]
     for label in sorted(summary["curvature"]):
@@ -121,13 +124,22 @@ def run_sens(arguments, names, corner, table, command):
 # fanos mc
 # ----------------------------------------------------------------------------
 
-def mc_report(cell, corner, command, rows, stale, samples, seed):
+def mc_report(cell, corner, command, rows, reruns, samples, seed, retried=()):
     lines = [f"# {command}; commit {library.commit()}",
              f"Method 2 against method 1 for {cell} at {corner.note}, {samples} samples, "
              f"seed {seed}.",
              rtn.MODEL_STATEMENT]
-    if stale:
-        lines.append(f"{stale} stored samples of another seed, model, netlist or deck were run again.")
+    if reruns.stale:
+        lines.append(f"{reruns.stale} stored samples of another seed, model, netlist or deck "
+                     f"were run again.")
+    if reruns.damaged:
+        lines.append(f"{reruns.damaged} stored samples that could not be read, cut short or "
+                     f"garbled, were run again.")
+    if retried:
+        lines.append(f"Retried at half the maximum step after a failed run: "
+                     f"{', '.join(str(sample) for sample in retried)}.")
+    else:
+        lines.append("No sample was retried.")
     lines += ["", f"{'arc/edge/quantity':32} {'MC mean':>9} {'MC sigma':>9} {'lin mean':>9} "
               f"{'lin sigma':>9} {'error':>8} verdict (20% or 1 ps)"]
     for label in sorted(rows):
@@ -149,22 +161,26 @@ def run_mc(arguments, names, corner, table, command):
             raise mc.MonteCarloError(f"{summary_path} not found: run fanos sens --corner "
                                      f"{corner.name} first")
         summary = json.loads(summary_path.read_text())
-        nominal, rows, stale, draws, transistors = mc.run(
+        nominal, rows, reruns, draws, transistors = mc.run(
             cell, corner, table.thresholds(), root, arguments.samples, arguments.seed,
             arguments.workers)
 
+        # Table, verdict and report are made in memory and written as one
+        # set once all three are known.
         folder = mc.folder_of(root, corner, cell)
         header = (f"{command}; commit {library.commit()}; seed {arguments.seed}; "
                   f"{corner.note}; shifts in volts")
-        mc.write_table(folder / "samples.csv", header, nominal, rows, draws, transistors)
-        labels, nominal_figures, sample_figures = mc.read_table(folder / "samples.csv")
+        text = mc.table_text(header, nominal, rows, draws, transistors)
+        labels, nominal_figures, sample_figures = mc.parse_table(text, folder / "samples.csv")
         compared = mc.compare(labels, nominal_figures, sample_figures, summary["reference"])
         passed = mc.arcs_passed(compared)
-        tables.write_atomic(folder / "verdict.json", {"arcs": passed, "rows": compared,
-                                                      "samples": arguments.samples,
-                                                      "seed": arguments.seed})
-        emit(mc_report(cell.name, corner, command, compared, stale, arguments.samples,
-                       arguments.seed), folder / "report.txt")
+        verdict = {"arcs": passed, "rows": compared, "samples": arguments.samples,
+                   "seed": arguments.seed}
+        lines = mc_report(cell.name, corner, command, compared, reruns, arguments.samples,
+                          arguments.seed, mc.retried_samples(text, folder / "samples.csv"))
+        tables.write_text_atomic(folder / "samples.csv", text)
+        tables.write_atomic(folder / "verdict.json", verdict)
+        emit(lines, folder / "report.txt")
         unlisted += unlisted_misses(passed, corner, cell.name, listed)
     if unlisted:
         print(f"fanos mc: sensitivity sigma misses Monte Carlo on {', '.join(unlisted)}, "

@@ -372,6 +372,7 @@ def summarise(cell, corner, subckt, folder):
         "interpolation": interpolation,
         "curvature": checks,
         "core_seconds": point_costs(folder, cell),
+        "retried": retried_points(folder, cell),
     }
     tables.write_atomic(folder / "summary.json", summary)
     tables.write_atomic(folder / COSTS, summary["core_seconds"])
@@ -384,10 +385,21 @@ def sigma_record(cell):
             "unseen": [list(point) for point in cell.sigma.unseen]}
 
 
-def point_costs(folder, cell):
-    """Core-seconds of each point the summary used, by file name."""
+def summary_points(folder, cell):
     paths = [point_file(folder, row, column)
              for row in cell.sigma.slews for column in cell.sigma.loads]
     paths += [unseen_file(folder, row, column) for row, column in cell.sigma.unseen]
     paths.append(folder / "points" / "reference.json")
-    return {path.stem: json.loads(path.read_text())["core_seconds"] for path in paths}
+    return paths
+
+
+def point_costs(folder, cell):
+    """Core-seconds of each point the summary used, by file name."""
+    return {path.stem: json.loads(path.read_text())["core_seconds"]
+            for path in summary_points(folder, cell)}
+
+
+def retried_points(folder, cell):
+    """The points the summary used that were retried at half the step."""
+    return [path.stem for path in summary_points(folder, cell)
+            if json.loads(path.read_text()).get("retried")]

@@ -2,8 +2,11 @@
 # spice.py    deck rendering, run folders and ngspice runs
 # ----------------------------------------------------------------------------
 
+import ctypes
+import functools
 import os
 import re
+import signal
 import string
 import subprocess
 from dataclasses import dataclass
@@ -14,6 +17,10 @@ from fanos import rawfile
 
 class SpiceError(RuntimeError):
     pass
+
+
+class SpiceKilled(SpiceError):
+    """ngspice ended by a signal, which no retry at a finer step mends."""
 
 
 # ----------------------------------------------------------------------------
@@ -111,6 +118,10 @@ FAILURE_LINES = (
     re.compile(r"no such vector", re.IGNORECASE),
 )
 
+# ngspice exits 0 when it cannot write its raw file, after printing the
+# file's name and the system's reason
+UNWRITTEN = re.compile(r"^(\S+\.raw): (.+)$", re.MULTILINE)
+
 
 RETRY = "retry"
 
@@ -152,10 +163,17 @@ def run_ngspice(folder, name, deck_text):
     with open(log, "w") as handle:
         status, resident_mb, core_seconds = wait_for(subprocess.Popen(
             ["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-            stderr=subprocess.STDOUT, env=environment))
+            stderr=subprocess.STDOUT, env=environment,
+            preexec_fn=functools.partial(end_with_parent, os.getpid())))
     text = log.read_text(errors="replace")
+    if status < 0:
+        raise SpiceKilled(f"ngspice ended by signal {signal.Signals(-status).name} on {deck}")
     if status != 0:
         raise SpiceError(f"ngspice exited {status} on {deck}")
+    unwritten = UNWRITTEN.search(text)
+    if unwritten:
+        raise SpiceError(f"ngspice could not write {unwritten.group(1)} "
+                         f"({unwritten.group(2).strip()}) on {deck}")
     for pattern in FAILURE_LINES:
         match = pattern.search(text)
         if match:
@@ -164,6 +182,23 @@ def run_ngspice(folder, name, deck_text):
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
     return Run(deck, folder / f"{name}.raw", log, resident_mb=resident_mb,
                core_seconds=core_seconds)
+
+
+PR_SET_PDEATHSIG = 1
+
+# Loaded before any fork, since a child of a threaded parent must not take
+# the loader's locks
+_libc = ctypes.CDLL(None, use_errno=True)
+
+
+def end_with_parent(parent):
+    """Has the kernel kill the calling process when its parent ends, so that
+    no worker or ngspice run outlives the command that started it. Where
+    the parent has ended already, the process ends at once."""
+    if _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
 
 
 def wait_for(process):
@@ -203,7 +238,8 @@ def check_complete(plots, stop, vectors, deck):
 def simulate(folder, name, make_deck, stop, vectors):
     """Runs one transient deck; make_deck(step_scale) gives its text. A
     failed run is retried once at half the maximum step, and the retry
-    is recorded; a second failure fails the point. The retry runs in the
+    is recorded; a second failure fails the point, and so does a run that
+    a signal ended. The retry runs in the
     subfolder retry, so that the first attempt's files stay as they were."""
     _point_runs.clear()
     first_error = None
@@ -213,6 +249,8 @@ def simulate(folder, name, make_deck, stop, vectors):
             plot = check_complete(rawfile.read(run.raw), stop, vectors, run.deck)
             run.retried = first_error is not None
             return run, plot
+        except SpiceKilled:
+            raise
         except (SpiceError, rawfile.RawFileError) as error:
             if first_error is not None:
                 raise SpiceError(f"{error} (after a retry at half the step; first: {first_error})") from None

@@ -183,19 +183,29 @@ def first_deck(task, variants, name):
                           shift_sources=task.shift_sources)
 
 
-def stored(path, key):
-    """A stored point if its key matches; anything else, a damaged file
-    among it, is run again."""
+def stored_state(path, key):
+    """What lies at a point's path, as (state, data): 'missing', 'damaged'
+    for a file that cannot be read as a point (cut short, garbled),
+    'stale' for one whose key differs, or 'current'."""
     path = Path(path)
     if not path.is_file():
-        return None
+        return "missing", None
     try:
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError):
-        return None
-    if not isinstance(data, dict) or data.get("key") != key:
-        return None
-    return data
+        return "damaged", None
+    if not isinstance(data, dict) or "key" not in data:
+        return "damaged", None
+    if data["key"] != key:
+        return "stale", None
+    return "current", data
+
+
+def stored(path, key):
+    """A stored point if its key matches; anything else, a damaged file
+    among it, is run again."""
+    state, data = stored_state(path, key)
+    return data if state == "current" else None
 
 
 def core_clock():

@@ -35,6 +35,8 @@ The three commands of the chain go in that order, because `fanos mc` compares it
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
+A run holds its command's folder under the build folder (build/sens, build/mc, and build/char for `fanos lib`), so a second run of the same command on the same build folder is refused with one line naming the process that holds it. The hold ends with the process, however it ends. Workers and their ngspice runs end with the command, whether it is killed or interrupted. One Ctrl-C stops the command within seconds, ends its ngspice runs, keeps every finished point and exits with status 130 and one line. An ngspice run ended by a signal fails its point rather than being retried, and a point retried at half the step after a failed run is named in the fanos sens and fanos mc reports and marked in the Monte Carlo table's retried column. `fanos mc` checks its arguments before it touches a file and writes a cell's table, verdict and report together once all three are known.
+
 fanos finds its project folder, the one holding corners.toml and cells/, by looking upward from the current folder and then in the checkout it was installed from. `fanos --project DIR` names another. Paths given with `--cells`, `--build` and `-o` are taken from the folder fanos runs in, while their defaults lie in the project folder. While points run, a line on stderr gives the point and worker counts, the points done and failed, the elapsed time and an estimate from the core-seconds that earlier runs of the same points stored. A terminal sees it rewritten in place, and a log gets a line at most every 30 seconds.
 
 | Command | Output |

@@ -31,7 +31,7 @@ A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA
 | `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs the whole chain at hot125 on the default cell set: `fanos sens`, then `fanos mc --samples 200 --seed 11`, then `fanos lib` |
 | `make test` | installs and extracts likewise, then runs the test suite |
 
-The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. DEMO_TIME
+The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0 with an empty HOME, `make demo WORKERS=6` on six cores (`taskset -c 2-7`, while CI ran on the other two) took 1751 s, 29 minutes, most of it the sensitivities of dlxtn_1, whose costliest point alone runs about 23 minutes. It writes the nominal tables of both cells but no LVF table yet, for the reasons section 6.4 gives.
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
@@ -62,7 +62,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
 
-CI_TIME
+`.ci/run` on a clean clone of commit c027cb0, with an empty HOME and `taskset -c 0,1`, ended in 2103 s by its own clock (35 minutes 3 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open, while `make demo` ran on the other six cores. Of that, the unit tests took 208 s and signoff's planted faults 232 s, and most of the rest was the sample rebuild.
 
 ## 6. Results
 

@@ -194,7 +194,7 @@ def test_each_worker_keeps_its_own_run_folder(tmp_path):
 def test_more_workers_than_tasks(tmp_path):
     results = jobs.run(where, [Task(0, pause=0.5), Task(1, pause=0.5)], tmp_path, workers=5)
     assert len({pid for pid, _, _ in results}) == 2
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["worker00", "worker01"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [jobs.LOCK, "worker00", "worker01"]
 
 
 # ----------------------------------------------------------------------------

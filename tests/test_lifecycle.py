@@ -119,6 +119,12 @@ def test_second_run_of_a_command_on_one_folder_refuses(tmp_path, capsys):
         f"wait for it to end or give another --build")
 
 
+def test_second_pool_on_a_run_folder_in_use_is_refused(tmp_path):
+    with jobs.claim(tmp_path / "runs"):
+        with pytest.raises(JobError, match="is in use by another run"):
+            jobs.run(listing, [Sleep(0)], tmp_path / "runs", 1)
+
+
 def listing(folder, task):
     return sorted(path.name for path in folder.iterdir())
 

@@ -330,7 +330,12 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True, esti
         raise JobError(f"{len(estimate)} estimates for {len(tasks)} tasks")
     workers = min(workers or default_workers(), len(tasks))
     root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
+    with claim(root):
+        return run_held(function, tasks, root, workers, label, keep_going, estimate)
+
+
+def run_held(function, tasks, root, workers, label, keep_going, estimate):
+    """jobs.run on a run folder that this process holds."""
 
     results = [None] * len(tasks)
     failures = []

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import errno
-import json
 import multiprocessing
 import os
 import signal
@@ -18,6 +17,7 @@ import pytest
 
 from fanos import cli, jobs, mc, report, spice
 from fanos.jobs import JobError
+from support import group_members
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,18 +49,6 @@ def fake_ngspice(folder, body):
     script.write_text(f"#!/bin/sh\n{body}\n")
     script.chmod(0o755)
     return folder
-
-
-def group_members(group):
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except (OSError, IndexError):
-            continue
-        if int(fields[2]) == group and fields[0] != "Z":
-            found.append(int(stat.parent.name))
-    return found
 
 
 def wait_until(condition, attempts=400, pause=0.05):

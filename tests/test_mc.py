@@ -18,6 +18,7 @@ import pytest
 
 from fanos import cells, corners, mc, netlist, rtn, sens, spice, tables
 from fanos.mc import MonteCarloError
+from support import group_members
 
 CASES  = Path(__file__).parent / "cases" / "mc"
 INV    = "sky130_fd_sc_hd__inv_1"
@@ -383,18 +384,6 @@ def interrupted_run(setting, root):
     mc.run(*setting, root, SAMPLES, SEED, 2)
 
 
-def live_members(group):
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except (OSError, IndexError):
-            continue
-        if int(fields[2]) == group and fields[0] != "Z":
-            found.append(stat.parent.name)
-    return found
-
-
 @pytest.fixture(scope="module")
 def killed(setting, tmp_path_factory):
     """A run killed, with its workers and their ngspice runs, once two
@@ -414,9 +403,9 @@ def killed(setting, tmp_path_factory):
         os.killpg(process.pid, signal.SIGKILL)
         process.join()
         deadline = time.monotonic() + 30
-        while live_members(process.pid):
+        while group_members(process.pid):
             if time.monotonic() > deadline:
-                raise AssertionError(f"processes {live_members(process.pid)} outlived the kill")
+                raise AssertionError(f"processes {group_members(process.pid)} outlived the kill")
             time.sleep(0.05)
 
     done = sorted(int(p.stem) if p.stem != "nominal" else -1 for p in folder.glob("*.json"))

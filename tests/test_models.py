@@ -2,15 +2,14 @@
 # test_models.py    per-cell model include and its raw files
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fanos import cells, corners, models, netlist, rawfile, sens, spice, tables, transient
+from fanos import cells, corners, models, netlist, sens, spice, tables, transient
 from fanos.models import ModelError
+from support import data_section
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "models"
@@ -126,13 +125,6 @@ def test_missing_included_file_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # Raw files against the whole ss section
 # ----------------------------------------------------------------------------
-
-def data_section(path):
-    data = path.read_bytes()
-    marker = b"\nBinary:\n"
-    assert data.count(marker) == 1, f"{path} holds more than one binary plot"
-    return data[data.index(marker) + len(marker):]
-
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", [LATCH, INV])

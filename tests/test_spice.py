@@ -12,6 +12,7 @@ import pytest
 
 from fanos import cells, corners, netlist, rawfile, spice, transient
 from fanos.spice import SpiceError
+from support import data_section
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "spice"
@@ -313,13 +314,6 @@ def test_point_files_of_a_run_outside_simulate(tmp_path):
 # ----------------------------------------------------------------------------
 # Direct model includes against .lib and the whole hd SPICE file
 # ----------------------------------------------------------------------------
-
-def data_section(path):
-    data = path.read_bytes()
-    marker = b"\nBinary:\n"
-    assert data.count(marker) == 1, f"{path} holds more than one binary plot"
-    return data[data.index(marker) + len(marker):]
-
 
 @pytest.mark.ngspice
 def test_direct_includes_give_the_same_raw_file_as_lib_and_whole_hd_file(tmp_path):

@@ -14,6 +14,7 @@ import shutil
 import signal
 import statistics
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
@@ -301,6 +302,15 @@ def stop(pool):
             signal.signal(signal.SIGINT, previous)
 
 
+def catch_interrupts(flag):
+    """Has SIGINT set flag, and returns the former handler; None off the
+    main thread, where Python allows no handler to be set."""
+    try:
+        return signal.signal(signal.SIGINT, lambda number, frame: flag.set())
+    except ValueError:
+        return None
+
+
 def hold_interrupts():
     """Ignores SIGINT and returns the former handler; None off the main
     thread, where Python allows no handler to be set."""
@@ -336,7 +346,6 @@ def run(function, tasks, root, workers=None, label="runs", keep_going=True, esti
 
 def run_held(function, tasks, root, workers, label, keep_going, estimate):
     """jobs.run on a run folder that this process holds."""
-
     results = [None] * len(tasks)
     failures = []
     progress = Progress(label, len(tasks), workers, estimate)
@@ -352,11 +361,20 @@ def run_held(function, tasks, root, workers, label, keep_going, estimate):
     # would wait for the lost task for ever.
     pool = ProcessPoolExecutor(workers, mp_context=context, initializer=_start,
                                initargs=(queue, root, os.getpid()))
+
+    # An interrupt only sets a flag while the pool runs, which the loop
+    # reads between waits. A KeyboardInterrupt raised inside the executor's
+    # own locking could leave a future's lock held and the clean-up waiting
+    # on it for ever.
+    interrupted = threading.Event()
+    previous = catch_interrupts(interrupted)
     try:
         futures = {pool.submit(_call, (number, function, task)): number
                    for number, task in enumerate(tasks)}
         pending = set(futures)
         while pending:
+            if interrupted.is_set():
+                raise KeyboardInterrupt
             finished, pending = wait(pending, timeout=REFRESH, return_when=FIRST_COMPLETED)
             for future in finished:
                 number = futures[future]
@@ -377,11 +395,15 @@ def run_held(function, tasks, root, workers, label, keep_going, estimate):
                     pending = set()
                     break
             progress.show()
+        if interrupted.is_set():
+            raise KeyboardInterrupt
         pool.shutdown(wait=True)
     except BaseException:
         stop(pool)
         raise
     finally:
+        if previous is not None:
+            signal.signal(signal.SIGINT, previous)
         progress.show(last=True)
 
     if failures:

@@ -86,7 +86,8 @@ project's own terms.
      - tests/test_mc.py, with a killed run resumed on 1 and on 8 workers.
    * - R10
      - XSPICE d_tff keeps 1 ns default delays.
-     - Not built yet: method:ring:* in signoff/pending.
+     - Not built yet: the flip-flops' toggle loop, method:ring:* in
+       signoff/pending.
    * - R11
      - The kit-table median never judged freshly built output. CI rebuilds
        cold40 and [[rebuilt]] ties the committed cold40 library to it.
@@ -95,8 +96,11 @@ project's own terms.
      - Monte Carlo setup searches were budgeted far too low.
      - Not built yet: setup:bisection in signoff/pending.
    * - R13
-     - One counter count is a period in CV periods.
-     - Not built yet: method:ring:* in signoff/pending.
+     - One counter count is a period in CV periods. The counter window is
+       chosen for at least 220 counts and its quantisation is printed
+       beside the frequency from interpolated periods.
+     - tests/test_ring.py (a count either side of each window edge, the
+       ideal ring's counter against its period); the fanos ro report.
    * - R14
      - A deck keeping every vector grows past a gigabyte. Decks save only
        the measured vectors and destroy each result after writing it.
@@ -218,8 +222,10 @@ each row states, and the row names what now covers it.
    * - R26
      - A ring stage driven by one edge from rest is not the stage in a
        running ring. The direct reference is driven by a pulse train at the
-       ring's own period.
-     - Not built yet: method:ring:* in signoff/pending.
+       ring's own period and high time.
+     - tests/test_ring.py (a ring of five stages with dlxtn_1 against its
+       chains); fanos ro for dlxtn_1; fault ring_full_period in
+       signoff/fanos.toml.
 
 5. Findings while building
 ==========================

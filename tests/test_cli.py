@@ -41,8 +41,7 @@ def test_unknown_command_lists_the_commands(capsys):
     assert "sens" in error and "lib" in error
 
 
-@pytest.mark.parametrize("words", [("ro", "--cell", "sky130_fd_sc_hd__dlxtn_1"),
-                                   ("compare", "--corner", "hot125")])
+@pytest.mark.parametrize("words", [("compare", "--corner", "hot125")])
 def test_unbuilt_commands_say_so(capsys, words):
     status, error = run(capsys, *words)
     assert status == 2

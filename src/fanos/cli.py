@@ -14,7 +14,7 @@ CHECKOUT = Path(__file__).resolve().parents[2]
 
 # The folder under the build folder that each command runs its points in,
 # which one run at a time may hold
-RUN_FOLDERS = {"sens": "sens", "mc": "mc", "lib": "char"}
+RUN_FOLDERS = {"sens": "sens", "mc": "mc", "lib": "char", "ro": "ro"}
 
 # Defaults lie in the project folder, while paths the user gives are taken
 # from the folder fanos was started in
@@ -131,6 +131,9 @@ def parser(corner_names):
     ro = commands.add_parser("ro", help="method 3: heterogeneous ring")
     ro.add_argument("--cell", required=True)
     ro.add_argument("--stages", type=count, default=25)
+    ro.add_argument("--corner", default="hot125", choices=corner_names)
+    ro.add_argument("--build", metavar="FOLDER",
+                    help=f"build folder (default: {DEFAULTS['build']} in the project)")
 
     compare = commands.add_parser("compare", help="per-method error histograms and misses")
     compare.add_argument("--corner", required=True, choices=corner_names)
@@ -156,12 +159,15 @@ def main(argv=None):
             accepted = ", ".join(subcommands[arguments.command].options())
             top.error(f"unknown option {' '.join(unknown)} for {arguments.command}: "
                       f"accepted {accepted}")
-        if arguments.command in ("ro", "compare"):
+        if arguments.command == "compare":
             sys.stderr.write(f"fanos {arguments.command}: not built yet "
                              f"(listed in signoff/pending)\n")
             return 2
         from_caller(arguments, caller)
-        names = cells.read_set(arguments.cells)
+        if arguments.command == "ro":
+            names = [cells.load(arguments.cell).name]
+        else:
+            names = cells.read_set(arguments.cells)
         corner = table.get(arguments.corner)
         handler = getattr(report, f"run_{arguments.command}")
         with jobs.claim(Path(arguments.build) / RUN_FOLDERS[arguments.command]):

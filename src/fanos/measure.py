@@ -129,3 +129,87 @@ def charge(time, current, start, stop):
     i = np.concatenate(([np.interp(start, time, current)], current[inside],
                         [np.interp(stop, time, current)]))
     return float(np.trapezoid(i, t))
+
+
+# ----------------------------------------------------------------------------
+# Ring periods and the counter ratio
+# ----------------------------------------------------------------------------
+
+# The first periods of a ring carry its start-up, so they are dropped
+DISCARDED_PERIODS = 2
+
+# One count is one period in CV, so the window is chosen for at least this
+# many counts (0.45%)
+COUNTS = 220
+
+
+def period(time, value, level, discard=DISCARDED_PERIODS):
+    """Mean interval between successive rising crossings of level, the
+    first `discard` periods dropped. A waveform with too few crossings is
+    a ring that did not oscillate, never a period."""
+    rises = crossings(time, value, level, "rise")
+    if rises.size < discard + 2:
+        raise MeasureError(f"the ring did not oscillate: {rises.size} rising crossings of "
+                           f"{level:.4g} V, and {discard + 2} are needed for one period "
+                           f"after {discard} discarded")
+    kept = rises[discard:]
+    return float((kept[-1] - kept[0]) / (kept.size - 1))
+
+
+@dataclass(frozen=True)
+class Counter:
+    frequency:     float
+    counts:        int
+    window:        float
+    quantisation:  float
+
+
+def counter_frequency(time, value, level, reference, cycles, start):
+    """FV = CV * FS / CS: CS cycles of an ideal reference clock of
+    frequency FS open a window from start, and CV counts the rising
+    crossings of level inside it, one at start included and one at its
+    end not. The quantisation is one count as a share of the figure."""
+    if not (reference > 0.0 and cycles >= 1):
+        raise MeasureError(f"reference of {reference!r} Hz over {cycles!r} cycles opens no window")
+    time, value = waveform(time, value)
+    window = cycles / reference
+    stop = start + window
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"counter window {start * 1e9:.4f} to {stop * 1e9:.4f} ns lies "
+                           f"outside the waveform")
+    rises = crossings(time, value, level, "rise")
+    counts = int(np.count_nonzero((rises >= start) & (rises < stop)))
+    if counts == 0:
+        raise MeasureError(f"no rising crossing in the counter window from "
+                           f"{start * 1e9:.4f} ns; the ring did not oscillate")
+    return Counter(counts * reference / cycles, counts, window, 1.0 / counts)
+
+
+def reference_cycles(period_s, reference, counts=COUNTS):
+    """The smallest CS whose window holds at least `counts` periods."""
+    if not (period_s > 0.0 and reference > 0.0):
+        raise MeasureError(f"period {period_s!r} s or reference {reference!r} Hz is not positive")
+    return int(np.ceil(counts * period_s * reference))
+
+
+# ----------------------------------------------------------------------------
+# Stage delays of the heterogeneous ring
+# ----------------------------------------------------------------------------
+
+def stage_pair(with_stage, without_stage):
+    """Equation 1 of the RTN ring-oscillator paper: the ring's period with
+    the stage less its period without it is the stage's rise plus fall
+    delay."""
+    if not (np.isfinite(with_stage) and np.isfinite(without_stage)) or without_stage <= 0.0:
+        raise MeasureError(f"periods {with_stage!r} and {without_stage!r} s give no stage pair")
+    return with_stage - without_stage
+
+
+def stage_shift(with_shifted, with_nominal, without_shifted, without_nominal):
+    """Equation 3 of the RTN ring-oscillator paper: the stage's delay shift
+    is the shift of the ring with the stage less the shift of the ring
+    without it, the ring's own inverters carrying the same shifts in both."""
+    figures = (with_shifted, with_nominal, without_shifted, without_nominal)
+    if not all(np.isfinite(figure) and figure > 0.0 for figure in figures):
+        raise MeasureError(f"periods {figures!r} give no stage shift")
+    return (with_shifted - with_nominal) - (without_shifted - without_nominal)

@@ -5,7 +5,7 @@
 import json
 from pathlib import Path
 
-from fanos import cells, library, mc, rtn, sens, tables
+from fanos import cells, library, mc, ring, rtn, sens, tables
 
 PENDING = Path("signoff/pending")
 
@@ -211,5 +211,54 @@ def run_lib(arguments, names, corner, table, command):
     if unlisted:
         print(f"fanos lib: LVF left out of {', '.join(unlisted)}, which signoff/pending "
               f"does not list")
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# fanos ro
+# ----------------------------------------------------------------------------
+
+def ring_report(found, corner, command):
+    counter = found["counter"]
+    pair = found["pair"] * 1e12
+    direct = found["direct_pair"] * 1e12
+    lines = [f"# {command}; commit {library.commit()}",
+             f"Method 3 for {found['cell']} at {corner.note}: rings of {found['stages']} inv_1 "
+             f"stages with and without the cell's stage, maximum step "
+             f"{found['tmax'] * 1e12:.3f} ps.",
+             "",
+             f"{'figure':44} {'value':>12}",
+             f"{'period with the stage (ps)':44} {found['periods']['with'] * 1e12:12.3f}",
+             f"{'period without the stage (ps)':44} {found['periods']['without'] * 1e12:12.3f}",
+             f"{'stage pair by equation 1 (ps)':44} {pair:12.3f}",
+             f"{'stage pair by the direct transient (ps)':44} {direct:12.3f}",
+             f"{'error of the ring pair':44} {found['error']:12.2%}",
+             f"{'frequency from periods (MHz)':44} {counter['period_frequency'] / 1e6:12.4f}",
+             f"{'frequency from the counter (MHz)':44} {counter['frequency'] / 1e6:12.4f}",
+             f"{'counter against periods':44} {counter['difference']:12.3%}",
+             f"{'counter quantisation, one count':44} {counter['quantisation']:12.3%}",
+             f"{'counter window: CS cycles of ' + format(counter['reference_hz'] / 1e9, 'g') + ' GHz':44} "
+             f"{counter['cycles']:12d}",
+             f"{'counter counts CV':44} {counter['counts']:12d}",
+             f"{'core-seconds':44} {found['core_seconds']:12.1f}",
+             "",
+             f"The ring pair {'holds' if found['holds'] else 'misses'} the specification's "
+             f"5% or 2 ps against the direct transient."]
+    if found["retried"]:
+        lines.append(f"Retried at half the maximum step after a failed run: "
+                     f"{', '.join(found['retried'])}.")
+    return lines
+
+
+def run_ro(arguments, names, corner, table, command):
+    cell_name, = names
+    folder = Path(arguments.build) / "ro" / corner.name / cell_name
+    found = ring.study(cell_name, corner, arguments.stages, table.thresholds(), folder)
+    tables.write_atomic(folder / "result.json", found)
+    emit(ring_report(found, corner, command), folder / "report.txt")
+    if not found["holds"]:
+        print(f"fanos ro: the ring pair of {cell_name} misses the direct transient by "
+              f"{found['error']:.2%}, against the specification's 5% or 2 ps")
         return 1
     return 0

@@ -1,0 +1,436 @@
+# ----------------------------------------------------------------------------
+# ring.py    method 3: the heterogeneous ring, equations 1 and 3
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fanos import cells, measure, models, netlist, rawfile, spice, tables, transient
+
+STAGES   = 25
+INVERTER = "sky130_fd_sc_hd__inv_1"
+RINGS    = ("with", "without")
+
+MEASURED_PERIODS = 10
+SETTLE           = 0.2e-9
+CHAIN_CYCLES     = 4
+DRIVE_EDGE       = 20e-12
+
+STAGE_SHARE = 0.05
+STAGE_FLOOR = 2e-12
+
+PATH = re.compile(r"^\s*(\w+)\s+to\s+(\w+)\s*$")
+
+
+class RingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class RingPath:
+    input:      str
+    output:     str
+    conditions: dict
+    inverting:  bool
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What a ring deck is built from: the descriptions and netlists of
+    the inverter and the cell, and the path through the cell."""
+    corner:   object
+    inverter: object
+    cell:     object
+    path:     RingPath
+    stages:   int
+    models:   tuple
+    netlists: tuple
+    parts:    dict
+
+
+# ----------------------------------------------------------------------------
+# Path and stage count
+# ----------------------------------------------------------------------------
+
+def ring_path(cell):
+    """The cell's path through the ring, from its description's [ring]
+    table: 'PIN to PIN' and a level on every other input."""
+    table = cell.ring or {}
+    if "path" not in table:
+        raise RingError(f"{cell.name} describes no ring path")
+    found = PATH.match(str(table["path"]))
+    if not found:
+        raise RingError(f"{cell.name}: ring path '{table['path']}' is not 'PIN to PIN'")
+    source, target = found.groups()
+    if source not in cell.inputs or target not in cell.outputs:
+        raise RingError(f"{cell.name}: ring path {source} to {target} does not run from an "
+                        f"input to an output")
+    conditions = table.get("conditions", {})
+    others = [pin for pin in cell.inputs if pin != source]
+    if (not isinstance(conditions, dict) or sorted(conditions) != sorted(others)
+            or any(isinstance(value, bool) or value not in (0, 1)
+                   for value in conditions.values())):
+        raise RingError(f"{cell.name}: ring conditions must hold 0 or 1 for each of "
+                        f"{', '.join(others) or 'no other input'}")
+    arcs = [arc for arc in cell.arcs if arc.related == source and arc.pin == target]
+    if len(arcs) != 1 or arcs[0].sense not in ("positive_unate", "negative_unate"):
+        raise RingError(f"{cell.name}: ring path {source} to {target} needs one unate arc")
+    return RingPath(source, target, dict(conditions), arcs[0].sense == "negative_unate")
+
+
+def check_stages(stages, path):
+    """The rings with and without the path must both hold an odd count of
+    inversions to oscillate."""
+    if stages < 3:
+        raise RingError(f"--stages {stages} is below 3")
+    if path.inverting:
+        raise RingError("an inverting path would leave one of the two rings even; the ring "
+                        "takes non-inverting paths only")
+    if stages % 2 == 0:
+        raise RingError(f"--stages {stages} is even, and a ring of an even count of "
+                        f"inverters does not oscillate")
+    return stages
+
+
+def setup(cell_name, corner, stages, folder=Path("build") / "models"):
+    """Descriptions, netlists and the generated model include of one ring."""
+    cell = cells.load(cell_name)
+    path = ring_path(cell)
+    check_stages(stages, path)
+    inverter = cells.load(INVERTER)
+    parts = {}
+    for name in (INVERTER, cell.name):
+        extracted = tables.extracted_path(name)
+        parts[name] = netlist.read_subckt(extracted, name)
+    include = models.write(list(parts.values()), Path(folder) / corner.process, corner.process,
+                           name=f"ring__{cell.name}")
+    netlists = tuple(str(tables.extracted_path(name)) for name in parts)
+    return Setup(corner, inverter, cell, path, stages, tuple(models.lines(include)), netlists,
+                 parts)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def node(ring, stage):
+    return f"{ring}_{stage}"
+
+
+def cell_node(ring):
+    return f"{ring}_c"
+
+
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def instance(name, subckt, pins, shifts=None):
+    """One stage, on the subcircuit with series shift sources where shifts
+    are given."""
+    ports = []
+    for port in subckt.ports:
+        if port not in SUPPLIES and port not in pins:
+            raise RingError(f"{subckt.name}: port '{port}' has no net in the ring")
+        ports.append(SUPPLIES.get(port) or pins[port])
+    if shifts is None:
+        return f"X{name} {' '.join(ports)} {subckt.name}"
+    devices = {transistor.name: transistor for transistor in subckt.transistors}
+    unknown = sorted(set(shifts) - set(devices))
+    if unknown:
+        raise RingError(f"{subckt.name}: no transistor {', '.join(unknown)} to shift")
+    values = " ".join(f"{netlist.shift_parameter(devices[device])}={spice.spice_number(shift)}"
+                      for device, shift in sorted(shifts.items()))
+    return f"X{name} {' '.join(ports)} {transient.shifted_name(subckt)} {values}".rstrip()
+
+
+def stage_lines(ring, run, drive=None, shifts=None):
+    """Instances of one ring, or with drive, of the chain it opens into:
+    the ring's inverters, with the cell after stage 0 in the ring that
+    holds it. A chain takes its input at drive, and its last stage drives
+    one more inverter, as it drives stage 0 in the ring."""
+    inverter = run.parts[INVERTER]
+    cell = run.parts[run.cell.name]
+    lines = []
+    for stage in range(run.stages):
+        if stage == 0:
+            source = drive if drive is not None else node(ring, run.stages - 1)
+        elif stage == 1 and ring == "with":
+            source = cell_node(ring)
+        else:
+            source = node(ring, stage - 1)
+        name = f"{ring}_{stage}"
+        lines.append(instance(name, inverter, {"A": source, "Y": node(ring, stage)},
+                              None if shifts is None else shifts.get(name, {})))
+    if ring == "with":
+        pins = {run.path.input: node(ring, 0), run.path.output: cell_node(ring)}
+        for pin, level in run.path.conditions.items():
+            pins[pin] = "vpwr" if level else "vgnd"
+        for pin in run.cell.outputs:
+            pins.setdefault(pin, f"{ring}_c_{pin.lower()}")
+        name = f"{ring}_c"
+        lines.append(instance(name, cell, pins, None if shifts is None else shifts.get(name, {})))
+    if drive is not None:
+        lines.append(instance(f"{ring}_load", inverter,
+                              {"A": node(ring, run.stages - 1), "Y": f"{ring}_load"}))
+    return lines
+
+
+def initial_lines(ring, stages, vdd):
+    """Alternate levels round the ring, so that stage 0 alone disagrees
+    with its input and one edge starts; the cell's output follows its
+    input."""
+    values = {node(ring, stage): (vdd if stage % 2 else 0.0) for stage in range(stages)}
+    if ring == "with":
+        values[cell_node(ring)] = 0.0
+    return ".ic " + " ".join(f"v({name})={spice.spice_number(value)}"
+                             for name, value in values.items())
+
+
+@dataclass
+class Plan:
+    stop:  float
+    tmax:  float
+    guess: dict
+
+
+def plan(run, periods=MEASURED_PERIODS + measure.DISCARDED_PERIODS + 1, tmax=None):
+    """Stop time for `periods` periods of the slower ring by the
+    descriptions' generous guesses, and the maximum step from the fastest
+    edge an inverter loaded by one inverter can give."""
+    stage = run.inverter.ring.get("stage_ps")
+    if isinstance(stage, bool) or not isinstance(stage, (int, float)) or stage <= 0:
+        raise RingError(f"{run.inverter.name}: [ring] stage_ps must give a positive guess of "
+                        f"one stage's delay")
+    guess = {"without": 2 * run.stages * stage * 1e-12}
+    guess["with"] = guess["without"] + 2 * run.cell.delay_ns * 1e-9
+    stop = SETTLE + periods * guess["with"]
+    if tmax is None:
+        load = run.inverter.load_index[0] * 1e-12
+        fastest = run.inverter.edge_ps * 1e-12 + run.inverter.edge_kohm * 1e3 * load
+        tmax = fastest / transient.STEPS_AN_EDGE
+    return Plan(math.ceil(round(stop / 1e-12, 6)) * 1e-12, tmax, guess)
+
+
+def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS):
+    """Both rings, with and without the cell's stage, in one transient,
+    so that they share a time grid; or the rings named."""
+    netlists = [f'.include "{path}"' for path in run.netlists]
+    if shifts is not None:
+        netlists += [netlist.insert_shift_sources(subckt, name=transient.shifted_name(subckt))
+                     .rstrip() for subckt in run.parts.values()]
+    instances, initial = [], []
+    for ring in rings:
+        instances += stage_lines(ring, run, shifts=shifts)
+        initial.append(initial_lines(ring, run.stages, run.corner.vdd))
+    saves = [f"v({node(ring, 0)})" for ring in rings]
+    tmax = the_plan.tmax * step_scale
+    return spice.render(
+        "ring", title=f"{run.cell.name} {run.corner.name} rings of {run.stages} stages",
+        models="\n".join(run.models), netlists="\n".join(netlists),
+        temp=spice.spice_number(run.corner.temp), vdd=spice.spice_number(run.corner.vdd),
+        sources="", instances="\n".join(instances), initial="\n".join(initial),
+        saves=" ".join(saves), tstep=spice.spice_number(tmax),
+        tstop=spice.spice_number(the_plan.stop), tmax=spice.spice_number(tmax), raw=raw)
+
+
+# ----------------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Periods:
+    period:    float
+    high:      float
+    rises:     int
+
+
+def ring_periods(time, value, level, ring):
+    """Period of one ring from its interpolated rising crossings, and the
+    time it spends above level, both over the measured periods."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    needed = measure.DISCARDED_PERIODS + 2
+    if rises.size < needed:
+        raise RingError(f"the ring {ring} the stage did not oscillate: {rises.size} rising "
+                        f"crossings, {needed} needed")
+    period = measure.period(time, value, level)
+    kept = rises[measure.DISCARDED_PERIODS:-1]
+    highs = [falls[falls > rise][0] - rise for rise in kept if np.any(falls > rise)]
+    if not highs:
+        raise RingError(f"the ring {ring} the stage has no fall after its rises")
+    return Periods(period, float(np.mean(highs)), int(rises.size))
+
+
+def simulate_rings(folder, run, thresholds, shifts=None, periods=None, name="ring"):
+    """Periods of both rings from one transient."""
+    the_plan = plan(run) if periods is None else plan(run, periods)
+    vectors = ["time"] + [f"v({node(ring, 0)})" for ring in RINGS]
+
+    def make(scale):
+        return ring_deck(run, the_plan, f"{name}.raw", shifts, scale)
+
+    result, plot = spice.simulate(folder, name, make, the_plan.stop, vectors)
+    time = plot.vector("time").real
+    level = thresholds.output_rise * run.corner.vdd
+    found = {ring: ring_periods(time, plot.vector(f"v({node(ring, 0)})").real, level,
+                                "with" if ring == "with" else "without")
+             for ring in RINGS}
+    return found, result, plot, the_plan
+
+
+# ----------------------------------------------------------------------------
+# Direct transient
+# ----------------------------------------------------------------------------
+
+def drive_node(ring):
+    return f"{ring}_drive"
+
+
+def chain_deck(run, found, tmax, raw, step_scale=1.0):
+    """Both rings opened into chains, each driven through two inverters by
+    a pulse train at its own ring's period and high time."""
+    inverter = run.parts[INVERTER]
+    netlists = [f'.include "{path}"' for path in run.netlists]
+    sources, instances = [], []
+    stop = 0.0
+    for ring in RINGS:
+        period, high = found[ring].period, found[ring].high
+        start = SETTLE
+        sources.append(f"VIN_{ring} {ring}_source 0 PULSE(0 {spice.spice_number(run.corner.vdd)} "
+                       f"{spice.spice_number(start)} {spice.spice_number(DRIVE_EDGE)} "
+                       f"{spice.spice_number(DRIVE_EDGE)} "
+                       f"{spice.spice_number(high - DRIVE_EDGE)} {spice.spice_number(period)})")
+        instances.append(instance(f"{ring}_d1", inverter,
+                                  {"A": f"{ring}_source", "Y": f"{ring}_d1"}))
+        instances.append(instance(f"{ring}_d2", inverter,
+                                  {"A": f"{ring}_d1", "Y": drive_node(ring)}))
+        instances += stage_lines(ring, run, drive=drive_node(ring))
+        stop = max(stop, start + (CHAIN_CYCLES + 1) * period)
+    saves = [f"v({name})" for ring in RINGS
+             for name in (drive_node(ring), node(ring, run.stages - 1))]
+    stop = math.ceil(round(stop / 1e-12, 6)) * 1e-12
+    return spice.render(
+        "ring", title=f"{run.cell.name} {run.corner.name} chains of {run.stages} stages",
+        models="\n".join(run.models), netlists="\n".join(netlists),
+        temp=spice.spice_number(run.corner.temp), vdd=spice.spice_number(run.corner.vdd),
+        sources="\n".join(sources), instances="\n".join(instances), initial="",
+        saves=" ".join(saves), tstep=spice.spice_number(tmax * step_scale),
+        tstop=spice.spice_number(stop), tmax=spice.spice_number(tmax * step_scale),
+        raw=raw), stop
+
+
+def section_pair(time, driven, last, level, cycles=CHAIN_CYCLES):
+    """Rise plus fall delay across the opened ring, from the drive at
+    stage 0 to the last stage, averaged over the cycles from the second
+    on. The ring inverts, so a rising drive gives a falling end."""
+    rises = measure.crossings(time, driven, level, "rise")
+    falls = measure.crossings(time, driven, level, "fall")
+    end_rises = measure.crossings(time, last, level, "rise")
+    end_falls = measure.crossings(time, last, level, "fall")
+    pairs = []
+    for cycle in range(1, cycles):
+        if cycle >= rises.size:
+            break
+        rise = rises[cycle]
+        fall = falls[falls > rise]
+        after_rise = end_falls[end_falls > rise]
+        if fall.size == 0 or after_rise.size == 0:
+            break
+        after_fall = end_rises[end_rises > fall[0]]
+        if after_fall.size == 0:
+            break
+        pairs.append((after_rise[0] - rise) + (after_fall[0] - fall[0]))
+    if len(pairs) < cycles - 1:
+        raise RingError(f"the chain gave {len(pairs)} of {cycles - 1} measured cycles")
+    return float(np.mean(pairs))
+
+
+def simulate_chains(folder, run, found, tmax, thresholds, name="chain"):
+    """The stage pair from the direct transient: the difference of the two
+    chains' section pairs."""
+    deck, stop = chain_deck(run, found, tmax, f"{name}.raw")
+    vectors = ["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
+
+    def make(scale):
+        return chain_deck(run, found, tmax, f"{name}.raw", scale)[0]
+
+    result, plot = spice.simulate(folder, name, make, stop, vectors)
+    time = plot.vector("time").real
+    level = thresholds.output_rise * run.corner.vdd
+    sections = {ring: section_pair(time, plot.vector(f"v({drive_node(ring)})").real,
+                                   plot.vector(f"v({node(ring, run.stages - 1)})").real, level)
+                for ring in RINGS}
+    return sections["with"] - sections["without"], sections, result
+
+
+def pair_holds(ring_pair, direct_pair):
+    """The ring's stage pair within 5% or 2 ps of the direct transient's."""
+    if not (np.isfinite(ring_pair) and np.isfinite(direct_pair)) or direct_pair <= 0.0:
+        raise RingError(f"stage pairs {ring_pair!r} and {direct_pair!r} s can't be compared")
+    return abs(ring_pair - direct_pair) <= max(STAGE_SHARE * direct_pair, STAGE_FLOOR)
+
+
+# ----------------------------------------------------------------------------
+# Counter
+# ----------------------------------------------------------------------------
+
+REFERENCE = 1e9
+
+
+def simulate_counter(folder, run, period, tmax, thresholds, name="counter"):
+    """The ring with the stage run long enough for the counter window of
+    at least 220 counts, its frequency taken both ways."""
+    cycles = measure.reference_cycles(period, REFERENCE)
+    start = SETTLE + (measure.DISCARDED_PERIODS + 1) * period
+    stop = math.ceil(round((start + cycles / REFERENCE + period) / 1e-12, 6)) * 1e-12
+    the_plan = Plan(stop, tmax, {})
+    vectors = ["time", f"v({node('with', 0)})"]
+
+    def make(scale):
+        return ring_deck(run, the_plan, f"{name}.raw", None, scale, rings=("with",))
+
+    result, plot = spice.simulate(folder, name, make, stop, vectors)
+    time = plot.vector("time").real
+    value = plot.vector(f"v({node('with', 0)})").real
+    level = thresholds.output_rise * run.corner.vdd
+    counter = measure.counter_frequency(time, value, level, REFERENCE, cycles, start)
+    return counter, measure.period(time, value, level), cycles, result
+
+
+# ----------------------------------------------------------------------------
+# Study of one cell at one corner
+# ----------------------------------------------------------------------------
+
+def study(cell_name, corner, stages, thresholds, folder):
+    """Equation 1's stage pair from the two rings against the direct
+    transient, and the ring's frequency from its periods and from the
+    counter, as one record."""
+    run = setup(cell_name, corner, stages)
+    folder = Path(folder)
+    found, rings_run, _, the_plan = simulate_rings(folder / "rings", run, thresholds)
+    pair = measure.stage_pair(found["with"].period, found["without"].period)
+    direct, sections, chains_run = simulate_chains(folder / "chains", run, found, the_plan.tmax,
+                                                   thresholds)
+    counter, long_period, cycles, counter_run = simulate_counter(
+        folder / "counter", run, found["with"].period, the_plan.tmax, thresholds)
+    frequency = 1.0 / long_period
+    return {
+        "cell": cell_name, "corner": corner.name, "stages": stages,
+        "periods": {ring: found[ring].period for ring in RINGS},
+        "highs": {ring: found[ring].high for ring in RINGS},
+        "pair": pair, "direct_pair": direct, "sections": sections,
+        "error": (pair - direct) / direct, "holds": pair_holds(pair, direct),
+        "counter": {"reference_hz": REFERENCE, "cycles": cycles, "counts": counter.counts,
+                    "frequency": counter.frequency, "quantisation": counter.quantisation,
+                    "period_frequency": frequency,
+                    "difference": (counter.frequency - frequency) / frequency},
+        "tmax": the_plan.tmax,
+        "retried": [name for name, result in (("rings", rings_run), ("chains", chains_run),
+                                              ("counter", counter_run)) if result.retried],
+        "core_seconds": round(rings_run.core_seconds + chains_run.core_seconds
+                              + counter_run.core_seconds, 1),
+    }

@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# test_ring.py    ring periods, the counter ratio and equations 1 and 3
+# ----------------------------------------------------------------------------
+
+import string
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fanos import measure, rawfile, spice
+from fanos.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "ring"
+NS    = 1e-9
+PS    = 1e-12
+LEVEL = 0.4
+
+IDEAL_PERIOD = 2 * (0.7 + 1.1 + 1.3) * NS
+
+
+def one_line(error):
+    text = str(error.value)
+    assert "\n" not in text
+    return text
+
+
+def square(period, rises, stop, step, offset=0.13 * PS, edge=20 * PS):
+    """Straight-edged square wave of 0 to 0.8 V rising at each time in
+    rises, sampled at an even step shifted off every edge."""
+    time = np.concatenate(([0.0], np.arange(offset, stop, step), [stop]))
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in rises:
+        corners_t += [rise - edge / 2, rise + edge / 2, rise + period / 2 - edge / 2,
+                      rise + period / 2 + edge / 2]
+        corners_v += [0.0, 0.8, 0.8, 0.0]
+    corners_t.append(stop)
+    corners_v.append(0.0)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# ----------------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------------
+
+def test_period_drops_the_first_two_periods():
+    rises = [0.5 * NS, 1.9 * NS, 3.0 * NS, 4.0 * NS, 5.0 * NS, 6.0 * NS]
+    time, value = square(1.0 * NS, rises, 6.8 * NS, 3.7 * PS)
+    assert measure.period(time, value, LEVEL) == pytest.approx(1.0 * NS, abs=1e-6 * PS)
+    assert measure.period(time, value, LEVEL, discard=0) == pytest.approx(1.1 * NS, abs=1e-6 * PS)
+
+
+def test_period_between_samples_and_in_the_last_interval():
+    period, start = 0.731 * NS, 0.2 * NS
+    last = start + period / 4 + 7 * period
+    time = np.sort(np.random.default_rng(5).uniform(0.0, last - 1 * PS, 4001))
+    time = np.concatenate(([0.0], time, [last + 2.3 * PS]))
+    value = 0.4 - 0.4 * np.cos(2 * np.pi * (time - start) / period)
+    rises = measure.crossings(time, value, LEVEL, "rise")
+    assert not np.any(np.isin(rises, time))
+    assert time[-2] < rises[-1] < time[-1]
+    assert rises[-1] == pytest.approx(last, abs=0.01 * PS)
+    assert measure.period(time, value, LEVEL) == pytest.approx(period, rel=1e-5)
+
+
+def test_ring_that_did_not_oscillate_gives_no_period():
+    time, value = square(1.0 * NS, [0.5 * NS, 1.5 * NS, 2.5 * NS], 3.2 * NS, 3.7 * PS)
+    with pytest.raises(MeasureError) as error:
+        measure.period(time, value, LEVEL)
+    assert one_line(error) == ("the ring did not oscillate: 3 rising crossings of 0.4 V, and 4 "
+                               "are needed for one period after 2 discarded")
+    flat = np.full_like(time, 0.8)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        measure.period(time, flat, LEVEL)
+
+
+def test_period_of_a_garbled_waveform_fails():
+    time, value = square(1.0 * NS, [0.5 * NS, 1.5 * NS, 2.5 * NS, 3.5 * NS], 4.2 * NS, 3.7 * PS)
+    value[100] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.period(time, value, LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Counter ratio
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start, counts", [
+    (1.0 * NS - 0.1 * PS, 3),      # first crossing just inside the window's start
+    (1.0 * NS + 0.1 * PS, 2),      # and just past it
+])
+def test_one_count_either_side_of_the_window_start(start, counts):
+    # Five cycles of a 2 GHz reference make a 2.5 ns window, which ends
+    # half a period from any crossing.
+    rises = [1.0 * NS, 2.0 * NS, 3.0 * NS, 4.0 * NS, 5.0 * NS]
+    time, value = square(1.0 * NS, rises, 6.0 * NS, 0.9 * PS)
+    found = measure.counter_frequency(time, value, LEVEL, 2e9, 5, start)
+    assert found.counts == counts
+    assert found.frequency == pytest.approx(counts * 2e9 / 5)
+    assert found.quantisation == pytest.approx(1 / counts)
+    assert found.window == pytest.approx(2.5 * NS)
+
+
+@pytest.mark.parametrize("end, counts", [
+    (4.0 * NS - 0.1 * PS, 3),      # the window ends just short of the crossing at 4 ns
+    (4.0 * NS + 0.1 * PS, 4),      # and just past it
+])
+def test_one_count_either_side_of_the_window_end(end, counts):
+    rises = [1.0 * NS, 2.0 * NS, 3.0 * NS, 4.0 * NS, 5.0 * NS]
+    time, value = square(1.0 * NS, rises, 6.0 * NS, 0.9 * PS)
+    start = 0.6 * NS
+    found = measure.counter_frequency(time, value, LEVEL, 4 / (end - start), 4, start)
+    assert found.counts == counts
+    assert found.window == pytest.approx(end - start)
+
+
+def test_counter_window_outside_the_waveform_fails():
+    time, value = square(1.0 * NS, [1.0 * NS, 2.0 * NS], 3.0 * NS, 0.9 * PS)
+    with pytest.raises(MeasureError, match="counter window 0.5000 to 3.5000 ns lies outside"):
+        measure.counter_frequency(time, value, LEVEL, 1e9, 3, 0.5 * NS)
+
+
+@pytest.mark.parametrize("reference, cycles", [(0.0, 3), (-1e9, 3), (1e9, 0)])
+def test_counter_without_a_window_fails(reference, cycles):
+    time, value = square(1.0 * NS, [1.0 * NS, 2.0 * NS], 3.0 * NS, 0.9 * PS)
+    with pytest.raises(MeasureError, match="opens no window"):
+        measure.counter_frequency(time, value, LEVEL, reference, cycles, 0.1 * NS)
+
+
+def test_reference_cycles_give_at_least_the_counts():
+    assert measure.reference_cycles(3.5 * NS, 1e9) == 770
+    assert measure.reference_cycles(3.5 * NS, 1e9, counts=1) == 4
+    assert 770 / 1e9 / (3.5 * NS) >= measure.COUNTS
+
+
+# ----------------------------------------------------------------------------
+# Equations 1 and 3, by hand
+# ----------------------------------------------------------------------------
+
+def test_stage_pair_is_the_period_difference():
+    assert measure.stage_pair(4.4562 * NS, 3.5 * NS) == pytest.approx(956.2 * PS)
+
+
+def test_stage_shift_takes_the_ring_shift_out():
+    # The ring with the stage moves by 5.3 ps, of which 1.9 ps is the
+    # ring's own inverters, so the stage moved by 3.4 ps.
+    shift = measure.stage_shift(4461.5 * PS, 4456.2 * PS, 3501.9 * PS, 3500.0 * PS)
+    assert shift == pytest.approx(3.4 * PS, abs=1e-6 * PS)
+    swapped = measure.stage_shift(3501.9 * PS, 3500.0 * PS, 4461.5 * PS, 4456.2 * PS)
+    assert swapped == pytest.approx(-3.4 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("figures", [(np.nan, 1e-9, 1e-9, 1e-9), (1e-9, 0.0, 1e-9, 1e-9),
+                                     (1e-9, 1e-9, -1e-9, 1e-9)])
+def test_stage_shift_of_garbled_periods_fails(figures):
+    with pytest.raises(MeasureError, match="give no stage shift"):
+        measure.stage_shift(*figures)
+
+
+@pytest.mark.parametrize("periods", [(np.inf, 1e-9), (1e-9, 0.0)])
+def test_stage_pair_of_garbled_periods_fails(periods):
+    with pytest.raises(MeasureError, match="give no stage pair"):
+        measure.stage_pair(*periods)
+
+
+# ----------------------------------------------------------------------------
+# A ring of ideal elements in ngspice
+# ----------------------------------------------------------------------------
+
+def ideal_ring(folder, stop, inverting=True):
+    text = string.Template((CASES / "ideal.sp").read_text()).substitute(
+        invert="-" if inverting else "+", stop=spice.spice_number(stop))
+    run = spice.run_ngspice(folder, "ring", text)
+    plot = spice.check_complete(rawfile.read(run.raw), stop, ["time", "v(i1)"], run.deck)
+    return plot.vector("time").real, plot.vector("v(i1)").real
+
+
+@pytest.mark.ngspice
+def test_ideal_ring_period_and_counter(tmp_path):
+    cycles = measure.reference_cycles(IDEAL_PERIOD, 1e9)
+    time, value = ideal_ring(tmp_path, 10 * NS + cycles * NS)
+    rises = measure.crossings(time, value, LEVEL, "rise")
+    assert not np.any(np.isin(rises, time))
+    assert measure.period(time, value, LEVEL) == pytest.approx(IDEAL_PERIOD, abs=0.01 * PS)
+
+    found = measure.counter_frequency(time, value, LEVEL, 1e9, cycles, 10 * NS)
+    assert found.counts >= measure.COUNTS
+    assert abs(found.frequency - 1 / IDEAL_PERIOD) <= found.quantisation * found.frequency
+
+
+@pytest.mark.ngspice
+def test_ideal_ring_with_no_inversion_does_not_oscillate(tmp_path):
+    time, value = ideal_ring(tmp_path, 40 * NS, inverting=False)
+    with pytest.raises(MeasureError, match="the ring did not oscillate"):
+        measure.period(time, value, LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Ring path, stage count and deck
+# ----------------------------------------------------------------------------
+
+from fanos import cells, cli, corners, ring  # noqa: E402
+from fanos.ring import RingError  # noqa: E402
+
+ROOT  = Path(__file__).resolve().parents[1]
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+INV   = "sky130_fd_sc_hd__inv_1"
+
+
+def latch_with(table):
+    cell = cells.load(LATCH, ROOT / "cells")
+    cell.ring = table
+    return cell
+
+
+def test_latch_ring_path_is_d_to_q_while_open():
+    path = ring.ring_path(cells.load(LATCH, ROOT / "cells"))
+    assert path == ring.RingPath("D", "Q", {"GATE_N": 0}, False)
+
+
+@pytest.mark.parametrize("table, message", [
+    ({},                                                   "describes no ring path"),
+    ({"path": "D -> Q", "conditions": {"GATE_N": 0}},      "is not 'PIN to PIN'"),
+    ({"path": "Q to D", "conditions": {"GATE_N": 0}},      "does not run from an input to an output"),
+    ({"path": "D to Q"},                                   "must hold 0 or 1 for each of GATE_N"),
+    ({"path": "D to Q", "conditions": {"GATE_N": 2}},      "must hold 0 or 1 for each of GATE_N"),
+    ({"path": "D to Q", "conditions": {"GATE_N": True}},   "must hold 0 or 1 for each of GATE_N"),
+    ({"path": "GATE_N to Q", "conditions": {"D": 1}},      "needs one unate arc"),
+])
+def test_bad_ring_path_is_refused(table, message):
+    with pytest.raises(RingError, match=message) as error:
+        ring.ring_path(latch_with(table))
+    one_line(error)
+
+
+@pytest.mark.parametrize("stages, message", [(2, "is below 3"), (4, "is even"), (26, "is even")])
+def test_bad_stage_count_is_refused(stages, message):
+    path = ring.RingPath("D", "Q", {"GATE_N": 0}, False)
+    with pytest.raises(RingError, match=message):
+        ring.check_stages(stages, path)
+
+
+@pytest.mark.parametrize("stages", [3, 25])
+def test_odd_stage_counts_from_three_are_taken(stages):
+    assert ring.check_stages(stages, ring.RingPath("D", "Q", {"GATE_N": 0}, False)) == stages
+
+
+def test_inverting_path_is_refused():
+    with pytest.raises(RingError, match="inverting path"):
+        ring.check_stages(25, ring.RingPath("A", "Y", {}, True))
+
+
+@pytest.mark.parametrize("ring_pair, direct, holds", [
+    (104.99 * PS, 100.0 * PS, True), (105.01 * PS, 100.0 * PS, False),
+    (94.99 * PS, 100.0 * PS, False), (11.99 * PS, 10.0 * PS, True), (12.01 * PS, 10.0 * PS, False),
+    (8.01 * PS, 10.0 * PS, True), (7.99 * PS, 10.0 * PS, False),
+])
+def test_stage_pair_bound(ring_pair, direct, holds):
+    assert ring.pair_holds(ring_pair, direct) is holds
+
+
+@pytest.mark.parametrize("ring_pair, direct", [(np.nan, 1e-10), (1e-10, 0.0), (1e-10, np.inf)])
+def test_stage_pairs_that_cannot_be_compared(ring_pair, direct):
+    with pytest.raises(RingError, match="can't be compared"):
+        ring.pair_holds(ring_pair, direct)
+
+
+@pytest.fixture(scope="module")
+def latch_ring():
+    table = corners.load(ROOT / "corners.toml")
+    return ring.setup(LATCH, table.get("hot125"), 5), table.thresholds()
+
+
+def test_ring_deck_holds_both_rings_and_the_open_latch(latch_ring):
+    run, _ = latch_ring
+    text = ring.ring_deck(run, ring.plan(run), "ring.raw")
+    stages = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(stages) == 2 * 5 + 1
+    latch = next(line for line in stages if line.startswith("Xwith_c "))
+    subckt = run.parts[LATCH]
+    pins = dict(zip(subckt.ports, latch.split()[1:1 + len(subckt.ports)]))
+    assert pins["D"] == "with_0" and pins["Q"] == "with_c" and pins["GATE_N"] == "vgnd"
+    first = next(line for line in stages if line.startswith("Xwith_1 "))
+    assert first.split()[1] == "with_c"
+    assert next(line for line in stages if line.startswith("Xwithout_1 ")).split()[1] == "without_0"
+    assert next(line for line in stages if line.startswith("Xwithout_0 ")).split()[1] == "without_4"
+    assert text.count(".ic ") == 2
+    assert "reltol=1e-4" in text
+
+
+# ----------------------------------------------------------------------------
+# A short ring of the latch against its direct transient
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_ring_pair_of_a_short_ring_matches_the_direct_transient(latch_ring, tmp_path):
+    run, thresholds = latch_ring
+    found, _, _, the_plan = ring.simulate_rings(tmp_path / "rings", run, thresholds)
+    pair = measure.stage_pair(found["with"].period, found["without"].period)
+    direct, sections, _ = ring.simulate_chains(tmp_path / "chains", run, found, the_plan.tmax,
+                                               thresholds)
+    for name in ring.RINGS:
+        assert sections[name] == pytest.approx(found[name].period, rel=0.02), name
+    assert 0.5 * NS < direct < 1.5 * NS
+    assert ring.pair_holds(pair, direct), f"ring {pair / PS:.2f} ps, direct {direct / PS:.2f} ps"
+
+
+# ----------------------------------------------------------------------------
+# fanos ro refusals
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("words, message", [
+    (["--cell", INV],                        f"fanos: {INV} describes no ring path"),
+    (["--cell", LATCH, "--stages", "4"],     "fanos: --stages 4 is even, and a ring of an even "
+                                             "count of inverters does not oscillate"),
+    (["--cell", LATCH, "--stages", "2"],     "fanos: --stages 2 is below 3"),
+    (["--cell", "nokit_cell"],               "fanos: unknown cell 'nokit_cell': accepted "),
+])
+def test_fanos_ro_refuses_bad_input_with_one_line(tmp_path, capsys, words, message):
+    status = cli.main(["ro"] + words + ["--build", str(tmp_path)])
+    assert status == 1
+    text = capsys.readouterr().err.strip()
+    assert "\n" not in text and text.startswith(message)

@@ -10,7 +10,7 @@ Every figure comes from fanos's own ngspice runs on the kit layout with RC extra
 |---|---|---|
 | 1, linear sensitivity | k of every transistor on every arc by finite differences of 10 mV, then the exact mean and sigma of the delay shift and the moment-matched lognormal (equations 7 and 8 of the RTN ring-oscillator paper, generalised) | built |
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
-| 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, equation 3 and the counter ratio | not built yet |
+| 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, the stage pair of equation 1 against a direct transient, frequency from periods and from the counter ratio | built for dlxtn_1; the sigma by equation 3 and the flip-flops' toggle loop are not built yet |
 
 Each deck includes a model file generated for its cell from the kit's ss section by `fanos.models`. It keeps the section's parameters and options in their order and only the device subcircuits and size bins that the cell's transistors reach (for dlxtn_1, 6 of the section's model cards). A transient of each cell gives a raw file whose data is bit-identical to one from the whole section (tests/test_models.py), and every deck sets reltol = 1e-4.
 
@@ -44,7 +44,8 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos sens --corner hot125` | k of every transistor on every arc over each cell's sigma index, at its unseen points and at the reference point, with the mean shift, sigma and skewness, and sigma interpolated at each unseen point against sigma computed there |
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
-| `fanos ro`, `fanos compare` | exit 2 with "not built yet" |
+| `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
+| `fanos compare` | exits 2 with "not built yet" |
 
 Two further commands write short reports. `python -m fanos.polarity -o reports/shift_source.txt` runs the series shift source against delvto on bare devices, and `python -m fanos.kitmedian build/signoff/fanos` gives each cell's own median against the kit's tables from the reference tables of a signoff run.
 
@@ -162,6 +163,23 @@ Every deck sets reltol = 1e-4, and `python bench/step_halving.py` (reports/step_
 | GATE_N to Q fall | 622.364 | 0.0345 | 0.0081 |
 
 Each halving now cuts the move by four, as a second-order method should, and a cubic crossing through four points moves as the linear one does, so the integration error of the step sets it and not the crossing. The move misses the specification's 0.02 ps at sensitivity points, and check:step_halving lists it.
+
+### 6.7 The heterogeneous ring
+
+`fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner CORNER` runs two rings of 25 inv_1 stages in one transient, one with dlxtn_1's D to Q (GATE_N at 0) after stage 0 and one without, and opens both into chains driven by a pulse train at each ring's own period and high time for the direct transient. The counter runs the ring with the stage alone for at least 220 periods. The table below gives its figures from the reports of commit 435778a (reports/hot125 and reports/cold40).
+
+| Figure | hot125 | cold40 |
+|---|---|---|
+| Period with the stage (ps) | 3984.722 | 4594.232 |
+| Period without the stage (ps) | 3028.573 | 3482.178 |
+| Stage pair by equation 1 (ps) | 956.149 | 1112.054 |
+| Stage pair by the direct transient (ps) | 956.296 | 1112.321 |
+| Error of the ring pair | -0.02% | -0.02% |
+| Counter against the frequency from periods | -0.041% | -0.026% |
+| Counter quantisation, one count | 0.455% | 0.455% |
+| Core-seconds | 1762 | 1977 |
+
+Both pairs hold the specification's 5% or 2 ps. In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 against its chains in about a minute, and signoff's fault ring_full_period, which takes the stage delay from the full period, makes that test fail.
 
 ## 7. Open items
 

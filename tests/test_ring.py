@@ -8,10 +8,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fanos import measure, rawfile, spice
+from fanos import cells, cli, corners, measure, rawfile, ring, spice
 from fanos.measure import MeasureError
+from fanos.ring import RingError
 
-CASES = Path(__file__).resolve().parent / "cases" / "ring"
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ring"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+INV   = "sky130_fd_sc_hd__inv_1"
 NS    = 1e-9
 PS    = 1e-12
 LEVEL = 0.4
@@ -198,13 +202,6 @@ def test_ideal_ring_with_no_inversion_does_not_oscillate(tmp_path):
 # ----------------------------------------------------------------------------
 # Ring path, stage count and deck
 # ----------------------------------------------------------------------------
-
-from fanos import cells, cli, corners, ring  # noqa: E402
-from fanos.ring import RingError  # noqa: E402
-
-ROOT  = Path(__file__).resolve().parents[1]
-LATCH = "sky130_fd_sc_hd__dlxtn_1"
-INV   = "sky130_fd_sc_hd__inv_1"
 
 
 def latch_with(table):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, measure, models, netlist, rawfile, spice, tables, transient
+from fanos import cells, measure, models, netlist, spice, tables, transient
 
 STAGES   = 25
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -276,8 +276,7 @@ def simulate_rings(folder, run, thresholds, shifts=None, periods=None, name="rin
     result, plot = spice.simulate(folder, name, make, the_plan.stop, vectors)
     time = plot.vector("time").real
     level = thresholds.output_rise * run.corner.vdd
-    found = {ring: ring_periods(time, plot.vector(f"v({node(ring, 0)})").real, level,
-                                "with" if ring == "with" else "without")
+    found = {ring: ring_periods(time, plot.vector(f"v({node(ring, 0)})").real, level, ring)
              for ring in RINGS}
     return found, result, plot, the_plan
 
@@ -352,7 +351,7 @@ def section_pair(time, driven, last, level, cycles=CHAIN_CYCLES):
 def simulate_chains(folder, run, found, tmax, thresholds, name="chain"):
     """The stage pair from the direct transient: the difference of the two
     chains' section pairs."""
-    deck, stop = chain_deck(run, found, tmax, f"{name}.raw")
+    _, stop = chain_deck(run, found, tmax, f"{name}.raw")
     vectors = ["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
 
     def make(scale):

@@ -4,7 +4,7 @@ fanos measures how far random-telegraph-noise (RTN) threshold shifts widen the c
 
 ## 1. Design
 
-Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction. ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods are planned on the same cells, shift model and random draws. The first two are built.
+Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction. ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built, and the third for dlxtn_1.
 
 | Method | What it does | State |
 |---|---|---|

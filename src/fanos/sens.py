@@ -263,7 +263,7 @@ def run(cell, corner, thresholds, root, workers=None):
     if keyed(task, base):
         jobs.run(sensitivity_point, [task], Path(root) / "runs", 1,
                  label=f"{cell.name} {corner.name} reference point",
-                 estimate=jobs.stored_costs([task]))
+                 estimate=jobs.stored_costs([task], named=study_costs(corner, cell)))
     return summarise(cell, corner, subckt, folder)
 
 

@@ -63,7 +63,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
 
-`.ci/run` on a clean clone of commit c027cb0, with an empty HOME and `taskset -c 0,1`, ended in 2103 s by its own clock (35 minutes 3 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open, while `make demo` ran on the other six cores. Of that, the unit tests took 208 s and signoff's planted faults 232 s, and most of the rest was the sample rebuild.
+`.ci/run` on a clean clone of commit ffd9946, with an empty HOME and `taskset -c 0,1`, ended green in 2042 s by its own clock (34 minutes 2 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open. Of that, the unit tests took 274 s (980 passed, one listed miss) and signoff's three planted faults 213 s, and most of the rest was the sample rebuild.
 
 ## 6. Results
 

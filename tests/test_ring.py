@@ -262,6 +262,49 @@ def test_stage_pairs_that_cannot_be_compared(ring_pair, direct):
         ring.pair_holds(ring_pair, direct)
 
 
+def chain_waveforms(cycles, rise_delay, fall_delay, period=1.0 * NS, edge=20 * PS):
+    """A drive of `cycles` pulses and an end that falls rise_delay after
+    each rising drive and rises fall_delay after each falling one."""
+    stop = 1.0 * NS + (cycles + 1) * period
+    time = np.concatenate(([0.0], np.arange(0.13 * PS, stop, 1.7 * PS), [stop]))
+    drive_t, drive_v, end_t, end_v = [0.0], [0.0], [0.0], [0.8]
+    for cycle in range(cycles):
+        rise = 1.0 * NS + cycle * period
+        fall = rise + period / 2
+        drive_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        drive_v += [0.0, 0.8, 0.8, 0.0]
+        end_t += [rise + rise_delay - edge / 2, rise + rise_delay + edge / 2,
+                  fall + fall_delay - edge / 2, fall + fall_delay + edge / 2]
+        end_v += [0.8, 0.0, 0.0, 0.8]
+    drive_t.append(stop)
+    drive_v.append(0.0)
+    end_t.append(stop)
+    end_v.append(0.8)
+    return time, np.interp(time, drive_t, drive_v), np.interp(time, end_t, end_v)
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(0.31 * NS, 0.17 * NS),
+                                                    (0.17 * NS, 0.31 * NS)])
+def test_section_pair_is_rise_plus_fall_delay(rise_delay, fall_delay):
+    time, drive, end = chain_waveforms(ring.CHAIN_CYCLES, rise_delay, fall_delay)
+    assert ring.section_pair(time, drive, end, LEVEL) == pytest.approx(0.48 * NS, abs=1e-6 * PS)
+
+
+def test_chain_with_a_cycle_too_few_fails():
+    time, drive, end = chain_waveforms(ring.CHAIN_CYCLES - 1, 0.31 * NS, 0.17 * NS)
+    with pytest.raises(RingError) as error:
+        ring.section_pair(time, drive, end, LEVEL)
+    assert one_line(error) == (f"the chain gave {ring.CHAIN_CYCLES - 2} of "
+                               f"{ring.CHAIN_CYCLES - 1} measured cycles")
+
+
+def test_ring_that_stopped_is_no_period():
+    time, value = square(1.0 * NS, [0.5 * NS, 1.5 * NS, 2.5 * NS], 3.2 * NS, 3.7 * PS)
+    with pytest.raises(RingError) as error:
+        ring.ring_periods(time, value, LEVEL, "with")
+    assert one_line(error) == "the ring with the stage did not oscillate: 3 rising crossings, 4 needed"
+
+
 @pytest.fixture(scope="module")
 def latch_ring():
     table = corners.load(ROOT / "corners.toml")

@@ -70,7 +70,7 @@ def test_unknown_cell_lists_the_accepted_names():
         cells.load("nokit", CELLS)
     accepted = ", ".join(cells.known_cells(CELLS))
     assert one_line(error) == f"unknown cell 'nokit': accepted {accepted}"
-    assert f"{LATCH}, {INV}" in one_line(error)
+    assert LATCH in one_line(error) and INV in one_line(error)
 
 
 def test_unknown_cell_in_an_empty_folder(tmp_path):

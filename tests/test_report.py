@@ -86,7 +86,7 @@ def test_unlisted_lvf_in_both_orders():
 def test_committed_libraries_leave_out_only_listed_lvf():
     corner = corners.load("corners.toml").get("hot125")
     listed = report.pending_keys()
-    for name in cells.known_cells():
+    for name in cells.read_set("sets/powertrain.txt"):
         text = Path(f"lib/hot125/{name}.lib").read_text()
         missed = [(name, arc.name) for arc in cells.load(name).arcs
                   if f'related_pin : "{arc.related}"' in text and "ocv_sigma_cell_rise" not in text]

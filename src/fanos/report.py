@@ -223,28 +223,39 @@ def ring_report(found, corner, command):
     counter = found["counter"]
     pair = found["pair"] * 1e12
     direct = found["direct_pair"] * 1e12
+    toggle = found.get("toggle")
+    if toggle:
+        design = (f"toggle loops of {found['stages']} inv_1 stages and an xnor2_1 edge-to-pulse "
+                  f"stage, with the flip-flop and with an XSPICE d_tff in its place")
+        direct_name = "clock-to-Q rise plus fall, opened loop (ps)"
+    else:
+        design = f"rings of {found['stages']} inv_1 stages with and without the cell's stage"
+        direct_name = "stage pair by the direct transient (ps)"
     lines = [f"# {command}; commit {library.commit()}",
-             f"Method 3 for {found['cell']} at {corner.note}: rings of {found['stages']} inv_1 "
-             f"stages with and without the cell's stage, maximum step "
+             f"Method 3 for {found['cell']} at {corner.note}: {design}, maximum step "
              f"{found['tmax'] * 1e12:.3f} ps.",
              "",
              f"{'figure':44} {'value':>12}",
              f"{'period with the stage (ps)':44} {found['periods']['with'] * 1e12:12.3f}",
              f"{'period without the stage (ps)':44} {found['periods']['without'] * 1e12:12.3f}",
              f"{'stage pair by equation 1 (ps)':44} {pair:12.3f}",
-             f"{'stage pair by the direct transient (ps)':44} {direct:12.3f}",
-             f"{'error of the ring pair':44} {found['error']:12.2%}",
-             f"{'frequency from periods (MHz)':44} {counter['period_frequency'] / 1e6:12.4f}",
-             f"{'frequency from the counter (MHz)':44} {counter['frequency'] / 1e6:12.4f}",
-             f"{'counter against periods':44} {counter['difference']:12.3%}",
-             f"{'counter quantisation, one count':44} {counter['quantisation']:12.3%}",
-             f"{'counter window: CS cycles of ' + format(counter['reference_hz'] / 1e9, 'g') + ' GHz':44} "
-             f"{counter['cycles']:12d}",
-             f"{'counter counts CV':44} {counter['counts']:12d}",
-             f"{'core-seconds':44} {found['core_seconds']:12.1f}",
-             "",
-             f"The ring pair {'holds' if found['holds'] else 'misses'} the specification's "
-             f"5% or 2 ps against the direct transient."]
+             f"{direct_name:44} {direct:12.3f}"]
+    if toggle:
+        lines += [f"{'  of which clock-to-Q rise (ps)':44} {found['sections']['rise'] * 1e12:12.3f}",
+                  f"{'  of which clock-to-Q fall (ps)':44} {found['sections']['fall'] * 1e12:12.3f}",
+                  f"{'toggle element delay, worst (ps)':44} {found['element'] * 1e12:12.3f}"]
+    lines += [f"{'error of the ring pair':44} {found['error']:12.2%}",
+              f"{'frequency from periods (MHz)':44} {counter['period_frequency'] / 1e6:12.4f}",
+              f"{'frequency from the counter (MHz)':44} {counter['frequency'] / 1e6:12.4f}",
+              f"{'counter against periods':44} {counter['difference']:12.3%}",
+              f"{'counter quantisation, one count':44} {counter['quantisation']:12.3%}",
+              f"{'counter window: CS cycles of ' + format(counter['reference_hz'] / 1e9, 'g') + ' GHz':44} "
+              f"{counter['cycles']:12d}",
+              f"{'counter counts CV':44} {counter['counts']:12d}",
+              f"{'core-seconds':44} {found['core_seconds']:12.1f}",
+              "",
+              f"The ring pair {'holds' if found['holds'] else 'misses'} the specification's "
+              f"5% or 2 ps against the direct transient."]
     if found["retried"]:
         lines.append(f"Retried at half the maximum step after a failed run: "
                      f"{', '.join(found['retried'])}.")

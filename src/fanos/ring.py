@@ -4,7 +4,7 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +13,7 @@ from fanos import cells, measure, models, netlist, spice, tables, transient
 
 STAGES   = 25
 INVERTER = "sky130_fd_sc_hd__inv_1"
+PULSER   = "sky130_fd_sc_hd__xnor2_1"
 RINGS    = ("with", "without")
 
 MEASURED_PERIODS = 10
@@ -22,6 +23,11 @@ DRIVE_EDGE       = 20e-12
 
 STAGE_SHARE = 0.05
 STAGE_FLOOR = 2e-12
+
+# ngspice refuses a zero delay in the toggle element, so every delay and
+# ramp of it sits at 1 ps and its measured delay is held under 5 ps
+TOGGLE_DELAY = 1e-12
+TOGGLE_LIMIT = 5e-12
 
 PATH = re.compile(r"^\s*(\w+)\s+to\s+(\w+)\s*$")
 
@@ -36,6 +42,7 @@ class RingPath:
     output:     str
     conditions: dict
     inverting:  bool
+    toggle:     str = ""
 
 
 @dataclass(frozen=True)
@@ -58,7 +65,8 @@ class Setup:
 
 def ring_path(cell):
     """The cell's path through the ring, from its description's [ring]
-    table: 'PIN to PIN' and a level on every other input."""
+    table: 'PIN to PIN', a level on every other input, and for a
+    flip-flop the input that takes the inverse of the output."""
     table = cell.ring or {}
     if "path" not in table:
         raise RingError(f"{cell.name} describes no ring path")
@@ -69,14 +77,22 @@ def ring_path(cell):
     if source not in cell.inputs or target not in cell.outputs:
         raise RingError(f"{cell.name}: ring path {source} to {target} does not run from an "
                         f"input to an output")
+    toggle = table.get("toggle", "")
+    if toggle and (toggle not in cell.inputs or toggle == source):
+        raise RingError(f"{cell.name}: ring toggle pin '{toggle}' is not another input")
     conditions = table.get("conditions", {})
-    others = [pin for pin in cell.inputs if pin != source]
+    others = [pin for pin in cell.inputs if pin not in (source, toggle)]
     if (not isinstance(conditions, dict) or sorted(conditions) != sorted(others)
             or any(isinstance(value, bool) or value not in (0, 1)
                    for value in conditions.values())):
         raise RingError(f"{cell.name}: ring conditions must hold 0 or 1 for each of "
                         f"{', '.join(others) or 'no other input'}")
     arcs = [arc for arc in cell.arcs if arc.related == source and arc.pin == target]
+    if toggle:
+        if len(arcs) != 1 or arcs[0].type != "rising_edge":
+            raise RingError(f"{cell.name}: toggle path {source} to {target} needs one "
+                            f"rising_edge arc")
+        return RingPath(source, target, dict(conditions), False, toggle)
     if len(arcs) != 1 or arcs[0].sense not in ("positive_unate", "negative_unate"):
         raise RingError(f"{cell.name}: ring path {source} to {target} needs one unate arc")
     return RingPath(source, target, dict(conditions), arcs[0].sense == "negative_unate")
@@ -87,6 +103,9 @@ def check_stages(stages, path):
     inversions to oscillate."""
     if stages < 3:
         raise RingError(f"--stages {stages} is below 3")
+    if path.toggle and stages % 2 == 0:
+        raise RingError(f"--stages {stages} is even, which leaves the edge-to-pulse stage "
+                        f"low at rest, so the loop would run round its short side")
     if path.inverting:
         raise RingError("an inverting path would leave one of the two rings even; the ring "
                         "takes non-inverting paths only")
@@ -103,7 +122,7 @@ def setup(cell_name, corner, stages, folder=Path("build") / "models"):
     check_stages(stages, path)
     inverter = cells.load(INVERTER)
     parts = {}
-    for name in (INVERTER, cell.name):
+    for name in (INVERTER, cell.name) + ((PULSER,) if path.toggle else ()):
         extracted = tables.extracted_path(name)
         parts[name] = netlist.read_subckt(extracted, name)
     include = models.write(list(parts.values()), Path(folder) / corner.process, corner.process,
@@ -179,15 +198,125 @@ def stage_lines(ring, run, drive=None, shifts=None):
     return lines
 
 
-def initial_lines(ring, stages, vdd):
+def initial_lines(ring, stages, vdd, toggle=False):
     """Alternate levels round the ring, so that stage 0 alone disagrees
     with its input and one edge starts; the cell's output follows its
-    input."""
-    values = {node(ring, stage): (vdd if stage % 2 else 0.0) for stage in range(stages)}
-    if ring == "with":
-        values[cell_node(ring)] = 0.0
+    input. A toggle loop starts with its output low and the clock held
+    low, so that its first rising clock edge starts it."""
+    if toggle:
+        values = {node(ring, stage): (0.0 if stage % 2 else vdd) for stage in range(stages)}
+        values[clock_node(ring)] = 0.0
+        if ring == "with":
+            values[cell_node(ring)] = 0.0
+            values[toggle_node(ring)] = vdd
+    else:
+        values = {node(ring, stage): (vdd if stage % 2 else 0.0) for stage in range(stages)}
+        if ring == "with":
+            values[cell_node(ring)] = 0.0
     return ".ic " + " ".join(f"v({name})={spice.spice_number(value)}"
                              for name, value in values.items())
+
+
+# ----------------------------------------------------------------------------
+# Toggle loop of a flip-flop
+# ----------------------------------------------------------------------------
+
+def clock_node(ring):
+    return f"{ring}_clk"
+
+
+def toggle_node(ring):
+    return f"{ring}_t"
+
+
+def toggle_models(vdd, delay=TOGGLE_DELAY):
+    """The XSPICE toggle element and its bridges. Their thresholds sit at
+    VDD/2, and each delay and ramp takes the given value, since ngspice's
+    1 ns defaults would swamp the stage."""
+    level = spice.spice_number(vdd / 2)
+    value = spice.spice_number(delay)
+    return [f".model toggle_adc adc_bridge(in_low={level} in_high={level} "
+            f"rise_delay={value} fall_delay={value})",
+            f".model toggle_dac dac_bridge(out_low=0 out_high={spice.spice_number(vdd)} "
+            f"out_undef={level} t_rise={value} t_fall={value})",
+            f".model toggle_tff d_tff(clk_delay={value} set_delay={value} reset_delay={value} "
+            f"rise_delay={value} fall_delay={value} ic=0)",
+            ".model toggle_one d_pullup(load=0)"]
+
+
+def toggle_lines(ring, run, shifts=None, drive=None, stages=None, delay=TOGGLE_DELAY):
+    """Instances of one toggle loop. The flip-flop, or in the ring without
+    it the XSPICE toggle element, drives stage 0; the edge-to-pulse stage
+    compares stage 0 with the last stage, so that each output edge gives
+    one low pulse on the clock whose rising end the last stage times. The
+    flip-flop's toggle input takes its output through an inverter. With
+    drive, the pulse stage takes its far input from drive instead, and the
+    loop opens after `stages` stages."""
+    inverter = run.parts[INVERTER]
+    pulser = run.parts[PULSER]
+    count = run.stages if stages is None else stages
+
+    def shifted(name):
+        return None if shifts is None else shifts.get(name, {})
+
+    lines = []
+    for stage in range(count):
+        source = cell_node(ring) if stage == 0 else node(ring, stage - 1)
+        name = f"{ring}_{stage}"
+        lines.append(instance(name, inverter, {"A": source, "Y": node(ring, stage)},
+                              shifted(name)))
+    far = drive if drive is not None else node(ring, run.stages - 1)
+    name = f"{ring}_pulse"
+    lines.append(instance(name, pulser, {"A": far, "B": node(ring, 0), "Y": clock_node(ring)},
+                          shifted(name)))
+
+    if ring == "with":
+        cell = run.parts[run.cell.name]
+        pins = {run.path.input: clock_node(ring), run.path.output: cell_node(ring),
+                run.path.toggle: toggle_node(ring)}
+        for pin, level in run.path.conditions.items():
+            pins[pin] = "vpwr" if level else "vgnd"
+        for pin in run.cell.outputs:
+            pins.setdefault(pin, f"{ring}_c_{pin.lower()}")
+        name = f"{ring}_c"
+        lines.append(instance(name, cell, pins, shifted(name)))
+        name = f"{ring}_feedback"
+        lines.append(instance(name, inverter, {"A": cell_node(ring), "Y": toggle_node(ring)},
+                              shifted(name)))
+    else:
+        lines += toggle_models(run.corner.vdd, delay)
+        lines += [f"A{ring}_one {ring}_one toggle_one",
+                  f"A{ring}_adc [{clock_node(ring)}] [{ring}_dclk] toggle_adc",
+                  f"A{ring}_tff {ring}_one {ring}_dclk null null {ring}_dq null toggle_tff",
+                  f"A{ring}_dac [{ring}_dq] [{cell_node(ring)}] toggle_dac"]
+    return lines
+
+
+def toggle_delays(time, clock, output, level):
+    """Delay of a toggle stage from each rising clock crossing to the
+    output crossing that follows it, either way, over the measured
+    periods."""
+    rises = measure.crossings(time, clock, level, "rise")
+    edges = np.sort(np.concatenate([measure.crossings(time, output, level, "rise"),
+                                    measure.crossings(time, output, level, "fall")]))
+    delays = []
+    for rise in rises[2 * measure.DISCARDED_PERIODS:]:
+        after = edges[edges > rise]
+        if after.size:
+            delays.append(after[0] - rise)
+    if not delays:
+        raise RingError("the toggle element gave no output edge after a clock edge")
+    return np.array(delays)
+
+
+def toggle_holds(delays, limit=TOGGLE_LIMIT):
+    """The reference loop stands for a ring without the stage only while
+    its toggle element is far faster than any cell."""
+    worst = float(np.max(delays))
+    if worst >= limit:
+        raise RingError(f"the toggle element's delay of {worst / 1e-12:.2f} ps is not under "
+                        f"{limit / 1e-12:g} ps, so the ring without the flip-flop is void")
+    return worst
 
 
 @dataclass
@@ -205,7 +334,8 @@ def plan(run, periods=MEASURED_PERIODS + measure.DISCARDED_PERIODS + 1, tmax=Non
     if isinstance(stage, bool) or not isinstance(stage, (int, float)) or stage <= 0:
         raise RingError(f"{run.inverter.name}: [ring] stage_ps must give a positive guess of "
                         f"one stage's delay")
-    guess = {"without": 2 * run.stages * stage * 1e-12}
+    count = run.stages + (1 if run.path.toggle else 0)
+    guess = {"without": 2 * count * stage * 1e-12}
     guess["with"] = guess["without"] + 2 * run.cell.delay_ns * 1e-9
     stop = SETTLE + periods * guess["with"]
     if tmax is None:
@@ -215,18 +345,32 @@ def plan(run, periods=MEASURED_PERIODS + measure.DISCARDED_PERIODS + 1, tmax=Non
     return Plan(math.ceil(round(stop / 1e-12, 6)) * 1e-12, tmax, guess)
 
 
-def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS):
+def ring_lines(ring, run, shifts=None, delay=TOGGLE_DELAY):
+    if run.path.toggle:
+        return toggle_lines(ring, run, shifts=shifts, delay=delay)
+    return stage_lines(ring, run, shifts=shifts)
+
+
+def ring_saves(ring, run):
+    saves = [f"v({node(ring, 0)})"]
+    if run.path.toggle and ring == "without":
+        saves += [f"v({clock_node(ring)})", f"v({cell_node(ring)})"]
+    return saves
+
+
+def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS,
+              delay=TOGGLE_DELAY):
     """Both rings, with and without the cell's stage, in one transient,
     so that they share a time grid; or the rings named."""
     netlists = [f'.include "{path}"' for path in run.netlists]
     if shifts is not None:
         netlists += [netlist.insert_shift_sources(subckt, name=transient.shifted_name(subckt))
                      .rstrip() for subckt in run.parts.values()]
-    instances, initial = [], []
+    instances, initial, saves = [], [], []
     for ring in rings:
-        instances += stage_lines(ring, run, shifts=shifts)
-        initial.append(initial_lines(ring, run.stages, run.corner.vdd))
-    saves = [f"v({node(ring, 0)})" for ring in rings]
+        instances += ring_lines(ring, run, shifts, delay)
+        initial.append(initial_lines(ring, run.stages, run.corner.vdd, bool(run.path.toggle)))
+        saves += ring_saves(ring, run)
     tmax = the_plan.tmax * step_scale
     return spice.render(
         "ring", title=f"{run.cell.name} {run.corner.name} rings of {run.stages} stages",
@@ -246,6 +390,7 @@ class Periods:
     period:    float
     high:      float
     rises:     int
+    element:   float = None
 
 
 def ring_periods(time, value, level, ring):
@@ -278,6 +423,11 @@ def simulate_rings(folder, run, thresholds, shifts=None, periods=None, name="rin
     level = thresholds.output_rise * run.corner.vdd
     found = {ring: ring_periods(time, plot.vector(f"v({node(ring, 0)})").real, level, ring)
              for ring in RINGS}
+    if run.path.toggle:
+        delays = toggle_delays(time, plot.vector(f"v({clock_node('without')})").real,
+                               plot.vector(f"v({cell_node('without')})").real,
+                               run.corner.vdd / 2)
+        found["without"] = replace(found["without"], element=toggle_holds(delays))
     return found, result, plot, the_plan
 
 
@@ -350,7 +500,10 @@ def section_pair(time, driven, last, level, cycles=CHAIN_CYCLES):
 
 def simulate_chains(folder, run, found, tmax, thresholds, name="chain"):
     """The stage pair from the direct transient: the difference of the two
-    chains' section pairs."""
+    chains' section pairs, or for a flip-flop its own clock-to-output rise
+    plus fall in the opened loop."""
+    if run.path.toggle:
+        return simulate_toggle_chain(folder, run, found, tmax, thresholds, name)
     _, stop = chain_deck(run, found, tmax, f"{name}.raw")
     vectors = ["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
 
@@ -364,6 +517,81 @@ def simulate_chains(folder, run, found, tmax, thresholds, name="chain"):
                                    plot.vector(f"v({node(ring, run.stages - 1)})").real, level)
                 for ring in RINGS}
     return sections["with"] - sections["without"], sections, result
+
+
+# ----------------------------------------------------------------------------
+# Direct transient of a flip-flop
+# ----------------------------------------------------------------------------
+
+OPEN_STAGES = 3
+
+
+def toggle_chain_deck(run, found, tmax, raw, step_scale=1.0):
+    """The flip-flop's loop opened at the far input of the edge-to-pulse
+    stage, which a pulse train at the ring's own period drives through
+    two inverters. The clock then rises once for each drive edge, and the
+    flip-flop sees the drive and load it sees in the loop."""
+    inverter = run.parts[INVERTER]
+    ring = "with"
+    period, high = found[ring].period, found[ring].high
+    netlists = [f'.include "{path}"' for path in run.netlists]
+    vdd = spice.spice_number(run.corner.vdd)
+    sources = [f"VIN_{ring} {ring}_source 0 PULSE(0 {vdd} {spice.spice_number(SETTLE)} "
+               f"{spice.spice_number(DRIVE_EDGE)} {spice.spice_number(DRIVE_EDGE)} "
+               f"{spice.spice_number(high - DRIVE_EDGE)} {spice.spice_number(period)})"]
+    instances = [instance(f"{ring}_d1", inverter, {"A": f"{ring}_source", "Y": f"{ring}_d1"}),
+                 instance(f"{ring}_d2", inverter, {"A": f"{ring}_d1", "Y": drive_node(ring)})]
+    instances += toggle_lines(ring, run, drive=drive_node(ring), stages=OPEN_STAGES)
+    initial = (f".ic v({cell_node(ring)})=0 v({toggle_node(ring)})={vdd} "
+               f"v({node(ring, 0)})={vdd}")
+    saves = [f"v({clock_node(ring)})", f"v({cell_node(ring)})"]
+    stop = math.ceil(round((SETTLE + (CHAIN_CYCLES + 1) * period) / 1e-12, 6)) * 1e-12
+    return spice.render(
+        "ring", title=f"{run.cell.name} {run.corner.name} toggle loop opened",
+        models="\n".join(run.models), netlists="\n".join(netlists),
+        temp=spice.spice_number(run.corner.temp), vdd=vdd,
+        sources="\n".join(sources), instances="\n".join(instances), initial=initial,
+        saves=" ".join(saves), tstep=spice.spice_number(tmax * step_scale),
+        tstop=spice.spice_number(stop), tmax=spice.spice_number(tmax * step_scale),
+        raw=raw), stop
+
+
+def clock_to_output(time, clock, output, level, cycles=CHAIN_CYCLES):
+    """Rise and fall delay from each rising clock crossing to the output
+    edge that follows it, averaged from the second cycle on. The output
+    toggles, so each cycle of the drive holds one of each."""
+    rises = measure.crossings(time, clock, level, "rise")
+    output_rises = measure.crossings(time, output, level, "rise")
+    output_falls = measure.crossings(time, output, level, "fall")
+    delays = {"rise": [], "fall": []}
+    for clock_rise in rises[2:2 * cycles]:
+        rise = output_rises[output_rises > clock_rise]
+        fall = output_falls[output_falls > clock_rise]
+        if rise.size == 0 and fall.size == 0:
+            break
+        if fall.size == 0 or (rise.size and rise[0] < fall[0]):
+            delays["rise"].append(rise[0] - clock_rise)
+        else:
+            delays["fall"].append(fall[0] - clock_rise)
+    if min(len(delays["rise"]), len(delays["fall"])) < cycles - 1:
+        raise RingError(f"the opened toggle loop gave {len(delays['rise'])} rising and "
+                        f"{len(delays['fall'])} falling outputs of {cycles - 1} each")
+    return {edge: float(np.mean(values)) for edge, values in delays.items()}
+
+
+def simulate_toggle_chain(folder, run, found, tmax, thresholds, name="chain"):
+    _, stop = toggle_chain_deck(run, found, tmax, f"{name}.raw")
+    vectors = ["time", f"v({clock_node('with')})", f"v({cell_node('with')})"]
+
+    def make(scale):
+        return toggle_chain_deck(run, found, tmax, f"{name}.raw", scale)[0]
+
+    result, plot = spice.simulate(folder, name, make, stop, vectors)
+    time = plot.vector("time").real
+    level = thresholds.output_rise * run.corner.vdd
+    delays = clock_to_output(time, plot.vector(f"v({clock_node('with')})").real,
+                             plot.vector(f"v({cell_node('with')})").real, level)
+    return delays["rise"] + delays["fall"], delays, result
 
 
 def pair_holds(ring_pair, direct_pair):
@@ -422,6 +650,7 @@ def study(cell_name, corner, stages, thresholds, folder):
         "periods": {ring: found[ring].period for ring in RINGS},
         "highs": {ring: found[ring].high for ring in RINGS},
         "pair": pair, "direct_pair": direct, "sections": sections,
+        "toggle": run.path.toggle, "element": found["without"].element,
         "error": (pair - direct) / direct, "holds": pair_holds(pair, direct),
         "counter": {"reference_hz": REFERENCE, "cycles": cycles, "counts": counter.counts,
                     "frequency": counter.frequency, "quantisation": counter.quantisation,

@@ -132,6 +132,10 @@ def parser(corner_names):
     ro.add_argument("--cell", required=True)
     ro.add_argument("--stages", type=count, default=25)
     ro.add_argument("--corner", default="hot125", choices=corner_names)
+    ro.add_argument("--samples", type=samples, default=None,
+                    help="equation 3 over this many Monte Carlo samples")
+    ro.add_argument("--seed", type=int, default=11)
+    ro.add_argument("--workers", type=count, default=None)
     ro.add_argument("--build", metavar="FOLDER",
                     help=f"build folder (default: {DEFAULTS['build']} in the project)")
 

@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 from pathlib import Path
+
+import numpy as np
 
 from fanos import cells, library, mc, ring, rtn, sens, tables
 
@@ -262,8 +265,89 @@ def ring_report(found, corner, command):
     return lines
 
 
+SEED = re.compile(r"; seed (\d+);")
+
+
+def method_pairs(arguments, run, corner):
+    """Methods 1 and 2 on the same path pair at the reference point, from
+    the sensitivity summary and the Monte Carlo table under --build."""
+    cell = run.cell
+    arc = ring.path_arc(run)
+    summary_path = sens.folder_of(Path(arguments.build) / "sens", corner, cell) / "summary.json"
+    table_path = mc.folder_of(Path(arguments.build) / "mc", corner, cell) / "samples.csv"
+    for path, command in ((summary_path, "sens"), (table_path, "mc")):
+        if not path.is_file():
+            raise ring.RingError(f"{path} not found: run fanos {command} --corner {corner.name} "
+                                 f"for {cell.name} first")
+    text = table_path.read_text()
+    seed = SEED.search(text.splitlines()[0] if text else "")
+    if seed is None or int(seed.group(1)) != arguments.seed:
+        raise ring.RingError(f"{table_path} was not drawn with seed {arguments.seed}")
+    labels, nominal, samples = mc.parse_table(text, table_path)
+    if len(samples) != arguments.samples:
+        raise ring.RingError(f"{table_path} holds {len(samples)} samples, not {arguments.samples}")
+    linear = ring.linear_pair(json.loads(summary_path.read_text()),
+                              run.parts[cell.name].transistors, arc)
+    carlo = ring.monte_carlo_pair(labels, nominal, samples, arc)
+    columns = [labels.index(f"{arc}/{edge}/delay") for edge in ("rise", "fall")]
+    return arc, linear, carlo, float(nominal[columns].sum())
+
+
+def ring_sigma_report(run, corner, command, arguments, nominal, shifts, others):
+    arc, linear, carlo, reference_pair = others
+    ring_pair = nominal["periods"]["with"] - nominal["periods"]["without"]
+    slew, load = run.cell.reference
+    retried = [str(row["sample"]) for row in [nominal] if row.get("retried")]
+    lines = [f"# {command}; commit {library.commit()}; seed {arguments.seed}",
+             f"Method 3 over the Monte Carlo samples for {run.cell.name} at {corner.note}: "
+             f"rings of {run.stages} inv_1 stages with and without the cell's stage, "
+             f"{arguments.samples} samples of seed {arguments.seed}. The cell takes the very "
+             f"shifts of the Monte Carlo samples, and the ring's own stages carry the same "
+             f"sample's shifts in both rings.",
+             rtn.MODEL_STATEMENT,
+             "",
+             f"The table gives the delay shift of the {arc} pair, rise plus fall, by each "
+             f"method. Methods 1 and 2 time the pair at the reference point "
+             f"({slew:g} ns, {load * 1e3:g} fF), and the ring times it driven and loaded by "
+             f"inv_1 stages.",
+             "",
+             f"{'method':34} {'nominal pair (ps)':>18} {'mean shift (ps)':>16} "
+             f"{'sigma (ps)':>11} {'samples':>8}",
+             f"{'1 linear sensitivity':34} {reference_pair * 1e12:18.3f} "
+             f"{linear[0] * 1e12:16.3f} {linear[1] * 1e12:11.3f} {'exact':>8}",
+             f"{'2 Monte Carlo':34} {reference_pair * 1e12:18.3f} "
+             f"{carlo[0] * 1e12:16.3f} {carlo[1] * 1e12:11.3f} {carlo[2]:8d}",
+             f"{'3 ring, equation 3':34} {ring_pair * 1e12:18.3f} "
+             f"{float(np.mean(shifts)) * 1e12:16.3f} {float(np.std(shifts, ddof=1)) * 1e12:11.3f} "
+             f"{len(shifts):8d}"]
+    return lines
+
+
+def run_ro_samples(arguments, cell_name, corner, table, command):
+    root = Path(arguments.build) / "ro"
+    run, nominal, rows = ring.run_samples(cell_name, corner, arguments.stages, table.thresholds(),
+                                          root, arguments.samples, arguments.seed,
+                                          arguments.workers)
+    shifts = ring.sample_stage_shifts(nominal, rows)
+    folder = ring.sample_folder(root, corner, cell_name)
+    header = (f"{command}; commit {library.commit()}; seed {arguments.seed}; {corner.note}; "
+              f"periods and the stage shift of equation 3 in seconds")
+    tables.write_text_atomic(folder / ring.SAMPLE_TABLE,
+                             ring.sample_table(header, nominal, rows, shifts))
+    others = method_pairs(arguments, run, corner)
+    emit(ring_sigma_report(run, corner, command, arguments, nominal, shifts, others),
+         folder / "sigma.txt")
+    retried = [str(row["sample"]) for row in [nominal] + rows if row.get("retried")]
+    if retried:
+        print(f"Retried at half the maximum step after a failed run: samples "
+              f"{', '.join(retried)}.")
+    return 0
+
+
 def run_ro(arguments, names, corner, table, command):
     cell_name, = names
+    if arguments.samples is not None:
+        return run_ro_samples(arguments, cell_name, corner, table, command)
     folder = Path(arguments.build) / "ro" / corner.name / cell_name
     found = ring.study(cell_name, corner, arguments.stages, table.thresholds(), folder)
     tables.write_atomic(folder / "result.json", found)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, measure, models, netlist, spice, tables, transient
+from fanos import cells, jobs, measure, models, netlist, rtn, sens, spice, tables, transient
 
 STAGES   = 25
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -662,3 +662,186 @@ def study(cell_name, corner, stages, thresholds, folder):
         "core_seconds": round(rings_run.core_seconds + chains_run.core_seconds
                               + counter_run.core_seconds, 1),
     }
+
+
+# ----------------------------------------------------------------------------
+# Equation 3 over the Monte Carlo samples
+# ----------------------------------------------------------------------------
+
+# Two discarded and four measured periods a sample. The periods are taken
+# from interpolated crossings on a fixed design of deck, so a few periods
+# suffice, and the samples dominate the cost of the method.
+SAMPLE_PERIODS = measure.DISCARDED_PERIODS + 5
+SAMPLE_TABLE   = "samples.csv"
+
+
+@dataclass
+class SampleTask:
+    run:        Setup
+    thresholds: object
+    sample:     int
+    shifts:     dict
+    output:     Path
+    key:        str = ""
+
+    @property
+    def label(self):
+        which = "nominal" if self.sample < 0 else f"sample {self.sample}"
+        return f"{self.run.cell.name} {self.run.corner.name} ring {which}"
+
+
+def shared_stages(run):
+    """Stages that stand in both rings, as name patterns, with the subcircuit
+    of each."""
+    stages = [(f"{{ring}}_{stage}", run.parts[INVERTER]) for stage in range(run.stages)]
+    if run.path.toggle:
+        stages.append(("{ring}_pulse", run.parts[PULSER]))
+    return stages
+
+
+def own_stages(run):
+    """Stages of the ring with the cell that belong to the cell's stage."""
+    stages = [("with_c", run.parts[run.cell.name])]
+    if run.path.toggle:
+        stages.append(("with_feedback", run.parts[INVERTER]))
+    return stages
+
+
+def stage_draws(run, seed, sample):
+    """Shifts of the ring's own stages for one sample, from the first child
+    of the sample's seed. The sample's seed itself gives the cell's shifts,
+    exactly as the Monte Carlo method draws them, and this child leaves
+    those untouched. A stage that stands in both rings takes the same
+    shifts in each."""
+    entries = [([pattern.format(ring=ring) for ring in RINGS], transistor)
+               for pattern, subckt in shared_stages(run) for transistor in subckt.transistors]
+    entries += [([name], transistor) for name, subckt in own_stages(run)[1:]
+                for transistor in subckt.transistors]
+    params = np.array([rtn.log_params(t.kind, t.width_m) for _, t in entries])
+    child = np.random.SeedSequence(seed, spawn_key=(sample, 0))
+    normal = np.random.Generator(np.random.PCG64(child)).standard_normal(len(entries))
+    values = 1e-3 * np.exp(params[:, 0] + params[:, 1] * normal)
+    shifts = {}
+    for (names, transistor), value in zip(entries, values):
+        for name in names:
+            shifts.setdefault(name, {})[transistor.name] = float(value)
+    return shifts
+
+
+def sample_shifts(run, seed, samples):
+    """Every sample's shifts by instance: the cell's from the Monte Carlo
+    draws, the ring's stages from stage_draws."""
+    cell = run.parts[run.cell.name]
+    draws = rtn.draw_shifts([t.kind for t in cell.transistors],
+                            [t.width_m for t in cell.transistors], seed, samples)
+    found = []
+    for sample in range(samples):
+        shifts = stage_draws(run, seed, sample)
+        shifts["with_c"] = dict(zip([t.name for t in cell.transistors], draws[sample].tolist()))
+        found.append(shifts)
+    return found
+
+
+def sample_key(run, deck_text):
+    files = [Path(path) for path in run.netlists] + netlist.process_files(run.corner.process)
+    model = (rtn.MODEL_STATEMENT, sorted(rtn.LOG_MU.items()), sorted(rtn.LOG_SIGMA_120.items()),
+             sorted(rtn.WIDTH_EXPONENT.items()))
+    return tables.digest(model, deck_text, *(path.read_bytes() for path in files))
+
+
+def ring_sample(folder, task):
+    started = tables.core_clock()
+    found, result, _, _ = simulate_rings(folder, task.run, task.thresholds, task.shifts,
+                                         periods=SAMPLE_PERIODS, name="sample")
+    record = {"sample": task.sample, "key": task.key, "retried": result.retried,
+              "periods": {ring: found[ring].period for ring in RINGS},
+              "core_seconds": tables.core_seconds(started)}
+    tables.write_atomic(task.output, record)
+    return record
+
+
+def sample_folder(root, corner, cell_name):
+    return Path(root) / corner.name / cell_name
+
+
+def run_samples(cell_name, corner, stages, thresholds, root, samples, seed, workers=None):
+    """Both rings of every sample, run where missing or stale; the nominal
+    rings carry the shift sources at zero, so that every run shares one
+    netlist. Returns the nominal record and the samples' records."""
+    run = setup(cell_name, corner, stages)
+    folder = sample_folder(root, corner, cell_name)
+    draws = sample_shifts(run, seed, samples)
+    the_plan = plan(run, SAMPLE_PERIODS)
+
+    tasks, kept, kept_files = [], {}, []
+    for sample in range(-1, samples):
+        shifts = {} if sample < 0 else draws[sample]
+        output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
+        task = SampleTask(run, thresholds, sample, shifts, output)
+        task.key = sample_key(run, ring_deck(run, the_plan, "sample.raw", shifts))
+        state, found = tables.stored_state(output, task.key)
+        if state == "current":
+            kept[sample] = found
+            kept_files.append(output)
+            continue
+        tasks.append(task)
+
+    results = jobs.run(ring_sample, tasks, Path(root) / "runs", workers,
+                       label=f"{cell_name} {corner.name} ring samples",
+                       estimate=jobs.stored_costs(tasks, kept_files))
+    for result in results:
+        kept[result["sample"]] = result
+    nominal = kept.pop(-1)
+    return run, nominal, [kept[sample] for sample in range(samples)]
+
+
+def sample_stage_shifts(nominal, rows):
+    """Equation 3 for each sample, from interpolated periods only."""
+    return np.array([measure.stage_shift(row["periods"]["with"], nominal["periods"]["with"],
+                                         row["periods"]["without"],
+                                         nominal["periods"]["without"]) for row in rows])
+
+
+def sample_table(header, nominal, rows, shifts):
+    lines = [f"# {header}", "sample,period_with,period_without,stage_shift,retried",
+             f"nominal,{nominal['periods']['with']:.9e},{nominal['periods']['without']:.9e},0,"
+             f"{int(bool(nominal.get('retried')))}"]
+    for row, shift in zip(rows, shifts):
+        lines.append(f"{row['sample']},{row['periods']['with']:.9e},"
+                     f"{row['periods']['without']:.9e},{shift:.6e},{int(bool(row.get('retried')))}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# The same path pair by methods 1 and 2
+# ----------------------------------------------------------------------------
+
+def path_arc(run):
+    arc, = [arc for arc in run.cell.arcs
+            if arc.related == run.path.input and arc.pin == run.path.output]
+    return arc.name
+
+
+def linear_pair(summary, transistors, arc):
+    """Method 1's mean and sigma of the rise-plus-fall delay shift at the
+    reference point, from k of the two edges summed per transistor."""
+    found = summary.get("reference_k", {})
+    if found.get("transistors") != [t.name for t in transistors]:
+        raise RingError("the sensitivity summary lists other transistors than the netlist")
+    try:
+        k = np.add(found["k"][f"{arc}/rise/delay"], found["k"][f"{arc}/fall/delay"])
+    except KeyError as error:
+        raise RingError(f"the sensitivity summary holds no k of {error.args[0]}") from None
+    result = sens.moments(k, transistors)
+    return result.mean, result.std
+
+
+def monte_carlo_pair(labels, nominal, samples, arc):
+    """Method 2's mean and sigma of the rise-plus-fall delay shift over the
+    per-sample table."""
+    try:
+        columns = [labels.index(f"{arc}/{edge}/delay") for edge in ("rise", "fall")]
+    except ValueError:
+        raise RingError(f"the Monte Carlo table holds no delay of both edges of {arc}") from None
+    shifts = samples[:, columns].sum(axis=1) - nominal[columns].sum()
+    return float(np.mean(shifts)), float(np.std(shifts, ddof=1)), int(len(shifts))

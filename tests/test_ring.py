@@ -2,7 +2,10 @@
 # test_ring.py    ring periods, the counter ratio and equations 1 and 3
 # ----------------------------------------------------------------------------
 
+import re
 import string
+from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +18,7 @@ from fanos.ring import RingError
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ring"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
+FLOP  = "sky130_fd_sc_hd__dfrtp_1"
 INV   = "sky130_fd_sc_hd__inv_1"
 NS    = 1e-9
 PS    = 1e-12
@@ -343,6 +347,269 @@ def test_ring_pair_of_a_short_ring_matches_the_direct_transient(latch_ring, tmp_
         assert sections[name] == pytest.approx(found[name].period, rel=0.02), name
     assert 0.5 * NS < direct < 1.5 * NS
     assert ring.pair_holds(pair, direct), f"ring {pair / PS:.2f} ps, direct {direct / PS:.2f} ps"
+
+
+# ----------------------------------------------------------------------------
+# Toggle loop of a flip-flop
+# ----------------------------------------------------------------------------
+
+FLOP_PATH = ring.RingPath("CLK", "Q", {"RESET_B": 1}, False, "D")
+
+
+def flop_with(**table):
+    cell = cells.load(FLOP, ROOT / "cells")
+    return replace(cell, ring={**cell.ring, **table})
+
+
+def test_flop_ring_path_is_clock_to_output_toggling_on_d():
+    assert ring.ring_path(cells.load(FLOP, ROOT / "cells")) == FLOP_PATH
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"toggle": "Q"},                                 "ring toggle pin 'Q' is not another input"),
+    ({"toggle": "CLK"},                               "ring toggle pin 'CLK' is not another input"),
+    ({"conditions": {}},                              "must hold 0 or 1 for each of RESET_B"),
+    ({"conditions": {"RESET_B": 1, "D": 0}},          "must hold 0 or 1 for each of RESET_B"),
+])
+def test_bad_toggle_description_is_refused(table, message):
+    with pytest.raises(RingError, match=message) as error:
+        ring.ring_path(flop_with(**table))
+    one_line(error)
+
+
+def test_toggle_path_without_a_rising_edge_arc_is_refused():
+    cell = cells.load(FLOP, ROOT / "cells")
+    cell = replace(cell, arcs=[replace(arc, type="falling_edge") for arc in cell.arcs])
+    with pytest.raises(RingError) as error:
+        ring.ring_path(cell)
+    assert one_line(error) == f"{FLOP}: toggle path CLK to Q needs one rising_edge arc"
+
+
+@pytest.mark.parametrize("stages", [4, 26])
+def test_even_toggle_loop_is_refused(stages):
+    with pytest.raises(RingError) as error:
+        ring.check_stages(stages, FLOP_PATH)
+    assert one_line(error) == (f"--stages {stages} is even, which leaves the edge-to-pulse "
+                               f"stage low at rest, so the loop would run round its short side")
+
+
+@pytest.mark.parametrize("stages", [3, 5, 25])
+def test_odd_toggle_loops_are_taken(stages):
+    assert ring.check_stages(stages, FLOP_PATH) == stages
+
+
+@pytest.fixture(scope="module")
+def flop_ring():
+    table = corners.load(ROOT / "corners.toml")
+    return ring.setup(FLOP, table.get("hot125"), 11), table.thresholds()
+
+
+def pins_of(line, subckt):
+    words = line.split()
+    assert words[1 + len(subckt.ports)] == subckt.name, line
+    return dict(zip(subckt.ports, words[1:1 + len(subckt.ports)]))
+
+
+def test_toggle_deck_wires_the_flop_the_pulse_stage_and_the_reference(flop_ring):
+    run, _ = flop_ring
+    text = ring.ring_deck(run, ring.plan(run), "ring.raw")
+    lines = text.splitlines()
+    stages = {line.split()[0]: line for line in lines if line.startswith("X")}
+    inverter, pulser, flop = run.parts[INV], run.parts[ring.PULSER], run.parts[FLOP]
+    assert len(stages) == 2 * 11 + 2 + 2
+
+    # flip-flop and its feedback
+    assert pins_of(stages["Xwith_c"], flop) == {
+        "CLK": "with_clk", "D": "with_t", "RESET_B": "vpwr", "Q": "with_c",
+        "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+    assert pins_of(stages["Xwith_feedback"], inverter)["A"] == "with_c"
+    assert pins_of(stages["Xwith_feedback"], inverter)["Y"] == "with_t"
+
+    # pulse stage and the loop
+    for name in ring.RINGS:
+        pulse = pins_of(stages[f"X{name}_pulse"], pulser)
+        assert (pulse["A"], pulse["B"], pulse["Y"]) == (f"{name}_10", f"{name}_0", f"{name}_clk")
+        assert pins_of(stages[f"X{name}_0"], inverter)["A"] == f"{name}_c"
+        assert pins_of(stages[f"X{name}_10"], inverter)["A"] == f"{name}_9"
+
+    # toggle element behind its bridges
+    elements = [line.split() for line in lines if line.startswith("A")]
+    assert elements == [
+        ["Awithout_one", "without_one", "toggle_one"],
+        ["Awithout_adc", "[without_clk]", "[without_dclk]", "toggle_adc"],
+        ["Awithout_tff", "without_one", "without_dclk", "null", "null", "without_dq", "null",
+         "toggle_tff"],
+        ["Awithout_dac", "[without_dq]", "[without_c]", "toggle_dac"]]
+    models = {line.split()[1]: dict(re.findall(r"(\w+)=([^\s)]+)", line))
+              for line in lines if line.startswith(".model toggle_")}
+    delays = [float(value) for values in models.values() for key, value in values.items()
+              if key.endswith(("delay", "rise", "fall"))]
+    assert sorted(models) == ["toggle_adc", "toggle_dac", "toggle_one", "toggle_tff"]
+    assert delays == [1e-12] * 9
+    assert float(models["toggle_adc"]["in_low"]) == float(models["toggle_adc"]["in_high"]) == 0.8
+    assert float(models["toggle_dac"]["out_high"]) == run.corner.vdd == 1.6
+
+    # start-up state
+    initial = [dict(re.findall(r"v\((\w+)\)=(\S+)", line)) for line in lines
+               if line.startswith(".ic ")]
+    assert len(initial) == 2
+    assert initial[0]["with_clk"] == "0" and initial[0]["with_c"] == "0"
+    assert initial[0]["with_t"] == "1.6"
+    assert initial[1]["without_clk"] == "0"
+
+
+def toggled(time, clocks, delays, low, edge=4 * PS):
+    """A clock that rises at each time in clocks and falls low after it,
+    and an output that starts low and toggles after each rising clock by
+    the delays in turn."""
+    clock_t, clock_v, out_t, out_v = [0.0], [0.0], [0.0], [0.0]
+    level = 0.0
+    for index, rise in enumerate(clocks):
+        clock_t += [rise - edge / 2, rise + edge / 2, rise + low - edge / 2, rise + low + edge / 2]
+        clock_v += [0.0, 0.8, 0.8, 0.0]
+        if delays:
+            change = rise + delays[index % len(delays)]
+            out_t += [change - edge / 2, change + edge / 2]
+            out_v += [level, 0.8 - level]
+            level = 0.8 - level
+    clock_t.append(time[-1])
+    clock_v.append(0.0)
+    out_t.append(time[-1])
+    out_v.append(level)
+    clock, output = np.interp(time, clock_t, clock_v), np.interp(time, out_t, out_v)
+    for value in (clock, output):
+        assert not np.any(np.isin(measure.crossings(time, value, LEVEL, "rise"), time))
+    return clock, output
+
+
+def grid(stop, step=0.41 * PS):
+    return np.concatenate(([0.0], np.arange(0.13 * PS, stop, step), [stop]))
+
+
+def element_run(delays, count=12, spacing=0.6 * NS):
+    clocks = [0.5 * NS + index * spacing for index in range(count)]
+    time = grid(clocks[-1] + spacing)
+    return (time,) + toggled(time, clocks, delays, low=spacing / 2)
+
+
+@pytest.mark.parametrize("delay, holds", [(4.99 * PS, True), (5.01 * PS, False)])
+def test_toggle_element_limit(delay, holds):
+    time, clock, output = element_run([delay])
+    delays = ring.toggle_delays(time, clock, output, LEVEL)
+    assert delays.size == 12 - 2 * measure.DISCARDED_PERIODS
+    if holds:
+        assert ring.toggle_holds(delays) == pytest.approx(delay, abs=1e-6 * PS)
+        return
+    with pytest.raises(RingError) as error:
+        ring.toggle_holds(delays)
+    assert one_line(error) == ("the toggle element's delay of 5.01 ps is not under 5 ps, so "
+                               "the ring without the flip-flop is void")
+
+
+@pytest.mark.parametrize("rise, fall", [(3.1 * PS, 4.2 * PS), (4.2 * PS, 3.1 * PS)])
+def test_toggle_element_takes_the_worse_edge(rise, fall):
+    time, clock, output = element_run([rise, fall])
+    assert ring.toggle_holds(ring.toggle_delays(time, clock, output, LEVEL)) == pytest.approx(
+        4.2 * PS, abs=1e-6 * PS)
+
+
+def test_toggle_element_with_no_output_edge_fails():
+    time, clock, output = element_run([])
+    with pytest.raises(RingError) as error:
+        ring.toggle_delays(time, clock, output, LEVEL)
+    assert one_line(error) == "the toggle element gave no output edge after a clock edge"
+
+
+def test_toggle_element_of_a_garbled_waveform_fails():
+    time, clock, output = element_run([3.1 * PS])
+    output[200] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.toggle_delays(time, clock, output, LEVEL)
+
+
+@pytest.mark.parametrize("delays", [[3.1 * PS, np.nan], []])
+def test_toggle_limit_of_a_garbled_delay_fails(delays):
+    with pytest.raises(RingError) as error:
+        ring.toggle_holds(np.array(delays))
+    assert one_line(error) == "the toggle element gave no finite delay to judge"
+
+
+def opened_run(rise, fall, count=2 * ring.CHAIN_CYCLES, spacing=1.0 * NS):
+    clocks = [0.5 * NS + index * spacing for index in range(count)]
+    time = grid(clocks[-1] + spacing, step=1.7 * PS)
+    return (time,) + toggled(time, clocks, [rise, fall], low=0.7 * NS, edge=20 * PS)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.41 * NS, 0.57 * NS), (0.57 * NS, 0.41 * NS)])
+def test_clock_to_output_gives_rise_and_fall(rise, fall):
+    time, clock, output = opened_run(rise, fall)
+    delays = ring.clock_to_output(time, clock, output, LEVEL)
+    assert delays["rise"] == pytest.approx(rise, abs=1e-3 * PS)
+    assert delays["fall"] == pytest.approx(fall, abs=1e-3 * PS)
+
+
+def test_opened_loop_with_a_cycle_too_few_fails():
+    time, clock, output = opened_run(0.41 * NS, 0.57 * NS, count=2 * ring.CHAIN_CYCLES - 2)
+    with pytest.raises(RingError) as error:
+        ring.clock_to_output(time, clock, output, LEVEL)
+    cycles = ring.CHAIN_CYCLES - 1
+    assert one_line(error) == (f"the opened toggle loop gave {cycles - 1} rising and "
+                               f"{cycles - 1} falling outputs of {cycles} each")
+
+
+@pytest.mark.parametrize("garbled", ["clock", "output"])
+def test_opened_loop_of_a_garbled_waveform_fails(garbled):
+    time, clock, output = opened_run(0.41 * NS, 0.57 * NS)
+    {"clock": clock, "output": output}[garbled][300] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.clock_to_output(time, clock, output, LEVEL)
+
+
+# The loop's low clock pulse lasts as long as its inverters take, and at
+# 5 stages it is too short for the flip-flop's master latch, so these runs
+# take 11.
+@pytest.fixture(scope="module")
+def flop_loop(flop_ring, tmp_path_factory):
+    run, thresholds = flop_ring
+    folder = tmp_path_factory.mktemp("flop_loop")
+    found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds, periods=7)
+    pair, delays, _ = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax,
+                                           thresholds)
+    return found, pair, delays
+
+
+@pytest.mark.ngspice
+def test_toggle_loop_against_the_flop_alone(flop_loop):
+    found, pair, delays = flop_loop
+    for name in ring.RINGS:
+        assert found[name].rises >= measure.DISCARDED_PERIODS + 2, name
+    assert 2 * PS < found["without"].element < 5 * PS
+    assert 0.8 * NS < found["with"].period - found["without"].period < 2.5 * NS
+
+    assert 0.3 * NS < delays["rise"] < 1.0 * NS
+    assert 0.3 * NS < delays["fall"] < 1.0 * NS
+    assert pair == pytest.approx(delays["rise"] + delays["fall"])
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss method:ring:sky130_fd_sc_hd__dfrtp_1, "
+                   "the reference loop's 1 ps ramp into stage 0 and its unloaded pulse stage")
+def test_toggle_ring_pair_matches_the_flop_alone(flop_loop):
+    found, direct, _ = flop_loop
+    pair = measure.stage_pair(found["with"].period, found["without"].period)
+    assert ring.pair_holds(pair, direct), f"ring {pair / PS:.2f} ps, direct {direct / PS:.2f} ps"
+
+
+# simulate_rings builds its deck with the element's default delay, so the
+# slow element goes in through ring_deck.
+@pytest.mark.ngspice
+def test_slow_toggle_element_fails_the_run(flop_ring, tmp_path, monkeypatch):
+    run, thresholds = flop_ring
+    monkeypatch.setattr(ring, "ring_deck", partial(ring.ring_deck, delay=10 * PS))
+    with pytest.raises(RingError) as error:
+        ring.simulate_rings(tmp_path, run, thresholds, periods=5)
+    assert re.fullmatch(r"the toggle element's delay of \d+\.\d\d ps is not under 5 ps, so "
+                        r"the ring without the flip-flop is void", one_line(error))
 
 
 # ----------------------------------------------------------------------------

@@ -312,6 +312,9 @@ def toggle_delays(time, clock, output, level):
 def toggle_holds(delays, limit=TOGGLE_LIMIT):
     """The reference loop stands for a ring without the stage only while
     its toggle element is far faster than any cell."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise RingError("the toggle element gave no finite delay to judge")
     worst = float(np.max(delays))
     if worst >= limit:
         raise RingError(f"the toggle element's delay of {worst / 1e-12:.2f} ps is not under "
@@ -359,7 +362,7 @@ def ring_saves(ring, run):
 
 
 def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS,
-              delay=TOGGLE_DELAY):
+              delay=TOGGLE_DELAY, extra_saves=()):
     """Both rings, with and without the cell's stage, in one transient,
     so that they share a time grid; or the rings named."""
     netlists = [f'.include "{path}"' for path in run.netlists]
@@ -371,6 +374,9 @@ def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS,
         instances += ring_lines(ring, run, shifts, delay)
         initial.append(initial_lines(ring, run.stages, run.corner.vdd, bool(run.path.toggle)))
         saves += ring_saves(ring, run)
+    for name in extra_saves:
+        if name not in saves:
+            saves.append(name)
     tmax = the_plan.tmax * step_scale
     return spice.render(
         "ring", title=f"{run.cell.name} {run.corner.name} rings of {run.stages} stages",
@@ -439,11 +445,15 @@ def drive_node(ring):
     return f"{ring}_drive"
 
 
-def chain_deck(run, found, tmax, raw, step_scale=1.0):
+def chain_deck(run, found, tmax, raw, step_scale=1.0, shifts=None):
     """Both rings opened into chains, each driven through two inverters by
-    a pulse train at its own ring's period and high time."""
+    a pulse train at its own ring's period and high time; with shifts, its
+    stages carry them as in the rings."""
     inverter = run.parts[INVERTER]
     netlists = [f'.include "{path}"' for path in run.netlists]
+    if shifts is not None:
+        netlists += [netlist.insert_shift_sources(subckt, name=transient.shifted_name(subckt))
+                     .rstrip() for subckt in run.parts.values()]
     sources, instances = [], []
     stop = 0.0
     for ring in RINGS:
@@ -457,7 +467,7 @@ def chain_deck(run, found, tmax, raw, step_scale=1.0):
                                   {"A": f"{ring}_source", "Y": f"{ring}_d1"}))
         instances.append(instance(f"{ring}_d2", inverter,
                                   {"A": f"{ring}_d1", "Y": drive_node(ring)}))
-        instances += stage_lines(ring, run, drive=drive_node(ring))
+        instances += stage_lines(ring, run, drive=drive_node(ring), shifts=shifts)
         stop = max(stop, start + (CHAIN_CYCLES + 1) * period)
     saves = [f"v({name})" for ring in RINGS
              for name in (drive_node(ring), node(ring, run.stages - 1))]
@@ -498,17 +508,19 @@ def section_pair(time, driven, last, level, cycles=CHAIN_CYCLES):
     return float(np.mean(pairs))
 
 
-def simulate_chains(folder, run, found, tmax, thresholds, name="chain"):
+def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=None):
     """The stage pair from the direct transient: the difference of the two
     chains' section pairs, or for a flip-flop its own clock-to-output rise
     plus fall in the opened loop."""
     if run.path.toggle:
+        if shifts is not None:
+            raise RingError("the opened toggle loop takes no shifts")
         return simulate_toggle_chain(folder, run, found, tmax, thresholds, name)
-    _, stop = chain_deck(run, found, tmax, f"{name}.raw")
+    _, stop = chain_deck(run, found, tmax, f"{name}.raw", shifts=shifts)
     vectors = ["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
 
     def make(scale):
-        return chain_deck(run, found, tmax, f"{name}.raw", scale)[0]
+        return chain_deck(run, found, tmax, f"{name}.raw", scale, shifts)[0]
 
     result, plot = spice.simulate(folder, name, make, stop, vectors)
     time = plot.vector("time").real

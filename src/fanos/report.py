@@ -325,6 +325,10 @@ def ring_sigma_report(run, corner, command, arguments, nominal, shifts, others):
 
 def run_ro_samples(arguments, cell_name, corner, table, command):
     root = Path(arguments.build) / "ro"
+
+    # The other methods' results are read before any ring runs, so that a
+    # missing or mismatched one costs no simulation.
+    others = method_pairs(arguments, ring.setup(cell_name, corner, arguments.stages), corner)
     run, nominal, rows = ring.run_samples(cell_name, corner, arguments.stages, table.thresholds(),
                                           root, arguments.samples, arguments.seed,
                                           arguments.workers)
@@ -334,7 +338,6 @@ def run_ro_samples(arguments, cell_name, corner, table, command):
               f"periods and the stage shift of equation 3 in seconds")
     tables.write_text_atomic(folder / ring.SAMPLE_TABLE,
                              ring.sample_table(header, nominal, rows, shifts))
-    others = method_pairs(arguments, run, corner)
     emit(ring_sigma_report(run, corner, command, arguments, nominal, shifts, others),
          folder / "sigma.txt")
     retried = [str(row["sample"]) for row in [nominal] + rows if row.get("retried")]

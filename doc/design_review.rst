@@ -85,9 +85,14 @@ project's own terms.
        and a resume runs exactly the missing indices.
      - tests/test_mc.py, with a killed run resumed on 1 and on 8 workers.
    * - R10
-     - XSPICE d_tff keeps 1 ns default delays.
-     - Not built yet: the flip-flops' toggle loop, method:ring:* in
-       signoff/pending.
+     - XSPICE d_tff keeps 1 ns default delays. Every delay and ramp of the
+       element and its bridges is 1 ps, the bridges switch at VDD/2, and
+       the element's measured delay must stay under 5 ps or the ring run
+       fails. The flip-flop's pair is held to its own clock-to-Q rise plus
+       fall in the opened loop, which uses no toggle element.
+     - tests/test_ring.py (an element of 10 ps fails the run, 4.99 and
+       5.01 ps either side of the limit, the dfrtp_1 loop of 11 stages);
+       the fanos ro reports of the flip-flops.
    * - R11
      - The kit-table median never judged freshly built output. CI rebuilds
        cold40 and [[rebuilt]] ties the committed cold40 library to it.
@@ -101,6 +106,7 @@ project's own terms.
        beside the frequency from interpolated periods.
      - tests/test_ring.py (a count either side of each window edge, the
        ideal ring's counter against its period); the fanos ro report.
+       Equation 3 takes interpolated periods only, tests/test_ring_sigma.py.
    * - R14
      - A deck keeping every vector grows past a gigabyte. Decks save only
        the measured vectors and destroy each result after writing it.

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fanos import corners, mc, measure, netlist, report, ring, rtn, sens, transient
+from fanos import cli, corners, mc, measure, netlist, report, ring, rtn, sens, transient
 from fanos.measure import MeasureError
 from fanos.ring import RingError
 
@@ -376,6 +376,31 @@ def test_method_pairs_of_another_sample_count_fail(latch_ring, tmp_path, samples
 
 SHIFT_SHARE = 0.05
 SHIFT_FLOOR = 0.3e-12
+
+
+# ----------------------------------------------------------------------------
+# fanos ro --samples refusals
+# ----------------------------------------------------------------------------
+
+def test_fanos_ro_takes_no_single_sample(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["ro", "--cell", "sky130_fd_sc_hd__dlxtn_1", "--build", str(tmp_path),
+                  "--samples", "1"])
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.strip() == ("fanos: argument --samples: 1 is below 2, and a "
+                                               "sigma needs two samples")
+    assert not (tmp_path / "ro").exists()
+
+
+def test_fanos_ro_samples_refuses_before_any_ring_runs(tmp_path, capsys):
+    status = cli.main(["ro", "--cell", "sky130_fd_sc_hd__dlxtn_1", "--build", str(tmp_path),
+                       "--samples", "2"])
+    assert status == 1
+    message = (f"fanos: {tmp_path}/sens/hot125/sky130_fd_sc_hd__dlxtn_1/summary.json not found: "
+               f"run fanos sens --corner hot125 for sky130_fd_sc_hd__dlxtn_1 first")
+    text = capsys.readouterr().err.strip()
+    assert text == message
+    assert not (tmp_path / "ro" / "runs").exists()
 
 
 @pytest.mark.ngspice

@@ -4,13 +4,13 @@ fanos measures how far random-telegraph-noise (RTN) threshold shifts widen the c
 
 ## 1. Design
 
-Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction. ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built, and the third for dlxtn_1.
+Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction. ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells.
 
 | Method | What it does | State |
 |---|---|---|
 | 1, linear sensitivity | k of every transistor on every arc by finite differences of 10 mV, then the exact mean and sigma of the delay shift and the moment-matched lognormal (equations 7 and 8 of the RTN ring-oscillator paper, generalised) | built |
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
-| 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, the stage pair of equation 1 against a direct transient, frequency from periods and from the counter ratio | built for dlxtn_1; the sigma by equation 3 and the flip-flops' toggle loop are not built yet |
+| 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, or for a flip-flop a toggle loop, the stage pair of equation 1 against a direct transient, frequency from periods and from the counter ratio, and the stage's delay shift by equation 3 over the Monte Carlo samples | built; the flip-flops' pairs miss, section 6.7 |
 
 Each deck includes a model file generated for its cell from the kit's ss section by `fanos.models`. It keeps the section's parameters and options in their order and only the device subcircuits and size bins that the cell's transistors reach (for dlxtn_1, 6 of the section's model cards). A transient of each cell gives a raw file whose data is bit-identical to one from the whole section (tests/test_models.py), and every deck sets reltol = 1e-4.
 
@@ -35,7 +35,7 @@ The three commands of the chain go in that order, because `fanos mc` compares it
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
-A run holds its command's folder under the build folder (build/sens, build/mc, and build/char for `fanos lib`), so a second run of the same command on the same build folder is refused with one line naming the process that holds it. The hold ends with the process, however it ends. Workers and their ngspice runs end with the command, whether it is killed or interrupted. One Ctrl-C stops the command within seconds, ends its ngspice runs, keeps every finished point and exits with status 130 and one line. An ngspice run ended by a signal fails its point rather than being retried, and a point retried at half the step after a failed run is named in the fanos sens and fanos mc reports and marked in the Monte Carlo table's retried column. `fanos mc` checks its arguments before it touches a file and writes a cell's table, verdict and report together once all three are known.
+A run holds its command's folder under the build folder (build/sens, build/mc, build/ro, and build/char for `fanos lib`), so a second run of the same command on the same build folder is refused with one line naming the process that holds it. The hold ends with the process, however it ends. Workers and their ngspice runs end with the command, whether it is killed or interrupted. One Ctrl-C stops the command within seconds, ends its ngspice runs, keeps every finished point and exits with status 130 and one line. An ngspice run ended by a signal fails its point rather than being retried, and a point retried at half the step after a failed run is named in the fanos sens and fanos mc reports and marked in the Monte Carlo table's retried column. `fanos mc` checks its arguments before it touches a file and writes a cell's table, verdict and report together once all three are known.
 
 fanos finds its project folder, the one holding corners.toml and cells/, by looking upward from the current folder and then in the checkout it was installed from. `fanos --project DIR` names another. Paths given with `--cells`, `--build` and `-o` are taken from the folder fanos runs in, while their defaults lie in the project folder. While points run, a line on stderr gives the point and worker counts, the points done and failed, the elapsed time and an estimate from the core-seconds that earlier runs of the same points stored. A terminal sees it rewritten in place, and a log gets a line at most every 30 seconds.
 
@@ -45,6 +45,7 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
+| `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
 | `fanos compare` | exits 2 with "not built yet" |
 
 Two further commands write short reports. `python -m fanos.polarity -o reports/shift_source.txt` runs the series shift source against delvto on bare devices, and `python -m fanos.kitmedian build/signoff/fanos` gives each cell's own median against the kit's tables from the reference tables of a signoff run.
@@ -166,20 +167,35 @@ Each halving now cuts the move by four, as a second-order method should, and a c
 
 ### 6.7 The heterogeneous ring
 
-`fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner CORNER` runs two rings of 25 inv_1 stages in one transient, one with dlxtn_1's D to Q (GATE_N at 0) after stage 0 and one without, and opens both into chains driven by a pulse train at each ring's own period and high time for the direct transient. The counter runs the ring with the stage alone for at least 220 periods. The table below gives its figures from the reports of commit 435778a (reports/hot125 and reports/cold40).
+`fanos ro --cell CELL --stages 25 --corner CORNER` builds two rings in one transient, one with the cell's path as a stage and one without it, so that both share a time grid. The latch and the clock gates sit after stage 0 of 25 inv_1 stages as transparent stages (dlxtn_1 D to Q with GATE_N at 0, dlclkp_2 and sdlclkp_4 CLK to GCLK with GATE latched high and SCE at 0). Their direct transient opens both rings into chains driven by a pulse train at each ring's own period and high time.
 
-| Figure | hot125 | cold40 |
-|---|---|---|
-| Period with the stage (ps) | 3984.722 | 4594.232 |
-| Period without the stage (ps) | 3028.573 | 3482.178 |
-| Stage pair by equation 1 (ps) | 956.149 | 1112.054 |
-| Stage pair by the direct transient (ps) | 956.296 | 1112.321 |
-| Error of the ring pair | -0.02% | -0.02% |
-| Counter against the frequency from periods | -0.041% | -0.026% |
-| Counter quantisation, one count | 0.455% | 0.455% |
-| Core-seconds | 1762 | 1977 |
+A flip-flop runs as a toggle loop. Its Q drives 25 inv_1 stages, an xnor2_1 compares stage 0 with stage 24 and drives CLK, and D takes Q through one more inv_1, so that each Q edge gives one low clock pulse whose rising end stage 24 times. The loop without the flip-flop holds an XSPICE d_tff behind bridges that switch at VDD/2, with every delay and ramp at 1 ps. Its measured delay was 3.9 to 4.1 ps, under the 5 ps at which the run fails. The direct figure is the flip-flop's own clock-to-Q rise plus fall in the loop opened at the xnor2_1's far input, which a pulse train at the ring's own period drives through two inv_1 stages. The counter runs the ring with the stage alone for at least 220 periods.
 
-Both pairs hold the specification's 5% or 2 ps. In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 against its chains in about a minute, and signoff's fault ring_full_period, which takes the stage delay from the full period, makes that test fail.
+The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit.
+
+| Cell | hot125 pair (ps) | hot125 direct (ps) | hot125 error | cold40 pair (ps) | cold40 direct (ps) | cold40 error |
+|---|---|---|---|---|---|---|
+| dlxtn_1 | 956.149 | 956.296 | -0.02% | 1112.054 | 1112.321 | -0.02% |
+| dlclkp_2 | 482.374 | 482.037 | 0.07% | 550.908 | 550.403 | 0.09% |
+| sdlclkp_4 | 466.409 | 466.082 | 0.07% | 525.042 | 524.545 | 0.09% |
+| dfrtp_1 | 1459.061 | 1306.187 | 11.70% | 1629.049 | 1447.520 | 12.54% |
+| edfxtp_1 | 1494.047 | 1314.508 | 13.66% | 1676.397 | 1460.302 | 14.80% |
+| sdfxtp_2 | 1216.188 | 1103.542 | 10.21% | 1389.077 | 1252.179 | 10.93% |
+
+The latch and the clock gates hold the specification's 5% or 2 ps within 0.1%. The three flip-flops miss it by 10 to 15%, and signoff/pending lists each with its figures. The counter's frequency lay within 0.085% of the frequency from periods in every run, against a quantisation of 0.455% a count.
+
+The cause of the flip-flops' miss was measured with `python bench/toggle_hops.py`, which times every hop round both loops (reports/hot125/CELL.hops.txt, and reports/cold40 for dfrtp_1). Equation 1's pair counts what the flip-flop does to its neighbours, while the specification's direct figure is the flip-flop alone. Its Q edge reaches stage 0 more slowly than the toggle element's 1 ps ramp, and its clock pin loads the xnor2_1, which drives nothing but a bridge in the other loop. The table below gives these hops of dfrtp_1 at hot125, each the mean over both edge directions.
+
+| Hop | With the flip-flop (ps) | With the toggle element (ps) | Difference (ps) |
+|---|---|---|---|
+| Clock to the stage's output | 653.10 | 3.91 | 649.19 |
+| Stage 0 | 116.50 | 68.01 | 48.49 |
+| Stage 1 | 80.78 | 77.70 | 3.08 |
+| xnor2_1 | 174.96 | 145.66 | 29.30 |
+
+A period holds two toggles, so these hops add 162 ps to the pair and the element takes 8 ps from it, against a measured gap of 153 ps. The specification fixes both the reference loop and the direct figure, so the miss stands as measured.
+
+In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 against its chains, and a toggle loop of 11 stages with dfrtp_1 (five stages leave the clock's low pulse too short for the flip-flop's master latch). The loop's element delay, its clock-to-Q and a toggle element of 10 ps, which fails the run, are tested there, and its pair against the direct figure stands as a listed miss. signoff's fault ring_full_period, which takes the stage delay from the full period, makes the dlxtn_1 ring test fail. The 25-stage runs above ran outside CI.
 
 ## 7. Open items
 

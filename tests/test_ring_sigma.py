@@ -379,6 +379,32 @@ SHIFT_FLOOR = 0.3e-12
 
 
 # ----------------------------------------------------------------------------
+# Sigma report
+# ----------------------------------------------------------------------------
+
+def test_sigma_report_sets_the_three_methods_side_by_side(latch_ring, table):
+    nominal = {"sample": -1, "periods": {"with": 1600 * PS, "without": 600 * PS}}
+    rows = [{"sample": 0, "periods": {"with": 1610 * PS, "without": 603 * PS}},
+            {"sample": 1, "periods": {"with": 1606 * PS, "without": 602 * PS}, "retried": True}]
+    shifts = ring.sample_stage_shifts(nominal, rows)
+    arguments = argparse.Namespace(samples=2, seed=SEED)
+    others = (ARC, (7.5 * PS, 1.25 * PS), (7.0 * PS, 1.5 * PS, 200), 1268.0 * PS)
+    lines = report.ring_sigma_report(latch_ring, table.get("hot125"), "fanos ro", arguments,
+                                     nominal, rows, shifts, others)
+    text = "\n".join(lines)
+    rows_by_method = {line[:34].strip(): line[34:].split() for line in lines
+                      if line[:1] in "123" and line[1:2] == " "}
+
+    # shifts 10 - 3 = 7 ps and 6 - 2 = 4 ps: mean 5.5 ps, sigma 1.5 sqrt(2) ps
+    assert rows_by_method["1 linear sensitivity"] == ["1268.000", "7.500", "1.250", "exact"]
+    assert rows_by_method["2 Monte Carlo"] == ["1268.000", "7.000", "1.500", "200"]
+    assert rows_by_method["3 ring, equation 3"] == ["1000.000", "5.500",
+                                                    f"{1.5 * math.sqrt(2):.3f}", "2"]
+    assert "D_Q pair, rise plus fall" in text and rtn.MODEL_STATEMENT in text
+    assert lines[-1] == "Retried at half the maximum step after a failed run: 1."
+
+
+# ----------------------------------------------------------------------------
 # fanos ro --samples refusals
 # ----------------------------------------------------------------------------
 

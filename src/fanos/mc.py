@@ -10,7 +10,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from fanos import cells, jobs, netlist, rtn, tables, transient
+from fanos import cells, netlist, rtn, tables, transient
 
 SIGMA_SHARE = 0.20
 SIGMA_FLOOR = 1e-12
@@ -100,7 +100,7 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
                             [t.width_m for t in subckt.transistors], seed, samples)
     row, column = cells.REFERENCE_POINT
 
-    tasks, kept, kept_files, states = [], {}, [], []
+    tasks = []
     for sample in range(-1, samples):
         shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
@@ -109,19 +109,10 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
         load = cell.load_index[column] * 1e-12
         deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
         task.key = sample_key(base, task, deck)
-        state, found = tables.stored_state(output, task.key)
-        if state == "current":
-            kept[sample] = found
-            kept_files.append(output)
-            continue
-        states.append(state)
         tasks.append(task)
 
-    results = jobs.run(sample_point, tasks, Path(root) / "runs", workers,
-                       label=f"{cell.name} {corner.name} Monte Carlo",
-                       estimate=jobs.stored_costs(tasks, kept_files))
-    for result in results:
-        kept[result["sample"]] = result
+    kept, states = tables.run_samples(sample_point, tasks, root, workers,
+                                      f"{cell.name} {corner.name} Monte Carlo")
     nominal = kept.pop(-1)
     rows = [kept[sample] for sample in range(samples)]
     return nominal, rows, Reruns(states.count("stale"), states.count("damaged")), draws, names

@@ -293,11 +293,12 @@ def method_pairs(arguments, run, corner):
     return arc, linear, carlo, float(nominal[columns].sum())
 
 
-def ring_sigma_report(run, corner, command, arguments, nominal, shifts, others):
+def ring_sigma_report(run, corner, command, arguments, nominal, rows, shifts, others):
     arc, linear, carlo, reference_pair = others
     ring_pair = nominal["periods"]["with"] - nominal["periods"]["without"]
     slew, load = run.cell.reference
-    retried = [str(row["sample"]) for row in [nominal] if row.get("retried")]
+    retried = ["nominal" if row["sample"] < 0 else str(row["sample"])
+               for row in [nominal] + rows if row.get("retried")]
     lines = [f"# {command}; commit {library.commit()}; seed {arguments.seed}",
              f"Method 3 over the Monte Carlo samples for {run.cell.name} at {corner.note}: "
              f"rings of {run.stages} inv_1 stages with and without the cell's stage, "
@@ -320,6 +321,8 @@ def ring_sigma_report(run, corner, command, arguments, nominal, shifts, others):
              f"{'3 ring, equation 3':34} {ring_pair * 1e12:18.3f} "
              f"{float(np.mean(shifts)) * 1e12:16.3f} {float(np.std(shifts, ddof=1)) * 1e12:11.3f} "
              f"{len(shifts):8d}"]
+    if retried:
+        lines += ["", f"Retried at half the maximum step after a failed run: {', '.join(retried)}."]
     return lines
 
 
@@ -338,12 +341,8 @@ def run_ro_samples(arguments, cell_name, corner, table, command):
               f"periods and the stage shift of equation 3 in seconds")
     tables.write_text_atomic(folder / ring.SAMPLE_TABLE,
                              ring.sample_table(header, nominal, rows, shifts))
-    emit(ring_sigma_report(run, corner, command, arguments, nominal, shifts, others),
+    emit(ring_sigma_report(run, corner, command, arguments, nominal, rows, shifts, others),
          folder / "sigma.txt")
-    retried = [str(row["sample"]) for row in [nominal] + rows if row.get("retried")]
-    if retried:
-        print(f"Retried at half the maximum step after a failed run: samples "
-              f"{', '.join(retried)}.")
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, jobs, measure, models, netlist, rtn, sens, spice, tables, transient
+from fanos import cells, measure, models, netlist, rtn, sens, spice, tables, transient
 
 STAGES   = 25
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -785,24 +785,16 @@ def run_samples(cell_name, corner, stages, thresholds, root, samples, seed, work
     draws = sample_shifts(run, seed, samples)
     the_plan = plan(run, SAMPLE_PERIODS)
 
-    tasks, kept, kept_files = [], {}, []
+    tasks = []
     for sample in range(-1, samples):
         shifts = {} if sample < 0 else draws[sample]
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
         task = SampleTask(run, thresholds, sample, shifts, output)
         task.key = sample_key(run, ring_deck(run, the_plan, "sample.raw", shifts))
-        state, found = tables.stored_state(output, task.key)
-        if state == "current":
-            kept[sample] = found
-            kept_files.append(output)
-            continue
         tasks.append(task)
 
-    results = jobs.run(ring_sample, tasks, Path(root) / "runs", workers,
-                       label=f"{cell_name} {corner.name} ring samples",
-                       estimate=jobs.stored_costs(tasks, kept_files))
-    for result in results:
-        kept[result["sample"]] = result
+    kept, _ = tables.run_samples(ring_sample, tasks, root, workers,
+                                 f"{cell_name} {corner.name} ring samples")
     nominal = kept.pop(-1)
     return run, nominal, [kept[sample] for sample in range(samples)]
 

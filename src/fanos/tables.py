@@ -201,6 +201,26 @@ def stored_state(path, key):
     return "current", data
 
 
+def run_samples(function, tasks, root, workers, label):
+    """Runs the samples whose stored file is missing, damaged or stale, and
+    returns every sample's record by its number, with the states of the
+    files that were run again."""
+    kept, kept_files, missing, states = {}, [], [], []
+    for task in tasks:
+        state, found = stored_state(task.output, task.key)
+        if state == "current":
+            kept[task.sample] = found
+            kept_files.append(task.output)
+            continue
+        states.append(state)
+        missing.append(task)
+    results = jobs.run(function, missing, Path(root) / "runs", workers, label=label,
+                       estimate=jobs.stored_costs(missing, kept_files))
+    for result in results:
+        kept[result["sample"]] = result
+    return kept, states
+
+
 def stored(path, key):
     """A stored point if its key matches; anything else, a damaged file
     among it, is run again."""

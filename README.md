@@ -64,7 +64,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
 
-`.ci/run` on a clean clone of commit ffd9946, with an empty HOME and `taskset -c 0,1`, ended green in 2042 s by its own clock (34 minutes 2 seconds), inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open. Of that, the unit tests took 274 s (980 passed, one listed miss) and signoff's three planted faults 213 s, and most of the rest was the sample rebuild.
+`.ci/run` on a clean clone of commit d883cb7, with an empty HOME and `taskset -c 0,1`, ended green in 2505 s by its own clock (41 minutes 45 seconds), with signoff ending SIGNOFF OPEN and only listed items open. That run shared the machine with seven ngspice workers of the ring studies, some of them on its two cores, and so overran the 40-minute target. Its unit tests took 403 s (1047 passed, two listed misses) and signoff's three planted faults 292 s. The earlier run on commit ffd9946, on a quiet machine, took 2042 s. The ring adds to the tests a toggle loop of 11 stages (65 s), a toggle element that fails (33 s) and one sample of equation 3 against its chains (48 s), as `pytest --durations` timed them on one quiet core.
 
 ## 6. Results
 
@@ -196,6 +196,25 @@ The cause of the flip-flops' miss was measured with `python bench/toggle_hops.py
 A period holds two toggles, so these hops add 162 ps to the pair and the element takes 8 ps from it, against a measured gap of 153 ps. The specification fixes both the reference loop and the direct figure, so the miss stands as measured.
 
 In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 against its chains, and a toggle loop of 11 stages with dfrtp_1 (five stages leave the clock's low pulse too short for the flip-flop's master latch). The loop's element delay, its clock-to-Q and a toggle element of 10 ps, which fails the run, are tested there, and its pair against the direct figure stands as a listed miss. signoff's fault ring_full_period, which takes the stage delay from the full period, makes the dlxtn_1 ring test fail. The 25-stage runs above ran outside CI.
+
+### 6.8 The ring's sigma by equation 3
+
+`fanos ro --cell CELL --samples 200 --seed 11 --corner hot125` runs both rings of every Monte Carlo sample and takes the stage's delay shift by equation 3 from interpolated periods, four of them after two discarded. The cell's transistors take the very shifts of the Monte Carlo samples, and every stage that stands in both rings takes the same shifts in each, drawn from the first child of the sample's seed. The nominal rings carry the shift sources at zero, so that every run shares one netlist. The command reads methods 1 and 2 on the same path pair from the build folder's fanos sens and fanos mc results before any ring runs, and refuses with one line a missing result or a Monte Carlo table of another seed or sample count.
+
+The table below gives the rise-plus-fall delay shift of each cell's ring path at hot125 by the three methods, from reports/hot125/CELL.ring_sigma.txt (per-sample tables in reports/data/ro/hot125). Methods 1 and 2 time the pair at the reference point, 0.224 ns and about 12 fF, and the ring times it driven and loaded by inv_1 stages.
+
+| Cell and pair | Method | Nominal pair (ps) | Mean shift (ps) | Sigma (ps) |
+|---|---|---|---|---|
+| dlxtn_1, D to Q | 1, linear sensitivity | 1268.646 | 14.090 | 2.462 |
+| | 2, Monte Carlo | 1268.646 | 14.097 | 2.508 |
+| | 3, ring by equation 3 | 956.148 | 11.469 | 2.111 |
+| dfrtp_1, CLK to Q | 1, linear sensitivity | 1532.311 | 18.714 | 3.948 |
+| | 2, Monte Carlo | 1532.311 | 18.390 | 3.781 |
+| | 3, toggle loop by equation 3 | 1459.057 | 18.367 | 3.554 |
+
+The ring drives and loads the pair otherwise than the reference point does, so the figures differ by more than sampling. dlxtn_1's pair in the ring is 25% shorter, with a shift 19% smaller in mean and 16% in sigma. dfrtp_1's toggle-loop pair also counts the flip-flop's effect on its neighbours (section 6.7), and its sigma lies 6% under Monte Carlo's. The specification sets the three side by side and gates none of them. For dfrtp_1, methods 1 and 2 ran for this comparison only, with `--cells` naming a one-line set that holds dfrtp_1, at commit ac28ab0 (reports/hot125/sky130_fd_sc_hd__dfrtp_1.sens.txt and .mc.txt). The dlxtn_1 rings took 6.9 core-hours for 201 runs and the dfrtp_1 loops 8.4, none retried. The dfrtp_1 run was stopped and resumed three times to change its worker count, and each resumed run took up the stored samples.
+
+tests/test_ring_sigma.py compares the equation 3 shift of one sample with a second simulation. On a five-stage dlxtn_1 ring at hot125, sample 0 of seed 11 moved the stage by 10.450 ps by equation 3 and by 10.534 ps in the two chains opened from the rings and carrying the same shifts.
 
 ## 7. Open items
 

@@ -64,7 +64,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
 
-`.ci/run` on a clean clone of commit d883cb7, with an empty HOME and `taskset -c 0,1`, ended green in 2505 s by its own clock (41 minutes 45 seconds), with signoff ending SIGNOFF OPEN and only listed items open. That run shared the machine with seven ngspice workers of the ring studies, some of them on its two cores, and so overran the 40-minute target. Its unit tests took 403 s (1047 passed, two listed misses) and signoff's three planted faults 292 s. The earlier run on commit ffd9946, on a quiet machine, took 2042 s. The ring adds to the tests a toggle loop of 11 stages (65 s), a toggle element that fails (33 s) and one sample of equation 3 against its chains (48 s), as `pytest --durations` timed them on one quiet core.
+`.ci/run` on a clean clone of commit f77494b, with an empty HOME and `taskset -c 0,1` on an otherwise quiet machine, ended green in 2390 s by its own clock (39 minutes 50 seconds), just inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open. Its unit tests took 417 s (1048 passed, two listed misses) and signoff's three planted faults 215 s, and most of the rest was the sample rebuild. The ring adds to the tests a toggle loop of 11 stages (65 s), a toggle element that fails (33 s) and one sample of equation 3 against its chains (48 s), as `pytest --durations` timed them on one quiet core.
 
 ## 6. Results
 

@@ -51,21 +51,9 @@ test: extract
 # Carlo of dlxtn_1 and inv_1 at hot125
 # ----------------------------------------------------------------------------
 
-# The sensitivity points of dlxtn_1 that cost more than 150 core-seconds in
-# the study, 13 of its 39 and 88 of its 116 core-minutes, are read from the
-# committed study rather than simulated, which keeps CI inside its time. Each
-# has a small maximum step (10 ps input ramps) or a window of about 100 ns,
-# and a maximum step from the output edges alone was measured and refused
-# (reports/output_step.txt). fanos sens runs again any whose key no longer
-# matches.
-SHRUNK       := reports/data/sens/hot125
-SHRUNK_CELL  := sky130_fd_sc_hd__dlxtn_1
-SHRUNK_POINT := 0_0 0_2 0_3 0_4 0_5 0_6 2_6 4_0 5_0 5_2 6_0 6_2 6_3
-
+# Every point is simulated once, at the step its cell's step file gives
 sample: extract
 	$(FANOS) lib --corner cold40 -o build/ $(JOBS)
-	mkdir -p build/sens/hot125
-	cp -r $(SHRUNK)/. build/sens/hot125/
 	$(FANOS) sens --corner hot125 $(JOBS)
 	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
@@ -74,20 +62,18 @@ sample: extract
 # Committed samples and study data, copied from a finished full run
 # ----------------------------------------------------------------------------
 
+# The study's core-seconds give a fresh run its estimate
+STUDY := reports/data/sens/hot125
+
 commit-samples:
 	rm -f lib/cold40/*.lib lib/hot100/*.lib lib/hot125/*.lib
 	mkdir -p lib/cold40 lib/hot100 lib/hot125
 	cp build/lib/cold40/*.lib lib/cold40/
 	cp build/lib/hot100/*.lib lib/hot100/
 	cp build/lib/hot125/*.lib lib/hot125/
-	rm -rf $(SHRUNK)/$(SHRUNK_CELL)/points
-	mkdir -p $(SHRUNK)/$(SHRUNK_CELL)/points
-	for point in $(SHRUNK_POINT); do \
-	  cp build/sens/hot125/$(SHRUNK_CELL)/points/$$point.json $(SHRUNK)/$(SHRUNK_CELL)/points/; \
-	done
 	for cell in $(CELLS); do \
-	  mkdir -p reports/data/mc/hot125 reports/hot125 $(SHRUNK)/$$cell; \
-	  cp build/sens/hot125/$$cell/core_seconds.json $(SHRUNK)/$$cell/; \
+	  mkdir -p reports/data/mc/hot125 reports/hot125 $(STUDY)/$$cell; \
+	  cp build/sens/hot125/$$cell/core_seconds.json $(STUDY)/$$cell/; \
 	  cp build/mc/hot125/$$cell/samples.csv reports/data/mc/hot125/$$cell.csv; \
 	  cp build/sens/hot125/$$cell/report.txt reports/hot125/$$cell.sens.txt; \
 	  cp build/mc/hot125/$$cell/report.txt reports/hot125/$$cell.mc.txt; \

@@ -1,133 +1,70 @@
 # ----------------------------------------------------------------------------
-# deck_costs.py    deck costs before and after, as ratios
+# deck_costs.py    sensitivity point costs of two studies
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
+import json
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
-from fanos import cells, corners, library, netlist, rawfile, sens, spice, tables, transient
+import numpy as np
 
-RELTOL = re.compile(r"^(\.options\b.*?)\s+reltol=\S+", re.MULTILINE)
-
-
-@dataclass
-class Deck:
-    label:    str
-    position: tuple
-    kind:     str
+from fanos import cells, corners, library, sens
 
 
-# ----------------------------------------------------------------------------
-# Deck texts
-# ----------------------------------------------------------------------------
-
-def current_text(task, variants, name):
-    return tables.first_deck(task, variants, name)
-
-
-def default_reltol(text):
-    """The same deck at ngspice's default reltol of 1e-3."""
-    if not RELTOL.search(text):
-        raise RuntimeError("deck holds no reltol option to take out")
-    return RELTOL.sub(r"\1", text)
-
-
-def whole_section(text, include):
-    """The same deck on the whole ss section in its own order."""
-    line = models_line(include)
-    if text.count(line) != 1:
-        raise RuntimeError("deck holds no generated include to replace")
-    return text.replace(line, "\n".join(spice.model_lines("ss")))
-
-
-def models_line(include):
-    return f'.include "{Path(include).resolve()}"'
-
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-def run_deck(folder, name, text, stop, vectors):
-    run = spice.run_ngspice(folder, name, text)
-    spice.check_complete(rawfile.read(run.raw), stop, vectors, run.deck)
-    return run
+def point_costs(build, corner, cell):
+    """Core-seconds of every point of a study's summary, by point name."""
+    path = sens.folder_of(Path(build) / "sens", corner, cell) / "summary.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} not found: run fanos sens --corner {corner.name} there")
+    summary = json.loads(path.read_text())
+    if summary.get("sigma") != sens.sigma_record(cell):
+        raise SystemExit(f"{path} was made over another sigma index")
+    return summary["core_seconds"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="deck costs before and after on one core each")
-    parser.add_argument("--cell", default="sky130_fd_sc_hd__dlxtn_1")
+    parser = argparse.ArgumentParser(description="core-seconds of every sensitivity point in "
+                                                 "two studies of the same sigma index")
+    parser.add_argument("--before", required=True, help="build folder of the earlier study")
+    parser.add_argument("--after", required=True, help="build folder of the later study")
+    parser.add_argument("--before-name", default="before", help="how the report names it")
+    parser.add_argument("--after-name", default="after", help="how the report names it")
+    parser.add_argument("--cells", nargs="+",
+                        default=["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__inv_1"])
     parser.add_argument("--corner", default="hot125")
-    parser.add_argument("--points", nargs="+", default=["0_6", "6_0"],
-                        help="sensitivity points as ROW_COLUMN in the common index")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--list", nargs="*", default=["sky130_fd_sc_hd__dlxtn_1"],
+                        help="cells whose every point is listed")
     arguments = parser.parse_args(argv)
 
-    table = corners.load("corners.toml")
-    corner = table.get(arguments.corner)
-    thresholds = table.thresholds()
-    cell = cells.load(arguments.cell)
-    path = tables.extracted_path(cell.name)
-    subckt = netlist.read_subckt(path, cell.name)
+    corner = corners.load("corners.toml").get(arguments.corner)
+    print(f"# python bench/deck_costs.py --before {arguments.before} --after {arguments.after} "
+          f"--corner {corner.name}; commit {library.commit()}")
+    print(f"Core-seconds of each sensitivity point at {corner.note}, as the two studies' point "
+          f"files")
+    print(f"recorded them: before is {arguments.before_name}, after is {arguments.after_name}.")
 
-    decks = [Deck("Monte Carlo deck, reference point", cell.reference_position, "sample"),
-             Deck("sensitivity deck, reference point", cell.reference_position, "sens")]
-    for point in arguments.points:
-        row, column = (int(part) for part in point.split("_"))
-        decks.append(Deck(f"sensitivity deck, point {row}_{column}", (row, column), "sens"))
-
-    jobs = []
-    with tempfile.TemporaryDirectory() as scratch:
-        include, lines = tables.cell_models(subckt, corner)
-        for number, deck in enumerate(decks):
-            row, column = deck.position
-            task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt,
-                                 Path(scratch) / "point.json", models=lines)
-            load = task.load * 1e-12
-            if deck.kind == "sample":
-                variants = [transient.Variant(load, {t.name: 0.01 for t in subckt.transistors})]
-            else:
-                variants = sens.deck_variants(task)
-            after = current_text(task, variants, deck.kind)
-            include_only = default_reltol(after)
-            before = whole_section(include_only, include)
-            plan = transient.plan(cell, task.slew * 1e-9, load, corner.vdd, thresholds)
-            vectors = ["time"] + [f"v({transient.output_node(pin, index)})"
-                                  for index in range(len(variants)) for pin in cell.outputs]
-            for when, text in (("before", before), ("include", include_only), ("after", after)):
-                folder = Path(scratch) / f"{number}_{when}"
-                jobs.append((deck, when, folder, text, plan.stop, vectors))
-
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            runs = list(pool.map(lambda job: run_deck(job[2], job[0].kind, *job[3:]), jobs))
-
-    figures = {}
-    for (deck, when, *_), run in zip(jobs, runs):
-        figures.setdefault(deck.label, {})[when] = run
-
-    print(f"# python bench/deck_costs.py --cell {cell.name} --corner {corner.name} "
-          f"--points {' '.join(arguments.points)}; commit {library.commit()}")
-    print(f"Deck costs of {cell.name} at {corner.note}, one ngspice run a figure on one core.")
-    print("Before is the whole ss section at ngspice's default reltol of 1e-3, include is the")
-    print("cell's generated model include at 1e-3, and after is that include at reltol 1e-4,")
-    print("all on the same maximum step and stop time.")
-    print()
-    print(f"{'deck':40} {'before (s)':>11} {'include (s)':>12} {'after (s)':>10} "
-          f"{'after/before':>13} {'before (MB)':>12} {'after (MB)':>11}")
-    for label, trio in figures.items():
-        before, include_only, after = trio["before"], trio["include"], trio["after"]
-        print(f"{label:40} {before.core_seconds:11.2f} {include_only.core_seconds:12.2f} "
-              f"{after.core_seconds:10.2f} {after.core_seconds / before.core_seconds:13.3f} "
-              f"{before.resident_mb:12.0f} {after.resident_mb:11.0f}")
-    largest = max(trio["after"].resident_mb for trio in figures.values())
-    print()
-    print(f"The largest resident size after is {largest:.0f} MB against the specification's "
-          f"{spice.WORKER_MEMORY_MB:.0f} MB a worker.")
+    for name in arguments.cells:
+        cell = cells.load(name)
+        before = point_costs(arguments.before, corner, cell)
+        after = point_costs(arguments.after, corner, cell)
+        if set(before) != set(after):
+            raise SystemExit(f"{cell.name}: the studies hold other points: "
+                             f"{sorted(set(before) ^ set(after))}")
+        print()
+        print(f"{cell.name}, {len(after)} points.")
+        if name in arguments.list:
+            print(f"{'point':16} {'before (s)':>11} {'after (s)':>10} {'after/before':>13}")
+            for point in sorted(after, key=lambda key: (-before[key], key)):
+                print(f"{point:16} {before[point]:11.1f} {after[point]:10.1f} "
+                      f"{after[point] / before[point]:13.3f}")
+        print(f"{'study':8} {'total (s)':>10} {'median (s)':>11} {'costliest (s)':>14} "
+              f"{'point':>16} {'costliest/median':>17}")
+        for label, costs in (("before", before), ("after", after)):
+            median = float(np.median(list(costs.values())))
+            worst = max(costs, key=lambda key: (costs[key], key))
+            print(f"{label:8} {sum(costs.values()):10.0f} {median:11.1f} {costs[worst]:14.1f} "
+                  f"{worst:>16} {costs[worst] / median:17.2f}")
     return 0
 
 

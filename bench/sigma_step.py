@@ -1,92 +1,106 @@
 # ----------------------------------------------------------------------------
-# sigma_step.py    sigma at an unseen point as the step halves
+# sigma_step.py    sigma and mean shift at any point as the step halves
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fanos import cells, corners, library, netlist, rawfile, sens, spice, tables, transient
+from fanos import cells, corners, library, netlist, rawfile, sens, spice, steps, tables, transient
 
 SCALES = (1.0, 0.5, 0.25)
 
 
-def sigmas(plot, plan, cell, subckt, variants, corner, thresholds):
-    """Sigma of every label from the instances of one sensitivity deck."""
-    edges = [transient.measure_edges(plot, plan, cell, number, corner.vdd, thresholds)
-             for number in range(len(variants))]
+def moments(plot, plan, task, variants):
+    """Sigma and mean shift of every label from the instances of one
+    sensitivity deck."""
+    edges = [transient.measure_edges(plot, plan, task.cell, number, task.corner.vdd,
+                                     task.thresholds) for number in range(len(variants))]
+    transistors = task.subckt.transistors
     found = {}
     for (arc, edge), figures in edges[0].items():
         for quantity in sens.QUANTITIES:
             base = getattr(figures, quantity)
             k = [(getattr(shifted[(arc, edge)], quantity) - base) / sens.STEP
-                 for shifted in edges[1:len(subckt.transistors) + 1]]
-            found[sens.key(arc, edge, quantity)] = sens.moments(k, subckt.transistors).std
+                 for shifted in edges[1:len(transistors) + 1]]
+            found[sens.key(arc, edge, quantity)] = sens.moments(k, transistors)
     return found
 
 
+def point_task(cell, corner, thresholds, name, path, subckt, lines):
+    """The sensitivity task of a point named as its file is: reference,
+    unseen_ROW_COLUMN or ROW_COLUMN, positions in the cell's index."""
+    if name == "reference":
+        row, column = cell.reference_position
+        return sens.SensTask(cell, corner, thresholds, row, column, path, subckt, None,
+                             models=lines)
+    unseen = name.startswith("unseen_")
+    row, column = (float(part) for part in name.removeprefix("unseen_").split("_"))
+    row, column = (int(x) if x.is_integer() else x for x in (row, column))
+    task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt, None,
+                         models=lines, unseen=unseen)
+    if unseen or not (isinstance(row, int) and isinstance(column, int)):
+        task.at = (cells.position(cell.transition_index, row),
+                   cells.position(cell.table_loads, column))
+    return task
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sigma at the last unseen point of each cell "
-                                                 "at the plan's step, its half and its quarter")
-    parser.add_argument("--cells", nargs="+",
-                        default=["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__inv_1"])
+    parser = argparse.ArgumentParser(description="sigma and mean shift of every label at a "
+                                                 "point's step, its half and its quarter")
+    parser.add_argument("--cell", default="sky130_fd_sc_hd__dlxtn_1")
     parser.add_argument("--corner", default="hot125")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--points", nargs="+", default=["reference"],
+                        help="reference, unseen_ROW_COLUMN or ROW_COLUMN")
     arguments = parser.parse_args(argv)
 
     table = corners.load("corners.toml")
     corner, thresholds = table.get(arguments.corner), table.thresholds()
-    print(f"# python bench/sigma_step.py --cells {' '.join(arguments.cells)} --corner "
-          f"{corner.name}; commit {library.commit()}")
-    print(f"Sigma at the last unseen point of each cell at {corner.note}, from one sensitivity "
-          f"deck at the plan's")
-    print("maximum step, at its half and at its quarter, beside sigma interpolated from the")
-    print("sigma index in the summary of fanos sens. Errors are against the plan's step.")
+    cell = cells.load(arguments.cell)
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    _, lines = tables.cell_models(subckt, corner)
+    halvings = steps.read(cell, corner.name)
 
-    for name in arguments.cells:
-        cell = cells.load(name)
-        path = tables.extracted_path(cell.name)
-        subckt = netlist.read_subckt(path, cell.name)
-        summary_path = sens.folder_of(Path(arguments.build) / "sens", corner, cell) / "summary.json"
-        summary = json.loads(summary_path.read_text())
-        if summary.get("sigma") != sens.sigma_record(cell):
-            raise SystemExit(f"{summary_path} was made over another sigma index")
-        row, column = cell.sigma.unseen[-1]
-        at = cell.configured_unseen()[-1]
-        checked = next(point for point in summary["interpolation"]
-                       if abs(point["slew"] - at[0]) < 1e-12 and abs(point["load"] - at[1]) < 1e-15)
+    print(f"# python bench/sigma_step.py --cell {cell.name} --corner {corner.name} --points "
+          f"{' '.join(arguments.points)}; commit {library.commit()}")
+    print(f"Sigma and mean shift of {cell.name} at {corner.note}, from one sensitivity deck at")
+    print("the point's own step (its step file's halvings of the plan's), at half of it and at")
+    print("a quarter, crossings by the product's cubic. Moves are against the point's step.")
 
-        _, lines = tables.cell_models(subckt, corner)
-        task = sens.SensTask(cell, corner, thresholds, row, column, path, subckt, None, at=at,
-                             models=lines)
+    for name in arguments.points:
+        task = point_task(cell, corner, thresholds, name, path, subckt, lines)
+        task.halvings = halvings.get(name, 0)
         variants = sens.deck_variants(task)
-        plan = transient.plan(cell, at[0] * 1e-9, at[1] * 1e-12, corner.vdd, thresholds)
+        plan = transient.plan(cell, task.slew * 1e-9, task.load * 1e-12, corner.vdd, thresholds)
 
         with tempfile.TemporaryDirectory() as scratch:
             def simulate(scale):
                 text = transient.deck(task.label, corner, corner.vdd, plan, subckt, cell,
-                                      variants, [path], "sens.raw", scale, models=list(lines),
-                                      shift_sources=True)
+                                      variants, [path], "sens.raw", scale * task.step_scale,
+                                      models=list(lines), shift_sources=True)
                 run = spice.run_ngspice(Path(scratch) / str(scale), "sens", text)
                 plot = spice.check_complete(rawfile.read(run.raw), plan.stop, ["time"], run.deck)
-                return sigmas(plot, plan, cell, subckt, variants, corner, thresholds)
+                return run.core_seconds, moments(plot, plan, task, variants)
 
             with ThreadPoolExecutor(len(SCALES)) as pool:
                 by_scale = dict(zip(SCALES, pool.map(simulate, SCALES)))
 
+        costs = ", ".join(f"{by_scale[scale][0]:.1f}" for scale in SCALES)
         print()
-        print(f"{cell.name}, unseen point ({row + 1:g},{column + 1:g}) at {at[0]:.4g} ns and "
-              f"{at[1]:.4g} pF, plan's step {plan.tmax * 1e12:.2f} ps.")
-        print(f"{'arc/edge/quantity':28} {'interp ps':>10} {'step ps':>9} {'half ps':>9} "
-              f"{'quarter ps':>11} {'half move':>10} {'interp error':>13}")
-        for label in sorted(by_scale[1.0]):
-            full, half, quarter = (by_scale[scale][label] * 1e12 for scale in SCALES)
-            guess = checked["labels"][label]["interpolated"] * 1e12
-            print(f"{label:28} {guess:10.3f} {full:9.3f} {half:9.3f} {quarter:11.3f} "
-                  f"{(half - full) / full:10.1%} {(guess - full) / full:13.1%}")
+        print(f"{name} at {task.slew:.4g} ns and {task.load:.4g} pF, step "
+              f"{plan.tmax * task.step_scale * 1e12:.2f} ps and trtol "
+              f"{transient.step_options(task.step_scale):g}, {costs} core-s.")
+        print(f"{'arc/edge/quantity':28} {'sigma ps':>9} {'half':>9} {'quarter':>9} "
+              f"{'half move':>10} {'mean ps':>9} {'half':>9} {'quarter':>9} {'half move':>10}")
+        for label in sorted(by_scale[1.0][1]):
+            sigma = [by_scale[scale][1][label].std * 1e12 for scale in SCALES]
+            mean = [by_scale[scale][1][label].mean * 1e12 for scale in SCALES]
+            print(f"{label:28} {sigma[0]:9.3f} {sigma[1]:9.3f} {sigma[2]:9.3f} "
+                  f"{(sigma[1] - sigma[0]) / sigma[0]:10.2%} {mean[0]:9.3f} {mean[1]:9.3f} "
+                  f"{mean[2]:9.3f} {(mean[1] - mean[0]) / abs(mean[0]):10.2%}")
     return 0
 
 

@@ -14,8 +14,9 @@ hunting one kind of failure: ordinary operation, limits and errors, and
 budgets. A second review of the plan later added three cases, and the
 findings after the first build added rows R15 to R26. Building the first
 cells found further faults in the plan, which are listed here beside the
-reviewers' findings. Each row names the test or run that covers the
-finding, or the row of signoff/pending that says it is not built yet.
+reviewers' findings, and the repairs after the ring answer rows R28, R30
+and R33. Each row names the test or run that covers the finding, or the
+row of signoff/pending that says it is not built yet.
 
 2. First review
 ===============
@@ -114,8 +115,8 @@ project's own terms.
        generated for its cell, holding only the device subcircuits and
        size bins that the cell reaches, which brings a 19-instance
        sensitivity deck of dlxtn_1 from 292 MB to 59 MB at the reference
-       point and from 376 MB to 124 MB at its costliest point
-       (reports/deck_costs.txt, tests/test_models.py).
+       point and from 376 MB to 124 MB at its costliest point (the
+       deck-cost bench at commit 1a6aa66, tests/test_models.py).
 
 3. Second review
 ================
@@ -221,10 +222,9 @@ each row states, and the row names what now covers it.
    * - R25
      - At ngspice's default reltol the Newton tolerance, not the step, set
        the step-halving error. Every deck sets reltol = 1e-4.
-     - src/fanos/decks/*.sp; the step-halving test in
-       tests/test_transient.py and bench/step_halving.py, whose moves now
-       shrink fourfold with each halving. The 0.02 ps bound is still
-       missed (check:step_halving, B4).
+     - src/fanos/decks/*.sp; the step-halving tests in
+       tests/test_transient.py, whose moves shrink fourfold with each
+       halving. The 0.02 ps bound is still missed (check:step_halving, B4).
    * - R26
      - A ring stage driven by one edge from rest is not the stage in a
        running ring. The direct reference is driven by a pulse train at the
@@ -267,21 +267,81 @@ is measured, and the row says what now covers it.
      - The step rule of one twentieth of the fastest edge leaves about
        0.1 ps of integration error, beyond the 0.02 ps bound at
        sensitivity points. At reltol 1e-4 each halving cuts the move by
-       four, as a second-order method should, and a cubic crossing moves
-       as the linear one does, so the step and not the crossing sets it.
-     - tests/test_transient.py, a listed miss (check:step_halving);
-       bench/step_halving.py (reports/step_halving.txt). Sensitivities
-       difference instances of one deck on one grid.
+       four, as a second-order method should. On the output-edge step with
+       trtol 0.5 the move at the hot125 reference point of dlxtn_1 is
+       0.075 ps, and it still shrinks fourfold a halving.
+     - tests/test_transient.py, a listed miss (check:step_halving); the
+       delay column of each point's step in the fanos sens reports.
+       Sensitivities difference instances of one deck on one grid, and
+       every point's sigma and mean shift are held to 1% or 0.01 ps by
+       their own halving (R28).
    * - B5
      - The ss models' special_nfet_01v8 sets no delvto on its inner device.
      - The run-time copy adds one; tests/test_netlist.py.
    * - B6
-     - A maximum step taken from the output edges alone, with the ramp
-       corners as ngspice breakpoints, would cut the sensitivity deck of
-       dlxtn_1 at point (1,7) from about 1250 to 19 core-seconds. Halving
-       that step moved its nominal delays by up to 4.9 ps and the shifted
-       ones, against nominal, by up to 1.1 ps. The fast internal edges that
-       follow a 10 ps input need the step of the input ramp, so the step
-       rule of the specification stays.
-     - bench/output_step.py (reports/output_step.txt); the
-       ci:sample_shrink row of signoff/pending.
+     - A maximum step taken from the output edges alone at ngspice's
+       default trtol cut the sensitivity deck of dlxtn_1 at point (1,7)
+       from about 1250 to 19 core-seconds, but halving it moved nominal
+       delays by up to 4.9 ps, because the fast internal edges after a
+       10 ps input need fine steps that nothing placed there.
+     - Fixed by the truncation-error route of R30.
+       bench/step_routes.py (reports/step_routes.txt) reproduces the case:
+       at the output step and the default trtol the nominal delays of
+       that point lie 5.4 ps from the fine step's.
+
+6. Findings after the ring and the repairs
+==========================================
+
+The ring, the first repairs and an independent rerun of their results
+found the faults below, and a review of the changed plan found R33. The
+rows that this repair answers are listed here; the plan is fixed as each
+row states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Finding and fix
+     - Covered by
+   * - R28
+     - Sigma computed at a point moved with the step, by up to 9.9% on
+       transition sigma, where the linear crossing at 20% and 80% of a
+       slow edge was the cause, and by up to 6.3% on delay sigma at the
+       last unseen point of dlxtn_1, where the step was. Crossings are now
+       found by a cubic through four time points. In the study every
+       sensitivity point runs at its step and at half of it, and halves
+       again, at most twice, until every label's sigma and mean shift
+       agree within 1% or 0.01 ps.
+     - tests/test_measure.py (the cubic on a waveform of known shape, off
+       the grid, in the last interval and in both directions, and with
+       fewer than four points); tests/test_steps.py and tests/test_sens.py
+       (the bounds just inside and past them, the ladder); the step table
+       of each fanos sens report under reports/hot125; reports/sigma_step.txt.
+       Leaving a label that stays unconverged out of its LVF table is not
+       built yet (sens:unconverged_labels in signoff/pending).
+   * - R30
+     - One maximum step of a twentieth of a 10 ps ramp held over windows of
+       about 100 ns, so point (1,7) of dlxtn_1 cost 1388 core-seconds and
+       CI read 13 points from the study. The maximum step is now a
+       twentieth of the fastest output edge, and trtol 0.5 in every
+       transient deck lets truncation-error control place the fine steps
+       after each input ramp. Every point is held to the halving bounds,
+       table points included, and runs at the step its cell's step file
+       records. CI reads no stored point.
+     - bench/step_routes.py (reports/step_routes.txt); bench/deck_costs.py
+       over every sensitivity point before and after
+       (reports/deck_costs.txt); the step files beside the cell
+       descriptions, written by fanos sens --prove and fanos lib --prove;
+       tests/test_transient.py (the plan's step and trtol in the rendered
+       deck); the CI time in the README.
+   * - R33
+     - On the truncation-error route halving the maximum step alone leaves
+       the steps after a ramp as they were, so a proof by halving could
+       pass untested. Halving now divides trtol by four and halves the
+       maximum step, and the time points in the 0.5 ns after each input
+       ramp must rise at least 1.5 times.
+     - tests/test_transient.py (trtol in decks at a half and a quarter of
+       the step, the count after each ramp, and the count on the latch at
+       its step and half of it); tests/test_steps.py (a ratio at and just
+       past 1.5); the points column of each step table.

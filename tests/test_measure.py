@@ -46,18 +46,29 @@ def one_line(error):
 # Crossings
 # ----------------------------------------------------------------------------
 
-def test_rise_between_sample_points():
+def test_rise_between_sample_points_by_a_cubic():
+    # Newton's form through (0, 0), (1, 0.3), (2, 0.9), (3, 1.0) is
+    # 0.3 x + 0.15 x (x - 1) - 0.8 x (x - 1) (x - 2) / 6, which meets 0.5
+    # at 1.3236689 against the linear crossing at 1.3333333
     time = [0.0, 1.0, 2.0, 3.0]
     value = [0.0, 0.3, 0.9, 1.0]
-    assert measure.crossings(time, value, 0.5, "rise") == pytest.approx([1.0 + 0.2 / 0.6])
+    found = measure.crossings(time, value, 0.5, "rise")
+    assert found == pytest.approx([1.3236689], abs=1e-7)
     assert measure.crossings(time, value, 0.5, "fall").size == 0
 
 
-def test_fall_between_sample_points():
+def test_fall_between_sample_points_by_a_cubic():
     time = [0.0, 1.0, 2.0, 3.0]
     value = [1.0, 0.7, 0.1, 0.0]
-    assert measure.crossings(time, value, 0.5, "fall") == pytest.approx([1.0 + 0.2 / 0.6])
+    assert measure.crossings(time, value, 0.5, "fall") == pytest.approx([1.3236689], abs=1e-7)
     assert measure.crossings(time, value, 0.5, "rise").size == 0
+
+
+@pytest.mark.parametrize("direction, value", [("rise", [0.0, 0.3, 0.9]),
+                                              ("fall", [1.0, 0.7, 0.1])])
+def test_fewer_than_four_points_cross_linearly(direction, value):
+    found = measure.crossings([0.0, 1.0, 2.0], value, 0.5, direction)
+    assert found == pytest.approx([1.0 + 0.2 / 0.6], rel=1e-12)
 
 
 @pytest.mark.parametrize("direction, value", [("rise", [0.0, 0.1, 0.2, 1.0]),
@@ -65,7 +76,63 @@ def test_fall_between_sample_points():
 def test_crossing_in_the_last_interval(direction, value):
     level = 0.6 if direction == "rise" else 0.4
     found = measure.crossings([0.0, 1.0, 2.0, 3.0], value, level, direction)
-    assert found == pytest.approx([2.5])
+    assert found == pytest.approx([2.5], rel=1e-12)
+
+
+# A cubic waveform is met exactly by the cubic through any four of its
+# points, on a grid that is neither even nor aligned with the crossing. It
+# rises to 0.921 at 1.91.
+def cubic_wave(time, direction):
+    shape = 0.2 + 0.9 * time - 0.35 * time ** 2 + 0.04 * time ** 3
+    return shape if direction == "rise" else 1.0 - shape
+
+
+UNEVEN = np.array([0.0, 0.13, 0.61, 0.97, 1.58, 1.83, 2.41, 2.94, 3.31])
+
+
+def exact_crossing(level, direction):
+    target = level if direction == "rise" else 1.0 - level
+    roots = np.roots([0.04, -0.35, 0.9, 0.2 - target])
+    roots = roots[np.isreal(roots)].real
+    return float(min(roots[(roots >= 0.0) & (roots <= 3.31)]))
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+@pytest.mark.parametrize("level", [0.55, 0.77, 0.86])
+def test_cubic_crossing_off_the_grid_is_exact(direction, level):
+    level = level if direction == "rise" else 1.0 - level
+    found = measure.crossings(UNEVEN, cubic_wave(UNEVEN, direction), level, direction)
+    exact = exact_crossing(level, direction)
+    linear = measure.linear_crossing(UNEVEN, cubic_wave(UNEVEN, direction), level,
+                                     np.searchsorted(UNEVEN, [exact]) - 1)
+    assert found == pytest.approx([exact], abs=1e-12)
+    assert abs(linear[0] - exact) > 1e-4
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_cubic_wave_in_the_last_interval_crosses_linearly(direction):
+    # The wave reaches 0.780 at 0.97 and 0.906 at 1.58, the last point, so
+    # 0.88 is met in the last interval, with no point beyond the bracket
+    time = UNEVEN[:5]
+    level = 0.88 if direction == "rise" else 0.12
+    value = cubic_wave(time, direction)
+    index = np.array([time.size - 2])
+    found = measure.crossings(time, value, level, direction)
+    assert found == pytest.approx(measure.linear_crossing(time, value, level, index),
+                                  rel=1e-15)
+    assert time[-2] < found[0] < time[-1]
+
+
+def test_tanh_edge_cubic_against_linear():
+    # A tanh edge sampled at a fifth of its 10-90% time: the cubic is far
+    # closer to the exact crossing than the linear one
+    time = np.arange(0.0, 10.0, 0.4) + 0.0731
+    value = 0.5 * (1.0 + np.tanh(time - 4.9))
+    exact = 4.9 + np.arctanh(2 * 0.8 - 1.0)
+    found = measure.crossings(time, value, 0.8, "rise")[0]
+    linear = measure.linear_crossing(time, value, 0.8, np.nonzero(time < exact)[0][-1:])[0]
+    assert abs(found - exact) < 0.002
+    assert abs(linear - exact) > 5 * abs(found - exact)
 
 
 def test_crossing_on_a_sample_point_counts_once():

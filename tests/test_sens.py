@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fanos import cells, corners, mc, netlist, report, rtn, sens, spice, tables, transient
+from fanos import cells, corners, mc, netlist, report, rtn, sens, spice, steps, tables, transient
 from fanos.sens import SensError
 
 INV    = "sky130_fd_sc_hd__inv_1"
@@ -471,7 +471,7 @@ def stored_points(folder, cell, transistors, sigma_of, costs=None):
     def write(name, slew, load, extra=None):
         k = [sigma_of(slew, load) * 1e-12 / spread] + [0.0] * (len(names) - 1)
         data = {"key": "", "transistors": names, "nominal": {label: 1e-10 for label in labels},
-                "k": {label: k for label in labels},
+                "k": {label: k for label in labels}, "tmax": 2e-12,
                 "core_seconds": (costs or {}).get(name, 1.0)}
         data.update(extra or {})
         (folder / "points").mkdir(parents=True, exist_ok=True)
@@ -567,7 +567,7 @@ def test_costliest_point_is_named_in_either_order(tmp_path, case_cell, costly):
     summary = sens.summarise(cell, corner, subckt, tmp_path)
     assert summary["core_seconds"][costly] == 90.0
     lines = report.sens_report(summary, corner, "test")
-    assert any(line.endswith(f"90 at the costliest ({costly}).") for line in lines)
+    assert any(f"90 at the costliest ({costly})," in line for line in lines)
 
 
 def test_study_costs_are_read_by_point_name(tmp_path, case_cell):
@@ -597,3 +597,72 @@ def test_nearest_position_takes_the_lower_of_a_tie_in_either_order():
     assert sens.nearest((2, 4), 3) == 2
     assert sens.nearest((4, 2), 3) == 2
     assert sens.nearest((0, 2, 4, 6), 5.2) == 6
+
+
+# ----------------------------------------------------------------------------
+# Halving ladder on made-up runs, no ngspice
+# ----------------------------------------------------------------------------
+
+def made_up_runs(monkeypatch, nominal_of, ratio_of):
+    """measure_point replaced by figures that follow the step: the nominal
+    delay of each halving from nominal_of and the time points after the
+    ramp from ratio_of, with one transistor carrying every label."""
+    runs = []
+
+    def measure_point(folder, task):
+        runs.append(task.halvings)
+        names = [t.name for t in task.subckt.transistors]
+        nominal = {"A_Y/fall/delay": nominal_of(task.halvings), "A_Y/fall/transition": 50 * PS}
+        k = {label: [0.1 * PS_MV] + [0.0] * (len(names) - 1) for label in nominal}
+        result = {"key": task.key, "halvings": task.halvings, "tmax": 8 * PS * task.step_scale,
+                  "transistors": names, "nominal": nominal, "k": k, "core_seconds": 1.0}
+        return result, {"A_Y/fall": int(100 * ratio_of(task.halvings))}
+
+    monkeypatch.setattr(sens, "measure_point", measure_point)
+    return runs
+
+
+@pytest.fixture
+def ladder_task(tmp_path, case_cell):
+    cell, subckt, corner = case_cell
+    task = sens.SensTask(cell, corner, corners.load("corners.toml").thresholds(), 0, 6,
+                         FIXTURES_INV, subckt, tmp_path / "points" / "0_6.json")
+    task.inputs = "inputs"
+    return task
+
+
+def test_point_that_holds_at_its_step_keeps_it(monkeypatch, tmp_path, ladder_task):
+    runs = made_up_runs(monkeypatch, lambda h: 500 * PS * (1 + 0.0004 * 4.0 ** -h),
+                        lambda h: 2.0 ** h)
+    result = sens.proven_point(tmp_path / "run", ladder_task)
+    assert runs == [0, 1]
+    assert result["halvings"] == 0
+    assert [rung["holds"] for rung in result["proof"]] == [True]
+    assert json.loads(ladder_task.output.read_text())["key"] == sens.key_at(ladder_task, 0)
+
+
+def test_point_that_misses_runs_at_half_the_step(monkeypatch, tmp_path, ladder_task):
+    # The move shrinks fourfold a halving: 0.3% from the step, 0.075% from
+    # its half
+    runs = made_up_runs(monkeypatch, lambda h: 500 * PS * (1 + 0.004 * 4.0 ** -h),
+                        lambda h: 2.0 ** h)
+    result = sens.proven_point(tmp_path / "run", ladder_task)
+    assert runs == [0, 1, 2]
+    assert result["halvings"] == 1
+    assert result["tmax"] == pytest.approx(4 * PS)
+    assert [rung["holds"] for rung in result["proof"]] == [False, True]
+    assert result["proof"][0]["nominal_move"]["A_Y/fall/delay"] == pytest.approx(0.003 / 1.004)
+    assert result["key"] == sens.key_at(ladder_task, 1) != sens.key_at(ladder_task, 0)
+    assert result["proof_core_seconds"] == 3.0
+
+
+def test_ladder_stops_after_two_further_halvings(monkeypatch, tmp_path, ladder_task):
+    runs = made_up_runs(monkeypatch, lambda h: 500 * PS, lambda h: 1.2 ** h)
+    result = sens.proven_point(tmp_path / "run", ladder_task)
+    assert runs == [0, 1, 2, 3]
+    assert result["halvings"] == 2
+    assert [rung["holds"] for rung in result["proof"]] == [False, False, False]
+    entry = steps.entry(result)
+    assert not entry["holds"] and entry["points_ratio"] == pytest.approx(172 / 144)
+    lines = report.step_lines({"0_6": entry})
+    assert lines[-1].endswith("misses time points")

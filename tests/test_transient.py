@@ -101,16 +101,24 @@ def test_plan_of_the_latch_chains_its_segments():
 # Maximum step
 # ----------------------------------------------------------------------------
 
-def test_max_step_from_the_input_ramp_when_it_is_faster():
-    # ramp 16.7 ps against a fastest output edge of 40 ps + 8.5 kohm * 2 fF = 57 ps
+def test_max_step_from_the_output_bound_when_the_ramp_is_faster():
+    # ramp 16.7 ps against a fastest output edge of 40 ps + 8.5 kohm * 2 fF
+    # = 57 ps; truncation-error control refines the step after the ramp
     plan = transient.plan(inverter(), 10 * PS, 2 * FF, VDD, KIT)
-    assert plan.tmax == pytest.approx(10 * PS / 0.6 / 20, rel=1e-12)
+    assert plan.tmax == pytest.approx(57 * PS / 20, rel=1e-12)
 
 
 def test_max_step_from_the_output_bound_when_it_is_faster():
     # ramp 1 ns against a fastest output edge of 57 ps
     plan = transient.plan(inverter(), 600 * PS, 2 * FF, VDD, KIT)
     assert plan.tmax == pytest.approx(57 * PS / 20, rel=1e-12)
+
+
+def test_max_step_follows_the_load():
+    # 40 ps + 8.5 kohm * 264 fF = 2284 ps, the step of the latch's slowest
+    # load column
+    plan = transient.plan(inverter(), 10 * PS, 264 * FF, VDD, KIT)
+    assert plan.tmax == pytest.approx(2284 * PS / 20, rel=1e-12)
 
 
 def test_max_step_given_by_the_caller():
@@ -123,15 +131,37 @@ def measured(*transitions):
 
 
 @pytest.mark.parametrize("transitions", [(60 * PS, 120 * PS), (120 * PS, 60 * PS)])
-def test_fastest_edge_is_a_measured_output(transitions):
-    fastest = transient.fastest_edge(measured(*transitions), KIT, 1 * NS)
-    assert fastest == pytest.approx(100 * PS, rel=1e-12)
+def test_fastest_edge_is_the_faster_output_edge(transitions):
+    assert transient.fastest_edge(measured(*transitions), KIT) == pytest.approx(100 * PS,
+                                                                                rel=1e-12)
 
 
-@pytest.mark.parametrize("transitions", [(600 * PS, 1200 * PS), (1200 * PS, 600 * PS)])
-def test_fastest_edge_is_the_input_ramp(transitions):
-    fastest = transient.fastest_edge(measured(*transitions), KIT, 100 * PS)
-    assert fastest == 100 * PS
+def test_fastest_edge_of_no_edge_fails():
+    with pytest.raises(measure.MeasureError, match="no output edge was measured"):
+        transient.fastest_edge([], KIT)
+
+
+# ----------------------------------------------------------------------------
+# Time points after the ramps
+# ----------------------------------------------------------------------------
+
+def test_points_after_each_ramp():
+    # A 1 ps grid off by half a picosecond puts 500 points in each 0.5 ns
+    # window; the second window takes 37 more, and a point on the ramp's
+    # end is left out while one on the window's far end is counted
+    plan = transient.plan(inverter(), 60 * PS, 2 * FF, VDD, KIT)
+    ends = [segment.ramp_start + plan.ramp for segment in plan.segments]
+    time = np.arange(0.5 * PS, plan.stop, 1 * PS)
+    extra = ends[1] + 0.2 * NS + np.arange(37) * 0.01 * PS
+    time = np.union1d(time, np.concatenate([extra, [ends[0], ends[0] + transient.RAMP_WINDOW]]))
+    counts = transient.points_after_ramps(time, plan)
+    assert counts == {"A_Y/fall": 501, "A_Y/rise": 537}
+
+
+def test_points_after_a_ramp_past_the_transient_fails():
+    plan = transient.plan(inverter(), 60 * PS, 2 * FF, VDD, KIT)
+    with pytest.raises(measure.MeasureError, match="runs past the transient's end"):
+        transient.points_after_ramps(np.linspace(0.0, 2.8 * NS, 100), plan)
 
 
 # ----------------------------------------------------------------------------
@@ -185,6 +215,7 @@ def test_deck_drives_ramps_and_loads(inverter_subckt):
     assert "save v(a) i(VIN_A) v(y_0) v(y_1)" in lines
     tmax = spice.spice_number(plan.tmax)
     assert f"tran {tmax} 3.528e-09 0 {tmax}" in lines
+    assert ".options klu reltol=1e-4 trtol=0.5" in lines
     assert not any(line.lower().lstrip().startswith(".meas") for line in lines)
     assert not any(line.startswith("VSH_") for line in lines)
 
@@ -223,10 +254,20 @@ def test_deck_control_order(inverter_subckt):
     assert order == sorted(order)
 
 
-def test_deck_at_half_the_step(inverter_subckt):
-    plan, lines = deck_lines(inverter_subckt, [transient.Variant(2 * FF)], step_scale=0.5)
-    half = spice.spice_number(plan.tmax * 0.5)
-    assert f"tran {half} 3.528e-09 0 {half}" in lines
+@pytest.mark.parametrize("scale, trtol", [(0.5, "0.125"), (0.25, "0.03125")])
+def test_deck_at_a_halved_step_divides_trtol_by_four(inverter_subckt, scale, trtol):
+    plan, lines = deck_lines(inverter_subckt, [transient.Variant(2 * FF)], step_scale=scale)
+    tmax = spice.spice_number(plan.tmax * scale)
+    assert plan.tmax == pytest.approx(57 * PS / 20, rel=1e-12)
+    assert f"tran {tmax} 3.528e-09 0 {tmax}" in lines
+    assert f".options klu reltol=1e-4 trtol={trtol}" in lines
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.5, 1.0001])
+def test_deck_at_a_step_scale_past_its_limits_fails(inverter_subckt, scale):
+    with pytest.raises(spice.SpiceError) as error:
+        deck_lines(inverter_subckt, [transient.Variant(2 * FF)], step_scale=scale)
+    assert str(error.value) == f"step scale {scale!r} is not in (0, 1]"
 
 
 def test_deck_with_another_subckt_and_parameters(inverter_subckt):
@@ -298,11 +339,12 @@ def test_pin_charges_of_the_inverter():
 # Step halving on the latch
 # ----------------------------------------------------------------------------
 
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="check:step_halving: halving the step at the dlxtn_1 hot125 "
-                          "reference point moves D_Q rise by 0.085 ps against 0.02 ps")
-def test_halving_the_step_moves_no_latch_delay_past_the_bound(tmp_path):
+@pytest.fixture(scope="module")
+def latch_halved(tmp_path_factory):
+    """The dlxtn_1 nominal deck at the hot125 reference point, at its step
+    and at half of it, as (plan, [full, half]) with each run's edges and
+    time points after the ramps."""
+    folder = tmp_path_factory.mktemp("halved")
     table = corners.load(ROOT / "corners.toml")
     corner, thresholds = table.get("hot125"), table.thresholds()
     cell = cells.load(LATCH, CELLS)
@@ -310,22 +352,23 @@ def test_halving_the_step_moves_no_latch_delay_past_the_bound(tmp_path):
     subckt = netlist.read_subckt(path, LATCH)
     slew, load = cell.reference
     row, column = cell.transition_index.index(slew), cell.table_loads.index(load)
-    task = tables.PointTask(cell, corner, thresholds, row, column, path, subckt,
-                            tmp_path / "point.json")
+    found = []
+    for halvings in (0, 1):
+        task = tables.PointTask(cell, corner, thresholds, row, column, path, subckt,
+                                folder / "point.json", halvings=halvings)
+        plan, plot, run, edges = tables.run_point(folder / str(halvings), task)
+        assert not (run.retried or run.refined)
+        counts = transient.points_after_ramps(plot.vector("time").real, plan)
+        found.append((edges, counts))
+    return plan, found
 
-    plan, plot, run, _ = tables.run_point(tmp_path / "full", task)
-    assert not run.retried
-    full = transient.measure_edges(plot, plan, cell, 0, corner.vdd, thresholds)
 
-    def halved(scale):
-        return transient.deck(task.label, corner, corner.vdd, plan, subckt, cell,
-                              [transient.Variant(plan.load)], [path], "point.raw", 0.5 * scale)
-
-    run, plot = spice.simulate(tmp_path / "half", "point", halved, plan.stop,
-                               ["time", "v(q_0)"])
-    assert not run.retried
-    half = transient.measure_edges(plot, plan, cell, 0, corner.vdd, thresholds)
-
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="check:step_halving: halving the step at the dlxtn_1 hot125 "
+                          "reference point moves D_Q rise by 0.075 ps against 0.02 ps")
+def test_halving_the_step_moves_no_latch_delay_past_the_bound(latch_halved):
+    plan, ((full, _), (half, _)) = latch_halved
     assert set(full) == set(half) == {("D_Q", "rise"), ("D_Q", "fall"),
                                       ("GATE_N_Q", "rise"), ("GATE_N_Q", "fall")}
     moved = {f"{arc} {edge}": abs(full[key].delay - half[key].delay)
@@ -333,3 +376,28 @@ def test_halving_the_step_moves_no_latch_delay_past_the_bound(tmp_path):
     shown = ", ".join(f"{name} {value / PS:.4f} ps" for name, value in moved.items())
     assert max(moved.values()) <= HALVING_BOUND, (
         f"max step {plan.tmax / PS:.3f} ps halved moves delays by {shown}")
+
+
+# Bound on any delay or transition moved by halving the step at a table
+# point (architecture, section 6)
+TABLE_SHARE = 0.001
+
+
+@pytest.mark.ngspice
+def test_halving_the_step_holds_the_table_point_bound(latch_halved):
+    _, ((full, _), (half, _)) = latch_halved
+    for key in full:
+        for quantity in ("delay", "transition"):
+            before, after = getattr(full[key], quantity), getattr(half[key], quantity)
+            assert abs(after - before) <= TABLE_SHARE * before, (key, quantity, before, after)
+
+
+@pytest.mark.ngspice
+def test_halving_the_step_multiplies_the_points_after_each_ramp(latch_halved):
+    # Halving tmax alone leaves the steps that truncation-error control
+    # takes after a ramp as they were; trtol over four must refine them
+    _, ((_, full), (_, half)) = latch_halved
+    assert set(full) == set(half) == {"D_Q/rise", "D_Q/fall", "GATE_N_Q/rise",
+                                      "GATE_N_Q/fall"}
+    for key in full:
+        assert half[key] >= 1.5 * full[key], (key, full[key], half[key])

@@ -169,8 +169,10 @@ def cells_folder():
 
 
 def known_cells(folder=None):
+    """Cells described in folder; the step files beside them are no cells."""
     folder = Path(folder or cells_folder())
-    return sorted(path.stem for path in folder.glob("*.toml"))
+    return sorted(path.stem for path in folder.glob("*.toml")
+                  if not path.name.endswith(".steps.toml"))
 
 
 def load(name, folder=None):

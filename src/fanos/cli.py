@@ -122,6 +122,9 @@ def parser(corner_names):
 
     sens = commands.add_parser("sens", help="method 1: linear sensitivities")
     common(sens)
+    sens.add_argument("--prove", action="store_true",
+                      help="also run each point at half its step, halve it again where a "
+                           "figure moves past its bound, and write the step files")
 
     mc = commands.add_parser("mc", help="method 2: Monte Carlo at the reference point")
     common(mc)
@@ -146,6 +149,9 @@ def parser(corner_names):
     common(lib)
     lib.add_argument("-o", "--output", metavar="FOLDER",
                      help=f"Liberty folder (default: {DEFAULTS['output']} in the project)")
+    lib.add_argument("--prove", action="store_true",
+                     help="also run each table point at half its step, halve it again where "
+                          "a figure moves past its bound, and write the step files")
     return top, {"sens": sens, "mc": mc, "ro": ro, "compare": compare, "lib": lib}
 
 

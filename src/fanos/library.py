@@ -118,12 +118,12 @@ def check_current(found, summary, cell):
 # Results and files
 # ----------------------------------------------------------------------------
 
-def results(cell, corner, thresholds, build, command, workers=None):
+def results(cell, corner, thresholds, build, command, workers=None, prove=False):
     """One cell at one corner: nominal tables, pin capacitance and the LVF
     tables that method 2 allowed. Returns (results, notes, the names of
     arcs whose LVF was judged and left out)."""
     arcs, capacitance = tables.characterise(cell, corner, thresholds, Path(build) / "char",
-                                            workers)
+                                            workers, prove, f"{command}; commit {commit()}")
     notes = []
     lvf = {}
     missed = []
@@ -163,7 +163,7 @@ def results(cell, corner, thresholds, build, command, workers=None):
     return data, notes, missed
 
 
-def write(cell_names, corner, table, build, output, command, workers=None):
+def write(cell_names, corner, table, build, output, command, workers=None, prove=False):
     thresholds = table.thresholds()
     header = table.header
     known = list(table.corners)
@@ -183,7 +183,7 @@ def write(cell_names, corner, table, build, output, command, workers=None):
             notes.append(f"{cell.name} {corner.name}: left out of the library, "
                          f"{cell.left_out[corner.name]}")
             continue
-        data, found, left = results(cell, corner, thresholds, build, command, workers)
+        data, found, left = results(cell, corner, thresholds, build, command, workers, prove)
         notes += found
         missed += [(cell.name, arc) for arc in left]
         gathered.append(data)

@@ -10,7 +10,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from fanos import cells, netlist, rtn, tables, transient
+from fanos import cells, netlist, rtn, steps, tables, transient
 
 SIGMA_SHARE = 0.20
 SIGMA_FLOOR = 1e-12
@@ -100,12 +100,16 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
                             [t.width_m for t in subckt.transistors], seed, samples)
     row, column = cells.REFERENCE_POINT
 
+    # Samples run at the step that the sensitivity deck of the same point
+    # settled at, so that both methods meet on one step
+    halvings = steps.read(cell, corner.name).get("reference", 0)
+
     tasks = []
     for sample in range(-1, samples):
         shifts = {} if sample < 0 else dict(zip(names, draws[sample].tolist()))
         output = folder / "samples" / ("nominal.json" if sample < 0 else f"{sample:05d}.json")
         task = SampleTask(cell, corner, thresholds, row, column, path, subckt, output, sample,
-                          shifts, models=lines)
+                          shifts, models=lines, halvings=halvings)
         load = cell.load_index[column] * 1e-12
         deck = tables.first_deck(task, [transient.Variant(load, shifts)], "sample")
         task.key = sample_key(base, task, deck)

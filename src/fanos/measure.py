@@ -29,7 +29,9 @@ def waveform(time, value):
 
 def crossings(time, value, level, direction):
     """Times where value crosses level in the given direction ('rise' or
-    'fall'), by linear interpolation between the two bracketing points."""
+    'fall'), each from a cubic through the two bracketing points and one
+    on either side, or from the bracketing points alone where the
+    waveform holds no point on one side."""
     time, value = waveform(time, value)
     above = value >= level
     if direction == "rise":
@@ -39,11 +41,58 @@ def crossings(time, value, level, direction):
     else:
         raise MeasureError(f"unknown direction '{direction}'")
 
-    v0 = value[index]
-    v1 = value[index + 1]
-    t0 = time[index]
-    t1 = time[index + 1]
+    found = linear_crossing(time, value, level, index)
+    inner = (index >= 1) & (index + 2 < time.size)
+    found[inner] = cubic_crossing(time, value, level, index[inner])
+    return found
+
+
+def linear_crossing(time, value, level, index):
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Halvings of the bracket, which leave it a few parts in 1e15 of itself
+BISECTIONS = 50
+
+
+def cubic_crossing(time, value, level, index):
+    """Crossings of the cubic through points index - 1 to index + 2, found
+    by bisection inside the bracket from index to index + 1, where the
+    cubic takes the waveform's own values and so changes sign. A level met
+    exactly by a bracketing point is that point's time."""
+    if index.size == 0:
+        return np.zeros(0)
+    start, width = time[index], time[index + 1] - time[index]
+    nodes = np.stack([(time[index + shift] - start) / width for shift in (-1, 0, 1, 2)])
+    values = np.stack([value[index + shift] - level for shift in (-1, 0, 1, 2)])
+    weights = np.ones_like(nodes)
+    for j in range(4):
+        for m in range(4):
+            if m != j:
+                weights[j] /= nodes[j] - nodes[m]
+
+    def cubic(x):
+        total = np.zeros_like(x)
+        for j in range(4):
+            term = weights[j] * values[j]
+            for m in range(4):
+                if m != j:
+                    term = term * (x - nodes[m])
+            total += term
+        return total
+
+    low, high = np.zeros(index.size), np.ones(index.size)
+    rising = values[2] > values[1]
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        past = (cubic(middle) >= 0.0) == rising
+        high = np.where(past, middle, high)
+        low = np.where(past, low, middle)
+    place = 0.5 * (low + high)
+    place = np.where(values[1] == 0.0, 0.0, np.where(values[2] == 0.0, 1.0, place))
+    return start + place * width
 
 
 def first_crossing(time, value, level, direction, start, stop):

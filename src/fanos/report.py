@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, library, mc, ring, rtn, sens, tables
+from fanos import cells, library, mc, ring, rtn, sens, steps, tables, transient
 
 PENDING = Path("signoff/pending")
 
@@ -99,7 +99,9 @@ def sens_report(summary, corner, command):
                          f"{'holds' if entry['holds'] else 'misses'}")
     costs = summary["core_seconds"]
     lines += ["", f"Core-seconds: {sum(costs.values()):.0f} over {len(costs)} points, "
-              f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)})."]
+              f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)}), "
+              f"{float(np.median(list(costs.values()))):.0f} at the median."]
+    lines += step_lines(summary["steps"])
     retried = summary.get("retried", [])
     lines.append(f"Retried at half the maximum step after a failed run: {', '.join(retried)}."
                  if retried else "No point was retried.")
@@ -113,11 +115,53 @@ def sens_report(summary, corner, command):
     return lines
 
 
+def step_lines(found):
+    """Each point's step, and where it was proven the moves of its last
+    halving against the bounds of the specification, sections 6 and 8."""
+    lines = ["", "Each point's maximum step and trtol, with the moves that halving them made "
+             f"(nominal {steps.NOMINAL_SHARE:.1%}, time points after each ramp at least "
+             f"{steps.POINTS_RATIO:g} times,", f"sigma and mean shift {steps.CONVERGE_SHARE:.0%} "
+             f"or {steps.CONVERGE_FLOOR * 1e12:g} ps):",
+             f"{'point':16} {'tmax ps':>8} {'trtol':>8} {'nominal':>8} {'delay ps':>8} "
+             f"{'points':>6} {'sigma':>7} {'mean':>7} {'of bound':>8} verdict"]
+    unproven = []
+    for name, entry in found.items():
+        scale = 0.5 ** entry["halvings"]
+        head = f"{name:16} {entry['tmax'] * 1e12:8.3f} {transient.step_options(scale):8.4g}"
+        if "holds" not in entry:
+            unproven.append(name)
+            lines.append(f"{head} {'':>8} {'':>8} {'':>6} {'':>7} {'':>7} {'':>8} not halved")
+            continue
+        verdict = "holds" if entry["holds"] else "misses " + ", ".join(missed_parts(entry))
+        bound = "" if entry["of_bound"] is None else f"{entry['of_bound']:8.2f}"
+        lines.append(f"{head} {entry['nominal_move']:8.3%} {entry['delay_move'] * 1e12:8.3f} "
+                     f"{entry['points_ratio']:6.2f} {share(entry['std_move'])} "
+                     f"{share(entry['mean_move'])} {bound:>8} {verdict}")
+    if unproven:
+        lines.append(f"{len(unproven)} of {len(found)} points ran once at the step that their "
+                     f"step file gives, without the halving run of --prove.")
+    return lines
+
+
+def missed_parts(entry):
+    parts = []
+    if entry["nominal_move"] > steps.NOMINAL_SHARE:
+        parts.append("nominal")
+    if entry["points_ratio"] < steps.POINTS_RATIO:
+        parts.append("time points")
+    return parts + entry["unconverged"]
+
+
+def share(value):
+    return f"{'':>7}" if value is None else f"{value:7.2%}"
+
+
 def run_sens(arguments, names, corner, table, command):
     root = Path(arguments.build) / "sens"
     for name in names:
         cell = cells.load(name)
-        summary = sens.run(cell, corner, table.thresholds(), root, arguments.workers)
+        summary = sens.run(cell, corner, table.thresholds(), root, arguments.workers,
+                           prove=arguments.prove, command=f"{command}; commit {library.commit()}")
         emit(sens_report(summary, corner, command),
              sens.folder_of(root, corner, cell) / "report.txt")
     return 0
@@ -203,9 +247,28 @@ def unlisted_lvf(missed, corner, listed):
                   if lvf_key(corner, cell, arc) not in listed)
 
 
+def table_steps_report(cell, corner, command, found):
+    lines = [f"# {command}; commit {library.commit()}",
+             f"Nominal table points of {cell.name} at {corner.note}, each proven by one "
+             f"halving of its step."]
+    lines += step_lines(found)
+    return lines
+
+
 def run_lib(arguments, names, corner, table, command):
     written, notes, missed = library.write(names, corner, table, arguments.build,
-                                           arguments.output, command, arguments.workers)
+                                           arguments.output, command, arguments.workers,
+                                           arguments.prove)
+    if arguments.prove:
+        for name in names:
+            cell = cells.load(name)
+            if corner.name in cell.left_out:
+                continue
+            folder = Path(arguments.build) / "char" / corner.name / cell.name
+            lines = table_steps_report(cell, corner, command,
+                                       tables.table_steps(cell, folder))
+            tables.write_text_atomic(folder / "steps.txt", "\n".join(lines) + "\n")
+            print(f"wrote {folder / 'steps.txt'}")
     for path in written:
         print(f"wrote {path}")
     for note in notes:

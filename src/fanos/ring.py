@@ -384,7 +384,8 @@ def ring_deck(run, the_plan, raw, shifts=None, step_scale=1.0, rings=RINGS,
         temp=spice.spice_number(run.corner.temp), vdd=spice.spice_number(run.corner.vdd),
         sources="", instances="\n".join(instances), initial="\n".join(initial),
         saves=" ".join(saves), tstep=spice.spice_number(tmax),
-        tstop=spice.spice_number(the_plan.stop), tmax=spice.spice_number(tmax), raw=raw)
+        tstop=spice.spice_number(the_plan.stop), tmax=spice.spice_number(tmax),
+        trtol=spice.spice_number(transient.step_options(step_scale)), raw=raw)
 
 
 # ----------------------------------------------------------------------------
@@ -479,6 +480,7 @@ def chain_deck(run, found, tmax, raw, step_scale=1.0, shifts=None):
         sources="\n".join(sources), instances="\n".join(instances), initial="",
         saves=" ".join(saves), tstep=spice.spice_number(tmax * step_scale),
         tstop=spice.spice_number(stop), tmax=spice.spice_number(tmax * step_scale),
+        trtol=spice.spice_number(transient.step_options(step_scale)),
         raw=raw), stop
 
 
@@ -565,6 +567,7 @@ def toggle_chain_deck(run, found, tmax, raw, step_scale=1.0):
         sources="\n".join(sources), instances="\n".join(instances), initial=initial,
         saves=" ".join(saves), tstep=spice.spice_number(tmax * step_scale),
         tstop=spice.spice_number(stop), tmax=spice.spice_number(tmax * step_scale),
+        trtol=spice.spice_number(transient.step_options(step_scale)),
         raw=raw), stop
 
 

@@ -2,6 +2,7 @@
 # sens.py    method 1: linear threshold sensitivities
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from fanos import cells, jobs, netlist, rtn, tables, transient
+from fanos import cells, jobs, netlist, rtn, steps, tables, transient
 
 STEP = 0.010
 
@@ -80,13 +81,20 @@ def deck_variants(task):
 
 
 def keyed(task, base):
-    task.key = tables.point_key(base, tables.first_deck(task, deck_variants(task), "sens"))
+    task.inputs = base
+    task.key = key_at(task, task.halvings)
     return tables.stored(task.output, task.key) is None
 
 
-def sensitivity_point(folder, task):
-    """k of every transistor on every timed edge at one index point. Every
-    variant is an instance of one deck, so all share one time grid."""
+def key_at(task, halvings):
+    task = dataclasses.replace(task, halvings=halvings)
+    return tables.point_key(task.inputs, tables.first_deck(task, deck_variants(task), "sens"))
+
+
+def measure_point(folder, task):
+    """k of every transistor on every timed edge at one index point, with
+    the plan and plot it came from. Every variant is an instance of one
+    deck, so all share one time grid."""
     started = tables.core_clock()
     names = [t.name for t in task.subckt.transistors]
     variants = deck_variants(task)
@@ -107,7 +115,7 @@ def sensitivity_point(folder, task):
                            for i in range(len(task.shifts))]
 
     result = {"key": task.key, "row": task.row, "column": task.column, "step": STEP,
-              "tmax": plan.tmax,
+              "tmax": plan.tmax * task.step_scale, "halvings": task.halvings,
               "stop": plan.stop, "retried": run.retried, "refined": run.refined,
               "core_seconds": tables.core_seconds(started),
               "resident_mb": round(run.resident_mb, 1), "transistors": names,
@@ -115,6 +123,36 @@ def sensitivity_point(folder, task):
     if task.shifts:
         result["shifts"] = [list(pair) for pair in task.shifts]
         result["shifted"] = extra
+    counts = transient.points_after_ramps(plot.vector("time").real, plan)
+    return result, counts
+
+
+def sensitivity_point(folder, task):
+    result, _ = measure_point(folder, task)
+    tables.write_atomic(task.output, result)
+    return result
+
+
+def proven_point(folder, task):
+    """The point at its step and at half of it, halved again while a figure
+    moves past its bound. The point is stored at the last step that held,
+    or at the finest step but one with its misses, and the proof goes with
+    it."""
+    def run_at(halvings):
+        shifted = dataclasses.replace(task, halvings=halvings, key=key_at(task, halvings))
+        return measure_point(Path(folder) / f"halved_{halvings}", shifted)
+
+    def judge(coarse, fine):
+        (full, full_counts), (half, half_counts) = coarse, fine
+        return steps.proof(full["nominal"], half["nominal"], full_counts, half_counts,
+                           point_moments(full, task.subckt.transistors),
+                           point_moments(half, task.subckt.transistors))
+
+    halvings, rungs, runs = steps.ladder(run_at, judge, task.halvings)
+    result = dict(runs[halvings][0])
+    result["proof"] = [steps.record(rung, runs[rung][0]["tmax"], runs[rung + 1][0]["tmax"], found)
+                       for rung, found in rungs]
+    result["proof_core_seconds"] = round(sum(run["core_seconds"] for run, _ in runs.values()), 2)
     tables.write_atomic(task.output, result)
     return result
 
@@ -225,16 +263,26 @@ def unseen_file(folder, row, column):
     return folder / "points" / f"unseen_{row:g}_{column:g}.json"
 
 
-def run(cell, corner, thresholds, root, workers=None):
+def run(cell, corner, thresholds, root, workers=None, prove=False, command=""):
     """Sensitivities over the cell's sigma index, at its unseen points and
-    at the Monte Carlo reference point. The reference point also carries
-    the strongest transistor of its first arc at 2h, for the curvature
-    check."""
+    at the Monte Carlo reference point, each at the step its step file
+    gives. The reference point also carries the strongest transistor of its
+    first arc at 2h, for the curvature check. With prove, each point also
+    runs at half its step, is halved again where it misses, and the step
+    file takes the step each point settled at."""
     path = tables.extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = folder_of(root, corner, cell)
     include, lines = tables.cell_models(subckt, corner)
     base = tables.inputs_key(path, cell, corner, thresholds, include)
+    halvings = steps.read(cell, corner.name)
+    function = proven_point if prove else sensitivity_point
+
+    def pending(task):
+        task.halvings = halvings.get(task.output.stem, 0)
+        if keyed(task, base):
+            return True
+        return prove and not tables.proven(task.output, task.key)
 
     tasks, kept = [], []
     for row in cell.sigma.slews:
@@ -245,12 +293,12 @@ def run(cell, corner, thresholds, root, workers=None):
                 task.at = (cells.position(cell.transition_index, row),
                            cells.position(cell.table_loads, column))
                 task.unseen = False
-            (tasks if keyed(task, base) else kept).append(task)
+            (tasks if pending(task) else kept).append(task)
     for (row, column), at in zip(cell.sigma.unseen, cell.configured_unseen()):
         task = SensTask(cell, corner, thresholds, row, column, path, subckt,
                         unseen_file(folder, row, column), at=at, models=lines)
-        (tasks if keyed(task, base) else kept).append(task)
-    jobs.run(sensitivity_point, tasks, Path(root) / "runs", workers,
+        (tasks if pending(task) else kept).append(task)
+    jobs.run(function, tasks, Path(root) / "runs", workers,
              label=f"{cell.name} {corner.name} sensitivities",
              estimate=jobs.stored_costs(tasks, [task.output for task in kept],
                                         study_costs(corner, cell)))
@@ -260,10 +308,14 @@ def run(cell, corner, thresholds, root, workers=None):
     row, column = cell.reference_position
     task = SensTask(cell, corner, thresholds, row, column, path, subckt, reference,
                     ((strongest, 2 * STEP),), models=lines)
-    if keyed(task, base):
-        jobs.run(sensitivity_point, [task], Path(root) / "runs", 1,
+    if pending(task):
+        jobs.run(function, [task], Path(root) / "runs", 1,
                  label=f"{cell.name} {corner.name} reference point",
                  estimate=jobs.stored_costs([task], named=study_costs(corner, cell)))
+    if prove:
+        settled = {path.stem: json.loads(path.read_text())["halvings"]
+                   for path in summary_points(folder, cell)}
+        steps.write(cell, corner.name, settled, command)
     return summarise(cell, corner, subckt, folder)
 
 
@@ -373,6 +425,7 @@ def summarise(cell, corner, subckt, folder):
         "curvature": checks,
         "core_seconds": point_costs(folder, cell),
         "retried": retried_points(folder, cell),
+        "steps": point_steps(folder, cell),
     }
     tables.write_atomic(folder / "summary.json", summary)
     tables.write_atomic(folder / COSTS, summary["core_seconds"])
@@ -396,6 +449,13 @@ def summary_points(folder, cell):
 def point_costs(folder, cell):
     """Core-seconds of each point the summary used, by file name."""
     return {path.stem: json.loads(path.read_text())["core_seconds"]
+            for path in summary_points(folder, cell)}
+
+
+def point_steps(folder, cell):
+    """Each point's step and, where it was proven, the moves of its last
+    halving, by file name."""
+    return {path.stem: steps.entry(json.loads(path.read_text()))
             for path in summary_points(folder, cell)}
 
 

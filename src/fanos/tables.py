@@ -2,6 +2,7 @@
 # tables.py    nominal delay, transition and capacitance tables
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import hashlib
 import json
 import os
@@ -11,7 +12,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from fanos import cells, jobs, models, netlist, spice, transient
+from fanos import cells, jobs, models, netlist, spice, steps, transient
 
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
@@ -42,8 +43,14 @@ class PointTask:
     output:     Path
     key:        str   = field(default="", kw_only=True)
     models:     tuple = field(default=(), kw_only=True)
+    halvings:   int   = field(default=0, kw_only=True)
+    inputs:     str   = field(default="", kw_only=True)
 
     shift_sources: ClassVar[bool] = False
+
+    @property
+    def step_scale(self):
+        return 0.5 ** self.halvings
 
     @property
     def slew(self):
@@ -77,10 +84,10 @@ class BasePointTask(PointTask):
 # ----------------------------------------------------------------------------
 
 def run_point(folder, task, variants=None, name="point"):
-    """Simulates one index point and returns (plan, plot, run, edges), the
-    edges being those of the first instance. A point whose fastest
-    measured edge needs a finer step than the plan gave is run again once
-    at that step."""
+    """Simulates one index point at its own step and returns (plan, plot,
+    run, edges), the edges being those of the first instance. A point
+    whose fastest measured output edge needs a finer step than the plan
+    gave is run again once at that step."""
     cell, corner = task.cell, task.corner
     slew = task.slew * 1e-9
     load = task.load * 1e-12
@@ -92,14 +99,15 @@ def run_point(folder, task, variants=None, name="point"):
     for attempt in range(2):
         def make(scale, plan=plan):
             return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell,
-                                  variants, [task.netlist], f"{name}.raw", scale,
+                                  variants, [task.netlist], f"{name}.raw",
+                                  scale * task.step_scale,
                                   models=list(task.models) or None,
                                   shift_sources=task.shift_sources)
 
         run, plot = spice.simulate(folder, name, make, plan.stop, vectors)
         run.refined = attempt > 0
         edges = transient.measure_edges(plot, plan, cell, 0, corner.vdd, task.thresholds)
-        fastest = transient.fastest_edge(edges.values(), task.thresholds, plan.ramp)
+        fastest = transient.fastest_edge(edges.values(), task.thresholds)
         needed = fastest / transient.STEPS_AN_EDGE
         if plan.tmax <= needed * 1.0001 or attempt == 1:
             break
@@ -107,11 +115,12 @@ def run_point(folder, task, variants=None, name="point"):
     return plan, plot, run, edges
 
 
-def nominal_point(folder, task):
+def measure_nominal(folder, task):
+    """One nominal point's figures, with the time points after each ramp."""
     started = core_clock()
     plan, plot, run, edges = run_point(folder, task)
-    result = {"key": task.key, "row": task.row, "column": task.column, "tmax": plan.tmax,
-              "stop": plan.stop,
+    result = {"key": task.key, "row": task.row, "column": task.column,
+              "tmax": plan.tmax * task.step_scale, "halvings": task.halvings, "stop": plan.stop,
               "retried": run.retried, "refined": run.refined,
               "core_seconds": core_seconds(started),
               "resident_mb": round(run.resident_mb, 1),
@@ -119,8 +128,50 @@ def nominal_point(folder, task):
                         for (arc, edge), e in edges.items()}}
     if (task.slew, task.load) == task.cell.reference:
         result["capacitance"] = transient.pin_charges(plot, plan, task.cell, task.corner.vdd)
+    return result, transient.points_after_ramps(plot.vector("time").real, plan)
+
+
+def nominal_point(folder, task):
+    result, _ = measure_nominal(folder, task)
     write_atomic(task.output, result)
     return result
+
+
+def flat_edges(result):
+    return {f"{name}/{quantity}": value for name, figures in result["edges"].items()
+            for quantity, value in figures.items()}
+
+
+def proven_nominal_point(folder, task):
+    """The nominal point at its step and at half of it, halved again while
+    a delay or transition moves past its bound; stored at the step it
+    settled at, with its proof."""
+    def run_at(halvings):
+        shifted = dataclasses.replace(task, halvings=halvings, key=nominal_key(task, halvings))
+        return measure_nominal(Path(folder) / f"halved_{halvings}", shifted)
+
+    def judge(coarse, fine):
+        return steps.proof(flat_edges(coarse[0]), flat_edges(fine[0]), coarse[1], fine[1])
+
+    halvings, rungs, runs = steps.ladder(run_at, judge, task.halvings)
+    result = dict(runs[halvings][0])
+    result["proof"] = [steps.record(rung, runs[rung][0]["tmax"], runs[rung + 1][0]["tmax"], found)
+                       for rung, found in rungs]
+    result["proof_core_seconds"] = round(sum(run["core_seconds"] for run, _ in runs.values()), 2)
+    write_atomic(task.output, result)
+    return result
+
+
+def nominal_key(task, halvings):
+    task = dataclasses.replace(task, halvings=halvings)
+    return point_key(task.inputs, first_deck(task, [transient.Variant(task.load * 1e-12)],
+                                             "point"))
+
+
+def proven(path, key):
+    """A stored point that carries its halving proof."""
+    data = stored(path, key)
+    return data is not None and bool(data.get("proof"))
 
 
 # ----------------------------------------------------------------------------
@@ -179,8 +230,8 @@ def first_deck(task, variants, name):
     cell, corner = task.cell, task.corner
     plan = transient.plan(cell, task.slew * 1e-9, task.load * 1e-12, corner.vdd, task.thresholds)
     return transient.deck(task.label, corner, corner.vdd, plan, task.subckt, cell, variants,
-                          [task.netlist], f"{name}.raw", models=list(task.models) or None,
-                          shift_sources=task.shift_sources)
+                          [task.netlist], f"{name}.raw", task.step_scale,
+                          models=list(task.models) or None, shift_sources=task.shift_sources)
 
 
 def stored_state(path, key):
@@ -254,27 +305,47 @@ def write_atomic(path, data):
 # Whole tables
 # ----------------------------------------------------------------------------
 
-def characterise(cell, corner, thresholds, root, workers=None):
-    """Nominal tables of one cell at one corner. Points already written
-    under root are kept, so an interrupted run resumes."""
+def characterise(cell, corner, thresholds, root, workers=None, prove=False, command=""):
+    """Nominal tables of one cell at one corner, each point at the step its
+    step file gives. Points already written under root are kept, so an
+    interrupted run resumes. With prove, each point also runs at half its
+    step, is halved again where it misses, and the step file takes the
+    step each point settled at."""
     path = extracted_path(cell.name)
     subckt = netlist.read_subckt(path, cell.name)
     folder = Path(root) / corner.name / cell.name
     include, lines = cell_models(subckt, corner)
     base = inputs_key(path, cell, corner, thresholds, include)
-    tasks = []
+    halvings = steps.read(cell, corner.name, "nominal")
+    tasks, settled = [], {}
     for row in range(len(cell.transition_index)):
         for column in range(len(cell.table_loads)):
             output = point_file(folder, cell, row, column)
+            name = f"{row}_{column}"
             task = PointTask(cell, corner, thresholds, row, column, path, subckt, output,
-                             models=lines)
-            load = task.load * 1e-12
-            task.key = point_key(base, first_deck(task, [transient.Variant(load)], "point"))
-            if stored(output, task.key) is None:
+                             models=lines, halvings=halvings.get(name, 0), inputs=base)
+            task.key = nominal_key(task, task.halvings)
+            settled[name] = output
+            if stored(output, task.key) is None or (prove and not proven(output, task.key)):
                 tasks.append(task)
-    jobs.run(nominal_point, tasks, Path(root) / "runs", workers,
-             label=f"{cell.name} {corner.name} nominal", estimate=jobs.stored_costs(tasks))
+    jobs.run(proven_nominal_point if prove else nominal_point, tasks, Path(root) / "runs",
+             workers, label=f"{cell.name} {corner.name} nominal",
+             estimate=jobs.stored_costs(tasks))
+    if prove:
+        steps.write(cell, corner.name, {name: json.loads(output.read_text())["halvings"]
+                                        for name, output in settled.items()},
+                    command, kind="nominal")
     return assemble(cell, folder)
+
+
+def table_steps(cell, folder):
+    """Each nominal point's step and proof, by row and column."""
+    found = {}
+    for row in range(len(cell.transition_index)):
+        for column in range(len(cell.table_loads)):
+            data = json.loads(point_file(folder, cell, row, column).read_text())
+            found[f"{row}_{column}"] = steps.entry(data)
+    return found
 
 
 def point_file(folder, cell, row, column):

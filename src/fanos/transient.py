@@ -5,11 +5,23 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from fanos import measure, netlist, spice
 
-SETTLE      = 0.5e-9
-FIRST_EDGE  = 1.0e-9
+SETTLE        = 0.5e-9
+FIRST_EDGE    = 1.0e-9
 STEPS_AN_EDGE = 20
+
+# ngspice's truncation-error tolerance, tightened from its default of 7 so
+# that the fine steps that a cell's internal edges need fall after each
+# input ramp, while the maximum step follows the output edges alone. The
+# step under this control scales as the square root of trtol, so a halved
+# step divides it by four (the specification, section 6).
+TRTOL = 0.5
+
+# Window after an input ramp whose time points a halving must multiply
+RAMP_WINDOW = 0.5e-9
 
 
 @dataclass(frozen=True)
@@ -64,8 +76,10 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
     """Segment times for one index point. slew in s (the Liberty value),
     load in F. Each segment covers settling, the ramp, the expected delay
     and three expected output edges. The maximum step comes from the
-    fastest edge the cell can give at this load, a lower bound, so that a
-    second run at a finer step is rarely needed."""
+    fastest output edge the cell can give at this load, a lower bound, so
+    that a second run at a finer step is rarely needed. The input ramps
+    do not set it, since truncation-error control refines the step after
+    each of them."""
     ramp = ramp_time(slew, thresholds)
     rc = cell.drive_kohm * 1e3 * load
     delay = cell.delay_ns * 1e-9 + 0.5 * ramp + 0.7 * rc
@@ -93,7 +107,7 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
         time = stop
 
     if tmax is None:
-        tmax = min(ramp, fastest_out) / STEPS_AN_EDGE
+        tmax = fastest_out / STEPS_AN_EDGE
     # The stop time is rounded up to a whole picosecond so that the deck
     # prints it exactly and the completion check compares like with like.
     # A sum of segment times may land a rounding error above a whole
@@ -122,12 +136,20 @@ def shifted_name(subckt):
     return f"{subckt.name}__sh"
 
 
+def step_options(step_scale):
+    """trtol of a deck run at step_scale times its planned step."""
+    if not (step_scale > 0.0 and step_scale <= 1.0):
+        raise spice.SpiceError(f"step scale {step_scale!r} is not in (0, 1]")
+    return TRTOL * step_scale ** 2
+
+
 def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, step_scale=1.0,
          models=None, shift_sources=False, controls=()):
-    """The arcs deck. With shift_sources every instance is the cell with a
-    series source on each gate, and a variant's shifts set those sources;
-    without, a variant may carry no shift. Control lines go before the
-    transient."""
+    """The arcs deck at step_scale times the planned step, which scales the
+    maximum step and trtol together. With shift_sources every instance is
+    the cell with a series source on each gate, and a variant's shifts set
+    those sources; without, a variant may carry no shift. Control lines go
+    before the transient."""
     if not shift_sources and any(variant.shifts for variant in variants):
         raise spice.SpiceError(f"{cell.name}: shifts need the series shift sources")
     sources = []
@@ -170,6 +192,7 @@ def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, s
     if shift_sources:
         netlists.append(netlist.insert_shift_sources(subckt, name=shifted_name(subckt)).rstrip())
 
+    trtol = step_options(step_scale)
     tmax = plan.tmax * step_scale
     return spice.render(
         "arcs",
@@ -184,6 +207,7 @@ def deck(title, corner, vdd, plan, subckt, cell, variants, netlist_paths, raw, s
         tstep=spice.spice_number(tmax),
         tstop=spice.spice_number(plan.stop),
         tmax=spice.spice_number(tmax),
+        trtol=spice.spice_number(trtol),
         raw=raw,
         controls="\n".join(controls),
     )
@@ -215,9 +239,29 @@ def measure_edges(plot, plan, cell, instance, vdd, thresholds):
     return edges
 
 
-def fastest_edge(edges, thresholds, ramp):
-    """The fastest full-swing edge of the transient, input or output."""
-    return min([ramp] + [ramp_time(e.transition, thresholds) for e in edges])
+def fastest_edge(edges, thresholds):
+    """The fastest full-swing output edge of the transient."""
+    edges = list(edges)
+    if not edges:
+        raise measure.MeasureError("no output edge was measured to set the step from")
+    return min(ramp_time(e.transition, thresholds) for e in edges)
+
+
+def points_after_ramps(time, plan, window=RAMP_WINDOW):
+    """Time points of the raw file inside the window after each timed
+    input ramp, as {'arc/edge': count}."""
+    time = measure.waveform(time, time)[0]
+    counts = {}
+    for segment in plan.segments:
+        if not segment.arc:
+            continue
+        end = segment.ramp_start + plan.ramp
+        if end + window > time[-1]:
+            raise measure.MeasureError(f"the window after the ramp at {end * 1e9:.4f} ns runs "
+                                       f"past the transient's end")
+        counts[f"{segment.arc}/{segment.edge}"] = int(np.count_nonzero((time > end)
+                                                                   & (time <= end + window)))
+    return counts
 
 
 def pin_charges(plot, plan, cell, vdd):

@@ -8,8 +8,10 @@ $models
 $netlists
 
 * The Newton tolerance, not the step, set the error at ngspice's default
-* reltol of 1e-3 (the specification, section 6).
-.options klu reltol=1e-4
+* reltol of 1e-3. The maximum step follows the output edges, and a tight
+* trtol refines the step after each input ramp (the specification,
+* section 6).
+.options klu reltol=1e-4 trtol=$trtol
 .temp $temp
 
 * Supplies

@@ -8,8 +8,9 @@ $models
 $netlists
 
 * The Newton tolerance, not the step, set the error at ngspice's default
-* reltol of 1e-3 (the specification, section 6).
-.options klu reltol=1e-4
+* reltol of 1e-3, and trtol is the one of every transient deck (the
+* specification, section 6).
+.options klu reltol=1e-4 trtol=$trtol
 .temp $temp
 
 * Supplies

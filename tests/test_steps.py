@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# test_steps.py    step files and the halving proof
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import shutil
+from pathlib import Path
+
+import pytest
+
+from fanos import cells, rtn, steps
+
+ROOT  = Path(__file__).resolve().parents[1]
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+PS    = 1e-12
+
+
+@pytest.fixture
+def latch(tmp_path):
+    shutil.copy(ROOT / "cells" / f"{LATCH}.toml", tmp_path)
+    return cells.load(LATCH, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Step file
+# ----------------------------------------------------------------------------
+
+def test_step_file_lies_beside_the_description(latch, tmp_path):
+    assert steps.path_of(latch) == tmp_path / f"{LATCH}.steps.toml"
+
+
+def test_no_step_file_gives_no_halvings(latch):
+    assert steps.read(latch, "hot125") == {}
+
+
+def test_step_file_round_trip_keeps_other_corners_and_kinds(latch):
+    steps.write(latch, "cold40", {"0_0": 1}, "fanos sens --corner cold40 --prove")
+    steps.write(latch, "hot125", {"6_6": 1, "0_0": 0}, "fanos lib --corner hot125 --prove",
+                kind="nominal")
+    steps.write(latch, "hot125", {"reference": 0, "unseen_5.5_5.5": 2, "0_6": 1, "0_0": 0},
+                "fanos sens --corner hot125 --prove")
+    assert steps.read(latch, "hot125") == {"0_0": 0, "0_6": 1, "unseen_5.5_5.5": 2,
+                                           "reference": 0}
+    assert steps.read(latch, "hot125", "nominal") == {"0_0": 0, "6_6": 1}
+    assert steps.read(latch, "cold40") == {"0_0": 1}
+    assert steps.read(latch, "cold40", "nominal") == {}
+    assert steps.read(latch, "hot100") == {}
+    text = steps.path_of(latch).read_text()
+    assert "The last run was\n#   fanos sens --corner hot125 --prove\n" in text
+    assert list(steps.read(latch, "hot125")) == ["0_0", "0_6", "unseen_5.5_5.5", "reference"]
+
+
+def test_step_file_of_an_unknown_kind_fails(latch):
+    with pytest.raises(steps.StepError, match="unknown kind of point 'ring'"):
+        steps.read(latch, "hot125", "ring")
+
+
+def test_step_file_is_not_taken_for_a_cell(latch, tmp_path):
+    steps.write(latch, "hot125", {"0_0": 0}, "fanos sens --corner hot125 --prove")
+    assert cells.known_cells(tmp_path) == [LATCH]
+
+
+@pytest.mark.parametrize("text, kind, words", [
+    ("[hot125.sens]\n\"0_0\" = -1\n", "sens", "must be a count of halvings, not -1"),
+    ("[hot125.sens]\n\"0_0\" = 1.5\n", "sens", "must be a count of halvings, not 1.5"),
+    ("[hot125.nominal]\n\"0_0\" = true\n", "nominal", "must be a count of halvings, not True"),
+    ("[hot125.sens]\nfar = 1\n", "sens", "[hot125.sens] names no point 'far'"),
+    ("[hot125.nominal]\nreference = 1\n", "nominal", "[hot125.nominal] names no point"),
+    ("[hot125.nominal]\n\"0.5_1\" = 1\n", "nominal", "names no point '0.5_1'"),
+    ("[hot125]\nsens = 3\n", "sens", "[hot125.sens] is not a table"),
+    ("[hot125]\nring = 3\n", "sens", "[hot125] holds ring, not sens or nominal"),
+    ("hot125 = 3\n", "sens", "[hot125] is not a table"),
+    ("[hot125\n\"0_0\" = 1\n", "sens", "sky130_fd_sc_hd__dlxtn_1.steps.toml: "),
+])
+def test_garbled_step_file_fails_in_one_line(latch, text, kind, words):
+    steps.path_of(latch).write_text(text)
+    with pytest.raises(steps.StepError) as error:
+        steps.read(latch, "hot125", kind)
+    assert words in str(error.value)
+    assert "\n" not in str(error.value)
+
+
+def test_cell_without_a_known_description_has_no_step_file(latch):
+    with pytest.raises(steps.StepError, match="the description's file is not known"):
+        steps.path_of(dataclasses.replace(latch, source=None))
+
+
+# ----------------------------------------------------------------------------
+# Halving proof
+# ----------------------------------------------------------------------------
+
+NOMINAL = {"D_Q/rise/delay": 700 * PS, "D_Q/rise/transition": 200 * PS}
+COUNTS  = {"D_Q/rise": 100}
+
+
+def moved(delay_share=0.0, transition_share=0.0):
+    return {"D_Q/rise/delay": 700 * PS * (1 + delay_share),
+            "D_Q/rise/transition": 200 * PS * (1 + transition_share)}
+
+
+@pytest.mark.parametrize("share, holds", [(0.00099, True), (0.00101, False)])
+def test_nominal_move_just_inside_and_past_its_bound(share, holds):
+    found = steps.proof(NOMINAL, moved(transition_share=-share), COUNTS, {"D_Q/rise": 200})
+    assert found.worst_nominal == ("D_Q/rise/transition", pytest.approx(share))
+    assert found.holds is holds
+
+
+@pytest.mark.parametrize("count, holds", [(150, True), (149, False)])
+def test_points_after_a_ramp_just_at_and_past_their_bound(count, holds):
+    found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": count})
+    assert found.holds is holds
+
+
+@pytest.mark.parametrize("order", [(1.4, 1.8), (1.8, 1.4)])
+def test_least_points_ratio_is_taken_in_either_order(order):
+    full = {"D_Q/rise": 100, "D_Q/fall": 100}
+    half = {"D_Q/rise": int(order[0] * 100), "D_Q/fall": int(order[1] * 100)}
+    found = steps.proof(NOMINAL, moved(), full, half)
+    worst = "D_Q/rise" if order[0] < order[1] else "D_Q/fall"
+    assert found.least_ratio == (worst, pytest.approx(1.4))
+    assert not found.holds
+
+
+@pytest.mark.parametrize("shares", [(0.0004, 0.002), (0.002, 0.0004)])
+def test_worst_nominal_move_is_taken_in_either_order(shares):
+    found = steps.proof(NOMINAL, moved(*shares), COUNTS, {"D_Q/rise": 200})
+    worst = "D_Q/rise/delay" if shares[0] > shares[1] else "D_Q/rise/transition"
+    assert found.worst_nominal == (worst, pytest.approx(0.002))
+    assert not found.holds
+
+
+def test_largest_delay_move_in_picoseconds():
+    found = steps.proof(NOMINAL, moved(delay_share=-0.0001), COUNTS, {"D_Q/rise": 200})
+    assert found.delay_move == pytest.approx(0.07 * PS)
+
+
+def moments(std, mean):
+    return {"D_Q/rise/delay": rtn.Moments(mean, std, 0.0, None, None, True)}
+
+
+@pytest.mark.parametrize("std, holds", [(2.0198 * PS, True), (2.0202 * PS, False)])
+def test_sigma_move_just_inside_and_past_one_percent(std, holds):
+    found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
+                        moments(2.0 * PS, 6.0 * PS), moments(std, 6.0 * PS))
+    assert found.holds is holds
+    assert found.unconverged == ([] if holds else ["D_Q/rise/delay"])
+
+
+@pytest.mark.parametrize("mean, holds", [(0.0599 * PS, True), (0.0601 * PS, False)])
+def test_mean_near_zero_takes_the_floor(mean, holds):
+    # 1% of 0.05 ps is 0.5 fs, so the 0.01 ps floor sets the bound
+    found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
+                        moments(2.0 * PS, 0.05 * PS), moments(2.0 * PS, mean))
+    assert found.holds is holds
+    assert found.label_moves["D_Q/rise/delay"]["of_bound"] == pytest.approx(
+        abs(mean - 0.05 * PS) / (0.01 * PS))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "700"])
+def test_garbled_figure_fails(bad):
+    half = dict(moved(), **{"D_Q/rise/delay": bad})
+    with pytest.raises(steps.StepError, match="D_Q/rise/delay at half the step is"):
+        steps.proof(NOMINAL, half, COUNTS, {"D_Q/rise": 200})
+
+
+def test_runs_that_measured_other_figures_fail():
+    with pytest.raises(steps.StepError, match="the two runs measured other figures"):
+        steps.proof(NOMINAL, {"D_Q/rise/delay": 700 * PS}, COUNTS, {"D_Q/rise": 200})
+
+
+def test_no_point_after_a_ramp_fails():
+    with pytest.raises(steps.StepError, match="no time point after the ramp of D_Q/rise"):
+        steps.proof(NOMINAL, moved(), {"D_Q/rise": 0}, {"D_Q/rise": 10})
+
+
+# ----------------------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------------------
+
+class Verdict:
+    def __init__(self, holds):
+        self.holds = holds
+
+
+@pytest.mark.parametrize("first, holds_from, settled, ran", [
+    (0, 0, 0, [0, 1]),
+    (0, 1, 1, [0, 1, 2]),
+    (0, 2, 2, [0, 1, 2, 3]),
+    (0, 9, 2, [0, 1, 2, 3]),
+    (1, 9, 3, [1, 2, 3, 4]),
+])
+def test_ladder_halves_at_most_twice_more(first, holds_from, settled, ran):
+    runs = []
+
+    def run_at(halvings):
+        runs.append(halvings)
+        return halvings
+
+    found, rungs, kept = steps.ladder(run_at, lambda coarse, fine: Verdict(coarse >= holds_from),
+                                      first)
+    assert found == settled
+    assert runs == ran and sorted(kept) == ran
+    assert [rung for rung, _ in rungs] == list(range(first, settled + 1))
+
+
+def test_nominal_point_that_misses_runs_at_half_the_step(monkeypatch, tmp_path):
+    from fanos import corners, netlist, tables
+
+    cell = cells.load("inverter", ROOT / "tests" / "cases" / "cells")
+    table = corners.load(ROOT / "corners.toml")
+    subckt = netlist.read_subckt(ROOT / "tests" / "fixtures" / "netlist" /
+                                 "sky130_fd_sc_hd__inv_1.spice", "sky130_fd_sc_hd__inv_1")
+    task = tables.PointTask(cell, table.get("hot125"), table.thresholds(), 0, 6, Path("n.sp"),
+                            subckt, tmp_path / "point.json", inputs="inputs")
+
+    def measure_nominal(folder, shifted):
+        delay = 400 * PS * (1 + 0.004 * 4.0 ** -shifted.halvings)
+        result = {"key": shifted.key, "halvings": shifted.halvings,
+                  "tmax": 8 * PS * shifted.step_scale, "core_seconds": 1.0,
+                  "edges": {"A_Y/fall": {"delay": delay, "transition": 90 * PS}}}
+        return result, {"A_Y/fall": 100 * 2 ** shifted.halvings}
+
+    monkeypatch.setattr(tables, "measure_nominal", measure_nominal)
+    result = tables.proven_nominal_point(tmp_path / "run", task)
+    assert result["halvings"] == 1
+    assert [rung["holds"] for rung in result["proof"]] == [False, True]
+    assert result["key"] == tables.nominal_key(task, 1) != tables.nominal_key(task, 0)
+    assert tables.proven(task.output, result["key"])
+    assert steps.entry(result)["of_bound"] is None

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from fanos import cells, rtn, steps
+from fanos import cells, report, rtn, steps
 
 ROOT  = Path(__file__).resolve().parents[1]
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
@@ -227,3 +227,6 @@ def test_nominal_point_that_misses_runs_at_half_the_step(monkeypatch, tmp_path):
     assert result["key"] == tables.nominal_key(task, 1) != tables.nominal_key(task, 0)
     assert tables.proven(task.output, result["key"])
     assert steps.entry(result)["of_bound"] is None
+    bounds, header, row = report.step_lines({"0_6": steps.entry(result)}, labels=False)[2:5]
+    assert "sigma" not in bounds
+    assert "sigma" not in header and row.endswith("holds") and row.startswith("0_6")

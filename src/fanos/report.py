@@ -115,28 +115,36 @@ def sens_report(summary, corner, command):
     return lines
 
 
-def step_lines(found):
+def step_lines(found, labels=True):
     """Each point's step, and where it was proven the moves of its last
-    halving against the bounds of the specification, sections 6 and 8."""
-    lines = ["", "Each point's maximum step and trtol, with the moves that halving them made "
-             f"(nominal {steps.NOMINAL_SHARE:.1%}, time points after each ramp at least "
-             f"{steps.POINTS_RATIO:g} times,", f"sigma and mean shift {steps.CONVERGE_SHARE:.0%} "
-             f"or {steps.CONVERGE_FLOOR * 1e12:g} ps):",
+    halving against the bounds of the specification, sections 6 and 8;
+    without labels, for points that carry no sigma."""
+    bounds = (f"nominal {steps.NOMINAL_SHARE:.1%}, time points after each ramp at least "
+              f"{steps.POINTS_RATIO:g} times")
+    if labels:
+        bounds += (f", sigma and mean shift {steps.CONVERGE_SHARE:.0%} or "
+                   f"{steps.CONVERGE_FLOOR * 1e12:g} ps")
+    lines = ["", "Each point's maximum step and trtol, with the moves that halving them made",
+             f"({bounds}):",
              f"{'point':16} {'tmax ps':>8} {'trtol':>8} {'nominal':>8} {'delay ps':>8} "
-             f"{'points':>6} {'sigma':>7} {'mean':>7} {'of bound':>8} verdict"]
+             f"{'points':>6}" + (f" {'sigma':>7} {'mean':>7} {'of bound':>8}" if labels else "")
+             + " verdict"]
     unproven = []
     for name, entry in found.items():
         scale = 0.5 ** entry["halvings"]
         head = f"{name:16} {entry['tmax'] * 1e12:8.3f} {transient.step_options(scale):8.4g}"
         if "holds" not in entry:
             unproven.append(name)
-            lines.append(f"{head} {'':>8} {'':>8} {'':>6} {'':>7} {'':>7} {'':>8} not halved")
+            blank = f"{'':>8} {'':>8} {'':>6}" + (f" {'':>7} {'':>7} {'':>8}" if labels else "")
+            lines.append(f"{head} {blank} not halved")
             continue
         verdict = "holds" if entry["holds"] else "misses " + ", ".join(missed_parts(entry))
-        bound = "" if entry["of_bound"] is None else f"{entry['of_bound']:8.2f}"
-        lines.append(f"{head} {entry['nominal_move']:8.3%} {entry['delay_move'] * 1e12:8.3f} "
-                     f"{entry['points_ratio']:6.2f} {share(entry['std_move'])} "
-                     f"{share(entry['mean_move'])} {bound:>8} {verdict}")
+        line = (f"{head} {entry['nominal_move']:8.3%} {entry['delay_move'] * 1e12:8.3f} "
+                f"{entry['points_ratio']:6.2f}")
+        if labels:
+            bound = "" if entry["of_bound"] is None else f"{entry['of_bound']:8.2f}"
+            line += f" {share(entry['std_move'])} {share(entry['mean_move'])} {bound:>8}"
+        lines.append(f"{line} {verdict}")
     if unproven:
         lines.append(f"{len(unproven)} of {len(found)} points ran once at the step that their "
                      f"step file gives, without the halving run of --prove.")
@@ -249,9 +257,9 @@ def unlisted_lvf(missed, corner, listed):
 
 def table_steps_report(cell, corner, command, found):
     lines = [f"# {command}; commit {library.commit()}",
-             f"Nominal table points of {cell.name} at {corner.note}, each proven by one "
-             f"halving of its step."]
-    lines += step_lines(found)
+             f"Nominal table points of {cell.name} at {corner.note}, each run at its step "
+             f"and at half of it, and halved again where a figure moved past its bound."]
+    lines += step_lines(found, labels=False)
     return lines
 
 

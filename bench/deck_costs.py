@@ -28,8 +28,6 @@ def main(argv=None):
                                                  "two studies of the same sigma index")
     parser.add_argument("--before", required=True, help="build folder of the earlier study")
     parser.add_argument("--after", required=True, help="build folder of the later study")
-    parser.add_argument("--before-name", default="before", help="how the report names it")
-    parser.add_argument("--after-name", default="after", help="how the report names it")
     parser.add_argument("--cells", nargs="+",
                         default=["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__inv_1"])
     parser.add_argument("--corner", default="hot125")
@@ -40,9 +38,8 @@ def main(argv=None):
     corner = corners.load("corners.toml").get(arguments.corner)
     print(f"# python bench/deck_costs.py --before {arguments.before} --after {arguments.after} "
           f"--corner {corner.name}; commit {library.commit()}")
-    print(f"Core-seconds of each sensitivity point at {corner.note}, as the two studies' point "
-          f"files")
-    print(f"recorded them: before is {arguments.before_name}, after is {arguments.after_name}.")
+    print(f"Core-seconds of each sensitivity point at {corner.note}, as the point files of the")
+    print(f"study in {arguments.before} (before) and in {arguments.after} (after) recorded them.")
 
     for name in arguments.cells:
         cell = cells.load(name)

@@ -66,8 +66,6 @@ def main(argv=None):
                                                  "studies of the same cells and corner")
     parser.add_argument("--before", required=True)
     parser.add_argument("--after", required=True)
-    parser.add_argument("--before-name", default="before")
-    parser.add_argument("--after-name", default="after")
     parser.add_argument("--cells", nargs="+",
                         default=["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__inv_1"])
     parser.add_argument("--corner", default="hot125")
@@ -76,8 +74,8 @@ def main(argv=None):
     corner = corners.load("corners.toml").get(arguments.corner)
     print(f"# python bench/study_change.py --before {arguments.before} --after "
           f"{arguments.after} --corner {corner.name}; commit {library.commit()}")
-    print(f"Largest change of each label at {corner.note}, {arguments.after_name} against "
-          f"{arguments.before_name},")
+    print(f"Largest change of each label at {corner.note}, the study in {arguments.after}")
+    print(f"against the study in {arguments.before},")
     print("over every sensitivity point (sigma and mean shift by method 1, nominal on the")
     print("sensitivity deck) and every point of the nominal table, with the point where it")
     print("lies; then the Monte Carlo comparison at the reference point in both studies.")

@@ -59,7 +59,8 @@ sample: extract
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
 # ----------------------------------------------------------------------------
-# Committed samples and study data, copied from a finished full run
+# Committed samples and study data, copied from a finished full run of
+# fanos sens --prove, fanos mc and fanos lib --prove
 # ----------------------------------------------------------------------------
 
 # The study's core-seconds give a fresh run its estimate
@@ -77,6 +78,14 @@ commit-samples:
 	  cp build/mc/hot125/$$cell/samples.csv reports/data/mc/hot125/$$cell.csv; \
 	  cp build/sens/hot125/$$cell/report.txt reports/hot125/$$cell.sens.txt; \
 	  cp build/mc/hot125/$$cell/report.txt reports/hot125/$$cell.mc.txt; \
+	done
+	for corner in cold40 hot100 hot125; do \
+	  for cell in $(CELLS); do \
+	    if [ -f build/char/$$corner/$$cell/steps.txt ]; then \
+	      mkdir -p reports/$$corner; \
+	      cp build/char/$$corner/$$cell/steps.txt reports/$$corner/$$cell.table_steps.txt; \
+	    fi; \
+	  done; \
 	done
 
 clean:

@@ -12,7 +12,7 @@ Every figure comes from fanos's own ngspice runs on the kit layout with RC extra
 | 2, Monte Carlo | one deck a sample at the reference point, every arc measured, shifts drawn per transistor | built |
 | 3, heterogeneous ring | the cell's path as one stage of an inv_1 ring, or for a flip-flop a toggle loop, the stage pair of equation 1 against a direct transient, frequency from periods and from the counter ratio, and the stage's delay shift by equation 3 over the Monte Carlo samples | built; the flip-flops' pairs miss, section 6.7 |
 
-Each deck includes a model file generated for its cell from the kit's ss section by `fanos.models`. It keeps the section's parameters and options in their order and only the device subcircuits and size bins that the cell's transistors reach (for dlxtn_1, 6 of the section's model cards). A transient of each cell gives a raw file whose data is bit-identical to one from the whole section (tests/test_models.py), and every deck sets reltol = 1e-4.
+Each deck includes a model file generated for its cell from the kit's ss section by `fanos.models`. It keeps the section's parameters and options in their order and only the device subcircuits and size bins that the cell's transistors reach (for dlxtn_1, 6 of the section's model cards). A transient of each cell gives a raw file whose data is bit-identical to one from the whole section (tests/test_models.py). Every deck sets reltol = 1e-4 and trtol = 0.5, and takes its maximum step from the cell's output edges (section 6.5).
 
 Each transistor's threshold shift is a DC source in series with its gate, VSH_ followed by the transistor's name, which lowers an nMOS gate and raises a pMOS gate by the shift. A trapped charge moves the flat-band voltage, so the channel behaves as the unshifted device at the shifted gate voltage, vertical field included. The decks of both methods hold no delvto.
 
@@ -31,7 +31,7 @@ A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA
 | `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs the whole chain at hot125 on the default cell set: `fanos sens`, then `fanos mc --samples 200 --seed 11`, then `fanos lib` |
 | `make test` | installs and extracts likewise, then runs the test suite |
 
-The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0 with an empty HOME, `make demo WORKERS=6` on six cores (`taskset -c 2-7`, while CI ran on the other two) took 1751 s, 29 minutes, most of it the sensitivities of dlxtn_1, whose costliest point alone runs about 23 minutes. It writes the nominal tables of both cells but no LVF table yet, for the reasons section 6.4 gives.
+The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0, before the step repair of section 6.5, `make demo WORKERS=6` on six cores took 1751 s, most of it the sensitivities of dlxtn_1. The demo has not been timed since. The sensitivities of dlxtn_1 at hot125 now cost 1734 core-seconds in all, against 3529 for the code of commit bd466cd on the same machine. It writes the nominal tables of both cells but no LVF table yet, for the reasons section 6.4 gives.
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
@@ -43,7 +43,9 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 |---|---|
 | `fanos sens --corner hot125` | k of every transistor on every arc over each cell's sigma index, at its unseen points and at the reference point, with the mean shift, sigma and skewness, and sigma interpolated at each unseen point against sigma computed there |
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
+| `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
+| `fanos lib --corner hot125 -o build/ --prove` | the same, with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
 | `fanos compare` | exits 2 with "not built yet" |
@@ -54,6 +56,8 @@ The default cell set is sets/powertrain.txt. The corners are cold40, hot100, hot
 
 Each cell description in cells/ gives the cell's sigma index in its [sigma] table, as positions in the cell's nominal index, with the unseen points where sigma is computed to check the interpolation. Its [left_out] table names the corners at which the cell is left out of the written library, each with its reason. Neither table enters the keys of stored points, so growing a sigma index reruns only the new points.
 
+Beside each description lies its step file, cells/CELL.steps.toml, which `fanos sens --prove` and `fanos lib --prove` write. For each corner it gives every sensitivity point and every nominal table point the number of times its plan's step is halved. It is a setting and not a result, every other run takes each point's step from it, and a point it does not name runs at its plan's step. A point whose step changes has another key, so it runs again.
+
 ## 4. Sign-off
 
 `signoff run signoff/fanos.toml` is the project's sign-off. It reads every committed library in lib/ with OpenSTA and Yosys, compares delays and slews with fresh ngspice runs on and between grid points, compares the cold40 and hot100 tables with the kit's, holds the committed libraries to the ones just rebuilt, and plants the project's faults. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
@@ -62,7 +66,7 @@ Each cell description in cells/ gives the cell's sigma index in its [sigma] tabl
 
 `make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
-The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. It is shrunk by one measured step. The 13 of the 39 sensitivity points of dlxtn_1 that cost more than 150 core-seconds in the study, 88 of its 116 core-minutes, are read from the committed study in reports/data rather than simulated (the point files record their core-seconds), since the sensitivities alone would take more than the 80 core-minutes that 40 minutes on two cores give. Their cost follows stop time over maximum step, from 10 ps input ramps (a 0.83 ps step) or windows of about 100 ns. Section 6.5 gives what the two levers measured against it, and the row ci:sample_shrink in signoff/pending records the shrink.
+The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
 `.ci/run` on a clean clone of commit f77494b, with an empty HOME and `taskset -c 0,1` on an otherwise quiet machine, ended green in 2390 s by its own clock (39 minutes 50 seconds), just inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open. Its unit tests took 417 s (1048 passed, two listed misses) and signoff's three planted faults 215 s, and most of the rest was the sample rebuild. The ring adds to the tests a toggle loop of 11 stages (65 s), a toggle element that fails (33 s) and one sample of equation 3 against its chains (48 s), as `pytest --durations` timed them on one quiet core.
 
@@ -96,16 +100,16 @@ The zeroed check holds the specification's 0.5%, and the difference on the kit's
 
 ### 6.3 dlxtn_1 at hot125
 
-The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125` and `fanos mc --corner hot125 --samples 200 --seed 11` on the decks of commit dd356df (reports/hot125), with every shift through the series source and reltol = 1e-4. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
+The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125 --prove` and `fanos mc --corner hot125 --samples 200 --seed 11` at commit 5b803c7 (reports/hot125), with every shift through the series source, the output-edge step with trtol 0.5 and cubic crossings. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
 
 | Arc and edge | Nominal (ps) | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Sigma error |
 |---|---|---|---|---|---|---|
-| D to Q fall | 551.74 | 6.324 | 1.576 | 6.133 | 1.531 | 3.0% |
-| D to Q rise | 716.91 | 7.766 | 2.040 | 7.964 | 2.092 | -2.5% |
-| GATE_N to Q fall | 622.36 | 6.930 | 2.122 | 6.761 | 2.036 | 4.2% |
-| GATE_N to Q rise | 854.79 | 8.190 | 1.999 | 8.385 | 2.064 | -3.1% |
+| D to Q fall | 551.73 | 6.330 | 1.578 | 6.133 | 1.531 | 3.0% |
+| D to Q rise | 716.90 | 7.791 | 2.046 | 7.967 | 2.094 | -2.3% |
+| GATE_N to Q fall | 622.36 | 6.926 | 2.121 | 6.760 | 2.036 | 4.2% |
+| GATE_N to Q rise | 854.78 | 8.213 | 2.005 | 8.388 | 2.065 | -2.9% |
 
-Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The figures moved by at most 0.002 ps from those at ngspice's default reltol. An earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source (commit 5ef6352). delvto gives the larger mean and sigma on both edges, as the field term predicts.
+Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The widest errors are on the fall transitions of dlxtn_1 (-7.2% and -7.3%) and of inv_1 (-8.6%), and section 6.6 sets every figure beside the committed study's. An earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source (commit 5ef6352). delvto gives the larger mean and sigma on both edges, as the field term predicts.
 
 | D to Q edge | Route | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) |
 |---|---|---|---|---|---|
@@ -120,50 +124,85 @@ Each cell's sigma index grew where sigma interpolated at an unseen point missed 
 
 | Cell | Sigma index | Unseen point | Worst delay error | Worst transition error | Verdict |
 |---|---|---|---|---|---|
-| dlxtn_1 | 6 x 6 (positions 0, 2, 3, 4, 5, 6) | 0.0282 ns, 1.42 fF | -0.1% | 22.8% (0.019 ps) | holds |
-| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 13.8% (D to Q fall) | 4.0% | misses |
-| inv_1 | 13 x 13 (the whole refined index) | 0.0130 ns, 0.65 fF | 0.4% | 5.6% (0.004 ps) | holds |
-| inv_1 | 13 x 13 | 3.859 ns, 248.7 fF | 3.7% | 11.8% (fall, 0.46 ps) | misses |
+| dlxtn_1 | 6 x 6 (positions 0, 2, 3, 4, 5, 6) | 0.0282 ns, 1.42 fF | -0.1% | 9.4% (0.009 ps) | holds |
+| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 9.3% (D to Q fall) | -0.0% | misses |
+| inv_1 | 13 x 13 (the whole refined index) | 0.0130 ns, 0.65 fF | 0.0% | 0.1% | holds |
+| inv_1 | 13 x 13 | 3.859 ns, 248.7 fF | 4.5% | 14.9% (fall, 0.595 ps) | misses |
 
-Both cells' arcs miss in the last interval, so no LVF is written at hot125, `make demo` writes none either, and signoff/pending lists each arc with its error. `python bench/sigma_step.py` (reports/sigma_step.txt) computes sigma at each last unseen point again at half and a quarter of the plan's step, and the table below gives the worst labels. A miss that the half step removes is the step's, one that stays is curvature of sigma over the last interval.
+Both cells' arcs miss in the last interval, so no LVF is written at hot125, `make demo` writes none either, and signoff/pending lists each arc with its error. The table below gives the labels that miss there, beside sigma at the point's own step, at half of it and at a quarter, from `python bench/sigma_step.py` (reports/sigma_step.txt).
 
-| Cell and label | Interpolated (ps) | Plan's step (ps) | Half step (ps) | Quarter step (ps) |
+| Cell and label | Interpolated (ps) | Point's step (ps) | Half step (ps) | Quarter step (ps) |
 |---|---|---|---|---|
-| dlxtn_1 D to Q fall delay | 8.391 | 7.374 | 7.707 | 7.698 |
-| dlxtn_1 D to Q rise delay | 15.613 | 16.587 | 15.548 | 15.512 |
-| dlxtn_1 GATE_N to Q fall delay | 8.702 | 7.672 | 8.034 | 8.019 |
-| dlxtn_1 GATE_N to Q rise delay | 6.463 | 5.997 | 5.982 | 5.948 |
-| inv_1 fall transition | 4.327 | 3.869 | 3.893 | 4.031 |
+| dlxtn_1 D to Q fall delay | 8.428 | 7.708 | 7.703 | 7.698 |
+| dlxtn_1 GATE_N to Q fall delay | 8.546 | 8.033 | 8.027 | 8.022 |
+| dlxtn_1 GATE_N to Q rise delay | 6.457 | 6.011 | 5.952 | 5.950 |
+| inv_1 fall transition | 4.585 | 3.990 | 3.990 | 3.991 |
 
-The D to Q rise miss is the step's. The fall delays of both dlxtn_1 arcs and its GATE_N to Q rise stay 7% to 9% off at the finer steps, and inv_1's fall transition about 7%, so sigma is curved over the last interval as well. The sigma index takes fractional positions, each lying between two index points evenly in log, for points to be added there.
+Halving the step moves sigma there by under 1% on every label, so every miss is curvature of sigma over the last interval, and the index must grow there. The same bench at the reference point and at the first unseen point of both cells moved every sigma by under 0.7% a halving, transitions included (0.12% and 0.66% at most on dlxtn_1, 0.03% on inv_1). The D to Q rise delay of dlxtn_1, which missed by 5.9% on the earlier step, holds at -0.5%. The sigma index takes fractional positions, each lying between two index points evenly in log, for points to be added there.
 
-### 6.5 Deck costs
+### 6.5 The step and deck costs
 
-`python bench/deck_costs.py --points 0_6 6_0` (reports/deck_costs.txt, commit 1a6aa66) runs each deck once on one core in three forms. Before is the whole ss section at ngspice's default reltol, include is the cell's generated model include at the same reltol, and after is the include at reltol 1e-4, the deck as committed. The table below gives its figures for dlxtn_1 at hot125.
+Each transient's maximum step is a twentieth of the fastest output edge that the cell can give at the point's load, a lower bound from the description's [estimate] table, and a point whose measured output edge is faster runs once more at the finer step. ngspice's truncation-error control, tightened from its default trtol of 7 to 0.5, places the fine steps that the cell's internal edges need after each input ramp. Halving a step divides trtol by four and halves the maximum step, since the step under truncation-error control scales as the square root of trtol. Crossings are found by a cubic through the four time points around the level, and by the two bracketing points only where the waveform holds no point beyond them.
 
-| Deck | Before (core-s) | Include (core-s) | After (core-s) | After over before | Resident before (MB) | Resident after (MB) |
-|---|---|---|---|---|---|---|
-| Monte Carlo, reference point | 2.41 | 1.89 | 2.31 | 0.959 | 58 | 58 |
-| Sensitivity, reference point | 49.99 | 48.98 | 48.56 | 0.971 | 292 | 59 |
-| Sensitivity, point (1,7) | 1365.99 | 1351.12 | 1427.33 | 1.045 | 376 | 124 |
-| Sensitivity, point (7,1) | 551.27 | 599.74 | 584.75 | 1.061 | 321 | 79 |
+`python bench/step_routes.py` (reports/step_routes.txt) sets the routes side by side on both decks of dlxtn_1 at point (1,7), 10 ps and 264 fF at hot125. The reference is the earlier rule's step of 0.833 ps at the default trtol, which halving moved by 0.005 ps. The table below gives the largest move of any nominal delay and transition from it, and of any sigma on the sensitivity deck.
 
-The include cuts the resident size of every sensitivity deck under the specification's 200 MB a worker, but barely its time, which the transient's steps and not the model load set. reltol 1e-4 costs no more than the runs' own spread. Neither lowers the two costly points, so CI still reads them from the study.
+| Deck | Route | Core-s | Delay (ps) | Delay | Transition | Delay sigma | Transition sigma |
+|---|---|---|---|---|---|---|---|
+| nominal | 0.833 ps, default trtol (reference) | 25.1 | | | | | |
+| nominal | 114.19 ps, default trtol | 0.5 | 5.421 | 0.285% | 0.026% | | |
+| nominal | 114.19 ps, trtol 0.5 | 0.4 | 0.058 | 0.003% | 0.026% | | |
+| nominal | 57.10 ps, trtol 0.125 | 0.8 | 0.114 | 0.006% | 0.006% | | |
+| nominal | 114.19 ps, breakpoints over 0.5 ns | 6.1 | 0.314 | 0.017% | 0.026% | | |
+| nominal | 114.19 ps, breakpoints over 0.2 ns | 2.7 | 3.674 | 0.193% | 0.026% | | |
+| sensitivity | 0.833 ps, default trtol (reference) | 688.3 | | | | | |
+| sensitivity | 114.19 ps, default trtol | 10.0 | 5.038 | 0.265% | 0.026% | 2.13% | 0.02% |
+| sensitivity | 114.19 ps, trtol 0.5 | 13.4 | 0.170 | 0.009% | 0.025% | 0.06% | 0.00% |
+| sensitivity | 57.10 ps, trtol 0.125 | 20.9 | 0.081 | 0.004% | 0.006% | 0.07% | 0.00% |
 
-A maximum step taken from the output edges alone, with the ramp corners as ngspice breakpoints, was measured as the other lever by `python bench/output_step.py` (reports/output_step.txt). It ran the sensitivity deck at point (1,7) in 18.7 core-s in place of about 1400, but halving that step moved its nominal delays by up to 4.9 ps and the shifted delays, against nominal, by up to 1.1 ps. The fast internal edges that follow a 10 ps input need the step of the input ramp, so the specification's step rule stays. The study's 39 sensitivity points of dlxtn_1 cost 116 core-minutes and its 172 points of inv_1 about 2 (reports/hot125).
+trtol 0.5 holds the nominal delays within 0.003% of the fine step at a sixtieth of its cost, and every sigma of the sensitivity deck within 0.06% at a fiftieth. Breakpoints every fine step over 0.5 ns after each ramp cost 15 times as much for five times the error, and over 0.2 ns they miss the 0.1% bound, so no deck uses them. The output step at the default trtol is the case that the repair had to beat, with delays 5 ps off.
 
-### 6.6 Step halving
+`python bench/deck_costs.py --before ../before/build --after build` (reports/deck_costs.txt) sets the core-seconds of every sensitivity point beside those of the committed study's code. The before study is `fanos sens --corner hot125` of commit bd466cd, run on this machine in a checkout of that commit, and its libraries and reports came out identical to the committed ones. The after study is `fanos sens --corner hot125 --prove` at commit 5b803c7, each point at the step it settled at. The table below gives the totals.
 
-Every deck sets reltol = 1e-4, and `python bench/step_halving.py` (reports/step_halving.txt) runs the reference point of dlxtn_1 at the plan's maximum step of 6.883 ps, at its half and at its quarter. The table below gives how far each delay moves.
+| Cell | Points | Total before (core-s) | Total after (core-s) | Median before | Median after | Costliest before | Costliest after |
+|---|---|---|---|---|---|---|---|
+| dlxtn_1 | 39 | 3529 | 1734 | 48.7 | 25.2 | 689.8, point (1,7) | 262.6, point (7,1) |
+| inv_1 | 172 | 74 | 56 | 0.3 | 0.2 | 4.2, point (1,13) | 2.1, point (13,2) |
 
-| Arc and edge | Delay (ps) | Step to half (ps) | Half to quarter (ps) |
+The points of fast ramps and large loads fell most, point (1,7) from 690 to 14 core-s. The points of 5 ns ramps and small loads barely moved. Their transient lasts about 80 ns, and the output edge at 0.5 fF sets a maximum step of 2.21 ps over all of it, as it did before. Point (7,1) costs 10.4 times the median point against a target of three, and the row budget:sens_point_spread lists it. With the halving runs of `--prove` the study of dlxtn_1 took 5008 core-seconds. The committed study recorded 6968 core-seconds for the same points on another machine, so only figures from one machine are set side by side here. The earlier form of this bench, at commit 1a6aa66, measured the generated model include, which cut every sensitivity deck under the specification's 200 MB a worker (124 MB at the costliest point) but barely changed its time.
+
+### 6.6 Step halving and what the repair changed
+
+`fanos sens --prove` and `fanos lib --prove` hold every point to the halving bounds of the specification. Halving the step must move no nominal delay or transition by more than 0.1%, the time points in the 0.5 ns after each input ramp must rise at least 1.5 times, and at sensitivity points every label's sigma and mean shift must agree within 1% or 0.01 ps, whichever is larger. A point that misses runs at half its step, at most twice more. The table below gives the outcome, from the step tables in reports/hot125/CELL.sens.txt and reports/CORNER/CELL.table_steps.txt.
+
+| Cell and points | Corner | Points | Halved once | Halved twice | Largest nominal move | Least ratio of time points | Largest label move over its bound |
+|---|---|---|---|---|---|---|---|
+| dlxtn_1, sensitivity | hot125 | 39 | 3 | 0 | 0.071% | 1.51 | 0.99 |
+| inv_1, sensitivity | hot125 | 172 | 17 | 3 | 0.097% | 1.50 | 0.91 |
+| dlxtn_1, table | hot125 | 49 | 0 | 0 | 0.074% | 1.52 | |
+| dlxtn_1, table | hot100 | 49 | 0 | 0 | 0.076% | 1.50 | |
+| dlxtn_1, table | cold40 | 49 | 3 | 1 | 0.099% | 1.50 | |
+| inv_1, table | hot125 | 169 | 21 | 1 | 0.097% | 1.50 | |
+
+Every point holds at the step it settled at, and no label is left unconverged. Of the 54 halvings that missed, 34 missed on the time points after a ramp, 21 on a nominal move and 2 on a label's sigma or mean shift. The largest delay move at a sensitivity point is 1.407 ps (0.071%, GATE_N to Q fall at (4,7) of dlxtn_1), and at the reference point 0.074 ps, against the specification's 0.02 ps at sensitivity points, so check:step_halving stays listed. On the nominal deck at the reference point each further halving cuts the move fourfold, 0.075 ps and then 0.019 ps (tests/test_transient.py). k is taken between instances of one deck on one time grid, and the sigmas converge within 1% as the table shows.
+
+`python bench/study_change.py --before ../before/build --after build` (reports/study_change.txt) sets this study beside the committed one at every sensitivity point and every nominal table point at hot125. The table below gives the largest change of each label, in ps and as a share of the committed figure, with the point where it lies.
+
+| Cell and label | Sigma by method 1 | Mean shift by method 1 | Nominal table |
 |---|---|---|---|
-| D to Q rise | 716.909 | 0.0846 | 0.0203 |
-| D to Q fall | 551.739 | 0.0687 | 0.0177 |
-| GATE_N to Q rise | 854.791 | 0.0619 | 0.0147 |
-| GATE_N to Q fall | 622.364 | 0.0345 | 0.0081 |
+| dlxtn_1 D to Q fall delay | +0.466 ps (+3.6%), (7,7) | -3.526 ps (-11.8%), (7,7) | -4.210 ps (-0.18%), 1.77 ns and 264 fF |
+| dlxtn_1 D to Q fall transition | -0.201 ps (-1.7%), (6,7) | -0.726 ps (-7.6%), (7,6) | -0.773 ps (-0.04%), 1.77 ns and 264 fF |
+| dlxtn_1 D to Q rise delay | -0.973 ps (-5.9%), last unseen point | -2.024 ps (-4.7%), last unseen point | -3.472 ps (-0.10%), 1.77 ns and 264 fF |
+| dlxtn_1 D to Q rise transition | +0.042 ps (+0.7%), (6,7) | -0.494 ps (-2.5%), (7,7) | -0.485 ps (-0.01%), 1.77 ns and 264 fF |
+| dlxtn_1 GATE_N to Q fall delay | -1.530 ps (-10.5%), (7,7) | +1.663 ps (+5.9%), (6,7) | -4.816 ps (-0.16%), 5 ns and 264 fF |
+| dlxtn_1 GATE_N to Q fall transition | -0.471 ps (-3.9%), (6,7) | -1.377 ps (-5.3%), (6,7) | +0.503 ps (+0.03%), 0.01 ns and 264 fF |
+| dlxtn_1 GATE_N to Q rise delay | +0.344 ps (+6.0%), (6,7) | +2.334 ps (+9.3%), (6,7) | -14.413 ps (-0.36%), 1.77 ns and 264 fF |
+| dlxtn_1 GATE_N to Q rise transition | -0.027 ps (-0.4%), (6,7) | +0.260 ps (+1.4%), (7,7) | -0.518 ps (-0.01%), 5 ns and 264 fF |
+| inv_1 fall delay | +0.152 ps (+0.6%), (13,13) | +0.327 ps (+0.6%), (13,13) | -1.155 ps (-0.05%), 1.06 ns and 326 fF |
+| inv_1 fall transition | +0.857 ps (+19.2%), (13,13) | +1.843 ps (+19.0%), (13,13) | -3.534 ps (-0.15%), 2.98 ns and 326 fF |
+| inv_1 rise delay | -0.016 ps (-0.2%), (13,13) | -0.046 ps (-0.2%), (13,13) | +0.609 ps (+0.01%), 1.77 ns and 326 fF |
+| inv_1 rise transition | +0.082 ps (+1.2%), (13,13) | +0.251 ps (+1.2%), (13,13) | -1.475 ps (-0.03%), 5 ns and 326 fF |
 
-Each halving now cuts the move by four, as a second-order method should, and a cubic crossing through four points moves as the linear one does, so the integration error of the step sets it and not the crossing. The move misses the specification's 0.02 ps at sensitivity points, and check:step_halving lists it.
+The largest changes lie at the slow corner of each index, where the earlier step of up to 114 ps at the default trtol, with linear crossings on slow edges, was coarsest, and the largest relative changes of small figures are larger still (inv_1's fall transition sigma at (12,11), 0.025 ps before and 0.110 ps after). The nominal tables moved by at most 0.36%. At the reference point every arc still holds the Monte Carlo comparison, with errors within 0.6 points of the committed study's on every delay and within 5.9 points on every transition.
 
 ### 6.7 The heterogeneous ring
 
@@ -171,7 +210,7 @@ Each halving now cuts the move by four, as a second-order method should, and a c
 
 A flip-flop runs as a toggle loop. Its Q drives 25 inv_1 stages, an xnor2_1 compares stage 0 with stage 24 and drives CLK, and D takes Q through one more inv_1, so that each Q edge gives one low clock pulse whose rising end stage 24 times. The loop without the flip-flop holds an XSPICE d_tff behind bridges that switch at VDD/2, with every delay and ramp at 1 ps. Its measured delay was 3.9 to 4.1 ps, under the 5 ps at which the run fails. The direct figure is the flip-flop's own clock-to-Q rise plus fall in the loop opened at the xnor2_1's far input, which a pulse train at the ring's own period drives through two inv_1 stages. The counter runs the ring with the stage alone for at least 220 periods.
 
-The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit.
+The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit. These rings ran before the step repair of section 6.5, on decks at ngspice's default trtol with linear crossings, and have not been run again since. tests/test_ring.py runs the current decks.
 
 | Cell | hot125 pair (ps) | hot125 direct (ps) | hot125 error | cold40 pair (ps) | cold40 direct (ps) | cold40 error |
 |---|---|---|---|---|---|---|

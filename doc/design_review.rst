@@ -38,8 +38,8 @@ project's own terms.
        is 4 x 4, and the CI sample is measured on two cores and shrunk with
        a record.
      - tests/test_transient.py (plan, step rule); the CI time in the
-       README, measured with taskset on two cores; the ci:sample_shrink row
-       of signoff/pending.
+       README, measured with taskset on two cores. The shrunk sample that
+       read 13 points from the study is gone since the step repair (R30).
    * - R2
      - The setup grid of the variable-frequency paper spans tens of
        picoseconds while kit setups span nanoseconds, and no nominal value

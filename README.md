@@ -68,7 +68,7 @@ Beside each description lies its step file, cells/CELL.steps.toml, which `fanos 
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
-`.ci/run` on a clean clone of commit f77494b, with an empty HOME and `taskset -c 0,1` on an otherwise quiet machine, ended green in 2390 s by its own clock (39 minutes 50 seconds), just inside the 40-minute target, with signoff ending SIGNOFF OPEN and only listed items open. Its unit tests took 417 s (1048 passed, two listed misses) and signoff's three planted faults 215 s, and most of the rest was the sample rebuild. The ring adds to the tests a toggle loop of 11 stages (65 s), a toggle element that fails (33 s) and one sample of equation 3 against its chains (48 s), as `pytest --durations` timed them on one quiet core.
+`.ci/run` on a clean clone of commit 8499203, with an empty HOME and `taskset -c 0,1`, ended green in 1500 s by its own clock (25 minutes), with signoff ending SIGNOFF OPEN and only listed items open. A bench ran on three of the other cores for its first 13 minutes. Its unit tests took 270 s (1111 passed, two listed misses) and signoff's three planted faults 125 s, and most of the rest was the sample rebuild, which read no stored point. The clean clone of commit f77494b, before the step repair, had taken 2390 s with 13 sensitivity points read from the study.
 
 ## 6. Results
 
@@ -144,22 +144,22 @@ Halving the step moves sigma there by under 1% on every label, so every miss is 
 
 Each transient's maximum step is a twentieth of the fastest output edge that the cell can give at the point's load, a lower bound from the description's [estimate] table, and a point whose measured output edge is faster runs once more at the finer step. ngspice's truncation-error control, tightened from its default trtol of 7 to 0.5, places the fine steps that the cell's internal edges need after each input ramp. Halving a step divides trtol by four and halves the maximum step, since the step under truncation-error control scales as the square root of trtol. Crossings are found by a cubic through the four time points around the level, and by the two bracketing points only where the waveform holds no point beyond them.
 
-`python bench/step_routes.py` (reports/step_routes.txt) sets the routes side by side on both decks of dlxtn_1 at point (1,7), 10 ps and 264 fF at hot125. The reference is the earlier rule's step of 0.833 ps at the default trtol, which halving moved by 0.005 ps. The table below gives the largest move of any nominal delay and transition from it, and of any sigma on the sensitivity deck.
+`python bench/step_routes.py` (reports/step_routes.txt, commit 8499203) sets the routes side by side on both decks of dlxtn_1 at point (1,7), 10 ps and 264 fF at hot125. The reference is the earlier rule's step of 0.833 ps at the default trtol, which halving moved by 0.005 ps. The table below gives the largest move of any nominal delay and transition from it, and of any sigma on the sensitivity deck.
 
 | Deck | Route | Core-s | Delay (ps) | Delay | Transition | Delay sigma | Transition sigma |
 |---|---|---|---|---|---|---|---|
-| nominal | 0.833 ps, default trtol (reference) | 25.1 | | | | | |
-| nominal | 114.19 ps, default trtol | 0.5 | 5.421 | 0.285% | 0.026% | | |
+| nominal | 0.833 ps, default trtol (reference) | 22.1 | | | | | |
+| nominal | 114.19 ps, default trtol | 0.4 | 5.421 | 0.285% | 0.026% | | |
 | nominal | 114.19 ps, trtol 0.5 | 0.4 | 0.058 | 0.003% | 0.026% | | |
-| nominal | 57.10 ps, trtol 0.125 | 0.8 | 0.114 | 0.006% | 0.006% | | |
-| nominal | 114.19 ps, breakpoints over 0.5 ns | 6.1 | 0.314 | 0.017% | 0.026% | | |
-| nominal | 114.19 ps, breakpoints over 0.2 ns | 2.7 | 3.674 | 0.193% | 0.026% | | |
-| sensitivity | 0.833 ps, default trtol (reference) | 688.3 | | | | | |
-| sensitivity | 114.19 ps, default trtol | 10.0 | 5.038 | 0.265% | 0.026% | 2.13% | 0.02% |
-| sensitivity | 114.19 ps, trtol 0.5 | 13.4 | 0.170 | 0.009% | 0.025% | 0.06% | 0.00% |
-| sensitivity | 57.10 ps, trtol 0.125 | 20.9 | 0.081 | 0.004% | 0.006% | 0.07% | 0.00% |
+| nominal | 57.10 ps, trtol 0.125 | 0.6 | 0.114 | 0.006% | 0.006% | | |
+| nominal | 114.19 ps, breakpoints over 0.5 ns | 5.2 | 0.314 | 0.017% | 0.026% | | |
+| nominal | 114.19 ps, breakpoints over 0.2 ns | 2.1 | 3.674 | 0.193% | 0.026% | | |
+| sensitivity | 0.833 ps, default trtol (reference) | 639.0 | | | | | |
+| sensitivity | 114.19 ps, default trtol | 6.8 | 5.038 | 0.265% | 0.026% | 2.13% | 0.02% |
+| sensitivity | 114.19 ps, trtol 0.5 | 9.0 | 0.170 | 0.009% | 0.025% | 0.06% | 0.00% |
+| sensitivity | 57.10 ps, trtol 0.125 | 12.3 | 0.081 | 0.004% | 0.006% | 0.07% | 0.00% |
 
-trtol 0.5 holds the nominal delays within 0.003% of the fine step at a sixtieth of its cost, and every sigma of the sensitivity deck within 0.06% at a fiftieth. Breakpoints every fine step over 0.5 ns after each ramp cost 15 times as much for five times the error, and over 0.2 ns they miss the 0.1% bound, so no deck uses them. The output step at the default trtol is the case that the repair had to beat, with delays 5 ps off.
+trtol 0.5 holds the nominal delays within 0.003% of the fine step at a fiftieth of its cost, and every sigma of the sensitivity deck within 0.06% at a seventieth. Breakpoints every fine step over 0.5 ns after each ramp cost 13 times as much for five times the error, and over 0.2 ns they miss the 0.1% bound, so no deck uses them. The output step at the default trtol is the case that the repair had to beat, with delays 5 ps off.
 
 `python bench/deck_costs.py --before ../before/build --after build` (reports/deck_costs.txt) sets the core-seconds of every sensitivity point beside those of the committed study's code. The before study is `fanos sens --corner hot125` of commit bd466cd, run on this machine in a checkout of that commit, and its libraries and reports came out identical to the committed ones. The after study is `fanos sens --corner hot125 --prove` at commit 5b803c7, each point at the step it settled at. The table below gives the totals.
 

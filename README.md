@@ -168,7 +168,7 @@ trtol 0.5 holds the nominal delays within 0.003% of the fine step at a fiftieth 
 | dlxtn_1 | 39 | 3529 | 1734 | 48.7 | 25.2 | 689.8, point (1,7) | 262.6, point (7,1) |
 | inv_1 | 172 | 74 | 56 | 0.3 | 0.2 | 4.2, point (1,13) | 2.1, point (13,2) |
 
-The points of fast ramps and large loads fell most, point (1,7) from 690 to 14 core-s. The points of 5 ns ramps and small loads barely moved. Their transient lasts about 80 ns, and the output edge at 0.5 fF sets a maximum step of 2.21 ps over all of it, as it did before. Point (7,1) costs 10.4 times the median point against a target of three, and the row budget:sens_point_spread lists it. With the halving runs of `--prove` the study of dlxtn_1 took 5008 core-seconds. The committed study recorded 6968 core-seconds for the same points on another machine, so only figures from one machine are set side by side here. The earlier form of this bench, at commit 1a6aa66, measured the generated model include, which cut every sensitivity deck under the specification's 200 MB a worker (124 MB at the costliest point) but barely changed its time.
+The points of fast ramps and large loads fell most, point (1,7) from 690 to 14 core-s. The points of 5 ns ramps and small loads barely moved. Their transient lasts about 80 ns, and the output edge at 0.5 fF sets a maximum step of 2.21 ps over all of it, as it did before. Point (7,1) costs 10.4 times the median point against a target of three, and the row budget:sens_point_spread lists it. With the halving runs of `--prove` the study of dlxtn_1 took 5008 core-seconds. The committed study had recorded 6968 core-seconds for the same points, about twice what the same code took here, so only runs on this machine are set side by side. The earlier form of this bench, at commit 1a6aa66, measured the generated model include, which cut every sensitivity deck under the specification's 200 MB a worker (124 MB at the costliest point) but barely changed its time.
 
 ### 6.6 Step halving and what the repair changed
 

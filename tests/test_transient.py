@@ -158,6 +158,18 @@ def test_points_after_each_ramp():
     assert counts == {"A_Y/fall": 501, "A_Y/rise": 537}
 
 
+@pytest.mark.parametrize("bad", [np.nan, "backwards"])
+def test_points_after_ramps_of_a_garbled_time_vector_fail(bad):
+    plan = transient.plan(inverter(), 60 * PS, 2 * FF, VDD, KIT)
+    time = np.linspace(0.0, plan.stop, 100)
+    if bad == "backwards":
+        time[40], time[41] = time[41], time[40]
+    else:
+        time[40] = bad
+    with pytest.raises(measure.MeasureError):
+        transient.points_after_ramps(time, plan)
+
+
 def test_points_after_a_ramp_past_the_transient_fails():
     plan = transient.plan(inverter(), 60 * PS, 2 * FF, VDD, KIT)
     with pytest.raises(measure.MeasureError, match="runs past the transient's end"):

@@ -138,7 +138,7 @@ def step_lines(found, labels=True):
             blank = f"{'':>8} {'':>8} {'':>6}" + (f" {'':>7} {'':>7} {'':>8}" if labels else "")
             lines.append(f"{head} {blank} not halved")
             continue
-        verdict = "holds" if entry["holds"] else "misses " + ", ".join(missed_parts(entry))
+        verdict = "holds" if entry["holds"] else "misses " + ", ".join(entry["misses"])
         line = (f"{head} {entry['nominal_move']:8.3%} {entry['delay_move'] * 1e12:8.3f} "
                 f"{entry['points_ratio']:6.2f}")
         if labels:
@@ -149,15 +149,6 @@ def step_lines(found, labels=True):
         lines.append(f"{len(unproven)} of {len(found)} points ran once at the step that their "
                      f"step file gives, without the halving run of --prove.")
     return lines
-
-
-def missed_parts(entry):
-    parts = []
-    if entry["nominal_move"] > steps.NOMINAL_SHARE:
-        parts.append("nominal")
-    if entry["points_ratio"] < steps.POINTS_RATIO:
-        parts.append("time points")
-    return parts + entry["unconverged"]
 
 
 def share(value):

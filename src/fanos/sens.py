@@ -148,11 +148,7 @@ def proven_point(folder, task):
                            point_moments(full, task.subckt.transistors),
                            point_moments(half, task.subckt.transistors))
 
-    halvings, rungs, runs = steps.ladder(run_at, judge, task.halvings)
-    result = dict(runs[halvings][0])
-    result["proof"] = [steps.record(rung, runs[rung][0]["tmax"], runs[rung + 1][0]["tmax"], found)
-                       for rung, found in rungs]
-    result["proof_core_seconds"] = round(sum(run["core_seconds"] for run, _ in runs.values()), 2)
+    result = steps.settled(run_at, judge, task.halvings)
     tables.write_atomic(task.output, result)
     return result
 

@@ -145,8 +145,19 @@ class Proof:
 
     @property
     def holds(self):
-        return (self.worst_nominal[1] <= NOMINAL_SHARE and self.least_ratio[1] >= POINTS_RATIO
-                and not self.unconverged)
+        return not misses(self.worst_nominal[1], self.least_ratio[1], self.unconverged)
+
+
+def misses(nominal_move, points_ratio, unconverged):
+    """What a halving missed: its largest nominal move, its least ratio of
+    time points after a ramp and its unconverged labels, against their
+    bounds."""
+    found = []
+    if nominal_move > NOMINAL_SHARE:
+        found.append("nominal")
+    if points_ratio < POINTS_RATIO:
+        found.append("time points")
+    return found + list(unconverged)
 
 
 def finite(value, what):
@@ -243,6 +254,18 @@ def ladder(run_at, judge, first):
     return halvings, rungs, runs
 
 
+def settled(run_at, judge, first):
+    """The ladder's result for one point: the figures of the step it
+    settled at, with every judged rung and the core-seconds of all its
+    runs. run_at gives (figures, time points after each ramp)."""
+    halvings, rungs, runs = ladder(run_at, judge, first)
+    result = dict(runs[halvings][0])
+    result["proof"] = [record(rung, runs[rung][0]["tmax"], runs[rung + 1][0]["tmax"], found)
+                       for rung, found in rungs]
+    result["proof_core_seconds"] = round(sum(run["core_seconds"] for run, _ in runs.values()), 2)
+    return result
+
+
 def record(halvings, full_tmax, half_tmax, found):
     """One rung of a ladder as a point file keeps it."""
     return {"halvings": halvings, "tmax": full_tmax, "half_tmax": half_tmax,
@@ -268,6 +291,7 @@ def entry(data):
                  of_bound=max((move["of_bound"] for move in moves), default=None),
                  unconverged=last["unconverged"],
                  proof_core_seconds=data.get("proof_core_seconds"))
+    found["misses"] = misses(found["nominal_move"], found["points_ratio"], found["unconverged"])
     return found
 
 

@@ -153,11 +153,7 @@ def proven_nominal_point(folder, task):
     def judge(coarse, fine):
         return steps.proof(flat_edges(coarse[0]), flat_edges(fine[0]), coarse[1], fine[1])
 
-    halvings, rungs, runs = steps.ladder(run_at, judge, task.halvings)
-    result = dict(runs[halvings][0])
-    result["proof"] = [steps.record(rung, runs[rung][0]["tmax"], runs[rung + 1][0]["tmax"], found)
-                       for rung, found in rungs]
-    result["proof_core_seconds"] = round(sum(run["core_seconds"] for run, _ in runs.values()), 2)
+    result = steps.settled(run_at, judge, task.halvings)
     write_atomic(task.output, result)
     return result
 

@@ -12,7 +12,8 @@ SAMPLES ?= 200
 SEED    ?= 11
 JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: install extract demo test sample commit-samples clean
+.PHONY: install extract demo test sample sample-cold40 sample-sens sample-mc sample-hot125 \
+        commit-samples clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -43,19 +44,31 @@ demo: extract
 	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
+# The unit tests share the cores that this process may use
+TEST_WORKERS ?= $(shell nproc)
+
 test: extract
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS)
 
 # ----------------------------------------------------------------------------
 # CI sample: nominal tables at cold40 and hot125, sensitivities and Monte
 # Carlo of dlxtn_1 and inv_1 at hot125
 # ----------------------------------------------------------------------------
 
-# Every point is simulated once, at the step its cell's step file gives
-sample: extract
+# Every point is simulated once, at the step its cell's step file gives.
+# The parts run in this order, and CI times each.
+sample: sample-cold40 sample-sens sample-mc sample-hot125
+
+sample-cold40: extract
 	$(FANOS) lib --corner cold40 -o build/ $(JOBS)
+
+sample-sens: extract
 	$(FANOS) sens --corner hot125 $(JOBS)
+
+sample-mc: extract
 	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
+
+sample-hot125: extract
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
 # ----------------------------------------------------------------------------

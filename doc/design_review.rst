@@ -14,9 +14,9 @@ hunting one kind of failure: ordinary operation, limits and errors, and
 budgets. A second review of the plan later added three cases, and the
 findings after the first build added rows R15 to R26. Building the first
 cells found further faults in the plan, which are listed here beside the
-reviewers' findings, and the repairs after the ring answer rows R28, R30
-and R33. Each row names the test or run that covers the finding, or the
-row of signoff/pending that says it is not built yet.
+reviewers' findings, and the repairs after the ring answer rows R28, R30,
+R32, R33 and R34. Each row names the test or run that covers the finding,
+or the row of signoff/pending that says it is not built yet.
 
 2. First review
 ===============
@@ -293,9 +293,9 @@ is measured, and the row says what now covers it.
 ==========================================
 
 The ring, the first repairs and an independent rerun of their results
-found the faults below, and a review of the changed plan found R33. The
-rows that this repair answers are listed here; the plan is fixed as each
-row states.
+found the faults below, and reviews of the changed plan found R32 to R34.
+The rows that the repairs answer are listed here, and the plan is fixed as
+each row states.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +318,7 @@ row states.
        fewer than four points); tests/test_steps.py and tests/test_sens.py
        (the bounds just inside and past them, the ladder); the step table
        of each fanos sens report under reports/hot125; reports/sigma_step.txt.
-       Leaving a label that stays unconverged out of its LVF table is not
-       built yet (sens:unconverged_labels in signoff/pending).
+       A label that stays unconverged is left out of its LVF table (R34).
    * - R30
      - One maximum step of a twentieth of a 10 ps ramp held over windows of
        about 100 ns, so point (1,7) of dlxtn_1 cost 1388 core-seconds and
@@ -345,3 +344,32 @@ row states.
        the step, the count after each ramp, and the count on the latch at
        its step and half of it); tests/test_steps.py (a ratio at and just
        past 1.5); the points column of each step table.
+   * - R32
+     - Running every sensitivity point at its step and at half of it in
+       CI, with the grown index and the constraint searches, would put CI
+       at 62 to 81 minutes on two cores. The halving runs in the study
+       alone, which records each point's settled step in the committed
+       step file beside the cell's description. CI runs each point once at
+       that step, and a run that proves nothing refuses a missing or
+       garbled step file, a point the file lacks and a point that is not
+       on the cell's index. The unit tests share the cores through
+       pytest-xdist. The CI target is held by a budget table in the README
+       whose lines .ci/run measures and prints on every run.
+     - tests/test_steps.py (a missing file or table, a point off the
+       index, a point the file lacks); the budget table of .ci/run on a
+       clean clone with taskset -c 0,1, given in the README.
+   * - R34
+     - A 1% bound with no floor cannot hold a mean shift near zero, and a
+       point that missed it failed the whole command. The bound is 1% or
+       0.01 ps, whichever is larger. A label still unconverged after two
+       further halvings is written to the step file with its last moves,
+       left out of its LVF table and named in the fanos sens report and
+       the fanos lib notes, while the other tables, labels and cells are
+       still written.
+     - tests/test_steps.py (sigma and mean-shift moves just inside and past
+       1% with the finer step above and below, a mean shift of 0.05 ps
+       held by the floor from both sides, the unconverged table read back
+       and refused when garbled); tests/test_sens.py (a label that never
+       converges, through the ladder, the step file and the summary, left
+       out of its table and listed); tests/test_library.py and
+       tests/test_liberty.py (only that label's table left out).

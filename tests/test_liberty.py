@@ -345,6 +345,28 @@ def test_missing_lvf_table(form):
     assert "D_Q" in message and "rise_transition" in message
 
 
+def test_table_left_out_for_an_unconverged_label():
+    data = results()
+    del data["lvf"]["D_Q"]["cell_fall"]
+    data["lvf"]["D_Q"]["left_out"] = ["cell_fall"]
+    timing = timing_block(liberty.write_cell(data, HEADER, HOT125), LATCH, "Q", "D")
+    assert "ocv_sigma_cell_fall" not in timing and "ocv_mean_shift_cell_fall" not in timing
+    assert "ocv_sigma_cell_rise" in timing and "ocv_sigma_fall_transition" in timing
+
+
+@pytest.mark.parametrize("left_out, words", [
+    (["cell_fall", "cell_rise"], "table cell_rise is given and left out"),
+    (["cell_nokit"], "left_out must list tables among"),
+    ("cell_fall", "left_out must list tables among"),
+])
+def test_garbled_left_out_tables(left_out, words):
+    data = results()
+    del data["lvf"]["D_Q"]["cell_fall"]
+    data["lvf"]["D_Q"]["left_out"] = left_out
+    message = error_of(liberty.write_cell, data, HEADER, HOT125)
+    assert "D_Q" in message and words in message
+
+
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 def test_non_finite_value(value):
     data = results()

@@ -34,6 +34,7 @@ def summary(missed=()):
                           for number, (slew, load) in enumerate(((0.224, 0.0115),
                                                                  (1.77, 0.0929)))],
         "reference": {label: {"std": 2e-12} for label in LABELS},
+        "unconverged": {},
     }
 
 
@@ -59,6 +60,40 @@ def test_lvf_tables_are_in_ns_with_sigma_equal_to_std_dev():
     assert rise["std_dev"] == rise["sigma"]
     assert rise["mean_shift"][3][3] == pytest.approx(0.008 * 1.33, rel=1e-12)
     assert rise["skewness"][0][0] == 1.0
+
+
+def unsettled(*labels):
+    return {label: [{"point": "6_6", "sigma": 0.03e-12, "mean": -0.002e-12}] for label in labels}
+
+
+def test_unconverged_labels_leave_out_only_their_tables():
+    cell = cells.load(LATCH)
+    made = dict(summary(), unconverged=unsettled("D_Q/fall/delay", "GATE_N_Q/rise/transition"))
+    lvf = library.lvf_tables(cell, made, {"D_Q": True, "GATE_N_Q": True})
+    assert lvf["D_Q"]["left_out"] == ["cell_fall"]
+    assert lvf["GATE_N_Q"]["left_out"] == ["rise_transition"]
+    assert "cell_fall" not in lvf["D_Q"] and "cell_rise" in lvf["D_Q"]
+    notes = library.unconverged_notes(cell, type("Corner", (), {"name": "hot125"})(), made)
+    assert notes == [
+        f"{LATCH} hot125 D_Q/fall/delay: LVF table left out, sigma or mean shift unconverged "
+        f"after two further halvings (6_6 sigma +0.0300 ps mean shift -0.0020 ps)",
+        f"{LATCH} hot125 GATE_N_Q/rise/transition: LVF table left out, sigma or mean shift "
+        f"unconverged after two further halvings (6_6 sigma +0.0300 ps mean shift -0.0020 ps)"]
+
+
+def test_arc_whose_every_label_is_unconverged_carries_no_lvf():
+    cell = cells.load(LATCH)
+    made = dict(summary(), unconverged=unsettled(*[label for label in LABELS
+                                                   if label.startswith("D_Q/")]))
+    assert sorted(library.lvf_tables(cell, made, {"D_Q": True, "GATE_N_Q": True})) == [
+        "GATE_N_Q"]
+
+
+def test_summary_that_does_not_say_what_converged_is_refused():
+    made = summary()
+    del made["unconverged"]
+    with pytest.raises(library.LibraryError, match="does not say which labels converged"):
+        library.lvf_tables(cells.load(LATCH), made, {"D_Q": True, "GATE_N_Q": True})
 
 
 def test_verdict_of_an_earlier_sensitivity_run_is_refused():

@@ -169,6 +169,15 @@ def setting():
     return cells.load(INV), table.get(CORNER), table.thresholds()
 
 
+def test_run_without_a_settled_reference_step_is_refused(setting, tmp_path):
+    _, corner, thresholds = setting
+    shutil.copy(Path("cells") / f"{INV}.toml", tmp_path)
+    cell = cells.load(INV, tmp_path)
+    with pytest.raises(MonteCarloError, match="gives no step for the reference point at hot125"):
+        mc.run(cell, corner, thresholds, tmp_path / "mc", 2, 11, 1)
+    assert not (tmp_path / "mc").exists()
+
+
 def test_model_files_reach_nested_includes():
     top = {Path(line.split('"')[1]) for line in spice.model_lines("ss")
            if line.lower().startswith(".include")}

@@ -4,6 +4,7 @@
 
 import json
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -666,3 +667,56 @@ def test_ladder_stops_after_two_further_halvings(monkeypatch, tmp_path, ladder_t
     assert not entry["holds"] and entry["points_ratio"] == pytest.approx(172 / 144)
     lines = report.step_lines({"0_6": entry})
     assert lines[-1].endswith("misses time points")
+
+
+def test_label_that_never_converges_is_left_out_and_listed(monkeypatch, tmp_path, case_cell):
+    from fanos import library
+
+    cell, subckt, corner = case_cell
+    shutil.copy(CELL_CASES / "inverter.toml", tmp_path)
+    cell = cells.load("inverter", tmp_path)
+    folder = tmp_path / "sens"
+    stored_points(folder, cell, subckt.transistors, lambda x, y: plane(x, y))
+
+    # The fall delay's k grows 3% a halving from the stored plane, so its
+    # sigma never settles, while every other figure holds still
+    mu, s = rtn.log_params(subckt.transistors[0].kind, subckt.transistors[0].width_m)
+    spread = 1e-3 * math.exp(mu + s ** 2 / 2) * math.sqrt(math.expm1(s ** 2))
+
+    def measure_point(run_folder, task):
+        names = [t.name for t in task.subckt.transistors]
+        labels = [f"A_Y/{edge}/{quantity}" for edge in ("rise", "fall")
+                  for quantity in ("delay", "transition")]
+        first = plane(task.slew, task.load) * PS / spread
+        k = {label: [first * (1.03 ** task.halvings if label == "A_Y/fall/delay" else 1)]
+             + [0.0] * (len(names) - 1) for label in labels}
+        result = {"key": task.key, "halvings": task.halvings, "tmax": 8 * PS * task.step_scale,
+                  "transistors": names, "nominal": {label: 100 * PS for label in labels},
+                  "k": k, "core_seconds": 1.0}
+        return result, {"A_Y/fall": 100 * 2 ** task.halvings, "A_Y/rise": 100 * 2 ** task.halvings}
+
+    monkeypatch.setattr(sens, "measure_point", measure_point)
+    task = sens.SensTask(cell, corner, corners.load("corners.toml").thresholds(), 6, 6,
+                         FIXTURES_INV, subckt, sens.point_file(folder, 6, 6), inputs="inputs")
+    result = sens.proven_point(tmp_path / "run", task)
+    assert result["halvings"] == 2 and result["proof"][-1]["unconverged"] == ["A_Y/fall/delay"]
+
+    stored = {path.stem: json.loads(path.read_text())
+              for path in sens.summary_points(folder, cell)}
+    steps.write(cell, corner.name, {name: data.get("halvings", 0) for name, data in stored.items()},
+                "fanos sens --prove", unsettled={name: steps.last_moves(data)
+                                                 for name, data in stored.items()})
+    summary = sens.summarise(cell, corner, subckt, folder, steps.unconverged(cell, corner.name))
+    (point,) = summary["unconverged"]["A_Y/fall/delay"]
+    assert list(summary["unconverged"]) == ["A_Y/fall/delay"] and point["point"] == "6_6"
+    assert point["sigma"] > 0.01 * summary["tables"]["A_Y/fall/delay"]["std_dev"][-1][-1]
+
+    lvf = library.lvf_tables(cell, summary, {"A_Y": True})
+    assert lvf["A_Y"]["left_out"] == ["cell_fall"]
+    assert sorted(set(lvf["A_Y"]) - {"index_1", "index_2", "left_out"}) == [
+        "cell_rise", "fall_transition", "rise_transition"]
+    (note,) = library.unconverged_notes(cell, corner, summary)
+    assert note.startswith("inverter hot125 A_Y/fall/delay: LVF table left out")
+    assert f"6_6 sigma {point['sigma'] * 1e12:+.4f} ps" in note
+    lines = report.unconverged_lines(summary["unconverged"])
+    assert lines[-1].split()[:2] == ["A_Y/fall/delay", "6_6"]

@@ -68,7 +68,7 @@ def test_step_file_is_not_taken_for_a_cell(latch, tmp_path):
     ("[hot125.nominal]\nreference = 1\n", "nominal", "[hot125.nominal] names no point"),
     ("[hot125.nominal]\n\"0.5_1\" = 1\n", "nominal", "names no point '0.5_1'"),
     ("[hot125]\nsens = 3\n", "sens", "[hot125.sens] is not a table"),
-    ("[hot125]\nring = 3\n", "sens", "[hot125] holds ring, not sens or nominal"),
+    ("[hot125]\nring = 3\n", "sens", "[hot125] holds ring, not sens, nominal or unconverged"),
     ("hot125 = 3\n", "sens", "[hot125] is not a table"),
     ("[hot125\n\"0_0\" = 1\n", "sens", "sky130_fd_sc_hd__dlxtn_1.steps.toml: "),
 ])
@@ -78,6 +78,95 @@ def test_garbled_step_file_fails_in_one_line(latch, text, kind, words):
         steps.read(latch, "hot125", kind)
     assert words in str(error.value)
     assert "\n" not in str(error.value)
+
+
+SIGMA_NAMES = ["0_0", "0_6", "6_0", "6_6", "unseen_1_1", "reference"]
+
+
+def settle(latch, names=SIGMA_NAMES, corner="hot125"):
+    steps.write(latch, corner, {name: 0 for name in names}, "fanos sens --prove")
+
+
+def test_settings_of_every_point_on_the_index(latch):
+    settle(latch)
+    assert steps.settings(latch, "hot125", SIGMA_NAMES) == {name: 0 for name in SIGMA_NAMES}
+
+
+@pytest.mark.parametrize("written, words", [
+    (None, "steps.toml not found: run fanos sens --corner hot125 --prove"),
+    ("[cold40.sens]\n\"0_0\" = 0\n", "[hot125.sens] is missing"),
+    ("[hot125.nominal]\n\"0_0\" = 0\n", "[hot125.sens] is missing"),
+])
+def test_run_without_a_step_file_or_table_is_refused(latch, written, words):
+    if written is not None:
+        steps.path_of(latch).write_text(written)
+    with pytest.raises(steps.StepError) as error:
+        steps.settings(latch, "hot125", SIGMA_NAMES)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_step_file_naming_a_point_off_the_index_is_refused(latch):
+    settle(latch, SIGMA_NAMES + ["5.5_5.5"])
+    with pytest.raises(steps.StepError, match=r"names 5.5_5.5, not on the cell's index"):
+        steps.settings(latch, "hot125", SIGMA_NAMES)
+
+
+def test_step_file_lacking_a_point_of_the_index_is_refused(latch):
+    settle(latch, SIGMA_NAMES[1:])
+    with pytest.raises(steps.StepError, match="gives no step for 0_0"):
+        steps.settings(latch, "hot125", SIGMA_NAMES)
+
+
+def test_nominal_run_without_its_table_names_fanos_lib(latch):
+    with pytest.raises(steps.StepError, match="run fanos lib --corner cold40 --prove"):
+        steps.settings(latch, "cold40", ["0_0"], "nominal")
+
+
+MOVES = {"6_6": {"D_Q/fall/delay": {"sigma": 0.0312 * PS, "mean": -0.0021 * PS}},
+         "0_0": {}}
+
+
+def test_unconverged_labels_round_trip_with_their_moves(latch):
+    steps.write(latch, "hot125", {name: 2 for name in SIGMA_NAMES}, "fanos sens --prove",
+                unsettled=MOVES)
+    steps.write(latch, "hot125", {"0_0": 0}, "fanos lib --prove", kind="nominal")
+    found = steps.unconverged(latch, "hot125")
+    assert list(found) == ["6_6"]
+    assert found["6_6"]["D_Q/fall/delay"]["sigma"] == pytest.approx(0.0312 * PS)
+    assert found["6_6"]["D_Q/fall/delay"]["mean"] == pytest.approx(-0.0021 * PS)
+    assert steps.unconverged(latch, "cold40") == {}
+
+    # A converged run takes the labels off the file
+    settle(latch)
+    assert steps.unconverged(latch, "hot125") == {}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[hot125.unconverged.\"6_6\"]\n\"D_Q/fall/delay\" = { sigma_ps = 0.03, mean_ps = 0.0 }\n",
+     "names '6_6', which [hot125.sens] lacks"),
+    ("[hot125.sens]\n\"6_6\" = 2\n[hot125.unconverged.\"6_6\"]\n"
+     "\"D_Q/fall/nokit\" = { sigma_ps = 0.03, mean_ps = 0.0 }\n", "names no label 'D_Q/fall/nokit'"),
+    ("[hot125.sens]\n\"6_6\" = 2\n[hot125.unconverged.\"6_6\"]\n"
+     "\"D_Q/fall/delay\" = { sigma_ps = 0.03 }\n", "must give sigma_ps and mean_ps"),
+    ("[hot125.sens]\n\"6_6\" = 2\n[hot125.unconverged.\"6_6\"]\n"
+     "\"D_Q/fall/delay\" = { sigma_ps = nan, mean_ps = 0.0 }\n", "sigma_ps is nan, not a number"),
+    ("[hot125.sens]\n\"6_6\" = 2\n[hot125]\nunconverged = 3\n", "is not a table"),
+])
+def test_garbled_unconverged_table_fails(latch, text, words):
+    steps.path_of(latch).write_text(text)
+    with pytest.raises(steps.StepError) as error:
+        steps.unconverged(latch, "hot125")
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_last_moves_of_a_point_that_never_converged():
+    rung = {"unconverged": ["A_Y/fall/delay"],
+            "label_moves": {"A_Y/fall/delay": {"std": 0.05 * PS, "mean": 0.2 * PS},
+                            "A_Y/rise/delay": {"std": 0.0, "mean": 0.0}}}
+    assert steps.last_moves({"proof": [dict(rung, unconverged=[]), rung]}) == {
+        "A_Y/fall/delay": {"sigma": 0.05 * PS, "mean": 0.2 * PS}}
+    assert steps.last_moves({"proof": [dict(rung, unconverged=[])]}) == {}
+    assert steps.last_moves({"tmax": 1e-12}) == {}
 
 
 def test_cell_without_a_known_description_has_no_step_file(latch):
@@ -138,7 +227,8 @@ def moments(std, mean):
     return {"D_Q/rise/delay": rtn.Moments(mean, std, 0.0, None, None, True)}
 
 
-@pytest.mark.parametrize("std, holds", [(2.0198 * PS, True), (2.0202 * PS, False)])
+@pytest.mark.parametrize("std, holds", [(2.0198 * PS, True), (2.0202 * PS, False),
+                                        (1.9802 * PS, True), (1.9798 * PS, False)])
 def test_sigma_move_just_inside_and_past_one_percent(std, holds):
     found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
                         moments(2.0 * PS, 6.0 * PS), moments(std, 6.0 * PS))
@@ -146,7 +236,16 @@ def test_sigma_move_just_inside_and_past_one_percent(std, holds):
     assert found.unconverged == ([] if holds else ["D_Q/rise/delay"])
 
 
-@pytest.mark.parametrize("mean, holds", [(0.0599 * PS, True), (0.0601 * PS, False)])
+@pytest.mark.parametrize("mean, holds", [(6.0594 * PS, True), (6.0606 * PS, False),
+                                         (5.9406 * PS, True), (5.9394 * PS, False)])
+def test_mean_shift_move_just_inside_and_past_one_percent(mean, holds):
+    found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
+                        moments(2.0 * PS, 6.0 * PS), moments(2.0 * PS, mean))
+    assert found.holds is holds
+
+
+@pytest.mark.parametrize("mean, holds", [(0.0599 * PS, True), (0.0601 * PS, False),
+                                         (0.0401 * PS, True), (0.0399 * PS, False)])
 def test_mean_near_zero_takes_the_floor(mean, holds):
     # 1% of 0.05 ps is 0.5 fs, so the 0.01 ps floor sets the bound
     found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
@@ -154,6 +253,18 @@ def test_mean_near_zero_takes_the_floor(mean, holds):
     assert found.holds is holds
     assert found.label_moves["D_Q/rise/delay"]["of_bound"] == pytest.approx(
         abs(mean - 0.05 * PS) / (0.01 * PS))
+
+
+@pytest.mark.parametrize("pair", [(2.0 * PS, 2.03 * PS), (2.03 * PS, 2.0 * PS)])
+def test_sigma_move_is_judged_on_the_coarser_step_in_either_order(pair):
+    # 1% of the coarser step's sigma: 0.02 ps from 2.0 ps misses, 0.0203
+    # ps from 2.03 ps misses as well, since both moves are 0.03 ps
+    found = steps.proof(NOMINAL, moved(), COUNTS, {"D_Q/rise": 200},
+                        moments(pair[0], 6.0 * PS), moments(pair[1], 6.0 * PS))
+    move = found.label_moves["D_Q/rise/delay"]
+    assert move["of_bound"] == pytest.approx(0.03 / (0.01 * pair[0] / PS))
+    assert move["std"] == pytest.approx(pair[1] - pair[0])
+    assert not found.holds
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "700"])

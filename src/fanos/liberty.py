@@ -147,8 +147,16 @@ def _lvf(cell, arc, entry, tables, required):
     index_1 = _index(entry.get("index_1"), f"{where} index_1")
     index_2 = _index(entry.get("index_2"), f"{where} index_2")
 
+    # A table may be missing only where the entry names it as left out
+    left_out = entry.get("left_out", [])
+    if not isinstance(left_out, list) or any(name not in tables for name in left_out):
+        raise LibertyError(f"{where}: left_out must list tables among {', '.join(tables)}")
     groups = {}
     for name in tables:
+        if name in left_out:
+            if name in entry:
+                raise LibertyError(f"{where}: table {name} is given and left out")
+            continue
         if name not in entry:
             if required:
                 raise LibertyError(f"{where}: table {name} missing")
@@ -173,7 +181,7 @@ def _lvf(cell, arc, entry, tables, required):
                     forms[form], index_1, index_2,
                     f"{where} table {name} {form}", least)
 
-    unknown = sorted(set(entry) - {"index_1", "index_2", *tables})
+    unknown = sorted(set(entry) - {"index_1", "index_2", "left_out", *tables})
     if unknown:
         raise LibertyError(f"{where}: unknown table '{unknown[0]}': accepted "
                            f"{', '.join(tables)}")

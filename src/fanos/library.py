@@ -66,22 +66,49 @@ def interpolation_passed(cell, summary):
     return {arc.name: held.get(arc.name, False) for arc in cell.arcs}
 
 
+def unconverged(summary):
+    """Labels still unconverged after the last halving, by label."""
+    found = summary.get("unconverged")
+    if not isinstance(found, dict):
+        raise LibraryError(f"{summary.get('cell')}: the sensitivity summary does not say which "
+                           f"labels converged; run fanos sens again")
+    return found
+
+
+def unconverged_notes(cell, corner, summary):
+    """One line a label left out for want of convergence, with its last
+    move at each point where it moved too far."""
+    notes = []
+    for label, points in unconverged(summary).items():
+        moves = ", ".join(f"{point['point']} sigma {point['sigma'] * 1e12:+.4f} ps mean shift "
+                          f"{point['mean'] * 1e12:+.4f} ps" for point in points)
+        notes.append(f"{cell.name} {corner.name} {label}: LVF table left out, sigma or mean "
+                     f"shift unconverged after two further halvings ({moves})")
+    return notes
+
+
 def lvf_tables(cell, summary, passed):
     """LVF of every arc that passed both the Monte Carlo comparison and the
-    interpolation check, in ns."""
+    interpolation check, in ns, less the tables of unconverged labels."""
     lvf = {}
     between = interpolation_passed(cell, summary)
+    unsettled = unconverged(summary)
     for arc in cell.arcs:
         if not (passed.get(arc.name) and between[arc.name]):
             continue
-        entry = {"index_1": summary["index_1"], "index_2": summary["index_2"]}
+        entry = {"index_1": summary["index_1"], "index_2": summary["index_2"],
+                 "left_out": []}
         for table, (edge, quantity) in LVF_TABLES.items():
+            if sens.key(arc.name, edge, quantity) in unsettled:
+                entry["left_out"].append(table)
+                continue
             figures = summary["tables"][sens.key(arc.name, edge, quantity)]
             std = scaled(figures["std_dev"], 1e9)
             entry[table] = {"sigma": std, "std_dev": std,
                             "mean_shift": scaled(figures["mean_shift"], 1e9),
                             "skewness": figures["skewness"]}
-        lvf[arc.name] = entry
+        if len(entry["left_out"]) < len(LVF_TABLES):
+            lvf[arc.name] = entry
     return lvf
 
 
@@ -139,6 +166,8 @@ def results(cell, corner, thresholds, build, command, workers=None, prove=False)
         check_current(found, summary, cell)
         lvf = lvf_tables(cell, summary, found["arcs"])
         missed = [arc.name for arc in cell.arcs if arc.name not in lvf]
+        missed += list(unconverged(summary))
+        notes += unconverged_notes(cell, corner, summary)
         for arc, held in found["arcs"].items():
             if not held:
                 notes.append(f"{cell.name} {corner.name} {arc}: LVF left out, the "

@@ -102,7 +102,11 @@ def run(cell, corner, thresholds, root, samples, seed, workers=None):
 
     # Samples run at the step that the sensitivity deck of the same point
     # settled at, so that both methods meet on one step
-    halvings = steps.read(cell, corner.name).get("reference", 0)
+    halvings = steps.read(cell, corner.name)
+    if "reference" not in halvings:
+        raise MonteCarloError(f"{steps.path_of(cell)} gives no step for the reference point at "
+                              f"{corner.name}: run fanos sens --corner {corner.name} --prove")
+    halvings = halvings["reference"]
 
     tasks = []
     for sample in range(-1, samples):

@@ -102,6 +102,7 @@ def sens_report(summary, corner, command):
               f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)}), "
               f"{float(np.median(list(costs.values()))):.0f} at the median."]
     lines += step_lines(summary["steps"])
+    lines += unconverged_lines(summary["unconverged"])
     retried = summary.get("retried", [])
     lines.append(f"Retried at half the maximum step after a failed run: {', '.join(retried)}."
                  if retried else "No point was retried.")
@@ -148,6 +149,21 @@ def step_lines(found, labels=True):
     if unproven:
         lines.append(f"{len(unproven)} of {len(found)} points ran once at the step that their "
                      f"step file gives, without the halving run of --prove.")
+    return lines
+
+
+def unconverged_lines(found):
+    """Labels that the step file names as unconverged, which the library
+    leaves out of their LVF tables."""
+    if not found:
+        return ["Every label converged at every point that its step file gives."]
+    lines = ["Labels left out of their LVF tables, unconverged after two further halvings,",
+             "with their last moves:",
+             f"{'arc/edge/quantity':32} {'point':16} {'sigma ps':>9} {'mean ps':>9}"]
+    for label, points in found.items():
+        for point in points:
+            lines.append(f"{label:32} {point['point']:16} {ps(point['sigma'])} "
+                         f"{ps(point['mean'])}")
     return lines
 
 

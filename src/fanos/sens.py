@@ -271,7 +271,9 @@ def run(cell, corner, thresholds, root, workers=None, prove=False, command=""):
     folder = folder_of(root, corner, cell)
     include, lines = tables.cell_models(subckt, corner)
     base = tables.inputs_key(path, cell, corner, thresholds, include)
-    halvings = steps.read(cell, corner.name)
+    names = [point.stem for point in summary_points(folder, cell)]
+    halvings = steps.read(cell, corner.name) if prove else \
+        steps.settings(cell, corner.name, names)
     function = proven_point if prove else sensitivity_point
 
     def pending(task):
@@ -309,10 +311,11 @@ def run(cell, corner, thresholds, root, workers=None, prove=False, command=""):
                  label=f"{cell.name} {corner.name} reference point",
                  estimate=jobs.stored_costs([task], named=study_costs(corner, cell)))
     if prove:
-        settled = {path.stem: json.loads(path.read_text())["halvings"]
-                   for path in summary_points(folder, cell)}
-        steps.write(cell, corner.name, settled, command)
-    return summarise(cell, corner, subckt, folder)
+        stored = {path.stem: json.loads(path.read_text()) for path in summary_points(folder, cell)}
+        steps.write(cell, corner.name, {name: data["halvings"] for name, data in stored.items()},
+                    command, unsettled={name: steps.last_moves(data)
+                                        for name, data in stored.items()})
+    return summarise(cell, corner, subckt, folder, steps.unconverged(cell, corner.name))
 
 
 def study_costs(corner, cell, study=STUDY):
@@ -369,7 +372,17 @@ def interpolation_checks(cell, tables_by_label, unseen):
     return checks
 
 
-def summarise(cell, corner, subckt, folder):
+def left_out(unsettled):
+    """Unconverged labels with the points where they moved, each with its
+    last sigma and mean-shift move."""
+    found = {}
+    for point, labels in unsettled.items():
+        for label, move in labels.items():
+            found.setdefault(label, []).append(dict(move, point=point))
+    return dict(sorted(found.items()))
+
+
+def summarise(cell, corner, subckt, folder, unsettled=None):
     transistors = subckt.transistors
     shape = (len(cell.sigma.slews), len(cell.sigma.loads))
     tables_by_label = {}
@@ -422,6 +435,7 @@ def summarise(cell, corner, subckt, folder):
         "core_seconds": point_costs(folder, cell),
         "retried": retried_points(folder, cell),
         "steps": point_steps(folder, cell),
+        "unconverged": left_out(unsettled or {}),
     }
     tables.write_atomic(folder / "summary.json", summary)
     tables.write_atomic(folder / COSTS, summary["core_seconds"])

@@ -20,6 +20,7 @@ FURTHER_HALVINGS = 2
 
 NAME       = re.compile(r"^(reference|unseen_[0-9.]+_[0-9.]+|[0-9.]+_[0-9.]+)$")
 TABLE_NAME = re.compile(r"^[0-9]+_[0-9]+$")
+LABEL      = re.compile(r"^[A-Za-z0-9_]+/(rise|fall)/(delay|transition)$")
 
 
 class StepError(ValueError):
@@ -39,16 +40,14 @@ def path_of(cell):
 
 KINDS = ("sens", "nominal")
 
+# Sensitivity labels that did not converge, by point, with their last moves
+UNCONVERGED = "unconverged"
 
-def read(cell, corner_name, kind="sens"):
-    """Halvings of each point's planned step at one corner, by point name,
-    for the sensitivity points or the nominal table's points. A cell,
-    corner or kind with no step file or table gives none."""
-    if kind not in KINDS:
-        raise StepError(f"unknown kind of point '{kind}': accepted {', '.join(KINDS)}")
-    path = path_of(cell)
+
+def loaded(path, corner_name):
+    """One corner's tables of a step file, none where the file is absent."""
     if not path.is_file():
-        return {}
+        return None
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -57,10 +56,21 @@ def read(cell, corner_name, kind="sens"):
     corner = data.get(corner_name, {})
     if not isinstance(corner, dict):
         raise StepError(f"{path}: [{corner_name}] is not a table")
-    unknown = sorted(set(corner) - set(KINDS))
+    unknown = sorted(set(corner) - set(KINDS) - {UNCONVERGED})
     if unknown:
         raise StepError(f"{path}: [{corner_name}] holds {', '.join(unknown)}, not "
-                        f"{' or '.join(KINDS)}")
+                        f"{', '.join(KINDS)} or {UNCONVERGED}")
+    return corner
+
+
+def read(cell, corner_name, kind="sens"):
+    """Halvings of each point's planned step at one corner, by point name,
+    for the sensitivity points or the nominal table's points. A cell,
+    corner or kind with no step file or table gives none."""
+    if kind not in KINDS:
+        raise StepError(f"unknown kind of point '{kind}': accepted {', '.join(KINDS)}")
+    path = path_of(cell)
+    corner = loaded(path, corner_name) or {}
     table = corner.get(kind, {})
     where = f"[{corner_name}.{kind}]"
     if not isinstance(table, dict):
@@ -74,22 +84,90 @@ def read(cell, corner_name, kind="sens"):
     return dict(table)
 
 
-def write(cell, corner_name, halvings, command, kind="sens"):
+def settings(cell, corner_name, names, kind="sens"):
+    """The halvings of exactly the given points, for a run that proves
+    nothing. A missing file or table, a point the file lacks and a point
+    that is not on the cell's index are all refused, since such a run
+    would go at a step that no halving has tried."""
+    path = path_of(cell)
+    if loaded(path, corner_name) is None:
+        raise StepError(f"{path} not found: run fanos {'sens' if kind == 'sens' else 'lib'} "
+                        f"--corner {corner_name} --prove to settle each point's step")
+    table = read(cell, corner_name, kind)
+    where = f"{path}: [{corner_name}.{kind}]"
+    if not table:
+        raise StepError(f"{where} is missing: run the study with --prove at {corner_name}")
+    foreign = sorted(set(table) - set(names), key=point_order)
+    if foreign:
+        raise StepError(f"{where} names {', '.join(foreign)}, not on the cell's index")
+    lacking = sorted(set(names) - set(table), key=point_order)
+    if lacking:
+        raise StepError(f"{where} gives no step for {', '.join(lacking)}")
+    return table
+
+
+def unconverged(cell, corner_name):
+    """Labels still unconverged after the last halving, by point, each with
+    the last move of its sigma and mean shift in seconds."""
+    path = path_of(cell)
+    corner = loaded(path, corner_name) or {}
+    found = corner.get(UNCONVERGED, {})
+    where = f"{path}: [{corner_name}.{UNCONVERGED}]"
+    if not isinstance(found, dict):
+        raise StepError(f"{where} is not a table")
+    points = corner.get("sens", {})
+    result = {}
+    for name, labels in found.items():
+        if name not in points:
+            raise StepError(f"{where} names '{name}', which [{corner_name}.sens] lacks")
+        if not isinstance(labels, dict) or not labels:
+            raise StepError(f"{where} {name} must map labels to their moves")
+        result[name] = {}
+        for label, move in labels.items():
+            if not LABEL.match(label):
+                raise StepError(f"{where} {name} names no label '{label}'")
+            if not isinstance(move, dict) or set(move) != {"sigma_ps", "mean_ps"}:
+                raise StepError(f"{where} {name} {label} must give sigma_ps and mean_ps")
+            result[name][label] = {
+                key: finite(move[f"{key}_ps"], f"{where} {name} {label} {key}_ps") * 1e-12
+                for key in ("sigma", "mean")}
+    return result
+
+
+def last_moves(data):
+    """The unconverged labels of a stored point's last rung with their
+    moves in seconds; none where the point converged or was not proven."""
+    if not data.get("proof"):
+        return {}
+    last = data["proof"][-1]
+    return {label: {"sigma": last["label_moves"][label]["std"],
+                    "mean": last["label_moves"][label]["mean"]}
+            for label in last["unconverged"]}
+
+
+def write(cell, corner_name, halvings, command, kind="sens", unsettled=None):
     """Sets one corner's table of one kind in the step file and keeps the
-    others."""
+    others. With the sensitivity points go their unconverged labels."""
     path = path_of(cell)
     kept = {}
     if path.is_file():
         with open(path, "rb") as handle:
             kept = tomllib.load(handle)
-    kept.setdefault(corner_name, {})[kind] = dict(
-        sorted(halvings.items(), key=lambda item: point_order(item[0])))
+    settled = kept.setdefault(corner_name, {})
+    settled[kind] = dict(sorted(halvings.items(), key=lambda item: point_order(item[0])))
+    if kind == "sens":
+        settled[UNCONVERGED] = {
+            name: {label: {"sigma_ps": move["sigma"] * 1e12, "mean_ps": move["mean"] * 1e12}
+                   for label, move in sorted(unsettled[name].items())}
+            for name in sorted(unsettled or {}, key=point_order) if unsettled[name]}
     rule = "# " + "-" * 76
     lines = [rule, f"# {path.name}    halvings of each point's step", rule, "",
              "# Generated by fanos sens --prove and fanos lib --prove. Each point runs at",
              "# its plan's step halved this many times, the step at which one more",
              "# halving moved every figure by less than the specification's bounds",
-             "# (sections 6 and 8). The last run was",
+             "# (sections 6 and 8). A point under an unconverged table had not settled",
+             "# after two further halvings, and the labels named there, with their last",
+             "# moves, are left out of their LVF tables. The last run was",
              f"#   {command}", ""]
     for corner in sorted(kept):
         for kind_name in KINDS:
@@ -100,6 +178,13 @@ def write(cell, corner_name, halvings, command, kind="sens"):
             width = max(len(quoted(name)) for name in table)
             for name, count in table.items():
                 lines.append(f"{quoted(name):{width}} = {count}")
+            lines.append("")
+        for name, labels in kept[corner].get(UNCONVERGED, {}).items():
+            lines.append(f"[{corner}.{UNCONVERGED}.{quoted(name)}]")
+            width = max(len(quoted(label)) for label in labels)
+            for label, move in labels.items():
+                lines.append(f"{quoted(label):{width}} = {{ sigma_ps = {move['sigma_ps']:.6g}, "
+                             f"mean_ps = {move['mean_ps']:.6g} }}")
             lines.append("")
     path.write_text("\n".join(lines))
     return path

@@ -312,7 +312,10 @@ def characterise(cell, corner, thresholds, root, workers=None, prove=False, comm
     folder = Path(root) / corner.name / cell.name
     include, lines = cell_models(subckt, corner)
     base = inputs_key(path, cell, corner, thresholds, include)
-    halvings = steps.read(cell, corner.name, "nominal")
+    names = [f"{row}_{column}" for row in range(len(cell.transition_index))
+             for column in range(len(cell.table_loads))]
+    halvings = steps.read(cell, corner.name, "nominal") if prove else \
+        steps.settings(cell, corner.name, names, "nominal")
     tasks, settled = [], {}
     for row in range(len(cell.transition_index)):
         for column in range(len(cell.table_loads)):

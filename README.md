@@ -43,7 +43,7 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 |---|---|
 | `fanos sens --corner hot125` | k of every transistor on every arc over each cell's sigma index, at its unseen points and at the reference point, with the mean shift, sigma and skewness, and sigma interpolated at each unseen point against sigma computed there |
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
-| `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at |
+| `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at and any label left unconverged |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
 | `fanos lib --corner hot125 -o build/ --prove` | the same, with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
@@ -56,7 +56,9 @@ The default cell set is sets/powertrain.txt. The corners are cold40, hot100, hot
 
 Each cell description in cells/ gives the cell's sigma index in its [sigma] table, as positions in the cell's nominal index, with the unseen points where sigma is computed to check the interpolation. Its [left_out] table names the corners at which the cell is left out of the written library, each with its reason. Neither table enters the keys of stored points, so growing a sigma index reruns only the new points.
 
-Beside each description lies its step file, cells/CELL.steps.toml, which `fanos sens --prove` and `fanos lib --prove` write. For each corner it gives every sensitivity point and every nominal table point the number of times its plan's step is halved. It is a setting and not a result, every other run takes each point's step from it, and a point it does not name runs at its plan's step. A point whose step changes has another key, so it runs again.
+Beside each description lies its step file, cells/CELL.steps.toml, which `fanos sens --prove` and `fanos lib --prove` write. For each corner it gives every sensitivity point and every nominal table point the number of times its plan's step is halved. It is a setting and not a result, and every other run takes each point's step from it. A run without `--prove` refuses with one line a missing or garbled step file, a corner it does not cover, a point of the index that it does not name and a point it names that is not on the index, since such a point would run at a step that no halving has tried. A point whose step changes has another key, so it runs again.
+
+A label whose sigma or mean shift still moves past 1% or 0.01 ps after two further halvings is written to an unconverged table of the step file, under its point and with its last moves. Its LVF table is then left out of the library at that corner, and the fanos sens report and the fanos lib notes name it with those moves, while the label's other tables, the cell's other labels and the other cells are written as usual. The sensitivities and the Monte Carlo samples still run, and the label's sigma stays in the reports.
 
 ## 4. Sign-off
 

@@ -2,6 +2,7 @@
 # library.py    gathers measured tables into Liberty files
 # ----------------------------------------------------------------------------
 
+import functools
 import json
 import os
 import re
@@ -19,8 +20,11 @@ class LibraryError(RuntimeError):
     pass
 
 
+@functools.cache
 def commit():
-    """Short hash of HEAD, marked when the work tree differs from it."""
+    """Short hash of HEAD, marked when the work tree differs from it. It is
+    taken once a process, so that the files a command writes name the tree
+    it started from and not the step files it has just rewritten."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()

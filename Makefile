@@ -44,8 +44,9 @@ demo: extract
 	$(FANOS) mc --corner hot125 --samples $(SAMPLES) --seed $(SEED) $(JOBS)
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
-# The unit tests share the cores that this process may use
-TEST_WORKERS ?= $(shell nproc)
+# The unit tests share the cores that this process may use. nproc obeys
+# OMP_NUM_THREADS, which CI sets to 1 for ngspice, so it is cleared here.
+TEST_WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 test: extract
 	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS)

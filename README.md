@@ -187,6 +187,53 @@ The points of fast ramps and large loads fell most, point (1,7) from 690 to 14 c
 
 Every point holds at the step it settled at, and no label is left unconverged. Of the 54 halvings that missed, 34 missed on the time points after a ramp, 21 on a nominal move and 2 on a label's sigma or mean shift. The largest delay move at a sensitivity point is 1.407 ps (0.071%, GATE_N to Q fall at (4,7) of dlxtn_1), and at the reference point 0.074 ps, against the specification's 0.02 ps at sensitivity points, so check:step_halving stays listed. On the nominal deck at the reference point each further halving cuts the move fourfold, 0.075 ps and then 0.019 ps (tests/test_transient.py). k is taken between instances of one deck on one time grid, and the sigmas converge within 1% as the table shows.
 
+`python bench/point_steps.py` (reports/point_steps.txt, commit c6509bf) gives each sensitivity point's step as the study settled it, the maximum step in ps, and beside it in brackets the largest move of any label's sigma or mean shift on its last halving, as a share of the bound of 1% or 0.01 ps. Positions count from 1 along each cell's nominal index, slews down and loads across. The table below gives the 6 x 6 sigma index of dlxtn_1 at hot125.
+
+| Slew \ load | 1 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|
+| 1 | 2.21 (0.46) | 3.72 (0.30) | 6.88 (0.32) | 15.88 (0.63) | 41.46 (0.40) | 114.19 (0.16) |
+| 3 | 2.21 (0.60) | 3.72 (0.32) | 6.88 (0.19) | 15.88 (0.54) | 41.46 (0.31) | 57.10 (0.06) |
+| 4 | 2.21 (0.21) | 3.72 (0.27) | 6.88 (0.27) | 15.88 (0.42) | 41.46 (0.69) | 114.19 (0.13) |
+| 5 | 2.21 (0.15) | 3.72 (0.31) | 6.88 (0.09) | 15.88 (0.80) | 41.46 (0.11) | 114.19 (0.43) |
+| 6 | 2.21 (0.43) | 3.72 (0.36) | 6.88 (0.32) | 15.88 (0.36) | 41.46 (0.46) | 114.19 (0.58) |
+| 7 | 2.21 (0.58) | 3.72 (0.25) | 6.88 (0.14) | 15.88 (0.31) | 41.46 (0.67) | 57.10 (0.38) |
+
+The unseen points and the reference point of dlxtn_1 settled as the table below gives.
+
+| Point | Step ps (move over bound) |
+|---|---|
+| unseen_1_1 | 2.60 (0.32) |
+| unseen_5.5_5.5 | 34.27 (0.99) |
+| reference | 6.88 (0.27) |
+
+The table below gives inv_1's whole 13 x 13 index at hot125.
+
+| Slew \ load | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.02) | 1.77 (0.04) | 2.54 (0.06) | 3.86 (0.09) | 6.12 (0.13) | 10.01 (0.04) | 16.67 (0.03) | 28.11 (0.03) | 47.72 (0.02) | 81.39 (0.02) | 34.79 (0.00) |
+| 2 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.01) | 1.77 (0.02) | 2.54 (0.05) | 3.86 (0.08) | 6.12 (0.11) | 10.01 (0.10) | 16.67 (0.02) | 28.11 (0.02) | 47.72 (0.03) | 81.39 (0.02) | 69.58 (0.00) |
+| 3 | 0.91 (0.01) | 1.06 (0.38) | 1.33 (0.05) | 1.77 (0.02) | 2.54 (0.04) | 3.86 (0.06) | 6.12 (0.06) | 10.01 (0.07) | 16.67 (0.11) | 28.11 (0.06) | 47.72 (0.01) | 40.70 (0.00) | 69.58 (0.00) |
+| 4 | 0.91 (0.26) | 1.06 (0.16) | 1.33 (0.02) | 1.77 (0.02) | 2.54 (0.91) | 3.86 (0.05) | 6.12 (0.08) | 10.01 (0.08) | 8.34 (0.01) | 28.11 (0.13) | 47.72 (0.05) | 81.39 (0.03) | 34.79 (0.00) |
+| 5 | 0.91 (0.02) | 1.06 (0.00) | 1.33 (0.03) | 1.77 (0.01) | 2.54 (0.02) | 3.86 (0.04) | 6.12 (0.12) | 10.01 (0.07) | 8.34 (0.03) | 14.05 (0.01) | 47.72 (0.14) | 40.70 (0.00) | 69.58 (0.00) |
+| 6 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.02) | 2.54 (0.07) | 3.86 (0.14) | 6.12 (0.06) | 10.01 (0.08) | 16.67 (0.07) | 14.05 (0.03) | 23.86 (0.01) | 40.70 (0.01) | 34.79 (0.00) |
+| 7 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.01) | 2.54 (0.00) | 3.86 (0.11) | 6.12 (0.01) | 10.01 (0.06) | 16.67 (0.05) | 28.11 (0.08) | 23.86 (0.03) | 40.70 (0.00) | 139.16 (0.08) |
+| 8 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.03) | 10.01 (0.02) | 16.67 (0.04) | 28.11 (0.08) | 47.72 (0.08) | 40.70 (0.03) | 69.58 (0.01) |
+| 9 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.01) | 10.01 (0.02) | 16.67 (0.13) | 28.11 (0.03) | 47.72 (0.05) | 81.39 (0.08) | 69.58 (0.03) |
+| 10 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.01) | 10.01 (0.03) | 16.67 (0.10) | 28.11 (0.08) | 47.72 (0.03) | 81.39 (0.04) | 139.16 (0.08) |
+| 11 | 0.91 (0.01) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.01) | 16.67 (0.03) | 28.11 (0.08) | 47.72 (0.10) | 81.39 (0.04) | 139.16 (0.05) |
+| 12 | 0.91 (0.02) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.01) | 28.11 (0.03) | 47.72 (0.12) | 81.39 (0.04) | 69.58 (0.01) |
+| 13 | 0.91 (0.05) | 1.06 (0.02) | 1.33 (0.01) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.00) | 28.11 (0.01) | 47.72 (0.04) | 81.39 (0.16) | 139.16 (0.03) |
+
+The unseen points and the reference point of inv_1 settled as the table below gives.
+
+| Point | Step ps (move over bound) |
+|---|---|
+| unseen_0.5_0.5 | 0.98 (0.01) |
+| unseen_11.5_11.5 | 106.40 (0.02) |
+| reference | 6.12 (0.01) |
+
+No move reaches its bound. The closest is the last unseen point of dlxtn_1 at 0.99 of it, after one halving to 34.27 ps. CI runs each point once at these steps, which the step files hold.
+
 `python bench/study_change.py --before ../before/build --after build` (reports/study_change.txt) sets this study beside the committed one at every sensitivity point and every nominal table point at hot125. The table below gives the largest change of each label, in ps and as a share of the committed figure, with the point where it lies.
 
 | Cell and label | Sigma by method 1 | Mean shift by method 1 | Nominal table |

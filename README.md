@@ -66,11 +66,29 @@ A label whose sigma or mean shift still moves past 1% or 0.01 ps after two furth
 
 ## 5. Tests and CI
 
-`make test` runs the suite. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
+`make test` runs the suite on as many pytest-xdist workers as the process has cores. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
-`.ci/run` on a clean clone of commit 8499203, with an empty HOME and `taskset -c 0,1`, ended green in 1500 s by its own clock (25 minutes), with signoff ending SIGNOFF OPEN and only listed items open. A bench ran on three of the other cores for its first 13 minutes. Its unit tests took 270 s (1111 passed, two listed misses) and signoff's three planted faults 125 s, and most of the rest was the sample rebuild, which read no stored point. The clean clone of commit f77494b, before the step repair, had taken 2390 s with 13 sensitivity points read from the study.
+`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit d45990d, with an empty HOME and `taskset -c 0,1` while the machine's other six cores ran the study, it ended green in 1465 s (24.4 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1146 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, with room kept for the constraint searches of the setup issue.
+
+| Part of .ci/run | Seconds |
+|---|---|
+| set-up and extraction (`make extract`) | 45 |
+| unit tests (`make test`, two workers) | 177 |
+| nominal tables and library at cold40 | 51 |
+| sensitivities at hot125, 38 points of dlxtn_1 and 172 of inv_1 | 844 |
+| Monte Carlo at hot125, 200 samples of each cell | 133 |
+| nominal tables and library at hot125 | 65 |
+| Yosys on every library | 1 |
+| OpenSTA LVF check (no cell carried LVF) | 0 |
+| signoff, less its faults | 10 |
+| signoff's three planted faults | 139 |
+| measured in all | 1465 |
+| room for the constraint searches of the setup issue, its estimate of about 13 minutes | 780 |
+| budget in all, against 2400 | 2245 |
+
+The sensitivities take 58% of the run, and the slow-ramp points of dlxtn_1 most of that (budget:sens_point_spread in signoff/pending). With one xdist worker the same unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
 
 ## 6. Results
 

@@ -13,7 +13,7 @@ SEED    ?= 11
 JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 
 .PHONY: install extract demo test sample sample-cold40 sample-sens sample-mc sample-hot125 \
-        commit-samples clean
+        kit-median commit-samples clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -71,6 +71,30 @@ sample-mc: extract
 
 sample-hot125: extract
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Each cell against the kit: libraries of both cells at the corners with kit
+# tables, inv_1 among them although its description leaves it out there
+# ----------------------------------------------------------------------------
+
+KIT_CORNERS := cold40 hot100
+KIT_BUILD   := build/kitmedian
+KIT_SIGNOFF := build/signoff/kitmedian
+
+# With inv_1 written, signoff fails the library's median at hot100 (status
+# 1), as it must, and a pending row can't cover an accuracy miss. These
+# libraries are measured and never signed off, so that status goes on to
+# the medians, while any other status or a missing table stops.
+kit-median: extract
+	for corner in $(KIT_CORNERS); do \
+	  $(FANOS) lib --corner $$corner --with-left-out --prove --build $(KIT_BUILD) \
+	    -o $(KIT_BUILD)/ $(JOBS) || exit 1; \
+	done
+	signoff run signoff/kitmedian.toml --only reference || test $$? -eq 1
+	for corner in $(KIT_CORNERS); do \
+	  test -s $(KIT_SIGNOFF)/models/reference.$$corner.csv || exit 1; \
+	done
+	$(VENV)/bin/python -m fanos.kitmedian $(KIT_SIGNOFF) -o reports/kit_median.txt
 
 # ----------------------------------------------------------------------------
 # Committed samples and study data, copied from a finished full run of

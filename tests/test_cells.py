@@ -437,6 +437,60 @@ def test_unseen_point_on_a_fractional_sigma_position_is_refused():
         parse_edited(edit)
 
 
+def test_index_that_grows_moves_its_unseen_points():
+    before = cells.SigmaIndex((0, 2, 3, 4, 5, 6), (0, 2, 3, 4, 5, 6), ((1, 1), (5.5, 5.5)))
+    after = cells.grow(before, 5.5, 5.5)
+    assert after.slews == after.loads == (0, 2, 3, 4, 5, 5.5, 6)
+    assert after.unseen == ((1, 1), (5.25, 5.25), (5.75, 5.75))
+    assert after.grown == ((5.5, 5.5),)
+
+    # Growing again where a moved point missed halves its interval once more
+    again = cells.grow(after, 5.75, 5.75)
+    assert again.slews == (0, 2, 3, 4, 5, 5.5, 5.75, 6)
+    assert again.unseen == ((1, 1), (5.25, 5.25), (5.625, 5.625), (5.875, 5.875))
+    assert again.grown == ((5.5, 5.5), (5.75, 5.75))
+
+
+def test_index_that_grows_at_the_first_unseen_point_keeps_the_last():
+    before = cells.SigmaIndex((0, 2, 4, 6), (0, 2, 4, 6), ((1, 1), (5, 5)))
+    after = cells.grow(before, 1, 1)
+    assert after.slews == (0, 1, 2, 4, 6)
+    assert after.unseen == ((0.5, 0.5), (1.5, 1.5), (5, 5))
+    assert all(isinstance(value, int) for value in after.slews)
+
+
+@pytest.mark.parametrize("place", [0, 6, 7, -1])
+def test_index_grown_outside_its_inner_positions_is_refused(place):
+    before = cells.SigmaIndex((0, 2, 4, 6), (0, 2, 4, 6), ((1, 1), (5, 5)))
+    with pytest.raises(CellError, match="lies outside the sigma"):
+        cells.grow(before, place, 3)
+
+
+def test_grown_index_reads_back_from_its_lines():
+    grown = cells.grow(cells.SigmaIndex((0, 2, 3, 4, 5, 6), (0, 2, 3, 4, 5, 6),
+                                        ((1, 1), (5.5, 5.5))), 5.5, 5.5)
+    table = tomllib.loads("\n".join(cells.sigma_lines(grown)))
+
+    def edit(data):
+        data["sigma"] = table
+    assert parse_edited(edit).sigma == grown
+
+
+@pytest.mark.parametrize("grown, message", [
+    ([[5.5, 5.5]],  "grown position [5.5, 5.5] is not an inner position of both axes"),
+    ([[0, 2]],      "grown position [0, 2] is not an inner position"),
+    ([[2, "x"]],    "is not an inner position"),
+    ([2, 2],        "grown position 2 is not"),
+    ("2",           "grown must be a list of positions"),
+])
+def test_garbled_grown_positions_are_refused(grown, message):
+    def edit(data):
+        data["sigma"] = {"grown": grown}
+    with pytest.raises(CellError, match=message.replace("[", "\\[").replace("]", "\\]")) as error:
+        parse_edited(edit)
+    one_line(error)
+
+
 def test_unseen_point_just_inside_the_last_interval_is_taken():
     def edit(data):
         data["sigma"] = {"unseen": [[4.01, 4.01]]}

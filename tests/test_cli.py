@@ -48,6 +48,14 @@ def test_unbuilt_commands_say_so(capsys, words):
     assert "not built yet" in error
 
 
+@pytest.mark.parametrize("output", [(), ("-o", str(ROOT / "build"))])
+def test_left_out_cells_only_into_a_folder_of_their_own(capsys, output):
+    status, error = run(capsys, "lib", "--corner", "cold40", "--with-left-out", *output)
+    assert status == 2
+    assert "--with-left-out needs an -o folder other than build/" in error
+    assert error.count("\n") == 1
+
+
 @pytest.mark.parametrize("count", ["0", "-3", "two"])
 def test_sample_count_below_one_or_garbled_is_refused(capsys, count):
     status, error = run(capsys, "mc", "--corner", "hot125", "--samples", count)

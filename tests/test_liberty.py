@@ -724,3 +724,186 @@ def test_yosys_map_fails(tmp_path):
 
     run = yosys_map(tmp_path, None)
     assert run.returncode != 0 and "FANOS_LIBERTY is not set" in run.stderr
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA transition sigma check
+# ----------------------------------------------------------------------------
+
+def lvf_transition(tmp_path, library, **settings):
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("FANOS_LVF")}
+    env["FANOS_LVF_LIBRARY"] = str(library)
+    for key, value in settings.items():
+        env[f"FANOS_LVF_{key.upper()}"] = value
+    return subprocess.run(["sta", "-no_splash", "-exit",
+                           str(ROOT / "sta" / "lvf_transition.tcl")],
+                          cwd=tmp_path, env=env, capture_output=True,
+                          text=True, timeout=300)
+
+
+def transition_fails(run, *words):
+    assert run.returncode != 0, run.stdout
+    reason = (run.stdout + run.stderr).strip().splitlines()[-1]
+    assert reason.startswith("lvf_transition: "), reason
+    for word in words:
+        assert word in reason, reason
+
+
+def transition_hand(data, arc, point=(1, 2), quantile=3.0):
+    """First-stage slews in ns at a sigma-index point, worked out from the results."""
+    entry = arc_of(data, arc)
+    lvf = data["lvf"][arc]
+    slew = lvf["index_1"][point[0]]
+    load = lvf["index_2"][point[1]]
+    row = data["index_1"].index(slew)
+    column = data["index_2"][entry["pin"]].index(load)
+    slews = {}
+    for edge in ("rise", "fall"):
+        nominal = entry[f"{edge}_transition"][row][column]
+        value = {form: lvf[f"{edge}_transition"][form][point[0]][point[1]]
+                 for form in liberty.LVF_FORMS}
+        corrected = quantile + (quantile ** 2 - 1) * value["skewness"] / 6
+        shifted = nominal + value["mean_shift"]
+        slews.update({
+            f"scalar_{edge}_late":       nominal,
+            f"scalar_{edge}_early":      nominal,
+            f"normal_{edge}_late":       nominal + quantile * value["sigma"],
+            f"normal_{edge}_early":      nominal - quantile * value["sigma"],
+            f"skew_normal_{edge}_late":  shifted + corrected * value["std_dev"],
+            f"skew_normal_{edge}_early": shifted - corrected * value["std_dev"],
+        })
+    return slews
+
+
+def doubled(data, arc, edge, form):
+    table = data["lvf"][arc][f"{edge}_transition"]
+    table[form] = [[2 * value for value in row] for row in table[form]]
+
+
+@pytest.mark.sta
+def test_lvf_transition_passes_on_the_written_libraries(tmp_path):
+    inv = write(tmp_path, liberty.write_cell(results(INV), HEADER, HOT125),
+                "inv.lib")
+    passes(lvf_transition(tmp_path, inv))
+    merged = write(tmp_path, liberty.merge([results(LATCH), results(INV)],
+                                           HEADER, HOT125), "merged.lib")
+    passes(lvf_transition(tmp_path, merged))
+    passes(lvf_transition(tmp_path, merged, cell=LATCH))
+    passes(lvf_transition(tmp_path, merged, cell=LATCH, point="3 1"))
+
+
+@pytest.mark.sta
+def test_lvf_transition_against_the_hand_calculation(tmp_path):
+    data = results(INV)
+    library = write(tmp_path, liberty.write_cell(data, HEADER, HOT125))
+    slews = transition_hand(data, "A_Y")
+    assert slews["normal_rise_late"] - slews["scalar_rise_late"] > 0.001
+    passes(lvf_transition(tmp_path, library, expected=expected(slews)))
+
+    slews = transition_hand(data, "A_Y", point=(2, 3), quantile=2.0)
+    passes(lvf_transition(tmp_path, library, expected=expected(slews),
+                          point="2 3", quantile="2"))
+
+    latch = results(LATCH)
+    merged = write(tmp_path, liberty.merge([latch, results(INV)], HEADER, HOT125),
+                   "merged.lib")
+    passes(lvf_transition(tmp_path, merged, cell=LATCH,
+                          expected=expected(transition_hand(latch, "GATE_N_Q"))))
+
+
+@pytest.mark.sta
+def test_lvf_transition_follows_a_doubled_sigma(tmp_path):
+    data = results(INV)
+    before = transition_hand(data, "A_Y")
+    for edge in ("rise", "fall"):
+        for form in ("sigma", "std_dev"):
+            doubled(data, "A_Y", edge, form)
+    after = transition_hand(data, "A_Y")
+    sigma = results(INV)["lvf"]["A_Y"]["rise_transition"]["sigma"][1][2]
+    assert after["normal_rise_late"] - before["normal_rise_late"] == \
+        pytest.approx(3 * sigma)
+    library = write(tmp_path, liberty.write_cell(data, HEADER, HOT125))
+    passes(lvf_transition(tmp_path, library, expected=expected(after)))
+    transition_fails(lvf_transition(tmp_path, library, expected=expected(before)),
+                     "rise normal late at", "ps)")
+
+
+# OpenSTA 3.1.0 takes ocv_std_dev over ocv_sigma, so a doubled ocv_sigma table
+# leaves its slews at the results' figures and fails only against the library's
+# own figures.
+@pytest.mark.sta
+@pytest.mark.parametrize("edge, form, from_results, failure", [
+    ("rise", "sigma",      False, "rise normal late at"),
+    ("fall", "sigma",      False, "fall normal late at"),
+    ("rise", "sigma",      True,  None),
+    ("rise", "std_dev",    True,  "rise normal late at"),
+    ("fall", "std_dev",    False, "fall normal late at"),
+    ("fall", "mean_shift", True,  "fall skew_normal late at"),
+    ("rise", "mean_shift", False, None),
+])
+def test_lvf_transition_with_a_doubled_table(tmp_path, edge, form, from_results,
+                                             failure):
+    data = results(INV)
+    slews = transition_hand(data, "A_Y")
+    doubled(data, "A_Y", edge, form)
+    library = write(tmp_path, liberty.write_cell(data, HEADER, HOT125))
+    settings = {"expected": expected(slews)} if from_results else {}
+    run = lvf_transition(tmp_path, library, **settings)
+    if failure is None:
+        passes(run)
+    else:
+        transition_fails(run, failure, "first-stage slew")
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("key, shift, result", [
+    ("normal_rise_late",       +0.0002,  False),
+    ("normal_fall_early",      -0.0002,  False),
+    ("skew_normal_rise_early", +0.0002,  False),
+    ("scalar_fall_late",       -0.0002,  False),
+    ("skew_normal_fall_late",  +0.00011, False),
+    ("skew_normal_fall_late",  +0.00009, True),
+    ("normal_rise_early",      -0.00009, True),
+])
+def test_lvf_transition_bound(tmp_path, key, shift, result):
+    data = results(INV)
+    library = write(tmp_path, liberty.write_cell(data, HEADER, HOT125))
+    slews = transition_hand(data, "A_Y")
+    slews[key] += shift
+    run = lvf_transition(tmp_path, library, expected=expected(slews))
+    if result:
+        passes(run)
+    else:
+        mode, edge, side = re.fullmatch(r"(.*)_(rise|fall)_(late|early)", key).groups()
+        transition_fails(run, f"{edge} {mode} {side} at", "ps)")
+
+
+@pytest.mark.sta
+def test_lvf_transition_without_a_transition_table(tmp_path):
+    text = liberty.write_cell(results(INV), HEADER, HOT125)
+    text = text.replace(block(text, "ocv_sigma_fall_transition ("), "")
+    transition_fails(lvf_transition(tmp_path, write(tmp_path, text)),
+                     "ocv_sigma_fall_transition missing")
+
+
+@pytest.mark.sta
+def test_lvf_transition_bad_settings(tmp_path):
+    library = write(tmp_path, liberty.write_cell(results(INV), HEADER, HOT125))
+    latch = write(tmp_path, liberty.write_cell(results(LATCH), HEADER, HOT125),
+                  "latch.lib")
+    transition_fails(lvf_transition(tmp_path, ""), "FANOS_LVF_LIBRARY")
+    transition_fails(lvf_transition(tmp_path, tmp_path / "none.lib"), "not found")
+    transition_fails(lvf_transition(tmp_path, library, cell=LATCH), LATCH)
+    transition_fails(lvf_transition(tmp_path, library, cell="nokit_inv_1"), "accepted")
+    transition_fails(lvf_transition(tmp_path, latch, cell=LATCH), f"{INV} 0 times")
+    transition_fails(lvf_transition(tmp_path, library, point="1 0"),
+                     "below the sky130_fd_sc_hd__inv_1 A capacitance")
+    transition_fails(lvf_transition(tmp_path, library, point="4 1"),
+                     "outside the sigma index")
+    transition_fails(lvf_transition(tmp_path, library, quantile="three"),
+                     "FANOS_LVF_QUANTILE")
+    transition_fails(lvf_transition(tmp_path, library, expected="normal_rise 0.1"),
+                     "MODE_EDGE_SIDE")
+    transition_fails(lvf_transition(tmp_path, library, expected="normal_rise_late"),
+                     "pairs")

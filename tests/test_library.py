@@ -179,3 +179,18 @@ def test_left_out_corner_that_is_unknown_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(cells, "load", left_out_at("cold_40"))
     with pytest.raises(library.LibraryError, match="unknown corners cold_40: accepted cold40"):
         library.write([LATCH, INV], table.get("cold40"), table, tmp_path, tmp_path, "test")
+
+
+def test_left_out_cell_is_written_when_asked(tmp_path, monkeypatch):
+    table = corners.load("corners.toml")
+    corner = table.get("hot125")
+    monkeypatch.setattr(cells, "load", left_out_at("hot125"))
+    monkeypatch.setattr(library, "results",
+                        lambda cell, *rest, **options: (liberty.read_results(
+                            LIBERTY_CASES / f"{cell.name}.json"), [], []))
+
+    written, notes, _ = library.write([LATCH, INV], corner, table, tmp_path, tmp_path, "test",
+                                      with_left_out=True)
+    assert [path.name for path in written] == [f"{LATCH}.lib", f"{INV}.lib", "fanos_hot125.lib"]
+    assert notes == [f"{INV} hot125: written although the description leaves it out, "
+                     f"a test reason"]

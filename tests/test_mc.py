@@ -74,7 +74,7 @@ def test_compare_against_a_hand_calculation():
     samples = np.array([[101.0, 200.5], [103.0, 201.5], [102.0, 201.0]]) * PS
     reference = {"A_Y/fall/delay": {"mean": 2.0 * PS, "std": 1.3 * PS},
                  "A_Y/rise/delay": {"mean": 1.0 * PS, "std": 2.6 * PS}}
-    rows = mc.compare(labels, nominal, samples, reference)
+    rows = mc.compare(labels, nominal, samples, reference, samples - nominal)
 
     fall, rise = rows["A_Y/fall/delay"], rows["A_Y/rise/delay"]
     assert fall["mc_mean"] == pytest.approx(2.0 * PS, rel=1e-9)
@@ -89,7 +89,7 @@ def test_compare_against_a_hand_calculation():
 
 def test_compare_without_a_linear_result_fails():
     with pytest.raises(MonteCarloError, match="no sensitivity result for A_Y/rise/delay"):
-        mc.compare(["A_Y/rise/delay"], np.zeros(1), np.ones((3, 1)), {})
+        mc.compare(["A_Y/rise/delay"], np.zeros(1), np.ones((3, 1)), {}, np.zeros((3, 1)))
 
 
 def verdict_rows(holds):

@@ -35,6 +35,23 @@ def test_unlisted_misses_in_both_orders():
     assert report.unlisted_misses({"D_Q": False, "GATE_N_Q": True}, corner, LATCH, listed) == []
 
 
+def test_miss_at_another_seed_is_listed_by_its_seed():
+    corner = type("Corner", (), {"name": "hot125"})()
+    listed = {f"mc:seed20261221:hot125:{LATCH}:GATE_N_Q"}
+    passed = {"D_Q": True, "GATE_N_Q": False}
+    assert report.unlisted_misses(passed, corner, LATCH, listed, 20261221) == []
+    assert report.unlisted_misses(passed, corner, LATCH, listed, 12) == [
+        f"lvf:hot125:{LATCH}:GATE_N_Q"]
+    assert report.unlisted_misses(passed, corner, LATCH, listed) == [
+        f"lvf:hot125:{LATCH}:GATE_N_Q"]
+
+
+def test_a_listed_miss_at_the_ci_seed_fails_ci(tmp_path):
+    path = pending(tmp_path, f"mc:seed11:hot125:{LATCH}:GATE_N_Q  a miss\n"
+                             f"mc:seed20261221:hot125:{LATCH}:GATE_N_Q  a miss\n")
+    assert report.accuracy_rows(path) == [f"mc:seed11:hot125:{LATCH}:GATE_N_Q"]
+
+
 def test_accuracy_rows_are_found_and_others_are_not(tmp_path):
     path = pending(tmp_path, "gate:sens_mc  missed\nfanos:reference:cold40  missed\n"
                              "fanos:liberty:hot100/present  not built yet\n"

@@ -720,3 +720,73 @@ def test_label_that_never_converges_is_left_out_and_listed(monkeypatch, tmp_path
     assert f"6_6 sigma {point['sigma'] * 1e12:+.4f} ps" in note
     lines = report.unconverged_lines(summary["unconverged"])
     assert lines[-1].split()[:2] == ["A_Y/fall/delay", "6_6"]
+
+
+# ----------------------------------------------------------------------------
+# A grown sigma index
+# ----------------------------------------------------------------------------
+
+def grown_cell(case_cell):
+    cell, subckt, corner = case_cell
+    cell.sigma = cells.grow(cells.SigmaIndex((0, 2, 4, 5, 6), (0, 2, 4, 5, 6),
+                                             ((1, 1), (5.5, 5.5))), 5.5, 5.5)
+    return cell, subckt, corner
+
+
+def test_grown_index_interpolates_a_plane_off_the_grid_in_the_last_interval(tmp_path,
+                                                                              case_cell):
+    cell, subckt, corner = grown_cell(case_cell)
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: plane(x, y))
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    assert [point["position"] for point in summary["interpolation"]] == [
+        [3, 3], [1, 1], [5.25, 5.25], [5.75, 5.75]]
+    last = summary["interpolation"][-1]
+    assert cell.sigma_slews[-2] < last["slew"] < cell.sigma_slews[-1]
+    assert cell.sigma_loads[-2] < last["load"] < cell.sigma_loads[-1]
+    for point in summary["interpolation"] + summary["earlier"]:
+        for entry in point["labels"].values():
+            assert entry["interpolated"] == pytest.approx(
+                plane(point["slew"], point["load"]) * PS, rel=1e-9)
+            assert entry["holds"]
+
+
+def test_earlier_figure_of_an_added_position_stays_in_the_summary(tmp_path, case_cell):
+    cell, subckt, corner = grown_cell(case_cell)
+    stored_points(tmp_path, cell, subckt.transistors, lambda x, y: 1.0 + x * x)
+    summary = sens.summarise(cell, corner, subckt, tmp_path)
+    (earlier,) = summary["earlier"]
+    assert earlier["position"] == [5.5, 5.5]
+    x = [value for value in cell.sigma_slews if value != earlier["slew"]]
+    y = [value for value in cell.sigma_loads if value != earlier["load"]]
+    table = [[1.0 + a * a for b in y] for a in x]
+    entry = earlier["labels"]["A_Y/fall/delay"]
+    assert entry["interpolated"] == pytest.approx(
+        sens.bilinear(x, y, table, earlier["slew"], earlier["load"]) * PS, rel=1e-9)
+    assert entry["computed"] == pytest.approx((1.0 + earlier["slew"] ** 2) * PS, rel=1e-9)
+    assert not entry["holds"]
+    lines = report.earlier_lines(summary["earlier"])
+    assert lines[-1].startswith("(6.5, 6.5)") and lines[-1].endswith("misses")
+
+
+@pytest.mark.parametrize("order", [(0.03, -0.08), (-0.08, 0.03)])
+def test_worst_error_is_taken_in_either_order(order):
+    def point(error):
+        return {"labels": {"A_Y/fall/delay": {"interpolated": (1 + error) * PS,
+                                              "computed": 1 * PS, "holds": abs(error) < 0.05}}}
+    worst = sens.worst_errors([point(order[0]), point(order[1])])
+    assert worst["A_Y/fall/delay"][0] == pytest.approx(-0.08)
+    assert worst["A_Y/fall/delay"][1] == order.index(-0.08)
+
+
+def test_growth_only_where_a_configured_unseen_point_misses(case_cell):
+    cell, _, _ = case_cell
+    cell.sigma = cells.SigmaIndex((0, 2, 4, 6), (0, 2, 4, 6), ((1, 1), (5, 5)))
+
+    def check(position, holds):
+        return {"position": list(position), "labels": {"A_Y/fall/delay": {"holds": holds}}}
+    assert sens.growth(cell, [check((3, 3), True), check((1, 1), True),
+                              check((5, 5), True)]) is None
+    assert sens.growth(cell, [check((3, 3), False), check((1, 1), True),
+                              check((5, 5), True)]) is None
+    grown = sens.growth(cell, [check((3, 3), True), check((1, 1), True), check((5, 5), False)])
+    assert grown.slews == (0, 2, 4, 5, 6) and grown.unseen == ((1, 1), (4.5, 4.5), (5.5, 5.5))

@@ -48,10 +48,58 @@ class Step:
 class SigmaIndex:
     """Sigma-index positions in the cell's nominal index, and the points
     between them where sigma is computed to check its interpolation. A
-    fractional position lies between two index points, evenly in log."""
+    fractional position lies between two index points, evenly in log.
+    grown holds the (slew, load) positions added where an unseen point
+    missed, in the order they were added."""
     slews:  tuple
     loads:  tuple
     unseen: tuple
+    grown:  tuple = ()
+
+
+def whole(value):
+    return int(value) if value == int(value) else float(value)
+
+
+def grow(sigma, slew, load):
+    """The sigma index with a slew and a load position added. An unseen
+    point that stood on an added position moves to the middles of the two
+    intervals that it creates, in both axes; the other unseen points stay."""
+    for axis, place in (("slews", slew), ("loads", load)):
+        positions = getattr(sigma, axis)
+        if not positions[0] < place < positions[-1]:
+            raise CellError(f"position {place:g} lies outside the sigma {axis}")
+    slews = tuple(sorted(set(sigma.slews) | {whole(slew)}))
+    loads = tuple(sorted(set(sigma.loads) | {whole(load)}))
+
+    def middles(positions, place, added):
+        if not added or place not in positions:
+            return place, place
+        at = positions.index(place)
+        return (whole((positions[at - 1] + place) / 2), whole((place + positions[at + 1]) / 2))
+
+    unseen = []
+    for row, column in sigma.unseen:
+        added = (row == slew and row not in sigma.slews, column == load and column not in sigma.loads)
+        if not any(added):
+            unseen.append((row, column))
+            continue
+        rows, columns = middles(slews, row, added[0]), middles(loads, column, added[1])
+        unseen += [(rows[0], columns[0]), (rows[1], columns[1])]
+    return SigmaIndex(slews, loads, tuple(unseen), sigma.grown + ((whole(slew), whole(load)),))
+
+
+def sigma_lines(sigma):
+    """The [sigma] table of a cell description for an index."""
+    def listed(values):
+        return "[" + ", ".join(f"{value:g}" for value in values) + "]"
+
+    pairs = lambda points: "[" + ", ".join(listed(point) for point in points) + "]"
+    lines = [f"slews  = {listed(sigma.slews)}", f"loads  = {listed(sigma.loads)}",
+             f"unseen = {pairs(sigma.unseen)}"]
+    if sigma.grown:
+        lines.append(f"grown  = {pairs(sigma.grown)}")
+    return lines
 
 
 @dataclass
@@ -282,7 +330,7 @@ def parse_sigma(table, path, refine=1):
     size = 6 * refine + 1
     if not isinstance(table, dict):
         raise CellError(f"{path}: [sigma] must be a table")
-    unknown = set(table) - {"slews", "loads", "unseen"}
+    unknown = set(table) - {"slews", "loads", "unseen", "grown"}
     if unknown:
         raise CellError(f"{path}: [sigma] has unknown keys {', '.join(sorted(unknown))}")
     axes = {}
@@ -322,7 +370,18 @@ def parse_sigma(table, path, refine=1):
         raise CellError(f"{path}: [sigma] needs an unseen point in the last interval of both axes")
     if len(points) < 2:
         raise CellError(f"{path}: [sigma] needs at least two unseen points")
-    return SigmaIndex(axes["slews"], axes["loads"], tuple(unseen))
+
+    grown = table.get("grown", [])
+    if not isinstance(grown, list):
+        raise CellError(f"{path}: [sigma] grown must be a list of positions")
+    for point in grown:
+        if (not isinstance(point, list) or len(point) != 2
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in point)
+                or point[0] not in axes["slews"][1:-1] or point[1] not in axes["loads"][1:-1]):
+            raise CellError(f"{path}: [sigma] grown position {point!r} is not an inner "
+                            f"position of both axes")
+    return SigmaIndex(axes["slews"], axes["loads"], tuple(unseen),
+                      tuple(tuple(whole(v) for v in point) for point in grown))
 
 
 def read_set(path, folder=None):

@@ -152,6 +152,9 @@ def parser(corner_names):
     lib.add_argument("--prove", action="store_true",
                      help="also run each table point at half its step, halve it again where "
                           "a figure moves past its bound, and write the step files")
+    lib.add_argument("--with-left-out", action="store_true",
+                     help="also write the cells that their description leaves out at this "
+                          "corner, into an -o folder other than the default")
     return top, {"sens": sens, "mc": mc, "ro": ro, "compare": compare, "lib": lib}
 
 
@@ -174,6 +177,10 @@ def main(argv=None):
                              f"(listed in signoff/pending)\n")
             return 2
         from_caller(arguments, caller)
+        left_out = getattr(arguments, "with_left_out", False)
+        if left_out and Path(arguments.output).resolve() == Path(DEFAULTS["output"]).resolve():
+            top.error(f"--with-left-out needs an -o folder other than "
+                      f"{DEFAULTS['output']}, whose libraries the committed samples are held to")
         if arguments.command == "ro":
             names = [cells.load(arguments.cell).name]
         else:

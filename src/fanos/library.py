@@ -196,7 +196,8 @@ def results(cell, corner, thresholds, build, command, workers=None, prove=False)
     return data, notes, missed
 
 
-def write(cell_names, corner, table, build, output, command, workers=None, prove=False):
+def write(cell_names, corner, table, build, output, command, workers=None, prove=False,
+          with_left_out=False):
     thresholds = table.thresholds()
     header = table.header
     known = list(table.corners)
@@ -209,7 +210,10 @@ def write(cell_names, corner, table, build, output, command, workers=None, prove
 
     written, notes, gathered, missed = [], [], [], []
     for cell in loaded:
-        if corner.name in cell.left_out:
+        if corner.name in cell.left_out and with_left_out:
+            notes.append(f"{cell.name} {corner.name}: written although the description "
+                         f"leaves it out, {cell.left_out[corner.name]}")
+        elif corner.name in cell.left_out:
             # A file of the cell from an earlier run would still be read
             # with the corner's libraries, so it goes.
             liberty.cell_path(output, corner, cell.name).unlink(missing_ok=True)

@@ -4,6 +4,7 @@
 
 import csv
 import io
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import ClassVar
@@ -15,6 +16,13 @@ from fanos import cells, netlist, rtn, steps, tables, transient
 SIGMA_SHARE = 0.20
 SIGMA_FLOOR = 1e-12
 RETRIED     = "retried"
+SHIFT       = "shift_"
+
+# The resampling seed is fixed, so a report made again from stored samples
+# repeats its intervals to the last digit
+BOOTSTRAP_RESAMPLES = 1000
+BOOTSTRAP_SEED      = 1
+BOOTSTRAP_SHARE     = 0.90
 
 
 class MonteCarloError(RuntimeError):
@@ -86,6 +94,13 @@ def folder_of(root, corner, cell):
     return Path(root) / corner.name / cell.name
 
 
+def transistor_names(cell):
+    """The transistors of the cell's extracted netlist, in the order of the
+    shift columns."""
+    path = tables.extracted_path(cell.name)
+    return [t.name for t in netlist.read_subckt(path, cell.name).transistors]
+
+
 def run(cell, corner, thresholds, root, samples, seed, workers=None):
     """Runs exactly the samples that are missing, damaged or made by another
     seed, model, netlist or deck; returns (nominal, rows, Reruns, draws,
@@ -133,7 +148,7 @@ def table_text(header, nominal, rows, draws, names):
     buffer = io.StringIO()
     buffer.write(f"# {header}\n")
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(["sample"] + labels + [f"shift_{name}" for name in names] + [RETRIED])
+    writer.writerow(["sample"] + labels + [f"{SHIFT}{name}" for name in names] + [RETRIED])
     writer.writerow(["nominal"] + [f"{nominal['figures'][label]:.6e}" for label in labels]
                     + ["0"] * len(names) + [int(bool(nominal.get("retried")))])
     for row, shifts in zip(rows, draws):
@@ -163,8 +178,10 @@ def retried_samples(text, path):
     return [row[0] for row in rows[1:] if len(row) > column and row[column] == "1"]
 
 
-def parse_table(text, path):
-    """The figures of a table given as text; path names it in errors."""
+def table_rows(text, path):
+    """The column header and the rows of a table given as text, each row
+    as long as the header, the nominal row first and the samples numbered
+    in order; path names it in errors."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("#"):
         raise MonteCarloError(f"{path}: the first line must name the run")
@@ -184,7 +201,13 @@ def parse_table(text, path):
         raise MonteCarloError(f"{path}: a nominal row and at least two samples are needed")
     if [row[0] for row in rows[1:]] != [str(n) for n in range(len(rows) - 1)]:
         raise MonteCarloError(f"{path}: samples are not numbered 0 to {len(rows) - 2} in order")
-    labels = [h for h in header[1:] if not h.startswith("shift_") and h != RETRIED]
+    return header, rows
+
+
+def parse_table(text, path):
+    """The figures of a table given as text; path names it in errors."""
+    header, rows = table_rows(text, path)
+    labels = [h for h in header[1:] if not h.startswith(SHIFT) and h != RETRIED]
     if not labels:
         raise MonteCarloError(f"{path}: no figure column")
     if RETRIED in header:
@@ -202,6 +225,27 @@ def parse_table(text, path):
     return labels, values[0], values[1:]
 
 
+def parse_shifts(text, path):
+    """The transistors of a table's shift columns and each sample's shifts
+    in volts; path names it in errors."""
+    header, rows = table_rows(text, path)
+    columns = [number for number, name in enumerate(header) if name.startswith(SHIFT)]
+    if not columns:
+        raise MonteCarloError(f"{path}: no shift column")
+    shifts = np.empty((len(rows) - 1, len(columns)))
+    for number, row in enumerate(rows[1:], 4):
+        for place, column in enumerate(columns):
+            try:
+                value = float(row[column])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MonteCarloError(f"{path}:{number}: {header[column]} holds "
+                                      f"'{row[column]}', not a finite shift")
+            shifts[number - 4, place] = value
+    return [header[column][len(SHIFT):] for column in columns], shifts
+
+
 # ----------------------------------------------------------------------------
 # Method comparison
 # ----------------------------------------------------------------------------
@@ -213,9 +257,58 @@ def sigma_holds(linear, monte_carlo):
     return abs(linear - monte_carlo) <= max(SIGMA_SHARE * monte_carlo, SIGMA_FLOOR)
 
 
-def compare(labels, nominal, samples, reference):
+def match_transistors(names, reference_k, source, summary):
+    """Refuses method 1's k unless they list the transistors of source in
+    its order; source and summary name the two sides in errors."""
+    listed = reference_k.get("transistors") if isinstance(reference_k, dict) else None
+    if not isinstance(listed, list):
+        raise MonteCarloError(f"{summary} lists no transistors under reference_k")
+    if len(listed) != len(names):
+        raise MonteCarloError(f"{source} lists {len(names)} transistors against "
+                              f"{len(listed)} in {summary}")
+    for place, (name, other) in enumerate(zip(names, listed), 1):
+        if name != other:
+            raise MonteCarloError(f"{source} lists {name} as transistor {place} where "
+                                  f"{summary} lists {other}")
+
+
+def linear_shifts(labels, names, shifts, reference_k, source, summary):
+    """Method 1's shift of each label on each sample's own draws,
+    sum_i k_i dV_i, as samples by labels."""
+    match_transistors(names, reference_k, source, summary)
+    found = reference_k.get("k")
+    k = []
+    for label in labels:
+        values = found.get(label) if isinstance(found, dict) else None
+        if values is None:
+            raise MonteCarloError(f"{summary} holds no k of {label} under reference_k")
+        if (not isinstance(values, list) or len(values) != len(names)
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           and math.isfinite(value) for value in values)):
+            raise MonteCarloError(f"{summary}: k of {label} is not {len(names)} finite numbers")
+        k.append(values)
+    return shifts @ np.array(k, dtype=float).T
+
+
+def bootstrap_interval(shifts):
+    """The interval that holds the middle BOOTSTRAP_SHARE of the sigmas of
+    resamples drawn with replacement."""
+    generator = np.random.default_rng(BOOTSTRAP_SEED)
+    picks = generator.integers(0, len(shifts), size=(BOOTSTRAP_RESAMPLES, len(shifts)))
+    sigmas = np.std(np.asarray(shifts)[picks], axis=1, ddof=1)
+    tail = (1 - BOOTSTRAP_SHARE) / 2
+    low, high = np.quantile(sigmas, [tail, 1 - tail])
+    return float(low), float(high)
+
+
+def compare(labels, nominal, samples, reference, predicted):
     """Per label: Monte Carlo mean shift and sigma against the linear
-    method's exact figures at the same point."""
+    method's exact figures at the same point, with the bootstrap interval
+    of the sample sigma and the sigma of method 1's prediction on the same
+    draws."""
+    if np.shape(predicted) != np.shape(samples):
+        raise MonteCarloError(f"a linear prediction of shape {np.shape(predicted)} against "
+                              f"samples of shape {np.shape(samples)}")
     rows = {}
     for number, label in enumerate(labels):
         if label not in reference:
@@ -223,7 +316,10 @@ def compare(labels, nominal, samples, reference):
         shifts = samples[:, number] - nominal[number]
         linear = reference[label]
         sigma = float(np.std(shifts, ddof=1))
+        low, high = bootstrap_interval(shifts)
         rows[label] = {"mc_mean": float(np.mean(shifts)), "mc_sigma": sigma,
+                       "mc_sigma_low": low, "mc_sigma_high": high,
+                       "paired_sigma": float(np.std(predicted[:, number], ddof=1)),
                        "linear_mean": float(linear["mean"]), "linear_sigma": float(linear["std"]),
                        "error": (float(linear["std"]) - sigma) / sigma if sigma else float("inf"),
                        "holds": sigma_holds(float(linear["std"]), sigma)}

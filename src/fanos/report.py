@@ -28,15 +28,24 @@ def lvf_key(corner, cell, arc):
     return f"lvf:{corner.name}:{cell}:{arc}"
 
 
-def unlisted_misses(passed, corner, cell, listed):
-    """Arcs that missed the Monte Carlo comparison and stand on no row of
-    the pending list, as their keys."""
-    return [lvf_key(corner, cell, arc) for arc, held in sorted(passed.items())
-            if not held and lvf_key(corner, cell, arc) not in listed]
+def seed_key(seed, corner, cell, arc):
+    return f"mc:seed{seed}:{corner.name}:{cell}:{arc}"
 
+
+def unlisted_misses(passed, corner, cell, listed, seed=None):
+    """Arcs that missed the Monte Carlo comparison and stand on no row of
+    the pending list, as their keys. A miss is listed by its LVF row, or
+    by a row of its seed."""
+    return [lvf_key(corner, cell, arc) for arc, held in sorted(passed.items())
+            if not held and lvf_key(corner, cell, arc) not in listed
+            and (seed is None or seed_key(seed, corner, cell, arc) not in listed)]
+
+
+# CI's Monte Carlo seed, the Makefile's SEED
+CI_SEED = 11
 
 # An accuracy gate never stands on the list: these keys fail CI
-ACCURACY_KEYS = ("gate:", "fanos:reference", "fanos:arcs")
+ACCURACY_KEYS = ("gate:", "fanos:reference", "fanos:arcs", f"mc:seed{CI_SEED}:")
 
 
 def accuracy_rows(path=PENDING):
@@ -97,6 +106,8 @@ def sens_report(summary, corner, command):
             lines.append(f"{where:20} {label:32} {ps(entry['interpolated'])} "
                          f"{ps(entry['computed'])} {error:7.1%} "
                          f"{'holds' if entry['holds'] else 'misses'}")
+    lines += worst_lines(summary["interpolation"])
+    lines += earlier_lines(summary.get("earlier", []))
     costs = summary["core_seconds"]
     lines += ["", f"Core-seconds: {sum(costs.values()):.0f} over {len(costs)} points, "
               f"{max(costs.values()):.0f} at the costliest ({max(costs, key=costs.get)}), "
@@ -114,6 +125,50 @@ def sens_report(summary, corner, command):
                      f"ps/mV  k(2h) {entry['k_double'] * 1e9:8.4f} ps/mV  "
                      f"{entry['difference']:6.2%} {'holds' if entry['holds'] else 'misses'}")
     return lines
+
+
+def where(point):
+    return f"({', '.join(f'{place + 1:g}' for place in point['position'])})"
+
+
+def worst_lines(checks):
+    """Each label's worst error over the unseen points."""
+    lines = ["", "Each label's worst error over the unseen points (5% or 0.1 ps):",
+             f"{'arc/edge/quantity':32} {'error':>7} {'at':>12} verdict"]
+    for label, (error, number) in sens.worst_errors(checks).items():
+        holds = all(point["labels"][label]["holds"] for point in checks)
+        lines.append(f"{label:32} {error:7.1%} {where(checks[number]):>12} "
+                     f"{'holds' if holds else 'misses'}")
+    return lines
+
+
+def earlier_lines(checks):
+    """The unseen points that missed before their position joined the
+    index, as the index then stood."""
+    if not checks:
+        return []
+    lines = ["", "Sigma interpolated at each added position on the index before it was added, "
+             "against sigma computed there:",
+             f"{'position':12} {'arc/edge/quantity':32} {'interp ps':>9} {'direct ps':>9} "
+             f"{'error':>7} verdict"]
+    for point in checks:
+        for label, entry in point["labels"].items():
+            error = (entry["interpolated"] - entry["computed"]) / entry["computed"] \
+                if entry["computed"] else float("inf")
+            lines.append(f"{where(point):12} {label:32} {ps(entry['interpolated'])} "
+                         f"{ps(entry['computed'])} {error:7.1%} "
+                         f"{'holds' if entry['holds'] else 'misses'}")
+    return lines
+
+
+def growth_lines(cell, summary):
+    """The [sigma] table that adds a position at each unseen point that
+    missed, for the cell description."""
+    grown = sens.growth(cell, summary["interpolation"])
+    if grown is None:
+        return []
+    return (["", "An unseen point missed. The index grown there, with its unseen points moved,",
+             "would be this [sigma] table:"] + [f"  {line}" for line in cells.sigma_lines(grown)])
 
 
 def step_lines(found, labels=True):
@@ -177,7 +232,7 @@ def run_sens(arguments, names, corner, table, command):
         cell = cells.load(name)
         summary = sens.run(cell, corner, table.thresholds(), root, arguments.workers,
                            prove=arguments.prove, command=f"{command}; commit {library.commit()}")
-        emit(sens_report(summary, corner, command),
+        emit(sens_report(summary, corner, command) + growth_lines(cell, summary),
              sens.folder_of(root, corner, cell) / "report.txt")
     return 0
 
@@ -202,14 +257,43 @@ def mc_report(cell, corner, command, rows, reruns, samples, seed, retried=()):
                      f"{', '.join(str(sample) for sample in retried)}.")
     else:
         lines.append("No sample was retried.")
-    lines += ["", f"{'arc/edge/quantity':32} {'MC mean':>9} {'MC sigma':>9} {'lin mean':>9} "
-              f"{'lin sigma':>9} {'error':>8} verdict (20% or 1 ps)"]
+    tail = (1 - mc.BOOTSTRAP_SHARE) / 2
+    lines += ["",
+              "The table gives each label's delay or transition shift in ps.",
+              f"The {tail:.0%} and {1 - tail:.0%} columns bound the MC sigma over "
+              f"{mc.BOOTSTRAP_RESAMPLES} resamples of the samples, drawn with replacement "
+              f"(resampling seed {mc.BOOTSTRAP_SEED}).",
+              "The paired column is the sigma of sum(k_i * dV_i), method 1's k on the same draws.",
+              "Where the paired sigma follows the MC sigma and the linear sigma does not, the "
+              "draws carry the difference, not the model.",
+              "The verdict compares the linear sigma, from exact moments, with the MC sigma.",
+              f"{'arc/edge/quantity':32} {'MC mean':>9} {'MC sigma':>9} {f'{tail:.0%}':>9} "
+              f"{f'{1 - tail:.0%}':>9} {'paired':>9} {'lin mean':>9} {'lin sigma':>9} "
+              f"{'error':>8} verdict (20% or 1 ps)"]
     for label in sorted(rows):
         row = rows[label]
         lines.append(f"{label:32} {ps(row['mc_mean'])} {ps(row['mc_sigma'])} "
+                     f"{ps(row['mc_sigma_low'])} {ps(row['mc_sigma_high'])} "
+                     f"{ps(row['paired_sigma'])} "
                      f"{ps(row['linear_mean'])} {ps(row['linear_sigma'])} "
                      f"{row['error']:8.1%} {'holds' if row['holds'] else 'misses'}")
     return lines
+
+
+def read_summary(path, corner):
+    """The sensitivity summary of a cell, refused with its file named when
+    it is missing or garbled."""
+    if not path.is_file():
+        raise mc.MonteCarloError(f"{path} not found: run fanos sens --corner {corner.name} first")
+    try:
+        summary = json.loads(path.read_text())
+    except ValueError as error:
+        raise mc.MonteCarloError(f"{path}: {error}") from None
+    if not isinstance(summary, dict) or not all(isinstance(summary.get(key), dict)
+                                                for key in ("reference", "reference_k")):
+        raise mc.MonteCarloError(f"{path} holds no reference and reference_k tables: run fanos "
+                                 f"sens --corner {corner.name} again")
+    return summary
 
 
 def run_mc(arguments, names, corner, table, command):
@@ -219,10 +303,9 @@ def run_mc(arguments, names, corner, table, command):
     for name in names:
         cell = cells.load(name)
         summary_path = sens.folder_of(Path(arguments.build) / "sens", corner, cell) / "summary.json"
-        if not summary_path.is_file():
-            raise mc.MonteCarloError(f"{summary_path} not found: run fanos sens --corner "
-                                     f"{corner.name} first")
-        summary = json.loads(summary_path.read_text())
+        summary = read_summary(summary_path, corner)
+        mc.match_transistors(mc.transistor_names(cell), summary["reference_k"],
+                             f"the netlist of {cell.name}", summary_path)
         nominal, rows, reruns, draws, transistors = mc.run(
             cell, corner, table.thresholds(), root, arguments.samples, arguments.seed,
             arguments.workers)
@@ -234,16 +317,22 @@ def run_mc(arguments, names, corner, table, command):
                   f"{corner.note}; shifts in volts")
         text = mc.table_text(header, nominal, rows, draws, transistors)
         labels, nominal_figures, sample_figures = mc.parse_table(text, folder / "samples.csv")
-        compared = mc.compare(labels, nominal_figures, sample_figures, summary["reference"])
+        shift_names, shifts = mc.parse_shifts(text, folder / "samples.csv")
+        predicted = mc.linear_shifts(labels, shift_names, shifts, summary["reference_k"],
+                                     folder / "samples.csv", summary_path)
+        compared = mc.compare(labels, nominal_figures, sample_figures, summary["reference"],
+                              predicted)
         passed = mc.arcs_passed(compared)
         verdict = {"arcs": passed, "rows": compared, "samples": arguments.samples,
-                   "seed": arguments.seed}
+                   "seed": arguments.seed,
+                   "bootstrap": {"resamples": mc.BOOTSTRAP_RESAMPLES, "seed": mc.BOOTSTRAP_SEED,
+                                 "share": mc.BOOTSTRAP_SHARE}}
         lines = mc_report(cell.name, corner, command, compared, reruns, arguments.samples,
                           arguments.seed, mc.retried_samples(text, folder / "samples.csv"))
         tables.write_text_atomic(folder / "samples.csv", text)
         tables.write_atomic(folder / "verdict.json", verdict)
         emit(lines, folder / "report.txt")
-        unlisted += unlisted_misses(passed, corner, cell.name, listed)
+        unlisted += unlisted_misses(passed, corner, cell.name, listed, arguments.seed)
     if unlisted:
         print(f"fanos mc: sensitivity sigma misses Monte Carlo on {', '.join(unlisted)}, "
               f"which signoff/pending does not list")
@@ -273,7 +362,7 @@ def table_steps_report(cell, corner, command, found):
 def run_lib(arguments, names, corner, table, command):
     written, notes, missed = library.write(names, corner, table, arguments.build,
                                            arguments.output, command, arguments.workers,
-                                           arguments.prove)
+                                           arguments.prove, arguments.with_left_out)
     if arguments.prove:
         for name in names:
             cell = cells.load(name)

@@ -357,19 +357,75 @@ def read_point(path, transistors):
     return point_moments(json.loads(path.read_text()), transistors)
 
 
+def unseen_positions(cell):
+    """Positions of the unseen points in the order of unseen_points."""
+    return [list(cell.reference_position)] * cell.reference_unseen + \
+        [list(point) for point in cell.sigma.unseen]
+
+
 def interpolation_checks(cell, tables_by_label, unseen):
     """Sigma interpolated from the sigma index against sigma computed at
     each unseen point, as a list of points with a verdict per label."""
     checks = []
-    for (slew, load), computed in unseen:
+    for place, ((slew, load), computed) in zip(unseen_positions(cell), unseen):
         labels = {}
         for label, entry in sorted(tables_by_label.items()):
             guess = bilinear(cell.sigma_slews, cell.sigma_loads, entry["std_dev"], slew, load)
             direct = computed[label].std
             labels[label] = {"interpolated": guess, "computed": direct,
                              "holds": interpolation_holds(guess, direct)}
-        checks.append({"slew": slew, "load": load, "labels": labels})
+        checks.append({"slew": slew, "load": load, "position": place, "labels": labels})
     return checks
+
+
+def earlier_checks(cell, tables_by_label):
+    """For each position added where an unseen point missed, sigma
+    interpolated on the index as it was before, against sigma computed
+    there, which is now an index point."""
+    checks = []
+    slews, loads = list(cell.sigma.slews), list(cell.sigma.loads)
+    for number, (row, column) in enumerate(cell.sigma.grown):
+        later = cell.sigma.grown[number:]
+        rows = [i for i, place in enumerate(slews) if place not in {point[0] for point in later}]
+        columns = [j for j, place in enumerate(loads) if place not in {point[1] for point in later}]
+        x = [cell.sigma_slews[i] for i in rows]
+        y = [cell.sigma_loads[j] for j in columns]
+        slew, load = cell.sigma_slews[slews.index(row)], cell.sigma_loads[loads.index(column)]
+        labels = {}
+        for label, entry in sorted(tables_by_label.items()):
+            table = np.asarray(entry["std_dev"])
+            guess = bilinear(x, y, table[np.ix_(rows, columns)], slew, load)
+            direct = float(table[slews.index(row), loads.index(column)])
+            labels[label] = {"interpolated": guess, "computed": direct,
+                             "holds": interpolation_holds(guess, direct)}
+        checks.append({"slew": slew, "load": load, "position": [row, column], "labels": labels})
+    return checks
+
+
+def worst_errors(checks):
+    """Each label's largest interpolation error over the unseen points, as
+    (error, point index), the error relative to sigma computed there."""
+    worst = {}
+    for number, point in enumerate(checks):
+        for label, entry in point["labels"].items():
+            error = (entry["interpolated"] - entry["computed"]) / entry["computed"] \
+                if entry["computed"] else float("inf")
+            if label not in worst or abs(error) > abs(worst[label][0]):
+                worst[label] = (error, number)
+    return dict(sorted(worst.items()))
+
+
+def growth(cell, checks):
+    """The index grown at every configured unseen point that misses on any
+    label; the reference point, which is not configured, is left to the
+    cell description."""
+    sigma = cell.sigma
+    for point in checks:
+        place = tuple(point["position"])
+        missed = not all(entry["holds"] for entry in point["labels"].values())
+        if missed and place in cell.sigma.unseen:
+            sigma = cells.grow(sigma, *place)
+    return None if sigma == cell.sigma else sigma
 
 
 def left_out(unsettled):
@@ -431,6 +487,7 @@ def summarise(cell, corner, subckt, folder, unsettled=None):
         "reference_nominal": reference["nominal"],
         "reference_k": {"transistors": reference["transistors"], "k": reference["k"]},
         "interpolation": interpolation,
+        "earlier": earlier_checks(cell, tables_by_label),
         "curvature": checks,
         "core_seconds": point_costs(folder, cell),
         "retried": retried_points(folder, cell),
@@ -445,7 +502,8 @@ def summarise(cell, corner, subckt, folder, unsettled=None):
 def sigma_record(cell):
     """The sigma index and unseen points a summary was made with."""
     return {"slews": list(cell.sigma.slews), "loads": list(cell.sigma.loads),
-            "unseen": [list(point) for point in cell.sigma.unseen]}
+            "unseen": [list(point) for point in cell.sigma.unseen],
+            "grown": [list(point) for point in cell.sigma.grown]}
 
 
 def summary_points(folder, cell):

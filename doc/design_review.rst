@@ -15,7 +15,7 @@ budgets. A second review of the plan later added three cases, and the
 findings after the first build added rows R15 to R26. Building the first
 cells found further faults in the plan, which are listed here beside the
 reviewers' findings, and the repairs after the ring answer rows R28, R30,
-R32, R33 and R34. Each row names the test or run that covers the finding,
+R32 to R34, R36 and R37. Each row names the test or run that covers the finding,
 or the row of signoff/pending that says it is not built yet.
 
 2. First review
@@ -189,9 +189,14 @@ each row states, and the row names what now covers it.
        fall). Each cell's sigma index gains points where an unseen point
        misses, and the check runs at two unseen points at least, one in the
        last interval of both axes.
-     - tests/test_cells.py (sigma index and unseen points of a cell
-       description); the interpolation lines of the fanos sens reports in
-       reports/hot125; the lvf rows of signoff/pending.
+     - tests/test_cells.py (sigma index, unseen points and grown positions
+       of a cell description, the index grown by cells.grow);
+       tests/test_sens.py (the interpolation on a grown index with
+       fractional positions, the earlier figures of an added position, the
+       growth only where a configured unseen point misses); the
+       interpolation, worst-error and earlier-figure lines of the fanos sens
+       reports in reports/hot125, where every unseen point of the grown
+       indexes of dlxtn_1 and inv_1 holds; the LVF tables of lib/hot125.
    * - R19
      - A failed point's deck was overwritten by the worker's next task. A
        failed point's decks and logs move to a numbered folder of their
@@ -293,9 +298,10 @@ is measured, and the row says what now covers it.
 ==========================================
 
 The ring, the first repairs and an independent rerun of their results
-found the faults below, and reviews of the changed plan found R32 to R34.
+found the faults below, and reviews of the changed plan found R32 to R37.
 The rows that the repairs answer are listed here, and the plan is fixed as
-each row states.
+each row states. R35 belongs to the method comparison, which is not built
+yet (command:compare in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -373,3 +379,33 @@ each row states.
        converges, through the ladder, the step file and the summary, left
        out of its table and listed); tests/test_library.py and
        tests/test_liberty.py (only that label's table left out).
+   * - R36
+     - Adding an index position at the reference point, as R18 would, left
+       the intervals on either side of it unchecked. An unseen point is
+       never an index point. Where a position is added, the unseen point
+       that stood there moves to the middles of both intervals that the
+       position creates, in both axes, and the report keeps the earlier
+       figures, sigma interpolated on the index before the position was
+       added against sigma computed there.
+     - tests/test_cells.py (an index that grows moves its unseen points,
+       once and again, at the first and at the last interval, a position
+       outside the index refused, the grown table read back, a garbled
+       grown list refused, a point on the index refused as unseen);
+       tests/test_sens.py (the earlier figures in the summary and the
+       report); reports/hot125/CELL.sens.txt.
+   * - R37
+     - 200 samples give about 5% standard error on sigma only for a
+       near-normal sum. At seed 20261221 one draw of 106.9 mV on X1 of
+       dlxtn_1 moved the sample sigma of GATE_N to Q fall delay to 3.228 ps
+       against the linear 2.121 ps, and the report could not tell a tail
+       draw from a miss of the model. The Monte Carlo report prints a
+       bootstrap 90% interval of each sample sigma, from a fixed resampling
+       seed, and the paired linear sigma on the same draws. The gate is
+       unchanged at CI's seed, and a miss at another seed stands in
+       signoff/pending under its seed.
+     - tests/test_mc_report.py (a hand-computed paired sigma, a tail sample
+       that widens the interval, garbled shift columns and k refused);
+       tests/test_report.py (a miss listed by its seed, and a listed miss
+       at CI's seed failing CI); reports/hot125/sky130_fd_sc_hd__dlxtn_1.mc.txt
+       and .mc_seed20261221.txt; the row
+       mc:seed20261221:hot125:sky130_fd_sc_hd__dlxtn_1:GATE_N_Q.

@@ -24,14 +24,15 @@ Each transistor's threshold shift dV is lognormal, with ln(dV / 1 mV) ~ N(mu, s^
 
 ## 3. Set-up and use
 
-A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command that the project needs. Two commands do all the set-up and run the work.
+A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command that the project needs. The make targets below do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
 | `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs the whole chain at hot125 on the default cell set: `fanos sens`, then `fanos mc --samples 200 --seed 11`, then `fanos lib` |
 | `make test` | installs and extracts likewise, then runs the test suite |
+| `make kit-median` | writes the libraries of both cells at cold40 and hot100 into build/kitmedian, inv_1 included, and gives each cell's own median against the kit's tables in reports/kit_median.txt (section 6.1) |
 
-The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0, before the step repair of section 6.5, `make demo WORKERS=6` on six cores took 1751 s, most of it the sensitivities of dlxtn_1. The demo has not been timed since. The sensitivities of dlxtn_1 at hot125 now cost 1734 core-seconds in all, against 3529 for the code of commit bd466cd on the same machine. It writes the nominal tables of both cells but no LVF table yet, for the reasons section 6.4 gives.
+The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0, before the step repair of section 6.5, `make demo WORKERS=6` on six cores took 1751 s, most of it the sensitivities of dlxtn_1. The demo has not been timed since. The sensitivities of dlxtn_1 at hot125 now cost 1734 core-seconds in all, against 3529 for the code of commit bd466cd on the same machine. `fanos lib` at hot125 writes the nominal tables and the LVF tables of both cells (section 6.4).
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
@@ -45,6 +46,7 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
 | `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at and any label left unconverged |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
+| `fanos lib --corner cold40 -o build/kitmedian/ --with-left-out` | the same, with the cells that their descriptions leave out at that corner as well, into any folder but the default |
 | `fanos lib --corner hot125 -o build/ --prove` | the same, with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
@@ -70,25 +72,25 @@ A label whose sigma or mean shift still moves past 1% or 0.01 ps after two furth
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
-`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit d45990d, with an empty HOME and `taskset -c 0,1` while the machine's other six cores ran the study, it ended green in 1465 s (24.4 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1146 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, with room kept for the constraint searches of the setup issue.
+`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit bf440a1, with an empty HOME and `taskset -c 0,1` while the machine's other six cores ran the study, it ended green in 1851 s (30.9 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1217 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, with room kept for the constraint searches of the setup issue, and beside it the clean clone of commit d45990d, before the sigma indexes grew.
 
-| Part of .ci/run | Seconds |
-|---|---|
-| set-up and extraction (`make extract`) | 45 |
-| unit tests (`make test`, two workers) | 177 |
-| nominal tables and library at cold40 | 51 |
-| sensitivities at hot125, 38 points of dlxtn_1 and 172 of inv_1 | 844 |
-| Monte Carlo at hot125, 200 samples of each cell | 133 |
-| nominal tables and library at hot125 | 65 |
-| Yosys on every library | 1 |
-| OpenSTA LVF check (no cell carried LVF) | 0 |
-| signoff, less its faults | 10 |
-| signoff's three planted faults | 139 |
-| measured in all | 1465 |
-| room for the constraint searches of the setup issue, its estimate of about 13 minutes | 780 |
-| budget in all, against 2400 | 2245 |
+| Part of .ci/run | Seconds, bf440a1 | Seconds, d45990d |
+|---|---|---|
+| set-up and extraction (`make extract`) | 41 | 45 |
+| unit tests (`make test`, two workers) | 143 | 177 |
+| nominal tables and library at cold40 | 48 | 51 |
+| sensitivities at hot125, dlxtn_1 and inv_1 | 1261 (53 and 200 points) | 844 (39 and 172 points) |
+| Monte Carlo at hot125, 200 samples of each cell | 138 | 133 |
+| nominal tables and library at hot125 | 69 | 65 |
+| Yosys on every library | 1 | 1 |
+| OpenSTA LVF and transition sigma checks | 0 | 0 (no cell carried LVF) |
+| signoff, less its faults | 11 | 10 |
+| signoff's three planted faults | 138 | 139 |
+| measured in all | 1851 | 1465 |
+| room for the constraint searches of the setup issue, its estimate of about 13 minutes | 780 | 780 |
+| budget in all, against 2400 | 2631 | 2245 |
 
-The sensitivities take 58% of the run, and the slow-ramp points of dlxtn_1 most of that (budget:sens_point_spread in signoff/pending). With one xdist worker the same unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
+The sensitivities take 68% of the run, and the slow-ramp points of dlxtn_1 most of that (budget:sens_point_spread in signoff/pending). With the grown indexes the budget passes the 40-minute target by 231 s once the constraint searches join, though the run itself stays within it, and signoff/pending lists that as budget:ci_room. With one xdist worker the unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
 
 ## 6. Results
 
@@ -96,12 +98,12 @@ The figures below come from the runs named with each table. The reports and per-
 
 ### 6.1 Each cell against the kit
 
-signoff's kit-table median is one figure over every entry of a corner, so a cell with a finer index weighs more than the others (inv_1's 13 x 13 index gave it 676 of 1068 entries at cold40). Each cell's own median is therefore taken from signoff's reference tables by `python -m fanos.kitmedian` (reports/kit_median.txt). The table below gives the medians of a steering run, `signoff run signoff/fanos.toml --only reference` on a copy of the project whose lib/cold40 and lib/hot100 held the libraries of both cells from `fanos lib`, on the same decks as the committed ones.
+signoff's kit-table median is one figure over every entry of a corner, so a cell with a finer index weighs more than the others (inv_1's 13 x 13 index gave it 676 of 1068 entries at cold40). Each cell's own median is therefore taken from signoff's reference tables by `python -m fanos.kitmedian` (reports/kit_median.txt). `make kit-median` writes the libraries of both cells at cold40 and hot100 into build/kitmedian with `fanos lib --with-left-out --prove`, runs `signoff run signoff/kitmedian.toml --only reference` on them and takes the medians from its tables. signoff fails that run at hot100, where inv_1 lifts the library's median, and the target still reads the tables. Its dlxtn_1 libraries are identical to the committed ones below their first comment. The table below gives the medians of the target at commit e766a09 (reports/kit_median.txt).
 
 | Corner | dlxtn_1 | inv_1 | Both cells, by signoff |
 |---|---|---|---|
 | cold40 | 7.33% | 13.94% | 8.44% |
-| hot100 | 7.23% | 17.54% | 14.51% |
+| hot100 | 7.25% | 17.54% | 14.51% |
 
 inv_1 misses the specification's 10% at both corners, so its description leaves it out of the cold40 and hot100 libraries, and signoff/pending lists it there. Its rise is the outlier, and the cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF and -40 C signoff reads a rise delay of 3783 ps from the kit's table, against 4967 ps on the extracted netlist and 4700 ps on the kit's own plain netlist with the same device models. Most of the gap therefore lies between the kit's table and the device models, not in the extraction. inv_1 stays in the hot125 library, where the kit ships no table, and its netlist serves the ring. With inv_1 left out, `signoff run signoff/fanos.toml` at commit aed97a2 reports the library medians as 7.33% at cold40 and 7.23% at hot100, and ends SIGNOFF OPEN with only listed items open.
 
@@ -120,7 +122,7 @@ The zeroed check holds the specification's 0.5%, and the difference on the kit's
 
 ### 6.3 dlxtn_1 at hot125
 
-The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125 --prove` and `fanos mc --corner hot125 --samples 200 --seed 11` at commit 5b803c7 (reports/hot125), with every shift through the series source, the output-edge step with trtol 0.5 and cubic crossings. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
+The table below compares the two methods at the reference point (0.224 ns, 11.5 fF) for every timed edge of dlxtn_1. It comes from `fanos sens --corner hot125 --prove` and `fanos mc --corner hot125 --samples 200 --seed 11` at commit 5b803c7, run again at commit e766a09 with the same figures (reports/hot125), with every shift through the series source, the output-edge step with trtol 0.5 and cubic crossings. Every delay fit is void, because some k of the other sign lie above the measurement floor, so the skewness written is the exact one of the sum.
 
 | Arc and edge | Nominal (ps) | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Sigma error |
 |---|---|---|---|---|---|---|
@@ -129,7 +131,17 @@ The table below compares the two methods at the reference point (0.224 ns, 11.5 
 | GATE_N to Q fall | 622.36 | 6.926 | 2.121 | 6.760 | 2.036 | 4.2% |
 | GATE_N to Q rise | 854.78 | 8.213 | 2.005 | 8.388 | 2.065 | -2.9% |
 
-Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps). The widest errors are on the fall transitions of dlxtn_1 (-7.2% and -7.3%) and of inv_1 (-8.6%), and section 6.6 sets every figure beside the committed study's. An earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source (commit 5ef6352). delvto gives the larger mean and sigma on both edges, as the field term predicts.
+The fanos mc report also gives a bootstrap 90% interval of each sample sigma, from 1000 resamples with a fixed resampling seed, and the paired linear sigma, the sigma of the sum of k_i times the sample's own shifts over the same draws. At seed 11 the paired sigma lies within 4% of the sample sigma on every label of dlxtn_1, and every linear sigma lies inside its interval. `fanos mc --samples 200 --seed 20261221` at commit e766a09 (reports/hot125/sky130_fd_sc_hd__dlxtn_1.mc_seed20261221.txt, per-sample table under reports/data/mc/hot125) misses on GATE_N to Q fall delay, as the table below gives.
+
+| Seed | Label | Sample sigma (ps) | 90% interval (ps) | Paired linear sigma (ps) | Linear sigma (ps) | Error | Verdict |
+|---|---|---|---|---|---|---|---|
+| 11 | GATE_N to Q fall delay | 2.036 | 1.759 to 2.361 | 1.993 | 2.121 | 4.2% | holds |
+| 20261221 | GATE_N to Q fall delay | 3.228 | 2.016 to 4.638 | 3.007 | 2.121 | -34.3% | misses |
+| 20261221 | D to Q fall delay | 2.176 | 1.503 to 2.991 | 1.980 | 1.578 | -27.5% | holds, within 1 ps |
+
+The paired sigma follows the sample sigma at seed 20261221, so the draws and not the model carry the miss. One draw carries it. Sample 135 shifts X1 by 106.9 mV, 4.6 of its log-space sigmas, and moves GATE_N to Q fall by 40.9 ps, and the other 199 samples give 2.169 ps (-2.2%). The miss stands in signoff/pending under its seed, and the gate stays at CI's seed 11.
+
+Every delay and transition of both cells holds the Monte Carlo comparison (20% or 1 ps) at seed 11. The widest errors are on the fall transitions of dlxtn_1 (-7.2% and -7.3%) and of inv_1 (-8.6%), and section 6.6 sets every figure beside the committed study's. An earlier landing applied each shift through delvto on the real cards, and the table below sets its figures for D to Q (commit d339e6b) beside those of the series source (commit 5ef6352). delvto gives the larger mean and sigma on both edges, as the field term predicts.
 
 | D to Q edge | Route | Linear mean (ps) | Linear sigma (ps) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) |
 |---|---|---|---|---|---|
@@ -138,27 +150,26 @@ Every delay and transition of both cells holds the Monte Carlo comparison (20% o
 | rise | delvto | 8.291 | 2.226 | 8.510 | 2.279 |
 | rise | series source | 7.767 | 2.040 | 7.963 | 2.093 |
 
-### 6.4 Sigma index and unseen points
+### 6.4 Sigma index, unseen points and LVF
 
-Each cell's sigma index grew where sigma interpolated at an unseen point missed sigma computed there, and the check runs at the middles of the first and last intervals of both axes and at the reference point where it lies off the index. The table below gives the worst delay and transition errors at each unseen point, from the same fanos sens reports.
+Each cell's sigma index grows where sigma interpolated at an unseen point misses sigma computed there, by the specification's 5% or 0.1 ps. The check runs at the middles of the first and last intervals of both axes and at the reference point where it lies off the index. An unseen point is never an index point, so where a position is added the unseen point that stood there moves to the middles of the two intervals the position creates, in both axes. The [sigma] table of each description records the added positions under grown, and the fanos sens report keeps the earlier figures, sigma interpolated on the index before the position was added against sigma computed there. Where an unseen point misses, the report prints the grown [sigma] table.
 
-| Cell | Sigma index | Unseen point | Worst delay error | Worst transition error | Verdict |
+At commit 5b803c7 both cells missed at their last unseen point. Halving the step there moved sigma by under 1% on every label (reports/sigma_step.txt), so the misses were curvature of sigma over the last interval, and position 5.5 of dlxtn_1 and position 11.5 of inv_1 joined both axes. The table below gives the earlier figures at those positions and the worst delay and transition errors at every unseen point of the grown indexes, from `fanos sens --corner hot125 --prove` at commit 2324db5 (reports/hot125/CELL.sens.txt).
+
+| Cell | Point (positions) | Slew and load | Worst delay error | Worst transition error | Verdict |
 |---|---|---|---|---|---|
-| dlxtn_1 | 6 x 6 (positions 0, 2, 3, 4, 5, 6) | 0.0282 ns, 1.42 fF | -0.1% | 9.4% (0.009 ps) | holds |
-| dlxtn_1 | 6 x 6 | 2.979 ns, 156.6 fF | 9.3% (D to Q fall) | -0.0% | misses |
-| inv_1 | 13 x 13 (the whole refined index) | 0.0130 ns, 0.65 fF | 0.0% | 0.1% | holds |
-| inv_1 | 13 x 13 | 3.859 ns, 248.7 fF | 4.5% | 14.9% (fall, 0.595 ps) | misses |
+| dlxtn_1, before growth | (5.5, 5.5) | 2.979 ns, 156.6 fF | 9.3% (D to Q fall, 0.720 ps) | -0.0% | misses |
+| dlxtn_1 | (1, 1) | 0.0282 ns, 1.42 fF | -0.1% | 9.4% (0.009 ps) | holds |
+| dlxtn_1 | (5.25, 5.25) | 2.299 ns, 120.6 fF | 2.2% (D to Q fall) | -0.0% | holds |
+| dlxtn_1 | (5.75, 5.75) | 3.859 ns, 203.3 fF | 2.8% (GATE_N to Q rise) | 0.0% | holds |
+| inv_1, before growth | (11.5, 11.5) | 3.859 ns, 248.7 fF | 4.5% | 14.9% (fall, 0.595 ps) | misses |
+| inv_1 | (0.5, 0.5) | 0.0130 ns, 0.655 fF | 0.0% | 0.1% | holds |
+| inv_1 | (11.25, 11.25) | 3.391 ns, 217.3 fF | 1.2% | 2.0% | holds |
+| inv_1 | (11.75, 11.75) | 4.393 ns, 284.6 fF | 1.3% | 1.8% | holds |
 
-Both cells' arcs miss in the last interval, so no LVF is written at hot125, `make demo` writes none either, and signoff/pending lists each arc with its error. The table below gives the labels that miss there, beside sigma at the point's own step, at half of it and at a quarter, from `python bench/sigma_step.py` (reports/sigma_step.txt).
+Positions count from 0 here, as in the [sigma] tables. dlxtn_1's sigma index is now 7 x 7 (positions 0, 2, 3, 4, 5, 5.5 and 6) and inv_1's 14 x 14 (0 to 11, 11.5 and 12). The reference points of both cells lie on their indexes. The 15 added points of dlxtn_1 cost 703 core-seconds at their settled steps and 2022 with their halving runs, and the 29 of inv_1 cost 11 and 29. Every point settled within two halvings and no label is left unconverged.
 
-| Cell and label | Interpolated (ps) | Point's step (ps) | Half step (ps) | Quarter step (ps) |
-|---|---|---|---|---|
-| dlxtn_1 D to Q fall delay | 8.428 | 7.708 | 7.703 | 7.698 |
-| dlxtn_1 GATE_N to Q fall delay | 8.546 | 8.033 | 8.027 | 8.022 |
-| dlxtn_1 GATE_N to Q rise delay | 6.457 | 6.011 | 5.952 | 5.950 |
-| inv_1 fall transition | 4.585 | 3.990 | 3.990 | 3.991 |
-
-Halving the step moves sigma there by under 1% on every label, so every miss is curvature of sigma over the last interval, and the index must grow there. The same bench at the reference point and at the first unseen point of both cells moved every sigma by under 0.7% a halving, transitions included (0.12% and 0.66% at most on dlxtn_1, 0.03% on inv_1). The D to Q rise delay of dlxtn_1, which missed by 5.9% on the earlier step, holds at -0.5%. The sigma index takes fractional positions, each lying between two index points evenly in log, for points to be added there.
+`fanos lib --corner hot125 -o build/` at commit e766a09 wrote lib/hot125 with ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition and their moment form (ocv_mean_shift, ocv_std_dev and ocv_skewness) on D to Q and GATE_N to Q of dlxtn_1 and A to Y of inv_1, since every unseen point and the Monte Carlo comparison at seed 11 hold on all three arcs. In CI, sta/lvf_load.tcl reads the merged library with no warning and holds both POCV modes to their hand calculation within 0.1 ps for each cell, and sta/lvf_transition.tcl drives an inv_1 from each cell. OpenSTA 3.1.0 uses the transition sigma for the slew at the driving pin only. In normal mode it takes ocv_std_dev and falls back to ocv_sigma only where no ocv_std_dev table is written, and in skew_normal mode it adds the mean shift and a quantile corrected for skewness. Doubling a std_dev transition table moves that slew by exactly three times the table's value at n = 3, while the next stage's delay and every arrival stay, because the next stage looks its tables up at the mean slew. The check holds the driving-pin slew to the hand calculation within 0.1 ps.
 
 ### 6.5 The step and deck costs
 
@@ -192,65 +203,69 @@ The points of fast ramps and large loads fell most, point (1,7) from 690 to 14 c
 
 ### 6.6 Step halving and what the repair changed
 
-`fanos sens --prove` and `fanos lib --prove` hold every point to the halving bounds of the specification. Halving the step must move no nominal delay or transition by more than 0.1%, the time points in the 0.5 ns after each input ramp must rise at least 1.5 times, and at sensitivity points every label's sigma and mean shift must agree within 1% or 0.01 ps, whichever is larger. A point that misses runs at half its step, at most twice more. The table below gives the outcome, from the step tables in reports/hot125/CELL.sens.txt and reports/CORNER/CELL.table_steps.txt.
+`fanos sens --prove` and `fanos lib --prove` hold every point to the halving bounds of the specification. Halving the step must move no nominal delay or transition by more than 0.1%, the time points in the 0.5 ns after each input ramp must rise at least 1.5 times, and at sensitivity points every label's sigma and mean shift must agree within 1% or 0.01 ps, whichever is larger. A point that misses runs at half its step, at most twice more. The table below gives the outcome, from the step tables in reports/hot125/CELL.sens.txt, on the grown sigma indexes of section 6.4, and reports/CORNER/CELL.table_steps.txt.
 
 | Cell and points | Corner | Points | Halved once | Halved twice | Largest nominal move | Least ratio of time points | Largest label move over its bound |
 |---|---|---|---|---|---|---|---|
-| dlxtn_1, sensitivity | hot125 | 39 | 3 | 0 | 0.071% | 1.51 | 0.99 |
-| inv_1, sensitivity | hot125 | 172 | 17 | 3 | 0.097% | 1.50 | 0.91 |
+| dlxtn_1, sensitivity | hot125 | 53 | 7 | 0 | 0.071% | 1.51 | 0.99 |
+| inv_1, sensitivity | hot125 | 200 | 28 | 3 | 0.097% | 1.50 | 0.91 |
 | dlxtn_1, table | hot125 | 49 | 0 | 0 | 0.074% | 1.52 | |
 | dlxtn_1, table | hot100 | 49 | 0 | 0 | 0.076% | 1.50 | |
 | dlxtn_1, table | cold40 | 49 | 3 | 1 | 0.099% | 1.50 | |
 | inv_1, table | hot125 | 169 | 21 | 1 | 0.097% | 1.50 | |
 
-Every point holds at the step it settled at, and no label is left unconverged. Of the 54 halvings that missed, 34 missed on the time points after a ramp, 21 on a nominal move and 2 on a label's sigma or mean shift. The largest delay move at a sensitivity point is 1.407 ps (0.071%, GATE_N to Q fall at (4,7) of dlxtn_1), and at the reference point 0.074 ps, against the specification's 0.02 ps at sensitivity points, so check:step_halving stays listed. On the nominal deck at the reference point each further halving cuts the move fourfold, 0.075 ps and then 0.019 ps (tests/test_transient.py). k is taken between instances of one deck on one time grid, and the sigmas converge within 1% as the table shows.
+Every point holds at the step it settled at, and no label is left unconverged. At the sensitivity points 41 halvings missed, 24 on the time points after a ramp, 11 on a nominal move and 7 on a label's sigma or mean shift, one of them on two counts. Six of the seven label misses were GATE_N to Q rise delay of dlxtn_1 at the slow corner of its index, five of them at added points, and the seventh inv_1's fall transition at an added point. The largest delay move at a sensitivity point is 1.407 ps (0.071%, GATE_N to Q fall at (4,7) of dlxtn_1), and at the reference point 0.074 ps, against the specification's 0.02 ps at sensitivity points, so check:step_halving stays listed. On the nominal deck at the reference point each further halving cuts the move fourfold, 0.075 ps and then 0.019 ps (tests/test_transient.py). k is taken between instances of one deck on one time grid, and the sigmas converge within 1% as the table shows.
 
-`python bench/point_steps.py` (reports/point_steps.txt, commit c6509bf) gives each sensitivity point's step as the study settled it, the maximum step in ps, and beside it in brackets the largest move of any label's sigma or mean shift on its last halving, as a share of the bound of 1% or 0.01 ps. Positions count from 1 along each cell's nominal index, slews down and loads across. The table below gives the 6 x 6 sigma index of dlxtn_1 at hot125.
+`python bench/point_steps.py` (reports/point_steps.txt, commit 0d6b341) gives each sensitivity point's step as the study settled it on the grown indexes, the maximum step in ps, and beside it in brackets the largest move of any label's sigma or mean shift on its last halving, as a share of the bound of 1% or 0.01 ps. Positions count from 1 along each cell's nominal index, slews down and loads across. The table below gives the 7 x 7 sigma index of dlxtn_1 at hot125.
 
-| Slew \ load | 1 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|
-| 1 | 2.21 (0.46) | 3.72 (0.30) | 6.88 (0.32) | 15.88 (0.63) | 41.46 (0.40) | 114.19 (0.16) |
-| 3 | 2.21 (0.60) | 3.72 (0.32) | 6.88 (0.19) | 15.88 (0.54) | 41.46 (0.31) | 57.10 (0.06) |
-| 4 | 2.21 (0.21) | 3.72 (0.27) | 6.88 (0.27) | 15.88 (0.42) | 41.46 (0.69) | 114.19 (0.13) |
-| 5 | 2.21 (0.15) | 3.72 (0.31) | 6.88 (0.09) | 15.88 (0.80) | 41.46 (0.11) | 114.19 (0.43) |
-| 6 | 2.21 (0.43) | 3.72 (0.36) | 6.88 (0.32) | 15.88 (0.36) | 41.46 (0.46) | 114.19 (0.58) |
-| 7 | 2.21 (0.58) | 3.72 (0.25) | 6.88 (0.14) | 15.88 (0.31) | 41.46 (0.67) | 57.10 (0.38) |
+| Slew \ load | 1 | 3 | 4 | 5 | 6 | 6.5 | 7 |
+|---|---|---|---|---|---|---|---|
+| 1 | 2.21 (0.46) | 3.72 (0.30) | 6.88 (0.32) | 15.88 (0.63) | 41.46 (0.40) | 68.54 (0.34) | 114.19 (0.16) |
+| 3 | 2.21 (0.60) | 3.72 (0.32) | 6.88 (0.19) | 15.88 (0.54) | 41.46 (0.31) | 68.54 (0.27) | 57.10 (0.06) |
+| 4 | 2.21 (0.21) | 3.72 (0.27) | 6.88 (0.27) | 15.88 (0.42) | 41.46 (0.69) | 68.54 (0.25) | 114.19 (0.13) |
+| 5 | 2.21 (0.15) | 3.72 (0.31) | 6.88 (0.09) | 15.88 (0.80) | 41.46 (0.11) | 68.54 (0.47) | 114.19 (0.43) |
+| 6 | 2.21 (0.43) | 3.72 (0.36) | 6.88 (0.32) | 15.88 (0.36) | 41.46 (0.46) | 34.27 (0.44) | 114.19 (0.58) |
+| 6.5 | 2.21 (0.34) | 3.72 (0.20) | 6.88 (0.31) | 15.88 (0.19) | 41.46 (0.77) | 34.27 (0.99) | 114.19 (0.97) |
+| 7 | 2.21 (0.58) | 3.72 (0.25) | 6.88 (0.14) | 15.88 (0.31) | 41.46 (0.67) | 34.27 (0.26) | 57.10 (0.38) |
 
 The unseen points and the reference point of dlxtn_1 settled as the table below gives.
 
 | Point | Step ps (move over bound) |
 |---|---|
 | unseen_1_1 | 2.60 (0.32) |
-| unseen_5.5_5.5 | 34.27 (0.99) |
+| unseen_5.25_5.25 | 26.62 (0.51) |
+| unseen_5.75_5.75 | 44.20 (0.38) |
 | reference | 6.88 (0.27) |
 
-The table below gives inv_1's whole 13 x 13 index at hot125.
+The table below gives inv_1's 14 x 14 index at hot125.
 
-| Slew \ load | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.02) | 1.77 (0.04) | 2.54 (0.06) | 3.86 (0.09) | 6.12 (0.13) | 10.01 (0.04) | 16.67 (0.03) | 28.11 (0.03) | 47.72 (0.02) | 81.39 (0.02) | 34.79 (0.00) |
-| 2 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.01) | 1.77 (0.02) | 2.54 (0.05) | 3.86 (0.08) | 6.12 (0.11) | 10.01 (0.10) | 16.67 (0.02) | 28.11 (0.02) | 47.72 (0.03) | 81.39 (0.02) | 69.58 (0.00) |
-| 3 | 0.91 (0.01) | 1.06 (0.38) | 1.33 (0.05) | 1.77 (0.02) | 2.54 (0.04) | 3.86 (0.06) | 6.12 (0.06) | 10.01 (0.07) | 16.67 (0.11) | 28.11 (0.06) | 47.72 (0.01) | 40.70 (0.00) | 69.58 (0.00) |
-| 4 | 0.91 (0.26) | 1.06 (0.16) | 1.33 (0.02) | 1.77 (0.02) | 2.54 (0.91) | 3.86 (0.05) | 6.12 (0.08) | 10.01 (0.08) | 8.34 (0.01) | 28.11 (0.13) | 47.72 (0.05) | 81.39 (0.03) | 34.79 (0.00) |
-| 5 | 0.91 (0.02) | 1.06 (0.00) | 1.33 (0.03) | 1.77 (0.01) | 2.54 (0.02) | 3.86 (0.04) | 6.12 (0.12) | 10.01 (0.07) | 8.34 (0.03) | 14.05 (0.01) | 47.72 (0.14) | 40.70 (0.00) | 69.58 (0.00) |
-| 6 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.02) | 2.54 (0.07) | 3.86 (0.14) | 6.12 (0.06) | 10.01 (0.08) | 16.67 (0.07) | 14.05 (0.03) | 23.86 (0.01) | 40.70 (0.01) | 34.79 (0.00) |
-| 7 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.01) | 2.54 (0.00) | 3.86 (0.11) | 6.12 (0.01) | 10.01 (0.06) | 16.67 (0.05) | 28.11 (0.08) | 23.86 (0.03) | 40.70 (0.00) | 139.16 (0.08) |
-| 8 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.03) | 10.01 (0.02) | 16.67 (0.04) | 28.11 (0.08) | 47.72 (0.08) | 40.70 (0.03) | 69.58 (0.01) |
-| 9 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.01) | 10.01 (0.02) | 16.67 (0.13) | 28.11 (0.03) | 47.72 (0.05) | 81.39 (0.08) | 69.58 (0.03) |
-| 10 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.01) | 10.01 (0.03) | 16.67 (0.10) | 28.11 (0.08) | 47.72 (0.03) | 81.39 (0.04) | 139.16 (0.08) |
-| 11 | 0.91 (0.01) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.01) | 16.67 (0.03) | 28.11 (0.08) | 47.72 (0.10) | 81.39 (0.04) | 139.16 (0.05) |
-| 12 | 0.91 (0.02) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.01) | 28.11 (0.03) | 47.72 (0.12) | 81.39 (0.04) | 69.58 (0.01) |
-| 13 | 0.91 (0.05) | 1.06 (0.02) | 1.33 (0.01) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.00) | 28.11 (0.01) | 47.72 (0.04) | 81.39 (0.16) | 139.16 (0.03) |
+| Slew \ load | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 12.5 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.02) | 1.77 (0.04) | 2.54 (0.06) | 3.86 (0.09) | 6.12 (0.13) | 10.01 (0.04) | 16.67 (0.03) | 28.11 (0.03) | 47.72 (0.02) | 81.39 (0.02) | 53.20 (0.00) | 34.79 (0.00) |
+| 2 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.01) | 1.77 (0.02) | 2.54 (0.05) | 3.86 (0.08) | 6.12 (0.11) | 10.01 (0.10) | 16.67 (0.02) | 28.11 (0.02) | 47.72 (0.03) | 81.39 (0.02) | 53.20 (0.00) | 69.58 (0.00) |
+| 3 | 0.91 (0.01) | 1.06 (0.38) | 1.33 (0.05) | 1.77 (0.02) | 2.54 (0.04) | 3.86 (0.06) | 6.12 (0.06) | 10.01 (0.07) | 16.67 (0.11) | 28.11 (0.06) | 47.72 (0.01) | 40.70 (0.00) | 53.20 (0.00) | 69.58 (0.00) |
+| 4 | 0.91 (0.26) | 1.06 (0.16) | 1.33 (0.02) | 1.77 (0.02) | 2.54 (0.91) | 3.86 (0.05) | 6.12 (0.08) | 10.01 (0.08) | 8.34 (0.01) | 28.11 (0.13) | 47.72 (0.05) | 81.39 (0.03) | 53.20 (0.00) | 34.79 (0.00) |
+| 5 | 0.91 (0.02) | 1.06 (0.00) | 1.33 (0.03) | 1.77 (0.01) | 2.54 (0.02) | 3.86 (0.04) | 6.12 (0.12) | 10.01 (0.07) | 8.34 (0.03) | 14.05 (0.01) | 47.72 (0.14) | 40.70 (0.00) | 53.20 (0.00) | 69.58 (0.00) |
+| 6 | 0.91 (0.01) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.02) | 2.54 (0.07) | 3.86 (0.14) | 6.12 (0.06) | 10.01 (0.08) | 16.67 (0.07) | 14.05 (0.03) | 23.86 (0.01) | 40.70 (0.01) | 53.20 (0.00) | 34.79 (0.00) |
+| 7 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.01) | 2.54 (0.00) | 3.86 (0.11) | 6.12 (0.01) | 10.01 (0.06) | 16.67 (0.05) | 28.11 (0.08) | 23.86 (0.03) | 40.70 (0.00) | 53.20 (0.00) | 139.16 (0.08) |
+| 8 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.03) | 10.01 (0.02) | 16.67 (0.04) | 28.11 (0.08) | 47.72 (0.08) | 40.70 (0.03) | 53.20 (0.04) | 69.58 (0.01) |
+| 9 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.01) | 6.12 (0.01) | 10.01 (0.02) | 16.67 (0.13) | 28.11 (0.03) | 47.72 (0.05) | 81.39 (0.08) | 106.40 (0.10) | 69.58 (0.03) |
+| 10 | 0.91 (0.00) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.01) | 10.01 (0.03) | 16.67 (0.10) | 28.11 (0.08) | 47.72 (0.03) | 81.39 (0.04) | 106.40 (0.06) | 139.16 (0.08) |
+| 11 | 0.91 (0.01) | 1.06 (0.00) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.01) | 16.67 (0.03) | 28.11 (0.08) | 47.72 (0.10) | 81.39 (0.04) | 106.40 (0.05) | 139.16 (0.05) |
+| 12 | 0.91 (0.02) | 1.06 (0.01) | 1.33 (0.00) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.01) | 28.11 (0.03) | 47.72 (0.12) | 81.39 (0.04) | 53.20 (0.01) | 69.58 (0.01) |
+| 12.5 | 0.91 (0.02) | 1.06 (0.01) | 1.33 (0.01) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.01) | 28.11 (0.09) | 47.72 (0.02) | 40.70 (0.25) | 106.40 (0.02) | 139.16 (0.04) |
+| 13 | 0.91 (0.05) | 1.06 (0.02) | 1.33 (0.01) | 1.77 (0.00) | 2.54 (0.00) | 3.86 (0.00) | 6.12 (0.00) | 10.01 (0.00) | 16.67 (0.00) | 28.11 (0.01) | 47.72 (0.04) | 81.39 (0.16) | 53.20 (0.23) | 139.16 (0.03) |
 
 The unseen points and the reference point of inv_1 settled as the table below gives.
 
 | Point | Step ps (move over bound) |
 |---|---|
 | unseen_0.5_0.5 | 0.98 (0.01) |
-| unseen_11.5_11.5 | 106.40 (0.02) |
+| unseen_11.25_11.25 | 93.05 (0.02) |
+| unseen_11.75_11.75 | 121.68 (0.02) |
 | reference | 6.12 (0.01) |
 
-No move reaches its bound. The closest is the last unseen point of dlxtn_1 at 0.99 of it, after one halving to 34.27 ps. CI runs each point once at these steps, which the step files hold.
+No move reaches its bound, the largest being 0.99 of it. CI runs each point once at these steps, which the step files hold.
 
 `python bench/study_change.py --before ../before/build --after build` (reports/study_change.txt) sets this study beside the committed one at every sensitivity point and every nominal table point at hot125. The table below gives the largest change of each label, in ps and as a share of the committed figure, with the point where it lies.
 

@@ -73,11 +73,14 @@ sample-hot125: extract
 	$(FANOS) lib --corner hot125 -o build/ $(JOBS)
 
 # ----------------------------------------------------------------------------
-# Each cell against the kit: libraries of both cells at the corners with kit
-# tables, inv_1 among them although its description leaves it out there
+# Each cell against the kit: libraries of the kit-median set at the corners
+# with kit tables, inv_1 among them although its description leaves it out
+# there
 # ----------------------------------------------------------------------------
 
 KIT_CORNERS := cold40 hot100
+KIT_SET     := sets/kitmedian.txt
+KIT_CELLS   := $(shell sed -e 's/\#.*//' $(KIT_SET))
 KIT_BUILD   := build/kitmedian
 KIT_SIGNOFF := build/signoff/kitmedian
 
@@ -85,10 +88,16 @@ KIT_SIGNOFF := build/signoff/kitmedian
 # 1), as it must, and a pending row can't cover an accuracy miss. These
 # libraries are measured and never signed off, so that status goes on to
 # the medians, while any other status or a missing table stops.
+#
+# signoff extract gives RC extraction only to the cells that its
+# configuration names, and signoff/fanos.toml does not name dfrtp_1, which
+# extract therefore leaves C-only. The set is extracted again with this
+# target's own configuration, which names every cell of it.
 kit-median: extract
+	signoff extract signoff/kitmedian.toml $(KIT_CELLS)
 	for corner in $(KIT_CORNERS); do \
-	  $(FANOS) lib --corner $$corner --with-left-out --prove --build $(KIT_BUILD) \
-	    -o $(KIT_BUILD)/ $(JOBS) || exit 1; \
+	  $(FANOS) lib --corner $$corner --cells $(KIT_SET) --with-left-out --prove \
+	    --build $(KIT_BUILD) -o $(KIT_BUILD)/ $(JOBS) || exit 1; \
 	done
 	signoff run signoff/kitmedian.toml --only reference || test $$? -eq 1
 	for corner in $(KIT_CORNERS); do \
@@ -98,7 +107,8 @@ kit-median: extract
 
 # ----------------------------------------------------------------------------
 # Committed samples and study data, copied from a finished full run of
-# fanos sens --prove, fanos mc and fanos lib --prove
+# fanos sens --prove, fanos mc and fanos lib --prove. The whole-bracket
+# constraint searches of fanos lib --prove are what CI's searches start from.
 # ----------------------------------------------------------------------------
 
 # The study's core-seconds give a fresh run its estimate
@@ -119,6 +129,10 @@ commit-samples:
 	done
 	for corner in cold40 hot100 hot125; do \
 	  for cell in $(CELLS); do \
+	    if [ -f build/constraints/$$corner/$$cell.json ]; then \
+	      mkdir -p reports/data/constraints/$$corner; \
+	      cp build/constraints/$$corner/$$cell.json reports/data/constraints/$$corner/; \
+	    fi; \
 	    if [ -f build/char/$$corner/$$cell/steps.txt ]; then \
 	      mkdir -p reports/$$corner; \
 	      cp build/char/$$corner/$$cell/steps.txt reports/$$corner/$$cell.table_steps.txt; \

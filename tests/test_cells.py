@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases" / "cells"
 SETS  = CASES / "sets"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 INV   = "sky130_fd_sc_hd__inv_1"
+FLOP  = "sky130_fd_sc_hd__dfrtp_1"
 
 
 def case_data(name="inverter"):
@@ -49,6 +50,15 @@ def test_latch_description_loads():
         (0, "D_Q", "rise"), (1, "D_Q", "fall"), (4, "GATE_N_Q", "rise"), (7, "GATE_N_Q", "fall")]
     assert cell.arc("GATE_N_Q").type == "falling_edge"
     assert cell.source == CELLS / f"{LATCH}.toml"
+
+
+def test_flop_description_times_its_reset_on_the_fall_alone():
+    cell = cells.load(FLOP, CELLS)
+    assert [(arc.name, arc.type, arc.edges) for arc in cell.arcs] == [
+        ("CLK_Q", "rising_edge", ("rise", "fall")), ("RESET_B_Q", "clear", ("fall",))]
+    assert [(number, step.arc, step.edge) for number, step in cell.timed_steps] == [
+        (2, "CLK_Q", "rise"), (5, "CLK_Q", "fall"), (10, "RESET_B_Q", "fall")]
+    assert (cell.steps[8].arc, cell.steps[8].edge) == ("", "rise")
 
 
 def test_every_shipped_description_loads():
@@ -106,10 +116,45 @@ def test_malformed_description(name, words):
     assert words in text
 
 
-def test_unknown_type():
+@pytest.mark.parametrize("kind", ["level", "clr", "Clear", "clear "])
+def test_unknown_type(kind):
     def edit(data):
-        data["arc"][0]["type"] = "level"
-    with pytest.raises(CellError, match="type 'level' outside"):
+        data["arc"][0]["type"] = kind
+    with pytest.raises(CellError, match=f"type '{kind}' outside"):
+        parse_edited(edit)
+
+
+def untimed_rise(data):
+    data["arc"][0]["type"] = "clear"
+    del data["stimulus"]["steps"][1]["arc"], data["stimulus"]["steps"][1]["edge"]
+
+
+def test_clear_arc_timed_on_the_fall_alone():
+    cell = parse_edited(untimed_rise)
+    assert cell.arc("A_Y").edges == ("fall",)
+    assert [(step.arc, step.edge) for _, step in cell.timed_steps] == [("A_Y", "fall")]
+
+
+def test_clear_arc_timed_on_a_rise_is_refused():
+    def edit(data):
+        data["arc"][0]["type"] = "clear"
+    with pytest.raises(CellError, match="times an unknown arc or edge"):
+        parse_edited(edit)
+
+
+def test_clear_arc_left_untimed_is_refused():
+    def edit(data):
+        untimed_rise(data)
+        del data["stimulus"]["steps"][0]["arc"]
+    with pytest.raises(CellError, match="arc A_Y is not timed in the output's fall"):
+        parse_edited(edit)
+
+
+@pytest.mark.parametrize("edge", ["down", "Rise"])
+def test_step_waiting_for_an_unknown_edge_is_refused(edge):
+    def edit(data):
+        data["stimulus"]["steps"].append({"pin": "A", "to": 1, "edge": edge})
+    with pytest.raises(CellError, match="waits for an unknown output edge"):
         parse_edited(edit)
 
 

@@ -74,3 +74,13 @@ def test_short_row_fails(tmp_path):
 def test_command_fails_with_one_line(capsys):
     assert kitmedian.main([str(CASES / "garbled")]) == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_constraint_entries_are_left_out_of_the_median(tmp_path):
+    rows = [f"{LATCH},D-Q,combinational,cell_rise,0 0,110,100",
+            f"{LATCH},D-Q,combinational,cell_fall,0 0,95,100",
+            f"{LATCH},GATE_N-D,setup_rising,rise_constraint,0 0,300,100",
+            f"{LATCH},GATE_N-D,hold_rising,fall_constraint,0 0,-50,100"]
+    (tmp_path / "table.csv").write_text(",".join(kitmedian.COLUMNS) + "\n" + "\n".join(rows) + "\n")
+    assert kitmedian.read_reference(tmp_path / "table.csv") == {LATCH: [
+        pytest.approx(10.0), pytest.approx(5.0)]}

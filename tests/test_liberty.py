@@ -319,6 +319,41 @@ def test_constraint_sigma_only_when_given():
     assert "D_setup" in message and "rise_constraint sigma" in message
 
 
+def clear_of_d(data):
+    """The latch's D to Q arc turned into a clear, with its fall tables alone."""
+    arc = arc_of(data, "D_Q")
+    arc["type"] = "clear"
+    for table in ("cell_rise", "rise_transition"):
+        del arc[table], data["lvf"]["D_Q"][table]
+    return data
+
+
+def test_clear_arc_carries_its_fall_tables_alone():
+    text = liberty.write_cell(clear_of_d(results()), HEADER, HOT125)
+    timing = timing_block(text, LATCH, "Q", "D")
+    assert attribute(timing, "timing_type") == "clear"
+    assert attribute(timing, "timing_sense") == "positive_unate"
+    groups = re.findall(r'^\s*(\w+) \("\w+"\) \{', timing, re.M)
+    assert groups == ["cell_fall", "fall_transition"] + [
+        f"ocv_{form}_{table}" for table in ("cell_fall", "fall_transition")
+        for form in liberty.LVF_FORMS]
+
+
+def test_clear_arc_without_its_fall_delay():
+    data = clear_of_d(results())
+    del arc_of(data, "D_Q")["cell_fall"]
+    message = error_of(liberty.write_cell, data, HEADER, HOT125)
+    assert "D_Q" in message and "table cell_fall missing" in message
+
+
+@pytest.mark.parametrize("kind", ["clr", "Clear", "clear_rising", ""])
+def test_unknown_arc_type(kind):
+    data = results()
+    arc_of(data, "D_Q")["type"] = kind
+    message = error_of(liberty.write_cell, data, HEADER, HOT125)
+    assert f"D_Q: type {kind!r} is not one of" in message
+
+
 # ----------------------------------------------------------------------------
 # Bad results
 # ----------------------------------------------------------------------------

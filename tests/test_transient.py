@@ -16,6 +16,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 INV   = "sky130_fd_sc_hd__inv_1"
+FLOP  = "sky130_fd_sc_hd__dfrtp_1"
 VDD   = 1.6
 NS    = 1e-9
 PS    = 1e-12
@@ -95,6 +96,15 @@ def test_plan_of_the_latch_chains_its_segments():
     assert [v for _, v in plan.sources["GATE_N"]] == [0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD,
                                                       VDD, 0.0]
     assert plan.stop >= plan.segments[-1].stop + transient.SETTLE
+
+
+def test_step_that_waits_for_an_output_edge_gets_a_timed_segment():
+    cell = cells.load(FLOP, CELLS)
+    plan = transient.plan(cell, 10 * PS, 294 * FF, VDD, KIT)
+    timed, waiting, untimed = plan.segments[2], plan.segments[8], plan.segments[9]
+    assert (waiting.pin, waiting.to, waiting.arc, waiting.edge) == ("CLK", 1, "", "rise")
+    assert waiting.stop - waiting.start == pytest.approx(timed.stop - timed.start, abs=1e-21)
+    assert untimed.stop - untimed.start == pytest.approx((0.5 + 1 / 60 + 1.2) * NS, abs=1e-21)
 
 
 # ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ REFERENCE_POINT  = (3, 3)
 UNSEEN_POINTS    = ((5, 5),)
 
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
-TYPES  = {"combinational", "rising_edge", "falling_edge"}
+TYPES  = {"combinational", "rising_edge", "falling_edge", "clear"}
 
 
 @dataclass(frozen=True)
@@ -35,6 +35,11 @@ class Arc:
     sense:   str
     type:    str
 
+    @property
+    def edges(self):
+        """Output edges the arc times: a clear only pulls its output low."""
+        return ("fall",) if self.type == "clear" else ("rise", "fall")
+
 
 @dataclass(frozen=True)
 class Step:
@@ -42,6 +47,49 @@ class Step:
     to:   int
     arc:  str = ""
     edge: str = ""
+
+
+# Constraint arcs, their criteria, and whether the constrained pin leads
+# the related edge (setup, recovery) or follows it (hold, removal)
+CONSTRAINT_TYPES = {"setup_rising": "lead", "setup_falling": "lead",
+                    "recovery_rising": "lead", "recovery_falling": "lead",
+                    "hold_rising": "follow", "hold_falling": "follow",
+                    "removal_rising": "follow", "removal_falling": "follow"}
+CRITERIA         = ("push_out", "glitch")
+TIMED_FROM       = ("related", "pin")
+
+
+@dataclass(frozen=True)
+class ConstraintStep:
+    pin:   str
+    to:    int
+    edge:  str  = ""
+    moved: bool = False
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """One constraint arc and its search stimulus. A moved step is the
+    constrained pin's edge, placed by the search's offset about the next
+    or previous step of the same edge, which is the related pin's."""
+    name:       str
+    type:       str
+    related:    str
+    pin:        str
+    output:     str
+    criterion:  str
+    timed_from: str
+    start:      dict
+    steps:      tuple
+
+    @property
+    def leads(self):
+        return CONSTRAINT_TYPES[self.type] == "lead"
+
+    @property
+    def edges(self):
+        return tuple(edge for edge in ("rise", "fall")
+                     if any(step.edge == edge and step.moved for step in self.steps))
 
 
 @dataclass(frozen=True)
@@ -123,6 +171,13 @@ class Cell:
     refine:      int = 1
     sigma:       "SigmaIndex" = None
     left_out:    dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
+
+    def constraint(self, name):
+        for constraint in self.constraints:
+            if constraint.name == name:
+                return constraint
+        raise CellError(f"{self.name} has no constraint arc '{name}'")
 
     @property
     def transition_index(self):
@@ -288,13 +343,16 @@ def parse(data, path):
         state[step.pin] = step.to
         if step.arc:
             arc = next((a for a in arcs if a.name == step.arc), None)
-            if arc is None or arc.related != step.pin or step.edge not in ("rise", "fall"):
+            if arc is None or arc.related != step.pin or step.edge not in arc.edges:
                 raise CellError(f"{path}: step {entry} times an unknown arc or edge")
+        elif step.edge not in ("", "rise", "fall"):
+            raise CellError(f"{path}: step {entry} waits for an unknown output edge")
         steps.append(step)
     for arc in arcs:
         edges = {s.edge for s in steps if s.arc == arc.name}
-        if edges != {"rise", "fall"}:
-            raise CellError(f"{path}: arc {arc.name} is not timed in both output directions")
+        if edges != set(arc.edges):
+            directions = "both output directions" if len(arc.edges) == 2 else "the output's fall"
+            raise CellError(f"{path}: arc {arc.name} is not timed in {directions}")
 
     refine = data.get("index_refine", 1)
     if not isinstance(refine, int) or isinstance(refine, bool) or not 1 <= refine <= 4:
@@ -314,10 +372,81 @@ def parse(data, path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise CellError(f"{path}: [estimate] {key} must be a positive number")
         figures[key] = float(value)
+    constraints = [parse_constraint(entry, path, inputs, outputs)
+                   for entry in data.get("constraint", [])]
+    if len({c.name for c in constraints} | {arc.name for arc in arcs}) != \
+            len(constraints) + len(arcs):
+        raise CellError(f"{path}: two arcs or constraint arcs share a name")
     return Cell(name, data.get("footprint", ""), inputs, outputs, load_index, pins, arcs,
                 start, steps, figures["delay_ns"], figures["drive_kohm"], figures["edge_ps"],
                 figures["edge_kohm"], data.get("latch", {}), data.get("ring", {}), path, refine,
-                sigma, dict(left_out))
+                sigma, dict(left_out), constraints)
+
+
+def parse_constraint(entry, path, inputs, outputs):
+    """One [[constraint]] table: the arc, its criterion, and a stimulus in
+    which each searched edge of the constrained pin is one moved step
+    beside a step of the related pin that carries the same edge."""
+    if not isinstance(entry, dict):
+        raise CellError(f"{path}: a [[constraint]] entry is not a table")
+    where = f"constraint {entry.get('name', '?')}"
+    known = {"name", "type", "related", "pin", "output", "criterion", "timed_from",
+             "start", "steps"}
+    unknown = sorted(set(entry) - known)
+    missing = sorted(known - set(entry))
+    if unknown or missing:
+        raise CellError(f"{path}: {where} has unknown keys {unknown} or lacks {missing}")
+    if entry["type"] not in CONSTRAINT_TYPES:
+        raise CellError(f"{path}: {where} has type '{entry['type']}', not one of "
+                        f"{', '.join(sorted(CONSTRAINT_TYPES))}")
+    if entry["criterion"] not in CRITERIA:
+        raise CellError(f"{path}: {where} has criterion {entry['criterion']!r}, not one of "
+                        f"{', '.join(CRITERIA)}")
+    if entry["timed_from"] not in TIMED_FROM:
+        raise CellError(f"{path}: {where} has timed_from {entry['timed_from']!r}, not one of "
+                        f"{', '.join(TIMED_FROM)}")
+    if entry["related"] not in inputs or entry["pin"] not in inputs \
+            or entry["related"] == entry["pin"] or entry["output"] not in outputs:
+        raise CellError(f"{path}: {where} joins unknown pins")
+    start = entry["start"]
+    if not isinstance(start, dict) or set(start) != set(inputs) \
+            or any(v not in (0, 1) for v in start.values()):
+        raise CellError(f"{path}: {where} start must set every input to 0 or 1")
+
+    steps, state = [], dict(start)
+    for item in entry["steps"]:
+        if not isinstance(item, dict) or set(item) - {"pin", "to", "edge", "moved"}:
+            raise CellError(f"{path}: {where} step {item!r} is not a pin, a level, an edge "
+                            f"and whether it moves")
+        step = ConstraintStep(item.get("pin"), item.get("to"), item.get("edge", ""),
+                              item.get("moved", False))
+        if step.pin not in inputs or step.to not in (0, 1) or state[step.pin] == step.to:
+            raise CellError(f"{path}: {where} step {item} moves an unknown pin, to a level "
+                            f"other than 0 or 1, or not at all")
+        if step.edge not in ("", "rise", "fall") or not isinstance(step.moved, bool):
+            raise CellError(f"{path}: {where} step {item} names an edge other than rise or fall")
+        state[step.pin] = step.to
+        steps.append(step)
+    for edge in ("rise", "fall"):
+        tagged = [number for number, step in enumerate(steps) if step.edge == edge]
+        if not tagged:
+            continue
+        moved = [number for number in tagged if steps[number].moved]
+        fixed = [number for number in tagged if not steps[number].moved]
+        if len(moved) != 1 or len(fixed) != 1 or abs(moved[0] - fixed[0]) != 1:
+            raise CellError(f"{path}: {where} {edge} needs one moved step beside one step "
+                            f"of the related pin")
+        pin_step, related_step = steps[moved[0]], steps[fixed[0]]
+        if pin_step.pin != entry["pin"] or related_step.pin != entry["related"]:
+            raise CellError(f"{path}: {where} {edge} moves {pin_step.pin} about "
+                            f"{related_step.pin}, not {entry['pin']} about {entry['related']}")
+        if (pin_step.to == 1) != (edge == "rise"):
+            raise CellError(f"{path}: {where} {edge} step moves {pin_step.pin} the other way")
+    if not any(step.moved for step in steps):
+        raise CellError(f"{path}: {where} moves no step")
+    return Constraint(entry["name"], entry["type"], entry["related"], entry["pin"],
+                      entry["output"], entry["criterion"], entry["timed_from"], dict(start),
+                      tuple(steps))
 
 
 def parse_sigma(table, path, refine=1):

@@ -10,12 +10,15 @@ import statistics
 import sys
 from pathlib import Path
 
-from fanos import library, tables
+from fanos import cells, library, tables
 
 # The specification's bound on the kit-table median for extracted netlists
 BOUND_PCT = 10.0
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+# The bound holds delays and slews; constraint entries are left out
+CONSTRAINT_TYPES = set(cells.CONSTRAINT_TYPES)
 
 
 class KitMedianError(RuntimeError):
@@ -45,6 +48,8 @@ def read_reference(path):
         if len(row) != len(COLUMNS):
             raise KitMedianError(f"{path}:{number}: {len(row)} fields against {len(COLUMNS)}")
         entry = dict(zip(COLUMNS, row))
+        if entry["timing_type"] in CONSTRAINT_TYPES:
+            continue
         if not entry["cell"].strip():
             raise KitMedianError(f"{path}:{number}: no cell name")
         try:

@@ -21,10 +21,11 @@ class LibertyError(ValueError):
 # ----------------------------------------------------------------------------
 
 DELAY_TABLES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CLEAR_TABLES      = ("cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 LVF_FORMS         = ("sigma", "mean_shift", "std_dev", "skewness")
 
-DELAY_TYPES = {"combinational", "rising_edge", "falling_edge"}
+DELAY_TYPES = {"combinational", "rising_edge", "falling_edge", "clear"}
 CHECK_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling",
                "recovery_rising", "recovery_falling", "removal_rising",
                "removal_falling"}
@@ -200,7 +201,7 @@ def _arc(cell, entry, description, index_1, index_2):
     inputs, outputs = description["inputs"], description["outputs"]
     kind = entry["type"]
     if kind in DELAY_TYPES:
-        tables = DELAY_TABLES
+        tables = CLEAR_TABLES if kind == "clear" else DELAY_TABLES
         if entry["related"] not in inputs or entry["pin"] not in outputs:
             raise LibertyError(f"{where}: joins {entry['related']} to "
                                f"{entry['pin']}, not an input to an output")

@@ -9,7 +9,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from fanos import cells, liberty, mc, sens, tables
+from fanos import cells, constraints, liberty, mc, sens, tables
 
 LVF_TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "transition"),
@@ -102,7 +102,8 @@ def lvf_tables(cell, summary, passed):
             continue
         entry = {"index_1": summary["index_1"], "index_2": summary["index_2"],
                  "left_out": []}
-        for table, (edge, quantity) in LVF_TABLES.items():
+        timed = {table: label for table, label in LVF_TABLES.items() if label[0] in arc.edges}
+        for table, (edge, quantity) in timed.items():
             if sens.key(arc.name, edge, quantity) in unsettled:
                 entry["left_out"].append(table)
                 continue
@@ -111,7 +112,7 @@ def lvf_tables(cell, summary, passed):
             entry[table] = {"sigma": std, "std_dev": std,
                             "mean_shift": scaled(figures["mean_shift"], 1e9),
                             "skewness": figures["skewness"]}
-        if len(entry["left_out"]) < len(LVF_TABLES):
+        if len(entry["left_out"]) < len(timed):
             lvf[arc.name] = entry
     return lvf
 
@@ -188,6 +189,12 @@ def results(cell, corner, thresholds, build, command, workers=None, prove=False)
                  "sense": arc.sense, "type": arc.type}
         entry.update({table: values.tolist() for table, values in arcs[arc.name].items()})
         entries.append(entry)
+    checks, searched = constraints.characterise(cell, corner, thresholds,
+                                                Path(build) / "constraints", workers, prove)
+    entries += checks
+    if prove and searched:
+        tables.write_atomic(constraints.committed_path(corner, cell, Path(build) / "constraints"),
+                            constraints.committed_values(searched))
     data = {"cell": cell.name, "corner": corner.name, "command": command, "commit": commit(),
             "description": cell.description(), "index_1": list(cell.transition_index),
             "index_2": {pin: list(cell.table_loads) for pin in cell.outputs},

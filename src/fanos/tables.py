@@ -183,8 +183,9 @@ def digest(*parts):
 
 
 # Parts of a cell description that choose which points run and which cells
-# are written, but change no point's figures
-UNKEYED = ("sigma", "left_out")
+# are written, but change no delay point's figures. The constraint arcs key
+# their own searches.
+UNKEYED = ("sigma", "left_out", "constraint")
 
 
 def description_key(cell):
@@ -356,7 +357,8 @@ def point_file(folder, cell, row, column):
 
 def assemble(cell, folder):
     size = (len(cell.transition_index), len(cell.table_loads))
-    arcs = {arc.name: {table: np.full(size, np.nan) for table in TABLES.values()}
+    arcs = {arc.name: {TABLES[(edge, quantity)]: np.full(size, np.nan) for edge in arc.edges
+                       for quantity in ("delay", "transition")}
             for arc in cell.arcs}
     capacitance = None
     for row in range(size[0]):

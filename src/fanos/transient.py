@@ -74,12 +74,13 @@ def ramp_time(slew, thresholds):
 
 def plan(cell, slew, load, vdd, thresholds, tmax=None):
     """Segment times for one index point. slew in s (the Liberty value),
-    load in F. Each segment covers settling, the ramp, the expected delay
-    and three expected output edges. The maximum step comes from the
-    fastest output edge the cell can give at this load, a lower bound, so
-    that a second run at a finer step is rarely needed. The input ramps
-    do not set it, since truncation-error control refines the step after
-    each of them."""
+    load in F. Each segment whose step names an output edge covers
+    settling, the ramp, the expected delay and three expected output
+    edges, and any other segment settling, the ramp and the expected
+    delay. The maximum step comes from the fastest output edge the cell
+    can give at this load, a lower bound, so that a second run at a finer
+    step is rarely needed. The input ramps do not set it, since
+    truncation-error control refines the step after each of them."""
     ramp = ramp_time(slew, thresholds)
     rc = cell.drive_kohm * 1e3 * load
     delay = cell.delay_ns * 1e-9 + 0.5 * ramp + 0.7 * rc
@@ -93,7 +94,7 @@ def plan(cell, slew, load, vdd, thresholds, tmax=None):
     for number, step in enumerate(cell.steps):
         start = time
         ramp_start = start + SETTLE
-        if step.arc:
+        if step.arc or step.edge:
             stop = ramp_start + ramp + delay + 3.0 * out_edge
         else:
             stop = ramp_start + ramp + cell.delay_ns * 1e-9

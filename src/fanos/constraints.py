@@ -1,0 +1,454 @@
+# ----------------------------------------------------------------------------
+# constraints.py    constraint arcs searched on a cell's transients
+# ----------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fanos import cells, jobs, netlist, search, spice, tables, transient
+
+# The kit's constraint index, related by constrained transition, ns
+CONSTRAINT_INDEX = (0.01, 2.5, 5.0)
+
+# A push-out is judged against the output edge at this setup or hold
+LONG_OFFSET = 3e-9
+
+# CI's search about the committed value, the specification's section 14
+CI_HALF_WIDTH = 50e-12
+CI_ROUNDS     = 3
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Stimulus plan
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Window:
+    edge:       str
+    related:    float
+    moved:      float
+    start:      float
+    stop:       float
+
+
+@dataclass
+class Plan:
+    fixed:    dict
+    moved:    dict
+    windows:  dict
+    stop:     float
+    tmax:     float
+    load:     float
+
+
+def constraint_load(cell):
+    """The output load of every search, the Monte Carlo reference load."""
+    return cell.load_index[cells.REFERENCE_POINT[1]]
+
+
+def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
+    """Step times for one batch of offsets, slews in s. The related pin's
+    edges sit at the same times for every offset, and each moved edge of
+    the constrained pin is placed by the offset, ahead of the related edge
+    for setup and recovery and after it for hold and removal. Each window
+    opens at the earlier of the two edges' midpoints."""
+    load = constraint_load(cell) * 1e-12
+    related_ramp = transient.ramp_time(related_slew, thresholds)
+    pin_ramp = transient.ramp_time(pin_slew, thresholds)
+    rc = cell.drive_kohm * 1e3 * load
+    delay = cell.delay_ns * 1e-9 + 0.5 * max(related_ramp, pin_ramp) + 0.7 * rc
+    out_edge = 50e-12 + 2.5 * rc
+    fastest_out = cell.edge_ps * 1e-12 + cell.edge_kohm * 1e3 * load
+    leads = [offset if constraint.leads else -offset for offset in offsets]
+    ahead = max(0.0, max(leads)) + pin_ramp
+    behind = max(0.0, -min(leads)) + pin_ramp
+
+    def ramp_of(pin):
+        return pin_ramp if pin == constraint.pin else related_ramp
+
+    levels = {pin: constraint.start[pin] * vdd for pin in cell.inputs}
+    fixed = {pin: [(0.0, levels[pin])] for pin in cell.inputs}
+    moved = {edge: None for edge in constraint.edges}
+    windows = {}
+    time = transient.FIRST_EDGE - transient.SETTLE
+    for step in constraint.steps:
+        if step.moved:
+            continue
+        ramp = ramp_of(step.pin)
+        paired = bool(step.edge)
+        start = time
+        ramp_start = start + transient.SETTLE + (ahead if paired else 0.0)
+        stop = ramp_start + ramp + delay + 3.0 * out_edge + (behind if paired else 0.0)
+        after = step.to * vdd
+        fixed[step.pin] += [(ramp_start, levels[step.pin]), (ramp_start + ramp, after)]
+        levels[step.pin] = after
+        if paired:
+            middle = ramp_start + 0.5 * ramp
+            moved[step.edge] = middle
+            windows[step.edge] = (start, stop)
+        time = stop
+    stop = math.ceil(round((time + transient.SETTLE) / 1e-12, 6)) * 1e-12
+    return Plan(fixed, moved, windows, stop, fastest_out / transient.STEPS_AN_EDGE, load)
+
+
+def moved_middle(constraint, related_middle, offset):
+    return related_middle - offset if constraint.leads else related_middle + offset
+
+
+def pin_points(cell, constraint, layout, offset, pin_slew, vdd, thresholds):
+    """The constrained pin's PWL points at one offset: its fixed steps and
+    each moved edge about its related edge."""
+    pin_ramp = transient.ramp_time(pin_slew, thresholds)
+    points = list(layout.fixed[constraint.pin])
+    level = constraint.start[constraint.pin] * vdd
+    moves = []
+    for step in constraint.steps:
+        if step.moved:
+            middle = moved_middle(constraint, layout.moved[step.edge], offset)
+            moves.append((middle - 0.5 * pin_ramp, step.to * vdd))
+    for begin, after in moves:
+        points.append((begin, None))
+        points.append((begin + pin_ramp, after))
+    points.sort(key=lambda point: point[0])
+
+    # Each ramp holds the level reached before it
+    filled, level = [], constraint.start[constraint.pin] * vdd
+    for when, value in points:
+        filled.append((when, level if value is None else value))
+        if value is not None:
+            level = value
+    times = [when for when, _ in filled]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ConstraintError(f"{cell.name} {constraint.name}: offset {offset / search.PS:.4f} ps "
+                              f"puts two edges of {constraint.pin} at one time")
+    return filled
+
+
+def windows(constraint, layout, offset):
+    """Each edge's judging window at one offset."""
+    found = {}
+    for edge in constraint.edges:
+        related = layout.moved[edge]
+        middle = moved_middle(constraint, related, offset)
+        _, stop = layout.windows[edge]
+        found[edge] = Window(edge, related, middle, min(related, middle), stop)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Batch deck
+# ----------------------------------------------------------------------------
+
+def pairs(points):
+    return " ".join(f"{spice.spice_number(t)} {spice.spice_number(v)}" for t, v in points)
+
+
+def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, pin_slew,
+         thresholds, offsets, name, step_scale=1.0):
+    """One transient an offset, each after an alter of the constrained
+    pin's PWL, written to NAME_0.raw onwards. The offsets are written out
+    in full, since ngspice's own arithmetic in a control loop keeps six
+    digits."""
+    layout = plan(cell, constraint, related_slew, pin_slew, corner.vdd, thresholds, offsets)
+    moving = [pin_points(cell, constraint, layout, offset, pin_slew, corner.vdd, thresholds)
+              for offset in offsets]
+    sources = dict(layout.fixed)
+    sources[constraint.pin] = moving[0]
+    stimulus = transient.Plan(related_slew, layout.load, 0.0, [], sources, layout.stop,
+                              layout.tmax)
+    text = transient.deck(f"{cell.name} {corner.name} {constraint.name} {name}", corner,
+                          corner.vdd, stimulus, subckt, cell,
+                          [transient.Variant(layout.load)], [netlist_path], f"{name}_0.raw",
+                          step_scale, models=list(models))
+    saves = [f"v({transient.node(pin)})" for pin in cell.inputs]
+    saves += [f"v({transient.output_node(pin, 0)})" for pin in cell.outputs]
+    tmax = spice.spice_number(layout.tmax * step_scale)
+    runs = []
+    for index, points in enumerate(moving):
+        runs += [f"alter @{transient.source_name(constraint.pin).lower()}[pwl] = "
+                 f"[ {pairs(points)} ]",
+                 f"tran {tmax} {spice.spice_number(layout.stop)} 0 {tmax}",
+                 f"write {name}_{index}.raw {' '.join(saves)}",
+                 "destroy all"]
+    head, _, tail = text.partition("tran ")
+    tail = tail.split("\n", 2)[2] if tail.count("\n") >= 2 else ""
+    return head + "\n".join(runs) + "\n" + tail, layout
+
+
+# ----------------------------------------------------------------------------
+# Judging one transient
+# ----------------------------------------------------------------------------
+
+def held_rail(time, output, when, vdd):
+    """The rail the output holds at a time, or none where it lies between."""
+    level = float(np.interp(when, time, output))
+    if level <= search.GLITCH_LIMIT * vdd:
+        return "low"
+    if level >= (1.0 - search.GLITCH_LIMIT) * vdd:
+        return "high"
+    return None
+
+
+def judge_edge(constraint, window, time, output, vdd, thresholds, reference=None):
+    """Pass or fail of one edge in one transient."""
+    rail = held_rail(time, output, window.start, vdd)
+    if rail is None:
+        raise ConstraintError(f"{constraint.name} {window.edge}: the output lies between the "
+                              f"rails at {window.start / search.NS:.4f} ns, before the edges")
+    if constraint.criterion == "glitch":
+        return search.Glitch(rail, vdd).passes(time, output, window.start, window.stop)
+    direction = "rise" if rail == "low" else "fall"
+    start = window.related if constraint.timed_from == "related" else window.moved
+    if reference is None:
+        return search.push_out_reference(time, output, direction, vdd, thresholds, start,
+                                         window.stop)
+    return search.PushOut(direction, reference[window.edge], vdd, thresholds).passes(
+        time, output, start, window.stop)
+
+
+# ----------------------------------------------------------------------------
+# Search at one index point
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setting:
+    cell:        object
+    constraint:  object
+    corner:      object
+    thresholds:  object
+    related:     float
+    pin:         float
+    subckt:      object
+    netlist:     Path
+    models:      tuple
+
+
+class Evaluator:
+    """evaluate(offsets) for search.bisect and search.step_grid, one batch
+    deck a call, each batch in a numbered run folder of its own."""
+
+    def __init__(self, folder, setting, reference=None):
+        self.folder = Path(folder)
+        self.setting = setting
+        self.reference = reference
+        self.runs = []
+
+    def __call__(self, offsets):
+        offsets = list(offsets)
+        s = self.setting
+        name = f"batch{len(self.runs) + 1:03d}"
+        layouts = []
+
+        def make(scale):
+            text, layout = deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models,
+                                s.related, s.pin, s.thresholds, offsets, name, scale)
+            layouts.append(layout)
+            return text
+
+        vectors = ["time", f"v({transient.output_node(s.constraint.output, 0)})"]
+        first = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds, offsets)
+        batch = search.run_batch(self.folder, name, make, len(offsets), first.stop, vectors)
+        self.runs.append(batch.run)
+        found = {edge: [] for edge in s.constraint.edges}
+        for plot, offset in zip(batch.plots, offsets):
+            time = plot.vector("time").real
+            output = plot.vector(vectors[1]).real
+            for edge, window in windows(s.constraint, first, offset).items():
+                found[edge].append(judge_edge(s.constraint, window, time, output, s.corner.vdd,
+                                              s.thresholds, self.reference))
+        return found
+
+
+def references(folder, setting):
+    """Push-out reference delays at the long offset, by edge; none for a
+    glitch criterion."""
+    if setting.constraint.criterion != "push_out":
+        return None
+    found = Evaluator(Path(folder) / "reference", setting, reference=None)([LONG_OFFSET])
+    return {edge: values[0] for edge, values in found.items()}
+
+
+def search_point(folder, setting, centre=0.0, half_width=search.START_HALF_WIDTH,
+                 doublings=search.DOUBLINGS, rounds=search.ROUNDS,
+                 resolution=search.RESOLUTION, grid=True):
+    """Bisection of every edge of one constraint at one index point, and
+    the grid about its result, with the runs they took."""
+    started = tables.core_clock()
+    reference = references(folder, setting)
+    evaluate = Evaluator(Path(folder) / "search", setting, reference)
+    found = search.bisect(evaluate, centre, half_width, doublings, rounds, resolution,
+                          edges=setting.constraint.edges)
+    result = {"bisection": {edge: boundary.value for edge, boundary in
+                            found.boundaries.items()},
+              "brackets": {edge: list(boundary.bracket) for edge, boundary in
+                           found.boundaries.items()},
+              "passing": {edge: boundary.passing for edge, boundary in found.boundaries.items()},
+              "rounds": found.rounds, "doublings": found.doublings,
+              "reference": reference, "transients": found.transients}
+    if grid:
+        stepped = search.step_grid(Evaluator(Path(folder) / "grid", setting, reference),
+                                   result["bisection"], edges=setting.constraint.edges)
+        errors = search.grid_error(stepped, found)
+        result["grid"] = {edge: point.value for edge, point in stepped.points.items()}
+        result["grid_step"] = {edge: point.step for edge, point in stepped.points.items()}
+        result["grid_error"] = errors
+    result["core_seconds"] = tables.core_seconds(started)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Whole tables
+# ----------------------------------------------------------------------------
+
+# Whole-bracket results that CI's searches start from
+COMMITTED = Path("reports") / "data" / "constraints"
+
+
+@dataclass
+class Task:
+    setting:  Setting
+    row:      int
+    column:   int
+    output:   Path
+    key:      str
+    centre:   object = None
+
+    @property
+    def label(self):
+        s = self.setting
+        return (f"{s.cell.name} {s.corner.name} {s.constraint.name} at "
+                f"({self.row + 1},{self.column + 1})")
+
+
+def point_name(row, column):
+    return f"{row}_{column}"
+
+
+def committed_path(corner, cell, root=COMMITTED):
+    return Path(root) / corner.name / f"{cell.name}.json"
+
+
+def read_committed(corner, cell, root=COMMITTED):
+    """The whole-bracket results of the study, by constraint, edge and
+    point, in seconds."""
+    path = committed_path(corner, cell, root)
+    if not path.is_file():
+        raise ConstraintError(f"{path} not found: run fanos lib --corner {corner.name} --prove "
+                              f"and commit its constraints")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise ConstraintError(f"{path}: {error}") from None
+    size = len(CONSTRAINT_INDEX)
+    for constraint in cell.constraints:
+        for edge in constraint.edges:
+            values = data.get(constraint.name, {}).get(edge) if isinstance(data, dict) else None
+            if (not isinstance(values, list) or len(values) != size
+                    or any(not isinstance(row, list) or len(row) != size for row in values)
+                    or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                               and math.isfinite(v) for row in values for v in row)):
+                raise ConstraintError(f"{path}: {constraint.name} {edge} is not a "
+                                      f"{size} x {size} table of numbers")
+    return data
+
+
+def committed_search():
+    """Half width, doublings, rounds and resolution of a search about the
+    committed value. Three rounds of 7 offsets shrink 100 ps to 0.195 ps,
+    which is what CI's searches close to; the study closes to 0.05 ps."""
+    resolution = 2 * CI_HALF_WIDTH / search.PARTS ** CI_ROUNDS * (1 + 1e-6)
+    return CI_HALF_WIDTH, 0, CI_ROUNDS, resolution
+
+
+def constraint_point(folder, task):
+    if task.centre is None:
+        result = search_point(folder, task.setting)
+    else:
+        result = search_point(folder, task.setting, task.centre, *committed_search(), grid=False)
+    result.update(key=task.key, row=task.row, column=task.column,
+                  whole_bracket=task.centre is None)
+    tables.write_atomic(task.output, result)
+    return result
+
+
+def characterise(cell, corner, thresholds, root, workers=None, prove=False,
+                 committed=COMMITTED):
+    """Constraint tables of every constraint arc of a cell at one corner on
+    the constraint index. The study (prove) searches the whole bracket;
+    otherwise each search starts about the committed whole-bracket value.
+    Returns Liberty arc entries in ns."""
+    if not cell.constraints:
+        return [], {}
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    include, lines = tables.cell_models(subckt, corner)
+    base = tables.inputs_key(path, cell, corner, thresholds, include)
+    start = None if prove else read_committed(corner, cell, committed)
+    folder = Path(root) / corner.name / cell.name
+
+    tasks, done = [], {}
+    for constraint in cell.constraints:
+        for row, related in enumerate(CONSTRAINT_INDEX):
+            for column, pin in enumerate(CONSTRAINT_INDEX):
+                setting = Setting(cell, constraint, corner, thresholds, related * 1e-9,
+                                  pin * 1e-9, subckt, path, lines)
+                centre = None if start is None else {
+                    edge: start[constraint.name][edge][row][column] for edge in constraint.edges}
+                key = tables.digest(base, constraint, related, pin, centre,
+                                    search.RESOLUTION, CI_HALF_WIDTH, CI_ROUNDS)
+                output = folder / constraint.name / f"{point_name(row, column)}.json"
+                task = Task(setting, row, column, output, key, centre)
+                done[(constraint.name, row, column)] = output
+                if tables.stored(output, key) is None:
+                    tasks.append(task)
+    jobs.run(constraint_point, tasks, Path(root) / "runs", workers,
+             label=f"{cell.name} {corner.name} constraints")
+    return assemble(cell, done)
+
+
+def assemble(cell, done):
+    """Liberty arc entries and the raw results of every point."""
+    entries, results = [], {}
+    size = len(CONSTRAINT_INDEX)
+    for constraint in cell.constraints:
+        found = {edge: [[None] * size for _ in range(size)] for edge in constraint.edges}
+        kept = {}
+        for row in range(size):
+            for column in range(size):
+                data = json.loads(done[(constraint.name, row, column)].read_text())
+                kept[point_name(row, column)] = data
+                for edge in constraint.edges:
+                    found[edge][row][column] = data["bisection"][edge]
+        results[constraint.name] = kept
+        entry = {"name": constraint.name, "related": constraint.related, "pin": constraint.pin,
+                 "type": constraint.type, "index_1": list(CONSTRAINT_INDEX),
+                 "index_2": list(CONSTRAINT_INDEX)}
+        for edge in ("rise", "fall"):
+            values = found.get(edge)
+            if values is None:
+                raise ConstraintError(f"{cell.name} {constraint.name}: no {edge} edge is "
+                                      f"searched, and Liberty needs both tables")
+            entry[f"{edge}_constraint"] = [[value * 1e9 for value in row] for row in values]
+        entries.append(entry)
+    return entries, results
+
+
+def committed_values(results):
+    """The whole-bracket bisection results as the committed file keeps
+    them, by constraint, edge and point."""
+    size = len(CONSTRAINT_INDEX)
+    found = {}
+    for name, points in results.items():
+        edges = sorted(next(iter(points.values()))["bisection"])
+        found[name] = {edge: [[points[point_name(row, column)]["bisection"][edge]
+                               for column in range(size)] for row in range(size)]
+                       for edge in edges}
+    return found

@@ -1,0 +1,277 @@
+# ----------------------------------------------------------------------------
+# test_constraints.py    constraint arcs, their stimulus and judging
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fanos import cells, constraints, corners, netlist, search, tables
+from fanos.cells import CellError
+
+ROOT  = Path(__file__).resolve().parents[1]
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+PS    = 1e-12
+NS    = 1e-9
+
+
+def latch_data():
+    with open(ROOT / "cells" / f"{LATCH}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def parsed(edit):
+    data = copy.deepcopy(latch_data())
+    edit(data)
+    return cells.parse(data, ROOT / "cells" / f"{LATCH}.toml")
+
+
+# ----------------------------------------------------------------------------
+# Descriptions
+# ----------------------------------------------------------------------------
+
+def test_latch_names_a_criterion_for_each_constraint_arc():
+    cell = cells.load(LATCH)
+    found = {c.name: (c.type, c.criterion, c.timed_from, c.edges) for c in cell.constraints}
+    assert found == {"D_setup": ("setup_rising", "push_out", "pin", ("rise", "fall")),
+                     "D_hold":  ("hold_rising", "glitch", "related", ("rise", "fall"))}
+    assert cell.constraint("D_setup").leads and not cell.constraint("D_hold").leads
+    assert set(cells.CRITERIA) == set(search.CRITERIA)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("criterion", "pushout",       "has criterion 'pushout', not one of push_out, glitch"),
+    ("criterion", 3,               "has criterion 3"),
+    ("type",      "setup",         "has type 'setup', not one of"),
+    ("timed_from", "clock",        "has timed_from 'clock'"),
+    ("related",   "CLK",           "joins unknown pins"),
+    ("pin",       "GATE_N",        "joins unknown pins"),
+])
+def test_garbled_constraint_arc_fails_in_one_line(key, value, words):
+    def edit(data):
+        data["constraint"][0][key] = value
+    with pytest.raises(CellError) as error:
+        parsed(edit)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("steps, words", [
+    ([{"pin": "D", "to": 1, "edge": "rise", "moved": True}], "rise needs one moved step beside"),
+    ([{"pin": "D", "to": 1, "edge": "rise", "moved": True},
+      {"pin": "GATE_N", "to": 1}, {"pin": "GATE_N", "to": 0, "edge": "rise"}],
+     "rise needs one moved step beside"),
+    ([{"pin": "GATE_N", "to": 1, "edge": "rise", "moved": True},
+      {"pin": "D", "to": 1, "edge": "rise"}], "moves GATE_N about D"),
+    ([{"pin": "D", "to": 1, "edge": "fall", "moved": True},
+      {"pin": "GATE_N", "to": 1, "edge": "fall"}], "fall step moves D the other way"),
+    ([{"pin": "GATE_N", "to": 1}], "moves no step"),
+    ([{"pin": "D", "to": 0}], "moves an unknown pin, to a level other than 0 or 1, or not at all"),
+    ([{"pin": "D", "to": 1, "edge": "up", "moved": True}], "names an edge other than rise"),
+    ([{"pin": "D", "to": 1, "when": 3}], "is not a pin, a level, an edge"),
+])
+def test_garbled_constraint_stimulus_fails(steps, words):
+    def edit(data):
+        data["constraint"][0]["steps"] = steps
+    with pytest.raises(CellError, match=words):
+        parsed(edit)
+
+
+def test_constraint_arc_sharing_a_delay_arc_name_fails():
+    def edit(data):
+        data["constraint"][0]["name"] = "D_Q"
+    with pytest.raises(CellError, match="share a name"):
+        parsed(edit)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus plan
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def hot125():
+    table = corners.load(ROOT / "corners.toml")
+    return table.get("hot125"), table.thresholds()
+
+
+@pytest.mark.parametrize("name, offset, sign", [("D_setup", 120 * PS, -1), ("D_setup", -80 * PS, -1),
+                                                ("D_hold", 120 * PS, 1), ("D_hold", -80 * PS, 1)])
+def test_moved_edge_sits_an_offset_from_the_related_edge(hot125, name, offset, sign):
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint(name)
+    layout = constraints.plan(cell, constraint, 0.01 * NS, 2.5 * NS, corner.vdd, thresholds,
+                              [offset, 300 * PS])
+    points = constraints.pin_points(cell, constraint, layout, offset, 2.5 * NS, corner.vdd,
+                                    thresholds)
+    times = np.array([t for t, _ in points])
+    values = np.array([v for _, v in points])
+    for edge, level in (("rise", 0.5), ("fall", 0.5)):
+        related = layout.moved[edge]
+        window = constraints.windows(constraint, layout, offset)[edge]
+        middle = related + sign * offset
+        assert window.moved == pytest.approx(middle, abs=1e-18)
+        assert window.start == pytest.approx(min(related, middle), abs=1e-18)
+        assert np.interp(middle, times, values) == pytest.approx(level * corner.vdd, rel=1e-9)
+        start, stop = layout.windows[edge]
+        assert start < min(related, middle) and max(related, middle) < stop
+
+
+def test_edges_of_one_pin_at_one_time_are_refused(hot125):
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint("D_setup")
+    layout = constraints.plan(cell, constraint, 0.01 * NS, 0.01 * NS, corner.vdd, thresholds,
+                              [0.0])
+    broken = constraints.Plan(layout.fixed, {"rise": layout.moved["rise"],
+                                             "fall": layout.moved["rise"]},
+                              layout.windows, layout.stop, layout.tmax, layout.load)
+    with pytest.raises(constraints.ConstraintError, match="two edges of D at one time"):
+        constraints.pin_points(cell, constraint, broken, 0.0, 0.01 * NS, corner.vdd, thresholds)
+
+
+# ----------------------------------------------------------------------------
+# Judging on made-up waveforms
+# ----------------------------------------------------------------------------
+
+def ramp(time, at, width, low, high):
+    return np.clip(low + (high - low) * (time - at) / width, min(low, high), max(low, high))
+
+
+@pytest.mark.parametrize("peak, holds", [(0.159, True), (0.161, False)])
+def test_glitch_just_inside_and_past_a_tenth_of_vdd(hot125, peak, holds):
+    corner, thresholds = hot125
+    constraint = cells.load(LATCH).constraint("D_hold")
+    time = np.linspace(0.0, 4 * NS, 4001)
+    output = peak * np.exp(-((time - 2 * NS) / (0.1 * NS)) ** 2)
+    window = constraints.Window("rise", 1 * NS, 1.2 * NS, 1 * NS, 3.5 * NS)
+    assert constraints.judge_edge(constraint, window, time, output, 1.6, thresholds) is holds
+
+
+@pytest.mark.parametrize("delay, holds", [(109.9 * PS, True), (110.1 * PS, False)])
+def test_push_out_just_inside_and_past_ten_percent(hot125, delay, holds):
+    corner, thresholds = hot125
+    constraint = cells.load(LATCH).constraint("D_setup")
+    time = np.linspace(0.0, 4 * NS, 400001)
+    window = constraints.Window("rise", 1.5 * NS, 1 * NS, 1 * NS, 3.5 * NS)
+    output = ramp(time, 1 * NS + delay - 5 * PS, 10 * PS, 0.0, 1.6)
+    assert constraints.judge_edge(constraint, window, time, output, 1.6, thresholds,
+                                  {"rise": 100 * PS}) is holds
+    reference = constraints.judge_edge(constraint, window, time, output, 1.6, thresholds)
+    assert reference == pytest.approx(delay, abs=0.01 * PS)
+
+
+def test_output_between_the_rails_before_the_edges_fails(hot125):
+    _, thresholds = hot125
+    constraint = cells.load(LATCH).constraint("D_hold")
+    time = np.linspace(0.0, 4 * NS, 401)
+    window = constraints.Window("rise", 1 * NS, 1.2 * NS, 1 * NS, 3.5 * NS)
+    with pytest.raises(constraints.ConstraintError, match="between the rails"):
+        constraints.judge_edge(constraint, window, time, np.full_like(time, 0.8), 1.6,
+                               thresholds)
+
+
+# ----------------------------------------------------------------------------
+# Committed whole-bracket values
+# ----------------------------------------------------------------------------
+
+def committed(tmp_path, data):
+    corner = type("Corner", (), {"name": "hot125"})()
+    path = constraints.committed_path(corner, cells.load(LATCH), tmp_path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return corner
+
+
+def table(value):
+    return [[value] * 3 for _ in range(3)]
+
+
+def test_committed_values_are_read(tmp_path):
+    data = {name: {"rise": table(1e-10), "fall": table(2e-10)} for name in ("D_setup", "D_hold")}
+    corner = committed(tmp_path, data)
+    assert constraints.read_committed(corner, cells.load(LATCH), tmp_path) == data
+
+
+@pytest.mark.parametrize("data, words", [
+    ("{\"D_setup\": ", "Expecting value"),
+    ({"D_setup": {"rise": table(1e-10)}}, "D_setup fall is not a 3 x 3 table"),
+    ({"D_setup": {"rise": [[1e-10] * 3] * 2, "fall": table(1e-10)}}, "D_setup rise is not a 3 x 3"),
+    ({"D_setup": {"rise": table(float("nan")), "fall": table(1e-10)}}, "D_setup rise is not"),
+])
+def test_garbled_committed_values_fail(tmp_path, data, words):
+    corner = committed(tmp_path, data)
+    with pytest.raises(constraints.ConstraintError) as error:
+        constraints.read_committed(corner, cells.load(LATCH), tmp_path)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_missing_committed_values_name_the_study(tmp_path):
+    corner = type("Corner", (), {"name": "hot125"})()
+    with pytest.raises(constraints.ConstraintError, match="run fanos lib --corner hot125 --prove"):
+        constraints.read_committed(corner, cells.load(LATCH), tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# A second simulation at the boundary
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["D_setup", "D_hold"])
+def test_boundary_passes_and_a_step_short_of_it_fails(hot125, tmp_path, name):
+    # A search from 0 to 600 ps (setup) or -600 to 0 ps (hold) at the fast
+    # corner of the index, then one deck of its own on both sides of each
+    # boundary: 0.2 ps on the passing side passes and 0.2 ps short fails.
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    _, lines = tables.cell_models(subckt, corner)
+    setting = constraints.Setting(cell, cell.constraint(name), corner, thresholds, 0.01 * NS,
+                                  0.01 * NS, subckt, path, lines)
+    centre = 300 * PS if name == "D_setup" else -300 * PS
+    found = constraints.search_point(tmp_path / "search", setting, centre, 300 * PS, 0, 8,
+                                     search.RESOLUTION, grid=False)
+    reference = found["reference"]
+    evaluate = constraints.Evaluator(tmp_path / "check", setting, reference)
+    for edge in ("rise", "fall"):
+        value = found["bisection"][edge]
+        sign = 1 if found["passing"][edge] == "high" else -1
+        verdicts = evaluate([value + sign * 0.2 * PS, value - sign * 0.2 * PS])[edge]
+        assert verdicts == [True, False], (edge, value)
+
+
+# ----------------------------------------------------------------------------
+# CI's search about the committed value
+# ----------------------------------------------------------------------------
+
+def made_up(boundaries):
+    def evaluate(offsets):
+        return {edge: [offset >= boundary for offset in offsets]
+                for edge, boundary in boundaries.items()}
+    return evaluate
+
+
+def test_search_about_the_committed_value_closes_in_three_rounds():
+    half_width, doublings, rounds, resolution = constraints.committed_search()
+    assert (half_width, doublings, rounds) == (50 * PS, 0, 3)
+    assert resolution == pytest.approx(100 * PS / 512, rel=1e-5)
+    found = search.bisect(made_up({"rise": 217.3 * PS, "fall": 190.1 * PS}),
+                          {"rise": 200 * PS, "fall": 230 * PS}, half_width, doublings, rounds,
+                          resolution)
+    assert found.rounds == 3
+    for edge, boundary in (("rise", 217.3 * PS), ("fall", 190.1 * PS)):
+        value = found.boundaries[edge].value
+        assert boundary <= value <= boundary + resolution
+
+
+@pytest.mark.parametrize("moved", [50.5 * PS, -50.5 * PS])
+def test_committed_value_more_than_50_ps_off_fails(moved):
+    half_width, doublings, rounds, resolution = constraints.committed_search()
+    with pytest.raises(search.SearchError, match="no pass/fail edge"):
+        search.bisect(made_up({"rise": 200 * PS + moved, "fall": 200 * PS}),
+                      {"rise": 200 * PS, "fall": 200 * PS}, half_width, doublings, rounds,
+                      resolution)

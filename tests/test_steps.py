@@ -46,8 +46,17 @@ def test_step_file_round_trip_keeps_other_corners_and_kinds(latch):
     assert steps.read(latch, "cold40", "nominal") == {}
     assert steps.read(latch, "hot100") == {}
     text = steps.path_of(latch).read_text()
-    assert "The last run was\n#   fanos sens --corner hot125 --prove\n" in text
+    assert "step was\n#   fanos sens --corner hot125 --prove\n" in text
     assert list(steps.read(latch, "hot125")) == ["0_0", "0_6", "unseen_5.5_5.5", "reference"]
+
+
+def test_run_that_changes_no_step_leaves_the_file(latch):
+    steps.write(latch, "hot125", {"0_0": 1}, "fanos sens --corner hot125 --prove")
+    first = steps.path_of(latch).read_text()
+    steps.write(latch, "hot125", {"0_0": 1}, "fanos sens --corner hot125 --prove --workers 2")
+    assert steps.path_of(latch).read_text() == first
+    steps.write(latch, "hot125", {"0_0": 2}, "fanos sens --corner hot125 --prove --workers 2")
+    assert "--workers 2" in steps.path_of(latch).read_text()
 
 
 def test_step_file_of_an_unknown_kind_fails(latch):

@@ -275,3 +275,20 @@ def test_committed_value_more_than_50_ps_off_fails(moved):
         search.bisect(made_up({"rise": 200 * PS + moved, "fall": 200 * PS}),
                       {"rise": 200 * PS, "fall": 200 * PS}, half_width, doublings, rounds,
                       resolution)
+
+
+def test_fixed_edges_of_the_constrained_pin_start_from_the_moved_level(hot125):
+    # dfrtp_1's hold moves D up after CLK and later brings it down with a
+    # fixed step, which must ramp from the high level the moved edge left
+    corner, thresholds = hot125
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_1")
+    constraint = cell.constraint("D_hold")
+    layout = constraints.plan(cell, constraint, 0.01 * NS, 0.01 * NS, corner.vdd, thresholds,
+                              [50 * PS])
+    points = constraints.pin_points(cell, constraint, layout, 50 * PS, 0.01 * NS, corner.vdd,
+                                    thresholds)
+    assert all(value in (0.0, corner.vdd) for _, value in points)
+    ramp = constraints.transient.ramp_time(0.01 * NS, thresholds)
+    edges = [(b > a, t1 - t0) for (t0, a), (t1, b) in zip(points, points[1:]) if a != b]
+    assert [rising for rising, _ in edges] == [True, False] * 3
+    assert all(length == pytest.approx(ramp, rel=1e-6) for _, length in edges)

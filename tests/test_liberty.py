@@ -286,6 +286,22 @@ def test_arc_without_lvf_has_no_ocv_groups():
     assert "ocv_" not in text
 
 
+def test_recovery_with_its_rise_constraint_alone():
+    data = results()
+    index = [0.01, 2.5, 5.0]
+    rows = [[0.12, 0.13, 0.15], [0.11, 0.125, 0.14], [0.09, 0.105, 0.16]]
+    data["arcs"].append({"name": "D_recovery", "related": "GATE_N", "pin": "D",
+                         "type": "recovery_rising", "index_1": index, "index_2": index,
+                         "rise_constraint": rows})
+    timing = timing_block(liberty.write_cell(data, HEADER, HOT125), LATCH, "D", "GATE_N")
+    assert table_values(group_of(timing, "rise_constraint")) == rows
+    assert "fall_constraint" not in timing
+
+    del data["arcs"][-1]["rise_constraint"]
+    message = error_of(liberty.write_cell, data, HEADER, HOT125)
+    assert "D_recovery" in message and "neither rise_constraint nor fall_constraint" in message
+
+
 def test_constraint_sigma_only_when_given():
     data = results()
     index = [0.01, 0.2236068, 5.0]

@@ -81,6 +81,7 @@ def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
     time = transient.FIRST_EDGE - transient.SETTLE
     for step in constraint.steps:
         if step.moved:
+            levels[step.pin] = step.to * vdd
             continue
         ramp = ramp_of(step.pin)
         paired = bool(step.edge)
@@ -431,11 +432,7 @@ def assemble(cell, done):
         entry = {"name": constraint.name, "related": constraint.related, "pin": constraint.pin,
                  "type": constraint.type, "index_1": list(CONSTRAINT_INDEX),
                  "index_2": list(CONSTRAINT_INDEX)}
-        for edge in ("rise", "fall"):
-            values = found.get(edge)
-            if values is None:
-                raise ConstraintError(f"{cell.name} {constraint.name}: no {edge} edge is "
-                                      f"searched, and Liberty needs both tables")
+        for edge, values in found.items():
             entry[f"{edge}_constraint"] = [[value * 1e9 for value in row] for row in values]
         entries.append(entry)
     return entries, results

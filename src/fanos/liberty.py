@@ -213,7 +213,11 @@ def _arc(cell, entry, description, index_1, index_2):
         first = index_1
         second = _index(index_2[entry["pin"]], f"{cell} index_2 {entry['pin']}")
     elif kind in CHECK_TYPES:
-        tables = CONSTRAINT_TABLES
+        # A recovery or removal constrains the release edge alone, so its
+        # arc carries rise_constraint only, as the kit's do
+        tables = tuple(table for table in CONSTRAINT_TABLES if table in entry)
+        if not tables:
+            raise LibertyError(f"{where}: neither {' nor '.join(CONSTRAINT_TABLES)} is given")
         if entry["related"] not in inputs or entry["pin"] not in inputs:
             raise LibertyError(f"{where}: constrains {entry['pin']} by "
                                f"{entry['related']}, not an input by an input")

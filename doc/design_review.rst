@@ -178,8 +178,20 @@ each row states, and the row names what now covers it.
    * - R16
      - The push-out rule has no output edge for a latch's closing edge, a
        clock gate's disable, removal, or edfxtp_1 DE falling. Each
-       constraint arc takes its own criterion.
-     - Not built yet: setup:criterion in signoff/pending.
+       constraint arc takes its own criterion, named in the cell's
+       description: push-out of the output edge by 10% where the result is
+       an edge, and a glitch peak under 10% of VDD where the output must
+       stay.
+     - tests/test_search.py (push-out and glitch cases on made-up
+       waveforms and on an ngspice deck of ideal delay lines);
+       tests/test_constraints.py (the criteria just inside and past their
+       limits, a garbled criterion name refused, and a second simulation
+       on both sides of each boundary of dlxtn_1); the constraint items of
+       signoff's arcs check. dlxtn_1 setup (D-to-Q push-out) and hold
+       (glitch) are built and written, and dfrtp_1's setup, hold and
+       recovery (clock-to-Q push-out) and removal (glitch) are described;
+       the other cells' constraint arcs are not (setup:criterion in
+       signoff/pending).
    * - R17
      - Constraint tables carried sigma without the mean shift.
      - Not built yet: setup:mean_shift in signoff/pending.
@@ -211,19 +223,30 @@ each row states, and the row names what now covers it.
    * - R21
      - edfxtp_1 DE falling with D unequal to Q has no passing side under a
        push-out rule. It takes the glitch-peak criterion.
-     - Not built yet: setup:criterion and cell:sky130_fd_sc_hd__edfxtp_1.
+     - tests/test_search.py (the glitch criterion on both rails). The
+       edfxtp_1 description holds no constraint arc yet
+       (cell:sky130_fd_sc_hd__edfxtp_1 in signoff/pending).
    * - R22
      - Kit constraint values reach 4.39 ns, beyond a -3 to +3 ns bracket.
        The bracket doubles at most three times.
-     - Not built yet: setup:bisection in signoff/pending.
+     - tests/test_search.py (a bracket that needs one doubling to reach
+       4.39 ns, one that finds no edge after three, one that does not close
+       in its round limit).
    * - R23
      - Constraint searches at two corners would push CI past its limit. In
-       CI each search starts from -50 to +50 ps about the committed value.
-     - Not built yet: setup:bisection in signoff/pending.
+       CI each search starts from -50 to +50 ps about the committed value,
+       must hold a pass/fail edge and closes in 3 rounds, to 0.195 ps. The
+       whole-bracket search runs in the study (fanos lib --prove), and its
+       results are committed under reports/data/constraints.
+     - tests/test_constraints.py (three rounds close, a committed value
+       more than 50 ps off fails, a missing or garbled committed file
+       fails); the CI budget table in the README.
    * - R24
      - Clock-gate hold read as a full pulse accepts a late GCLK edge. That
        case takes CLK-to-GCLK push-out.
-     - Not built yet: setup:criterion in signoff/pending.
+     - tests/test_search.py (push-out timed from the related edge). The
+       dlclkp_2 description holds no constraint arc yet
+       (cell:sky130_fd_sc_hd__dlclkp_2 in signoff/pending).
    * - R25
      - At ngspice's default reltol the Newton tolerance, not the step, set
        the step-halving error. Every deck sets reltol = 1e-4.

@@ -4,7 +4,7 @@ fanos measures how far random-telegraph-noise (RTN) threshold shifts widen the c
 
 ## 1. Design
 
-Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction. ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells.
+Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction, except the ring runs of the five sequential cells other than dlxtn_1, which ran on C-only extraction (section 6.7). ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells. Setup and hold are found by bisection with a criterion for each constraint arc, so far for dlxtn_1 (section 6.9).
 
 | Method | What it does | State |
 |---|---|---|
@@ -45,9 +45,9 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos sens --corner hot125` | k of every transistor on every arc over each cell's sigma index, at its unseen points and at the reference point, with the mean shift, sigma and skewness, and sigma interpolated at each unseen point against sigma computed there |
 | `fanos mc --corner hot125 --samples 200 --seed 11` | per-sample delays and slews at the reference point, and the table of method 1 against method 2 |
 | `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at and any label left unconverged |
-| `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner |
+| `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner, with the constraint tables of every constraint arc, each search started about the committed whole-bracket value (section 6.9) |
 | `fanos lib --corner cold40 -o build/kitmedian/ --with-left-out` | the same, with the cells that their descriptions leave out at that corner as well, into any folder but the default |
-| `fanos lib --corner hot125 -o build/ --prove` | the same, with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
+| `fanos lib --corner hot125 -o build/ --prove` | the same, with the whole-bracket constraint searches and the grid about them, written to build/constraints/CORNER/CELL.json for `make commit-samples`, and with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
 | `fanos compare` | exits 2 with "not built yet" |
@@ -98,12 +98,14 @@ The figures below come from the runs named with each table. The reports and per-
 
 ### 6.1 Each cell against the kit
 
-signoff's kit-table median is one figure over every entry of a corner, so a cell with a finer index weighs more than the others (inv_1's 13 x 13 index gave it 676 of 1068 entries at cold40). Each cell's own median is therefore taken from signoff's reference tables by `python -m fanos.kitmedian` (reports/kit_median.txt). `make kit-median` writes the libraries of both cells at cold40 and hot100 into build/kitmedian with `fanos lib --with-left-out --prove`, runs `signoff run signoff/kitmedian.toml --only reference` on them and takes the medians from its tables. signoff fails that run at hot100, where inv_1 lifts the library's median, and the target still reads the tables. Its dlxtn_1 libraries are identical to the committed ones below their first comment. The table below gives the medians of the target at commit e766a09 (reports/kit_median.txt).
+signoff's kit-table median is one figure over every entry of a corner, so a cell with a finer index weighs more than the others (inv_1's 13 x 13 index gave it 676 of 1068 entries at cold40). Each cell's own median of delays and slews is therefore taken from signoff's reference tables by `python -m fanos.kitmedian` (reports/kit_median.txt), which leaves their constraint entries out. `make kit-median` extracts the cells of sets/kitmedian.txt (dlxtn_1, inv_1 and dfrtp_1) with signoff/kitmedian.toml, writes their libraries at cold40 and hot100 into build/kitmedian with `fanos lib --with-left-out --prove`, runs `signoff run signoff/kitmedian.toml --only reference` on them and takes the medians from its tables. signoff fails that run at hot100, where inv_1 and dfrtp_1 lift the library's median, and the target still reads the tables. The table below gives the medians of the target's tables, read at commit 92eb1fc (reports/kit_median.txt).
 
-| Corner | dlxtn_1 | inv_1 | Both cells, by signoff |
-|---|---|---|---|
-| cold40 | 7.33% | 13.94% | 8.44% |
-| hot100 | 7.25% | 17.54% | 14.51% |
+| Corner | dlxtn_1 | inv_1 | dfrtp_1 | The three cells, by signoff |
+|---|---|---|---|---|
+| cold40 | 7.33% | 13.94% | 8.25% | 8.42% |
+| hot100 | 7.25% | 17.54% | 11.27% | 14.03% |
+
+dfrtp_1 is not in the committed libraries yet. At hot100 its CLK to Q arc lies at 10.73% and its reset arc at 14.20%, while its tables lie within about 1% of signoff's own ngspice, so the gap lies between the kit's tables and the device models, as with inv_1.
 
 inv_1 misses the specification's 10% at both corners, so its description leaves it out of the cold40 and hot100 libraries, and signoff/pending lists it there. Its rise is the outlier, and the cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF and -40 C signoff reads a rise delay of 3783 ps from the kit's table, against 4967 ps on the extracted netlist and 4700 ps on the kit's own plain netlist with the same device models. Most of the gap therefore lies between the kit's table and the device models, not in the extraction. inv_1 stays in the hot125 library, where the kit ships no table, and its netlist serves the ring. With inv_1 left out, `signoff run signoff/fanos.toml` at commit aed97a2 reports the library medians as 7.33% at cold40 and 7.23% at hot100, and ends SIGNOFF OPEN with only listed items open.
 
@@ -292,7 +294,7 @@ The largest changes lie at the slow corner of each index, where the earlier step
 
 A flip-flop runs as a toggle loop. Its Q drives 25 inv_1 stages, an xnor2_1 compares stage 0 with stage 24 and drives CLK, and D takes Q through one more inv_1, so that each Q edge gives one low clock pulse whose rising end stage 24 times. The loop without the flip-flop holds an XSPICE d_tff behind bridges that switch at VDD/2, with every delay and ramp at 1 ps. Its measured delay was 3.9 to 4.1 ps, under the 5 ps at which the run fails. The direct figure is the flip-flop's own clock-to-Q rise plus fall in the loop opened at the xnor2_1's far input, which a pulse train at the ring's own period drives through two inv_1 stages. The counter runs the ring with the stage alone for at least 220 periods.
 
-The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit. These rings ran before the step repair of section 6.5, on decks at ngspice's default trtol with linear crossings, and have not been run again since. tests/test_ring.py runs the current decks.
+The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit. These rings ran before the step repair of section 6.5, on decks at ngspice's default trtol with linear crossings, and have not been run again since. The five sequential cells other than dlxtn_1 ran on C-only netlists, because `make extract` gives RC extraction only to the cells that signoff/fanos.toml names (extract:ring_cells_c_only in signoff/pending). tests/test_ring.py runs the current decks.
 
 | Cell | hot125 pair (ps) | hot125 direct (ps) | hot125 error | cold40 pair (ps) | cold40 direct (ps) | cold40 error |
 |---|---|---|---|---|---|---|
@@ -336,6 +338,21 @@ The table below gives the rise-plus-fall delay shift of each cell's ring path at
 The ring drives and loads the pair otherwise than the reference point does, so the figures differ by more than sampling. dlxtn_1's pair in the ring is 25% shorter, with a shift 19% smaller in mean and 16% in sigma. dfrtp_1's toggle-loop pair also counts the flip-flop's effect on its neighbours (section 6.7), and its sigma lies 6% under Monte Carlo's. The specification sets the three side by side and gates none of them. For dfrtp_1, methods 1 and 2 ran for this comparison only, with `--cells` naming a one-line set that holds dfrtp_1, at commit ac28ab0 (reports/hot125/sky130_fd_sc_hd__dfrtp_1.sens.txt and .mc.txt). The dlxtn_1 rings took 6.9 core-hours for 201 runs and the dfrtp_1 loops 8.4, none retried. The dfrtp_1 run was stopped and resumed three times to change its worker count, and each resumed run took up the stored samples.
 
 tests/test_ring_sigma.py compares the equation 3 shift of one sample with a second simulation. On a five-stage dlxtn_1 ring at hot125, sample 0 of seed 11 moved the stage by 10.450 ps by equation 3 and by 10.534 ps in the two chains opened from the rings and carrying the same shifts.
+
+### 6.9 Setup and hold of dlxtn_1
+
+`fanos lib` finds every constraint arc of a cell on the kit's constraint index, related by constrained transition at 0.01, 2.5 and 5 ns, and writes rise_constraint and fall_constraint. Each arc names its criterion in the cell's description. dlxtn_1 closes on GATE_N rising. Its setup of D holds where Q takes the new value of D within 10% of its delay from D at a 3 ns setup and keeps it once the latch has closed, and its hold of D holds where Q stays within 10% of VDD of the rail it held at the closing edge. One deck of up to 7 offsets alters the PWL of D before each transient, and each transient captures the rising and the falling edge of D. With `--prove` the search is the whole bracket of section 11, from -3 to +3 ns, doubling at most three times and closing to 0.05 ps in at most 8 rounds, followed by the grid of 12 offsets about the result. Without it, as in CI, each search starts from -50 to +50 ps about the committed whole-bracket value (reports/data/constraints), must hold a pass/fail edge there, and closes in 3 rounds, to 0.195 ps.
+
+The study ran `fanos lib --corner CORNER -o build/ --prove` at cold40, hot125 and hot100 on the search code that commit e45bd53 holds, and commit d109c81 wrote the libraries again from its stored searches. Every search closed in 6 rounds with no doubling, in 65 to 79 transients, and the 18 searches of a corner took 49.5 core-minutes at cold40, 45.1 at hot125 and 49.1 at hot100. The table below gives three points of the index in ps, ours at cold40, the kit's at cold40 and ours at hot125, from reports/constraints.txt, which lists every point with the grid result.
+
+| Arc and edge of D | (0.01, 0.01 ns) | (2.5, 2.5 ns) | (5, 5 ns) |
+|---|---|---|---|
+| setup, rise | 372.7, 415.8, 285.9 | 224.6, 265.7, 160.6 | 145.8, 175.9, 116.6 |
+| setup, fall | 256.1, 234.5, 228.6 | 1147.9, 902.9, 694.7 | 1947.5, 1465.0, 1005.8 |
+| hold, rise | -322.5, -371.5, -255.2 | -191.8, -232.4, -143.4 | -118.7, -148.1, -98.3 |
+| hold, fall | -226.3, -203.1, -203.5 | -1114.7, -853.1, -632.9 | -1904.7, -1402.4, -912.6 |
+
+Our values follow the kit's across the index, with the largest gaps on the falling edge of D under slow ramps, up to 0.5 ns at (5, 5 ns), where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point, since its innermost offsets lie 0.25 ps either side of the bisection result. A trial of signoff's arcs check on the hot125 library passed the cell's setup and hold items, which signoff simulates at one grid point with the cell working at each value and disturbed 30% short of it. dfrtp_1's description now holds its setup and hold of D, recovery of RESET_B (clock-to-Q push-out, D at 1) and removal of RESET_B (glitch, Q held low), each against CLK rising, where a recovery or removal carries rise_constraint alone, as the kit's do. A study at hot125 searched 13 of its 36 points before it was stopped for time, at 145 to 924 core-seconds a search, since each of its transients carries up to 12 steps. At 0.01 ns and 0.01 ns its setup lies at 155.9 ps (rise) and 212.0 ps (fall) and its hold at -88.6 and -50.0 ps. dfrtp_1 is not in the library yet, so the rows setup:bisection, setup:grid, setup:criterion, liberty:constraint_tables and cell:sky130_fd_sc_hd__dfrtp_1 of signoff/pending stay.
 
 ## 7. Open items
 

@@ -70,27 +70,25 @@ A label whose sigma or mean shift still moves past 1% or 0.01 ps after two furth
 
 `make test` runs the suite on as many pytest-xdist workers as the process has cores. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
-The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
+The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), dlxtn_1's setup and hold searched about their committed values at both corners, sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point, and the constraint searches read only their committed starting values. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
-`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit bf440a1, with an empty HOME and `taskset -c 0,1` while the machine's other six cores ran the study, it ended green in 1851 s (30.9 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1217 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, with room kept for the constraint searches of the setup issue, and beside it the clean clone of commit d45990d, before the sigma indexes grew.
+`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit eb89cb7, with an empty HOME and `taskset -c 2,3` while a clean clone of commit c953140 ran CI on cores 0 and 1 for all but its last 15 minutes and the dfrtp_1 study ran on four other cores for its first 20, it ended green in 3326 s (55.4 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1330 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, beside the clean clone of commit bf440a1, before the constraint searches joined.
 
-| Part of .ci/run | Seconds, bf440a1 | Seconds, d45990d |
+| Part of .ci/run | Seconds, eb89cb7 | Seconds, bf440a1 |
 |---|---|---|
-| set-up and extraction (`make extract`) | 41 | 45 |
-| unit tests (`make test`, two workers) | 143 | 177 |
-| nominal tables and library at cold40 | 48 | 51 |
-| sensitivities at hot125, dlxtn_1 and inv_1 | 1261 (53 and 200 points) | 844 (39 and 172 points) |
-| Monte Carlo at hot125, 200 samples of each cell | 138 | 133 |
-| nominal tables and library at hot125 | 69 | 65 |
+| set-up and extraction (`make extract`) | 50 | 41 |
+| unit tests (`make test`, two workers) | 225 | 143 |
+| nominal tables, constraint searches and library at cold40 | 789 | 48 (no searches) |
+| sensitivities at hot125, 53 points of dlxtn_1 and 200 of inv_1 | 1202 | 1261 |
+| Monte Carlo at hot125, 200 samples of each cell | 138 | 138 |
+| nominal tables, constraint searches and library at hot125 | 772 | 69 (no searches) |
 | Yosys on every library | 1 | 1 |
-| OpenSTA LVF and transition sigma checks | 0 | 0 (no cell carried LVF) |
-| signoff, less its faults | 11 | 10 |
-| signoff's three planted faults | 138 | 139 |
-| measured in all | 1851 | 1465 |
-| room for the constraint searches of the setup issue, its estimate of about 13 minutes | 780 | 780 |
-| budget in all, against 2400 | 2631 | 2245 |
+| OpenSTA LVF and transition sigma checks | 0 | 0 |
+| signoff, less its faults | 12 | 11 |
+| signoff's three planted faults | 135 | 138 |
+| measured in all | 3326 | 1851 |
 
-The sensitivities take 68% of the run, and the slow-ramp points of dlxtn_1 most of that (budget:sens_point_spread in signoff/pending). With the grown indexes the budget passes the 40-minute target by 231 s once the constraint searches join, though the run itself stays within it, and signoff/pending lists that as budget:ci_room. With one xdist worker the unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
+The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) take about 24 minutes of the run against the specification's estimate of 13, because each round evaluates the rising and the falling edge of D in two decks of 7 once their brackets part, and the transients at 5 ns ramps are long. The clone of commit c953140 took 3439 s on cores 0 and 1. The run misses the 40-minute target and stays within the 60-minute limit, and signoff/pending lists that as budget:ci_time with its remedy. With one xdist worker the unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
 
 ## 6. Results
 
@@ -133,7 +131,7 @@ The table below compares the two methods at the reference point (0.224 ns, 11.5 
 | GATE_N to Q fall | 622.36 | 6.926 | 2.121 | 6.760 | 2.036 | 4.2% |
 | GATE_N to Q rise | 854.78 | 8.213 | 2.005 | 8.388 | 2.065 | -2.9% |
 
-The fanos mc report also gives a bootstrap 90% interval of each sample sigma, from 1000 resamples with a fixed resampling seed, and the paired linear sigma, the sigma of the sum of k_i times the sample's own shifts over the same draws. At seed 11 the paired sigma lies within 4% of the sample sigma on every label of dlxtn_1, and every linear sigma lies inside its interval. `fanos mc --samples 200 --seed 20261221` at commit e766a09 (reports/hot125/sky130_fd_sc_hd__dlxtn_1.mc_seed20261221.txt, per-sample table under reports/data/mc/hot125) misses on GATE_N to Q fall delay, as the table below gives.
+The fanos mc report also gives a bootstrap 90% interval of each sample sigma, from 1000 resamples with a fixed resampling seed, and the paired linear sigma, the sigma of the sum of k_i times the sample's own shifts over the same draws. At seed 11 the paired sigma lies within 4% of the sample sigma on every label of dlxtn_1, and every linear sigma lies inside its interval. `fanos mc --samples 200 --seed 20261221` (reports/hot125/sky130_fd_sc_hd__dlxtn_1.mc_seed20261221.txt, written again at commit 6992fde from the stored samples, with its per-sample table under reports/data/mc/hot125) misses on GATE_N to Q fall delay, as the table below gives.
 
 | Seed | Label | Sample sigma (ps) | 90% interval (ps) | Paired linear sigma (ps) | Linear sigma (ps) | Error | Verdict |
 |---|---|---|---|---|---|---|---|

@@ -350,7 +350,7 @@ The study ran `fanos lib --corner CORNER -o build/ --prove` at cold40, hot125 an
 | hold, rise | -322.5, -371.5, -255.2 | -191.8, -232.4, -143.4 | -118.7, -148.1, -98.3 |
 | hold, fall | -226.3, -203.1, -203.5 | -1114.7, -853.1, -632.9 | -1904.7, -1402.4, -912.6 |
 
-Our values follow the kit's across the index, with the largest gaps on the falling edge of D under slow ramps, up to 0.5 ns at (5, 5 ns), where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point, since its innermost offsets lie 0.25 ps either side of the bisection result. A trial of signoff's arcs check on the hot125 library passed the cell's setup and hold items, which signoff simulates at one grid point with the cell working at each value and disturbed 30% short of it. dfrtp_1's description now holds its setup and hold of D, recovery of RESET_B (clock-to-Q push-out, D at 1) and removal of RESET_B (glitch, Q held low), each against CLK rising, where a recovery or removal carries rise_constraint alone, as the kit's do. A study at hot125 searched 13 of its 36 points before it was stopped for time, at 145 to 924 core-seconds a search, since each of its transients carries up to 12 steps. At 0.01 ns and 0.01 ns its setup lies at 155.9 ps (rise) and 212.0 ps (fall) and its hold at -88.6 and -50.0 ps. dfrtp_1 is not in the library yet, so the rows setup:bisection, setup:grid, setup:criterion, liberty:constraint_tables and cell:sky130_fd_sc_hd__dfrtp_1 of signoff/pending stay.
+Our values follow the kit's across the index, with the largest gaps on the falling edge of D under slow ramps, up to 0.5 ns at (5, 5 ns), where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point, since its innermost offsets lie 0.25 ps either side of the bisection result. signoff's arcs check, which simulates each setup and hold at one grid point with the cell working at the value and disturbed 30% short of it, passed all 75 of its items at cold40, hot100 and hot125 in the CI run of commit eb89cb7, the setup and hold of dlxtn_1 among them. dfrtp_1's description now holds its setup and hold of D, recovery of RESET_B (clock-to-Q push-out, D at 1) and removal of RESET_B (glitch, Q held low), each against CLK rising, where a recovery or removal carries rise_constraint alone, as the kit's do. A study at hot125 searched 13 of its 36 points before it was stopped for time, at 145 to 924 core-seconds a search, since each of its transients carries up to 12 steps. At 0.01 ns and 0.01 ns its setup lies at 155.9 ps (rise) and 212.0 ps (fall) and its hold at -88.6 and -50.0 ps. dfrtp_1 is not in the library yet, so the rows setup:bisection, setup:grid, setup:criterion, liberty:constraint_tables and cell:sky130_fd_sc_hd__dfrtp_1 of signoff/pending stay.
 
 ## 7. Open items
 

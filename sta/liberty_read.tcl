@@ -195,3 +195,25 @@ proc liberty_read::position {index value} {
     }
     return -1
 }
+
+# A timing group's table by name and its value at a grid point. Both stop
+# through the fail of the script that sources this file.
+proc liberty_read::table_of {arc timing name} {
+    set groups [liberty_read::groups $timing $name]
+    if {[llength $groups] != 1} {
+        fail "$arc: $name missing"
+    }
+    if {[catch {liberty_read::table [lindex $groups 0]} table]} {
+        fail "$arc: $table"
+    }
+    return $table
+}
+
+proc liberty_read::value_at {arc name table slew load} {
+    set row [liberty_read::position [dict get $table index_1] $slew]
+    set column [liberty_read::position [dict get $table index_2] $load]
+    if {$row < 0 || $column < 0} {
+        fail "$arc: $name has no grid point at $slew ns, $load pF"
+    }
+    return [lindex [dict get $table values] $row $column]
+}

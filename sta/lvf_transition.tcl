@@ -137,30 +137,10 @@ if {[llength $timing] != 1} {
 set arc "$cell $input->$output"
 set timing [liberty_read::children [lindex $timing 0]]
 
-proc table_of {arc timing name} {
-    set groups [liberty_read::groups $timing $name]
-    if {[llength $groups] != 1} {
-        fail "$arc: $name missing"
-    }
-    if {[catch {liberty_read::table [lindex $groups 0]} table]} {
-        fail "$arc: $table"
-    }
-    return $table
-}
-
-proc value_at {arc name table slew load} {
-    set row [liberty_read::position [dict get $table index_1] $slew]
-    set column [liberty_read::position [dict get $table index_2] $load]
-    if {$row < 0 || $column < 0} {
-        fail "$arc: $name has no grid point at $slew ns, $load pF"
-    }
-    return [lindex [dict get $table values] $row $column]
-}
-
 set expected {}
 set nominals {}
 foreach edge {rise fall} {
-    set sigma_table [table_of $arc $timing ocv_sigma_${edge}_transition]
+    set sigma_table [liberty_read::table_of $arc $timing ocv_sigma_${edge}_transition]
     lassign $point row column
     set slew [lindex [dict get $sigma_table index_1] $row]
     set load [lindex [dict get $sigma_table index_2] $column]
@@ -174,7 +154,7 @@ foreach edge {rise fall} {
                             mean_shift ocv_mean_shift_${edge}_transition \
                             std_dev ocv_std_dev_${edge}_transition \
                             skewness ocv_skewness_${edge}_transition] {
-        dict set values $key [value_at $arc $name [table_of $arc $timing $name] \
+        dict set values $key [liberty_read::value_at $arc $name [liberty_read::table_of $arc $timing $name] \
                                   $slew $load]
     }
     dict with values {}

@@ -179,9 +179,12 @@ def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, p
                  f"tran {tmax} {spice.spice_number(layout.stop)} 0 {tmax}",
                  f"write {name}_{index}.raw {' '.join(saves)}",
                  "destroy all"]
-    head, _, tail = text.partition("tran ")
-    tail = tail.split("\n", 2)[2] if tail.count("\n") >= 2 else ""
-    return head + "\n".join(runs) + "\n" + tail, layout
+    # The template's one transient and its write give way to the runs
+    head, found, tail = text.partition("\ntran ")
+    if not found or tail.count("\n") < 2:
+        raise ConstraintError(f"{cell.name} {constraint.name}: the arcs deck holds no transient "
+                              f"line to replace")
+    return head + "\n" + "\n".join(runs) + "\n" + tail.split("\n", 2)[2], layout
 
 
 # ----------------------------------------------------------------------------

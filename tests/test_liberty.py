@@ -576,15 +576,21 @@ def write(tmp_path, text, name="check.lib"):
     return path
 
 
-def lvf_load(tmp_path, library, **settings):
-    env = dict(os.environ, FANOS_LVF_LIBRARY=str(library))
-    env.pop("FANOS_LVF_EXPECTED", None)
+def sta_check(tmp_path, script, library, **settings):
+    """An OpenSTA check under sta/ on a library, its settings alone in the
+    environment."""
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("FANOS_LVF")}
+    env["FANOS_LVF_LIBRARY"] = str(library)
     for key, value in settings.items():
         env[f"FANOS_LVF_{key.upper()}"] = value
-    return subprocess.run(["sta", "-no_splash", "-exit",
-                           str(ROOT / "sta" / "lvf_load.tcl")],
+    return subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / script)],
                           cwd=tmp_path, env=env, capture_output=True,
                           text=True, timeout=300)
+
+
+def lvf_load(tmp_path, library, **settings):
+    return sta_check(tmp_path, "lvf_load.tcl", library, **settings)
 
 
 def passes(run):
@@ -592,11 +598,11 @@ def passes(run):
     assert "passed" in run.stdout
 
 
-def fails(run, *words):
+def fails(run, *words, check="lvf_load"):
     # OpenSTA sends the Tcl stderr channel to its standard output
     assert run.returncode != 0, run.stdout
     reason = (run.stdout + run.stderr).strip().splitlines()[-1]
-    assert reason.startswith("lvf_load: "), reason
+    assert reason.startswith(f"{check}: "), reason
     for word in words:
         assert word in reason, reason
 
@@ -782,23 +788,11 @@ def test_yosys_map_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def lvf_transition(tmp_path, library, **settings):
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith("FANOS_LVF")}
-    env["FANOS_LVF_LIBRARY"] = str(library)
-    for key, value in settings.items():
-        env[f"FANOS_LVF_{key.upper()}"] = value
-    return subprocess.run(["sta", "-no_splash", "-exit",
-                           str(ROOT / "sta" / "lvf_transition.tcl")],
-                          cwd=tmp_path, env=env, capture_output=True,
-                          text=True, timeout=300)
+    return sta_check(tmp_path, "lvf_transition.tcl", library, **settings)
 
 
 def transition_fails(run, *words):
-    assert run.returncode != 0, run.stdout
-    reason = (run.stdout + run.stderr).strip().splitlines()[-1]
-    assert reason.startswith("lvf_transition: "), reason
-    for word in words:
-        assert word in reason, reason
+    fails(run, *words, check="lvf_transition")
 
 
 def transition_hand(data, arc, point=(1, 2), quantile=3.0):

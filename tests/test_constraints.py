@@ -97,27 +97,44 @@ def hot125():
     return table.get("hot125"), table.thresholds()
 
 
-@pytest.mark.parametrize("name, offset, sign", [("D_setup", 120 * PS, -1), ("D_setup", -80 * PS, -1),
-                                                ("D_hold", 120 * PS, 1), ("D_hold", -80 * PS, 1)])
-def test_moved_edge_sits_an_offset_from_the_related_edge(hot125, name, offset, sign):
+@pytest.mark.parametrize("name, rise, fall, sign", [
+    ("D_setup", 120 * PS, -80 * PS, -1), ("D_setup", -80 * PS, 120 * PS, -1),
+    ("D_hold", 120 * PS, -80 * PS, 1), ("D_hold", -80 * PS, 120 * PS, 1)])
+def test_moved_edge_sits_an_offset_from_the_related_edge(hot125, name, rise, fall, sign):
     corner, thresholds = hot125
     cell = cells.load(LATCH)
     constraint = cell.constraint(name)
+    trial = {"rise": rise, "fall": fall}
     layout = constraints.plan(cell, constraint, 0.01 * NS, 2.5 * NS, corner.vdd, thresholds,
-                              [offset, 300 * PS])
-    points = constraints.pin_points(cell, constraint, layout, offset, 2.5 * NS, corner.vdd,
+                              [rise, fall, 300 * PS])
+    points = constraints.pin_points(cell, constraint, layout, trial, 2.5 * NS, corner.vdd,
                                     thresholds)
     times = np.array([t for t, _ in points])
     values = np.array([v for _, v in points])
     for edge, level in (("rise", 0.5), ("fall", 0.5)):
         related = layout.moved[edge]
-        window = constraints.windows(constraint, layout, offset)[edge]
-        middle = related + sign * offset
+        window = constraints.windows(constraint, layout, trial)[edge]
+        middle = related + sign * trial[edge]
         assert window.moved == pytest.approx(middle, abs=1e-18)
         assert window.start == pytest.approx(min(related, middle), abs=1e-18)
         assert np.interp(middle, times, values) == pytest.approx(level * corner.vdd, rel=1e-9)
         start, stop = layout.windows[edge]
         assert start < min(related, middle) and max(related, middle) < stop
+
+
+def test_steps_that_time_no_edge_ramp_at_the_fastest_slew(hot125):
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint("D_hold")
+    layout = constraints.plan(cell, constraint, 5 * NS, 2.5 * NS, corner.vdd, thresholds,
+                              [-100 * PS])
+    points = layout.fixed["GATE_N"][1:]
+    ramps = [later - earlier for (earlier, _), (later, _) in zip(points[::2], points[1::2])]
+    slow = constraints.transient.ramp_time(5 * NS, thresholds)
+    fast = constraints.transient.ramp_time(0.01 * NS, thresholds)
+    timed = [bool(step.edge) for step in constraint.steps if step.pin == "GATE_N"]
+    assert timed == [True, False, False, False, True]
+    assert ramps == pytest.approx([slow if edge else fast for edge in timed], rel=1e-9)
 
 
 def test_edges_of_one_pin_at_one_time_are_refused(hot125):
@@ -130,7 +147,8 @@ def test_edges_of_one_pin_at_one_time_are_refused(hot125):
                                              "fall": layout.moved["rise"]},
                               layout.windows, layout.stop, layout.tmax, layout.load)
     with pytest.raises(constraints.ConstraintError, match="two edges of D at one time"):
-        constraints.pin_points(cell, constraint, broken, 0.0, 0.01 * NS, corner.vdd, thresholds)
+        constraints.pin_points(cell, constraint, broken, {"rise": 0.0, "fall": 0.0}, 0.01 * NS,
+                               corner.vdd, thresholds)
 
 
 # ----------------------------------------------------------------------------
@@ -215,6 +233,25 @@ def test_missing_committed_values_name_the_study(tmp_path):
         constraints.read_committed(corner, cells.load(LATCH), tmp_path)
 
 
+def latch_setting(corner, thresholds, name):
+    cell = cells.load(LATCH)
+    path = tables.extracted_path(cell.name)
+    subckt = netlist.read_subckt(path, cell.name)
+    _, lines = tables.cell_models(subckt, corner)
+    return constraints.Setting(cell, cell.constraint(name), corner, thresholds, 0.01 * NS,
+                               0.01 * NS, subckt, path, lines)
+
+
+def test_stored_search_key_follows_the_deck(hot125, monkeypatch):
+    corner, thresholds = hot125
+    setting = latch_setting(corner, thresholds, "D_setup")
+    first = constraints.deck_key(setting)
+    assert constraints.deck_key(setting) == first
+    assert constraints.deck_key(latch_setting(corner, thresholds, "D_hold")) != first
+    monkeypatch.setattr(constraints.transient, "SETTLE", 0.6e-9)
+    assert constraints.deck_key(setting) != first
+
+
 # ----------------------------------------------------------------------------
 # A second simulation at the boundary
 # ----------------------------------------------------------------------------
@@ -226,22 +263,24 @@ def test_boundary_passes_and_a_step_short_of_it_fails(hot125, tmp_path, name):
     # corner of the index, then one deck of its own on both sides of each
     # boundary: 0.2 ps on the passing side passes and 0.2 ps short fails.
     corner, thresholds = hot125
-    cell = cells.load(LATCH)
-    path = tables.extracted_path(cell.name)
-    subckt = netlist.read_subckt(path, cell.name)
-    _, lines = tables.cell_models(subckt, corner)
-    setting = constraints.Setting(cell, cell.constraint(name), corner, thresholds, 0.01 * NS,
-                                  0.01 * NS, subckt, path, lines)
+    setting = latch_setting(corner, thresholds, name)
     centre = 300 * PS if name == "D_setup" else -300 * PS
     found = constraints.search_point(tmp_path / "search", setting, centre, 300 * PS, 0, 8,
                                      search.RESOLUTION, grid=False)
     reference = found["reference"]
     evaluate = constraints.Evaluator(tmp_path / "check", setting, reference)
+    sides = {}
     for edge in ("rise", "fall"):
         value = found["bisection"][edge]
         sign = 1 if found["passing"][edge] == "high" else -1
-        verdicts = evaluate([value + sign * 0.2 * PS, value - sign * 0.2 * PS])[edge]
-        assert verdicts == [True, False], (edge, value)
+        sides[edge] = (value + sign * 0.2 * PS, value - sign * 0.2 * PS)
+
+    # Each edge on either side with the other edge on both, since the fall
+    # edge's outcome once followed the rise edge's
+    plan = [(0, 0), (1, 1), (0, 1), (1, 0)]
+    verdicts = evaluate([{"rise": sides["rise"][r], "fall": sides["fall"][f]} for r, f in plan])
+    assert verdicts["rise"] == [r == 0 for r, _ in plan], found["bisection"]
+    assert verdicts["fall"] == [f == 0 for _, f in plan], found["bisection"]
 
 
 # ----------------------------------------------------------------------------
@@ -249,8 +288,8 @@ def test_boundary_passes_and_a_step_short_of_it_fails(hot125, tmp_path, name):
 # ----------------------------------------------------------------------------
 
 def made_up(boundaries):
-    def evaluate(offsets):
-        return {edge: [offset >= boundary for offset in offsets]
+    def evaluate(trials):
+        return {edge: [trial[edge] >= boundary for trial in trials]
                 for edge, boundary in boundaries.items()}
     return evaluate
 
@@ -285,8 +324,8 @@ def test_fixed_edges_of_the_constrained_pin_start_from_the_moved_level(hot125):
     constraint = cell.constraint("D_hold")
     layout = constraints.plan(cell, constraint, 0.01 * NS, 0.01 * NS, corner.vdd, thresholds,
                               [50 * PS])
-    points = constraints.pin_points(cell, constraint, layout, 50 * PS, 0.01 * NS, corner.vdd,
-                                    thresholds)
+    points = constraints.pin_points(cell, constraint, layout, {"rise": 50 * PS, "fall": 50 * PS},
+                                    0.01 * NS, corner.vdd, thresholds)
     assert all(value in (0.0, corner.vdd) for _, value in points)
     ramp = constraints.transient.ramp_time(0.01 * NS, thresholds)
     edges = [(b > a, t1 - t0) for (t0, a), (t1, b) in zip(points, points[1:]) if a != b]

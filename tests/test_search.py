@@ -44,9 +44,9 @@ class Evaluator:
             return offset >= self.boundaries[edge]
         return offset <= self.boundaries[edge]
 
-    def __call__(self, offsets):
-        self.sizes.append(len(offsets))
-        return {edge: [self.passes(edge, offset) for offset in offsets]
+    def __call__(self, trials):
+        self.sizes.append(len(trials))
+        return {edge: [self.passes(edge, trial[edge]) for trial in trials]
                 for edge in self.boundaries}
 
 
@@ -110,9 +110,9 @@ def push_out_criteria():
 def test_push_out_boundaries_of_a_synthetic_flip_flop():
     criteria = push_out_criteria()
 
-    def evaluate(offsets):
-        return {edge: [criteria[edge].passes(TIME, flip_flop_output(edge, offset), CLOCK,
-                                             CLOCK + WIDE) for offset in offsets]
+    def evaluate(trials):
+        return {edge: [criteria[edge].passes(TIME, flip_flop_output(edge, trial[edge]), CLOCK,
+                                             CLOCK + WIDE) for trial in trials]
                 for edge in search.EDGES}
 
     found = search.bisect(evaluate)
@@ -188,9 +188,9 @@ def test_glitch_boundaries_on_both_rails():
     criteria = {edge: search.criterion("glitch", rail=GLITCH[edge][0], vdd=VDD)
                 for edge in search.EDGES}
 
-    def evaluate(offsets):
-        return {edge: [criteria[edge].passes(TIME, glitch_output(edge, offset), CLOCK,
-                                             CLOCK + WIDE) for offset in offsets]
+    def evaluate(trials):
+        return {edge: [criteria[edge].passes(TIME, glitch_output(edge, trial[edge]), CLOCK,
+                                             CLOCK + WIDE) for trial in trials]
                 for edge in search.EDGES}
 
     found = search.bisect(evaluate)
@@ -315,7 +315,7 @@ def test_committed_brackets_about_each_edge():
     evaluate = Evaluator({"rise": 131.7 * PS, "fall": 377.2 * PS})
     found = search.bisect(evaluate, centre={"rise": 130 * PS, "fall": 400 * PS},
                           half_width=50 * PS, doublings=0, rounds=4)
-    assert evaluate.sizes[0] == 4
+    assert evaluate.sizes == [2] + [7] * 4
     for edge in search.EDGES:
         assert_boundary(found.boundaries[edge], evaluate.boundaries[edge], "high")
 
@@ -337,6 +337,30 @@ def test_committed_bracket_closes_in_four_rounds():
     assert (found.rounds, found.doublings) == (4, 0)
     for edge in search.EDGES:
         assert_boundary(found.boundaries[edge], evaluate.boundaries[edge], "high")
+
+
+def test_an_edge_already_closed_is_placed_at_an_offset_it_has_seen():
+    # The rise bracket closes a round before the fall bracket. Its
+    # placements in the later transients repeat an offset it has seen, and
+    # their verdicts, here made wrong on purpose, are not taken again.
+    truth = Evaluator({"rise": 101.3 * PS, "fall": 377.2 * PS})
+    placed = []
+
+    def evaluate(trials):
+        placed.append([dict(trial) for trial in trials])
+        found = truth(trials)
+        if len(placed) > 3:
+            found["rise"] = [not verdict for verdict in found["rise"]]
+        return found
+
+    found = search.bisect(evaluate, centre={"rise": 100 * PS, "fall": 400 * PS},
+                          half_width={"rise": 2 * PS, "fall": 50 * PS}, doublings=0, rounds=4,
+                          resolution=0.2 * PS)
+    assert found.rounds == 3 and truth.sizes == [2] + [7] * 3
+    seen = {trial["rise"] for batch in placed[:3] for trial in batch}
+    assert all(trial["rise"] in seen for batch in placed[3:] for trial in batch)
+    for edge in search.EDGES:
+        assert_boundary(found.boundaries[edge], truth.boundaries[edge], "high", 0.2 * PS)
 
 
 def test_bracket_not_closed_in_the_round_limit_fails():
@@ -364,9 +388,10 @@ def test_passing_side_is_read_from_the_ends():
 
 def test_failure_between_passes_leaves_the_boundary_on_the_passing_side():
     # Passes above 500 ps and in a pocket about -1 ns
-    def evaluate(offsets):
-        passes = [offset >= 500 * PS or abs(offset + 1 * NS) < 100 * PS for offset in offsets]
-        return {"rise": passes, "fall": passes}
+    def evaluate(trials):
+        return {edge: [trial[edge] >= 500 * PS or abs(trial[edge] + 1 * NS) < 100 * PS
+                       for trial in trials]
+                for edge in search.EDGES}
 
     found = search.bisect(evaluate)
     assert_boundary(found.boundaries["rise"], 500 * PS, "high")
@@ -375,7 +400,7 @@ def test_failure_between_passes_leaves_the_boundary_on_the_passing_side():
 @pytest.mark.parametrize("returned, message", [
     ({"rise": [True, True]}, "evaluate returned ['rise'], not pass or fail for each of rise, fall"),
     (None, "evaluate returned NoneType, not pass or fail for each of rise, fall"),
-    ({"rise": [True], "fall": [False]}, "evaluate returned 1 rise results for 2 offsets"),
+    ({"rise": [True], "fall": [False]}, "evaluate returned 1 rise results for 2 transients"),
     ({"rise": [True, None], "fall": [False, True]},
      "rise result at 3000.0000 ps is None, not pass or fail"),
     ({"rise": [1, 0], "fall": [False, True]},
@@ -450,7 +475,7 @@ def test_grid_about_each_edge_uses_its_own_offsets():
     # The fall grid's 101.5 ps lies between the rise grid's 101 and 102 ps
     evaluate = Evaluator({"rise": 101.3 * PS, "fall": 106.3 * PS})
     grid = search.step_grid(evaluate, {"rise": 100 * PS, "fall": 105 * PS})
-    assert evaluate.sizes == [6, 6, 6, 6]
+    assert evaluate.sizes == [6, 6]
     assert grid.points["rise"].value == pytest.approx(102.0 * PS, abs=1e-9 * PS)
     assert grid.points["rise"].step == pytest.approx(1.0 * PS, abs=1e-9 * PS)
     assert grid.points["fall"].value == pytest.approx(107.0 * PS, abs=1e-9 * PS)
@@ -492,19 +517,30 @@ SAFE         = 2.5 * NS
 IDEAL_SAVES  = ["v(clock)", "v(rise)", "v(fall)"]
 
 
-def ideal_deck(offsets, name, scale):
-    if any(abs(offset) > REACH for offset in offsets):
-        raise SearchError(f"offsets {offsets} lie beyond the ideal deck's reach")
+def ideal_deck(trials, name, scale):
+    if any(abs(offset) > REACH for trial in trials for offset in trial.values()):
+        raise SearchError(f"offsets {trials} lie beyond the ideal deck's reach")
     number = spice.spice_number
-    starts = [number(CLOCK_RISES[0] - offset - EDGE_RAMP / 2) for offset in offsets]
+
+    def data_points(trial):
+        points = [(0.0, 0.0)]
+        for edge, clock, after in (("rise", CLOCK_RISES[0], VDD), ("fall", CLOCK_RISES[1], 0.0)):
+            start = clock - trial[edge] - EDGE_RAMP / 2
+            points += [(start, VDD - after), (start + EDGE_RAMP, after)]
+        return " ".join(f"{number(time)} {number(value)}" for time, value in points)
+
+    runs = []
+    for index, trial in enumerate(trials):
+        runs += [f"alter @vdata[pwl] = [ {data_points(trial)} ]",
+                 f"tran {number(1 * PS * scale)} {number(IDEAL_STOP)} 0 {number(2 * PS * scale)}",
+                 f"write {name}_{index}.raw {' '.join(IDEAL_SAVES)}",
+                 "destroy all"]
     return string.Template((CASES / "ideal.sp").read_text()).substitute(
         vdd=number(VDD), ramp=number(EDGE_RAMP),
         clock_start=number(CLOCK_RISES[0] - EDGE_RAMP / 2),
         clock_width=number(CLOCK_HIGH - EDGE_RAMP),
         clock_period=number(CLOCK_RISES[1] - CLOCK_RISES[0]),
-        data_start=starts[0], data_width=number(CLOCK_RISES[1] - CLOCK_RISES[0] - EDGE_RAMP),
-        starts=" ".join(starts), tstep=number(1 * PS * scale), tstop=number(IDEAL_STOP),
-        tmax=number(2 * PS * scale), name=name, saves=" ".join(IDEAL_SAVES))
+        data_points=data_points(trials[0]), saves=" ".join(IDEAL_SAVES), runs="\n".join(runs))
 
 
 def clock_edges(plot):
@@ -519,7 +555,8 @@ def clock_edges(plot):
 def test_ideal_lines_set_the_boundary(tmp_path):
     vectors = ["time"] + IDEAL_SAVES
     reference = search.run_batch(tmp_path, "reference",
-                                 lambda scale: ideal_deck([SAFE], "reference", scale),
+                                 lambda scale: ideal_deck([{"rise": SAFE, "fall": SAFE}],
+                                                          "reference", scale),
                                  1, IDEAL_STOP, vectors)
     time, starts = clock_edges(reference.plots[0])
     criteria = {}
@@ -531,7 +568,7 @@ def test_ideal_lines_set_the_boundary(tmp_path):
         criteria[edge] = search.criterion("push_out", direction=edge, reference=delay, vdd=VDD,
                                           thresholds=KIT)
 
-    def judge(plot, offset):
+    def judge(plot, trial):
         time, starts = clock_edges(plot)
         return {edge: criteria[edge].passes(time, plot.vector(f"v({edge})").real, starts[edge],
                                             starts[edge] + WINDOW)
@@ -566,10 +603,10 @@ def test_ideal_lines_set_the_boundary(tmp_path):
 
 @pytest.mark.ngspice
 def test_batch_short_of_a_raw_file_is_retried_at_half_the_step(tmp_path):
-    offsets = [SAFE, -SAFE]
+    trials = [{"rise": SAFE, "fall": SAFE}, {"rise": -SAFE, "fall": SAFE}]
 
     def make_deck(scale):
-        return ideal_deck(offsets[:1] if scale == 1.0 else offsets, "short", scale)
+        return ideal_deck(trials[:1] if scale == 1.0 else trials, "short", scale)
 
     batch = search.run_batch(tmp_path, "short", make_deck, 2, IDEAL_STOP, ["time"] + IDEAL_SAVES)
     assert batch.run.retried
@@ -580,8 +617,9 @@ def test_batch_short_of_a_raw_file_is_retried_at_half_the_step(tmp_path):
 @pytest.mark.ngspice
 def test_batch_short_of_a_raw_file_twice_fails(tmp_path):
     with pytest.raises(spice.SpiceError) as error:
-        search.run_batch(tmp_path, "short", lambda scale: ideal_deck([SAFE], "short", scale), 2,
-                         IDEAL_STOP, ["time"] + IDEAL_SAVES)
+        search.run_batch(tmp_path, "short",
+                         lambda scale: ideal_deck([{"rise": SAFE, "fall": SAFE}], "short", scale),
+                         2, IDEAL_STOP, ["time"] + IDEAL_SAVES)
     message = one_line(error)
     assert message.startswith(f"{tmp_path / 'retry' / 'short_1.raw'}: cannot read")
     assert message.endswith("(after a retry at half the step; first: "
@@ -592,4 +630,4 @@ def test_batch_short_of_a_raw_file_twice_fails(tmp_path):
 def test_batch_size_outside_one_to_seven_fails(tmp_path, count):
     with pytest.raises(SearchError) as error:
         search.run_batch(tmp_path, "batch", lambda scale: "", count, IDEAL_STOP, ["time"])
-    assert one_line(error) == f"a batch holds 1 to 7 offsets, not {count!r}"
+    assert one_line(error) == f"a batch holds 1 to 7 transients, not {count!r}"

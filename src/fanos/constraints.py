@@ -55,24 +55,29 @@ def constraint_load(cell):
 
 
 def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
-    """Step times for one batch of offsets, slews in s. The related pin's
-    edges sit at the same times for every offset, and each moved edge of
-    the constrained pin is placed by the offset, ahead of the related edge
-    for setup and recovery and after it for hold and removal. Each window
-    opens at the earlier of the two edges' midpoints."""
+    """Step times for one batch, whose offsets of every edge are given
+    together, slews in s. The related pin's edges sit at the same times in
+    every transient of the batch, and each moved edge of the constrained
+    pin is placed by its offset, ahead of the related edge for setup and
+    recovery and after it for hold and removal. Each window opens at the
+    earlier of the two edges' midpoints. A step that times no edge only
+    sets the cell's state, and ramps at the fastest slew of the constraint
+    index."""
     load = constraint_load(cell) * 1e-12
     related_ramp = transient.ramp_time(related_slew, thresholds)
     pin_ramp = transient.ramp_time(pin_slew, thresholds)
+    fast_ramp = transient.ramp_time(CONSTRAINT_INDEX[0] * 1e-9, thresholds)
     rc = cell.drive_kohm * 1e3 * load
-    delay = cell.delay_ns * 1e-9 + 0.5 * max(related_ramp, pin_ramp) + 0.7 * rc
     out_edge = 50e-12 + 2.5 * rc
     fastest_out = cell.edge_ps * 1e-12 + cell.edge_kohm * 1e3 * load
     leads = [offset if constraint.leads else -offset for offset in offsets]
     ahead = max(0.0, max(leads)) + pin_ramp
     behind = max(0.0, -min(leads)) + pin_ramp
 
-    def ramp_of(pin):
-        return pin_ramp if pin == constraint.pin else related_ramp
+    def ramp_of(step):
+        if not step.edge:
+            return fast_ramp
+        return pin_ramp if step.pin == constraint.pin else related_ramp
 
     levels = {pin: constraint.start[pin] * vdd for pin in cell.inputs}
     fixed = {pin: [(0.0, levels[pin])] for pin in cell.inputs}
@@ -83,8 +88,10 @@ def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
         if step.moved:
             levels[step.pin] = step.to * vdd
             continue
-        ramp = ramp_of(step.pin)
+        ramp = ramp_of(step)
         paired = bool(step.edge)
+        delay = cell.delay_ns * 1e-9 + 0.5 * (max(related_ramp, pin_ramp) if paired else ramp) \
+            + 0.7 * rc
         start = time
         ramp_start = start + transient.SETTLE + (ahead if paired else 0.0)
         stop = ramp_start + ramp + delay + 3.0 * out_edge + (behind if paired else 0.0)
@@ -104,16 +111,16 @@ def moved_middle(constraint, related_middle, offset):
     return related_middle - offset if constraint.leads else related_middle + offset
 
 
-def pin_points(cell, constraint, layout, offset, pin_slew, vdd, thresholds):
-    """The constrained pin's PWL points at one offset: its fixed steps and
-    each moved edge about its related edge."""
+def pin_points(cell, constraint, layout, trial, pin_slew, vdd, thresholds):
+    """The constrained pin's PWL points in one transient: its fixed steps
+    and each moved edge about its related edge, at that edge's offset."""
     pin_ramp = transient.ramp_time(pin_slew, thresholds)
     points = list(layout.fixed[constraint.pin])
     level = constraint.start[constraint.pin] * vdd
     moves = []
     for step in constraint.steps:
         if step.moved:
-            middle = moved_middle(constraint, layout.moved[step.edge], offset)
+            middle = moved_middle(constraint, layout.moved[step.edge], trial[step.edge])
             moves.append((middle - 0.5 * pin_ramp, step.to * vdd))
     for begin, after in moves:
         points.append((begin, None))
@@ -128,17 +135,17 @@ def pin_points(cell, constraint, layout, offset, pin_slew, vdd, thresholds):
             level = value
     times = [when for when, _ in filled]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ConstraintError(f"{cell.name} {constraint.name}: offset {offset / search.PS:.4f} ps "
-                              f"puts two edges of {constraint.pin} at one time")
+        raise ConstraintError(f"{cell.name} {constraint.name}: offsets {search.placement(trial)} "
+                              f"put two edges of {constraint.pin} at one time")
     return filled
 
 
-def windows(constraint, layout, offset):
-    """Each edge's judging window at one offset."""
+def windows(constraint, layout, trial):
+    """Each edge's judging window in one transient."""
     found = {}
     for edge in constraint.edges:
         related = layout.moved[edge]
-        middle = moved_middle(constraint, related, offset)
+        middle = moved_middle(constraint, related, trial[edge])
         _, stop = layout.windows[edge]
         found[edge] = Window(edge, related, middle, min(related, middle), stop)
     return found
@@ -153,14 +160,15 @@ def pairs(points):
 
 
 def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, pin_slew,
-         thresholds, offsets, name, step_scale=1.0):
-    """One transient an offset, each after an alter of the constrained
+         thresholds, trials, name, step_scale=1.0):
+    """One transient a trial, each after an alter of the constrained
     pin's PWL, written to NAME_0.raw onwards. The offsets are written out
     in full, since ngspice's own arithmetic in a control loop keeps six
     digits."""
-    layout = plan(cell, constraint, related_slew, pin_slew, corner.vdd, thresholds, offsets)
-    moving = [pin_points(cell, constraint, layout, offset, pin_slew, corner.vdd, thresholds)
-              for offset in offsets]
+    layout = plan(cell, constraint, related_slew, pin_slew, corner.vdd, thresholds,
+                  every_offset(trials))
+    moving = [pin_points(cell, constraint, layout, trial, pin_slew, corner.vdd, thresholds)
+              for trial in trials]
     sources = dict(layout.fixed)
     sources[constraint.pin] = moving[0]
     stimulus = transient.Plan(related_slew, layout.load, 0.0, [], sources, layout.stop,
@@ -235,8 +243,12 @@ class Setting:
     models:      tuple
 
 
+def every_offset(trials):
+    return [offset for trial in trials for offset in trial.values()]
+
+
 class Evaluator:
-    """evaluate(offsets) for search.bisect and search.step_grid, one batch
+    """evaluate(trials) for search.bisect and search.step_grid, one batch
     deck a call, each batch in a numbered run folder of its own."""
 
     def __init__(self, folder, setting, reference=None):
@@ -245,27 +257,25 @@ class Evaluator:
         self.reference = reference
         self.runs = []
 
-    def __call__(self, offsets):
-        offsets = list(offsets)
+    def __call__(self, trials):
+        trials = [dict(trial) for trial in trials]
         s = self.setting
         name = f"batch{len(self.runs) + 1:03d}"
-        layouts = []
 
         def make(scale):
-            text, layout = deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models,
-                                s.related, s.pin, s.thresholds, offsets, name, scale)
-            layouts.append(layout)
-            return text
+            return deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models,
+                        s.related, s.pin, s.thresholds, trials, name, scale)[0]
 
         vectors = ["time", f"v({transient.output_node(s.constraint.output, 0)})"]
-        first = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds, offsets)
-        batch = search.run_batch(self.folder, name, make, len(offsets), first.stop, vectors)
+        first = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds,
+                     every_offset(trials))
+        batch = search.run_batch(self.folder, name, make, len(trials), first.stop, vectors)
         self.runs.append(batch.run)
         found = {edge: [] for edge in s.constraint.edges}
-        for plot, offset in zip(batch.plots, offsets):
+        for plot, trial in zip(batch.plots, trials):
             time = plot.vector("time").real
             output = plot.vector(vectors[1]).real
-            for edge, window in windows(s.constraint, first, offset).items():
+            for edge, window in windows(s.constraint, first, trial).items():
                 found[edge].append(judge_edge(s.constraint, window, time, output, s.corner.vdd,
                                               s.thresholds, self.reference))
         return found
@@ -276,7 +286,8 @@ def references(folder, setting):
     glitch criterion."""
     if setting.constraint.criterion != "push_out":
         return None
-    found = Evaluator(Path(folder) / "reference", setting, reference=None)([LONG_OFFSET])
+    long = {edge: LONG_OFFSET for edge in setting.constraint.edges}
+    found = Evaluator(Path(folder) / "reference", setting, reference=None)([long])
     return {edge: values[0] for edge, values in found.items()}
 
 
@@ -372,6 +383,16 @@ def committed_search():
     return CI_HALF_WIDTH, 0, CI_ROUNDS, resolution
 
 
+def deck_key(setting):
+    """The text of the deck at the long offset, which carries the stimulus
+    as the code lays it out, keyed as a nominal point is."""
+    s = setting
+    long = {edge: LONG_OFFSET for edge in s.constraint.edges}
+    text, _ = deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models, s.related,
+                   s.pin, s.thresholds, [long], "key")
+    return tables.point_key("", text)
+
+
 def constraint_point(folder, task):
     if task.centre is None:
         result = search_point(folder, task.setting)
@@ -406,8 +427,8 @@ def characterise(cell, corner, thresholds, root, workers=None, prove=False,
                                   pin * 1e-9, subckt, path, lines)
                 centre = None if start is None else {
                     edge: start[constraint.name][edge][row][column] for edge in constraint.edges}
-                key = tables.digest(base, constraint, related, pin, centre,
-                                    search.RESOLUTION, CI_HALF_WIDTH, CI_ROUNDS)
+                key = tables.digest(base, deck_key(setting), centre, search.RESOLUTION,
+                                    CI_HALF_WIDTH, CI_ROUNDS)
                 output = folder / constraint.name / f"{point_name(row, column)}.json"
                 task = Task(setting, row, column, output, key, centre)
                 done[(constraint.name, row, column)] = output

@@ -144,20 +144,31 @@ def criterion(name, **settings):
 BATCH = 7
 
 
-def batches(offsets, size=BATCH):
-    """Offsets split into the fewest batches of at most size, as even as
-    possible, so that the decks of one step cost about the same."""
-    offsets = list(offsets)
-    if not offsets:
+def batches(trials, size=BATCH):
+    """Transients split into the fewest batches of at most size, as even
+    as possible, so that the decks of one step cost about the same."""
+    trials = list(trials)
+    if not trials:
         return []
-    count = math.ceil(len(offsets) / size)
-    return [part.tolist() for part in np.array_split(np.array(offsets), count)]
+    count = math.ceil(len(trials) / size)
+    base, extra = divmod(len(trials), count)
+    found, begin = [], 0
+    for part in range(count):
+        end = begin + base + (1 if part < extra else 0)
+        found.append(trials[begin:end])
+        begin = end
+    return found
+
+
+def placement(trial):
+    return ", ".join(f"{edge} {offset / PS:.4f} ps" for edge, offset in trial.items())
 
 
 class Outcomes:
     """Pass or fail of every offset evaluated so far, per edge, with the
-    batches and transients spent. Every transient judges every edge, so
-    one edge's offsets serve the other wherever they fall in its bracket."""
+    batches and transients spent. Each transient places every edge at an
+    offset of its own, so the new offsets of the edges are taken in pairs,
+    and brackets that have parted still cost one transient an offset."""
 
     def __init__(self, evaluate, edges):
         if not edges or len(set(edges)) != len(edges) or not set(edges) <= set(EDGES):
@@ -168,29 +179,52 @@ class Outcomes:
         self.batches    = 0
         self.transients = 0
 
-    def run(self, offsets):
-        known = self.seen[self.edges[0]]
-        wanted = sorted({float(offset) for offset in offsets} - set(known))
-        for batch in batches(wanted):
-            self.record(batch, self.evaluate(list(batch)))
+    def trials(self, wanted):
+        """Transients that evaluate each edge's wanted offsets not yet
+        seen. An edge with fewer new offsets than another is placed at one
+        it already has, whose verdict is not taken again."""
+        new = {edge: sorted({float(offset) for offset in wanted.get(edge, ())}
+                            - set(self.seen[edge]))
+               for edge in self.edges}
+        count = max(len(offsets) for offsets in new.values())
+        found = []
+        for index in range(count):
+            trial, taken = {}, []
+            for edge in self.edges:
+                if index < len(new[edge]):
+                    trial[edge] = new[edge][index]
+                    taken.append(edge)
+                else:
+                    trial[edge] = (new[edge] or sorted(self.seen[edge]) or
+                                   [offset for offsets in new.values() for offset in offsets])[0]
+            found.append((trial, tuple(taken)))
+        return found
+
+    def run(self, wanted):
+        """wanted: the offsets to evaluate, by edge."""
+        for batch in batches(self.trials(wanted)):
+            placed = [trial for trial, _ in batch]
+            verdicts = self.evaluate([dict(trial) for trial in placed])
+            self.record(batch, verdicts)
             self.batches += 1
             self.transients += len(batch)
 
-    def record(self, offsets, verdicts):
+    def record(self, batch, verdicts):
         if not isinstance(verdicts, Mapping) or set(verdicts) != set(self.edges):
             keys = sorted(verdicts) if isinstance(verdicts, Mapping) else type(verdicts).__name__
             raise SearchError(f"evaluate returned {keys}, not pass or fail for each of "
                               f"{', '.join(self.edges)}")
         for edge in self.edges:
             results = list(verdicts[edge])
-            if len(results) != len(offsets):
+            if len(results) != len(batch):
                 raise SearchError(f"evaluate returned {len(results)} {edge} results for "
-                                  f"{len(offsets)} offsets")
-            for offset, result in zip(offsets, results):
+                                  f"{len(batch)} transients")
+            for (trial, taken), result in zip(batch, results):
                 if not isinstance(result, (bool, np.bool_)):
-                    raise SearchError(f"{edge} result at {offset / PS:.4f} ps is {result!r}, "
-                                      f"not pass or fail")
-                self.seen[edge][offset] = bool(result)
+                    raise SearchError(f"{edge} result at {trial[edge] / PS:.4f} ps is "
+                                      f"{result!r}, not pass or fail")
+                if edge in taken:
+                    self.seen[edge][trial[edge]] = bool(result)
 
     def passing_side(self, edge, low, high):
         """The end of [low, high] that passes, or None where both ends agree."""
@@ -280,8 +314,9 @@ def bisect(evaluate, centre=0.0, half_width=START_HALF_WIDTH, doublings=DOUBLING
            rounds=ROUNDS, resolution=RESOLUTION, edges=EDGES):
     """Boundary of each edge between pass and fail, by brackets that start
     at centre +- half_width, each one value or a mapping by edge.
-    evaluate(offsets) runs one batch of at most BATCH offsets and returns
-    a list of pass or fail for each edge."""
+    evaluate(trials) runs one batch of at most BATCH transients, each
+    placing every edge at its own offset ({edge: offset}), and returns a
+    list of pass or fail for each edge."""
     count_limit("doubling limit", doublings)
     count_limit("round limit", rounds)
     if not (math.isfinite(resolution) and resolution > 0.0):
@@ -300,7 +335,7 @@ def bisect(evaluate, centre=0.0, half_width=START_HALF_WIDTH, doublings=DOUBLING
         ends = {edge: (centres[edge] - halves[edge] * 2 ** doubled,
                        centres[edge] + halves[edge] * 2 ** doubled)
                 for edge in outcomes.edges if edge not in passing}
-        outcomes.run([offset for pair in ends.values() for offset in pair])
+        outcomes.run(ends)
         for edge, (low, high) in ends.items():
             side = outcomes.passing_side(edge, low, high)
             if side is not None:
@@ -324,11 +359,11 @@ def bisect(evaluate, centre=0.0, half_width=START_HALF_WIDTH, doublings=DOUBLING
             shown = "; ".join(f"{edge}: bracket {span(*brackets[edge])}" for edge in open_edges)
             raise SearchError(f"{shown} not closed to {resolution / PS:g} ps after "
                               f"{rounds} rounds")
-        offsets = []
+        wanted = {}
         for edge in open_edges:
             low, high = brackets[edge]
-            offsets += [low + (high - low) * part / PARTS for part in range(1, PARTS)]
-        outcomes.run(offsets)
+            wanted[edge] = [low + (high - low) * part / PARTS for part in range(1, PARTS)]
+        outcomes.run(wanted)
         for edge in open_edges:
             brackets[edge] = outcomes.narrow(edge, *brackets[edge], passing[edge])
         done += 1
@@ -377,7 +412,7 @@ def step_grid(evaluate, centre, offsets=GRID_OFFSETS, edges=EDGES):
         if len(grid) < 2 or len(set(grid)) != len(grid) or not np.all(np.isfinite(grid)):
             raise SearchError(f"{edge}: {len(grid)} offsets about {centres[edge] / PS:.4f} ps "
                               f"are not a grid")
-    outcomes.run([offset for grid in grids.values() for offset in grid])
+    outcomes.run(grids)
 
     sides = {edge: outcomes.passing_side(edge, grid[0], grid[-1]) for edge, grid in grids.items()}
     lacking = {edge: (grids[edge][0], grids[edge][-1]) for edge, side in sides.items()
@@ -424,12 +459,12 @@ def batch_raw(folder, name, index):
 
 def run_batch(folder, name, make_deck, count, stop, vectors):
     """Runs one batch deck, whose .control block writes NAME_0.raw to
-    NAME_{count - 1}.raw, one transient an offset; make_deck(step_scale)
+    NAME_{count - 1}.raw, a file a transient; make_deck(step_scale)
     gives its text. Every file must hold each vector and reach stop. A
     failed batch is retried once at half the step in the subfolder retry,
     as spice.simulate does for one transient, and the retry is recorded."""
     if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= BATCH:
-        raise SearchError(f"a batch holds 1 to {BATCH} offsets, not {count!r}")
+        raise SearchError(f"a batch holds 1 to {BATCH} transients, not {count!r}")
     first_error = None
     for scale, place in ((1.0, Path(folder)), (0.5, Path(folder) / spice.RETRY)):
         try:
@@ -449,9 +484,9 @@ def run_batch(folder, name, make_deck, count, stop, vectors):
 
 
 class DeckEvaluator:
-    """evaluate(offsets) for bisect and step_grid, one batch deck a call.
-    make_deck(offsets, name, step_scale) gives the deck, whose raw files
-    carry name, and judge(plot, offset) the pass or fail of each edge in
+    """evaluate(trials) for bisect and step_grid, one batch deck a call.
+    make_deck(trials, name, step_scale) gives the deck, whose raw files
+    carry name, and judge(plot, trial) the pass or fail of each edge in
     one transient. Batches are numbered, so every run stays on disk."""
 
     def __init__(self, folder, name, make_deck, judge, stop, vectors, edges=EDGES):
@@ -464,12 +499,12 @@ class DeckEvaluator:
         self.edges     = tuple(edges)
         self.runs      = []
 
-    def __call__(self, offsets):
-        offsets = list(offsets)
+    def __call__(self, trials):
+        trials = list(trials)
         label = f"{self.name}{len(self.runs) + 1:03d}"
         batch = run_batch(self.folder, label,
-                          lambda scale: self.make_deck(offsets, label, scale),
-                          len(offsets), self.stop, self.vectors)
+                          lambda scale: self.make_deck(trials, label, scale),
+                          len(trials), self.stop, self.vectors)
         self.runs.append(batch.run)
-        verdicts = [self.judge(plot, offset) for plot, offset in zip(batch.plots, offsets)]
+        verdicts = [self.judge(plot, trial) for plot, trial in zip(batch.plots, trials)]
         return {edge: [verdict[edge] for verdict in verdicts] for edge in self.edges}

@@ -14,8 +14,9 @@
 * Clock, rising at 4 ns and 10 ns
 Vclock clock 0 PULSE(0 $vdd $clock_start $ramp $ramp $clock_width $clock_period)
 
-* Data, rising before the first clock edge and falling before the second
-Vdata data 0 PULSE(0 $vdd $data_start $ramp $ramp $data_width 0)
+* Data, rising before the first clock edge and falling before the second,
+* each edge at an offset of its own
+Vdata data 0 PWL($data_points)
 
 * Lines
 Rdata data data_s {z0}
@@ -38,15 +39,7 @@ Bfall fall 0 V = $vdd - 2*min(v(clock_b), $vdd/2 - v(data_d))
 set num_threads=1
 set filetype=binary
 save $saves
-let index = 0
-foreach start $starts
-  alter @vdata[pulse] = [ 0 $vdd $$start $ramp $ramp $data_width 0 ]
-  tran $tstep $tstop 0 $tmax
-  set raw = ${name}_{$$&index}.raw
-  write $$raw $saves
-  destroy all
-  let index = index + 1
-end
+$runs
 .endc
 
 .end

@@ -80,7 +80,6 @@ sample-hot125: extract
 
 KIT_CORNERS := cold40 hot100
 KIT_SET     := sets/kitmedian.txt
-KIT_CELLS   := $(shell sed -e 's/\#.*//' $(KIT_SET))
 KIT_BUILD   := build/kitmedian
 KIT_SIGNOFF := build/signoff/kitmedian
 
@@ -88,13 +87,7 @@ KIT_SIGNOFF := build/signoff/kitmedian
 # 1), as it must, and a pending row can't cover an accuracy miss. These
 # libraries are measured and never signed off, so that status goes on to
 # the medians, while any other status or a missing table stops.
-#
-# signoff extract gives RC extraction only to the cells that its
-# configuration names, and signoff/fanos.toml does not name dfrtp_1, which
-# extract therefore leaves C-only. The set is extracted again with this
-# target's own configuration, which names every cell of it.
 kit-median: extract
-	signoff extract signoff/kitmedian.toml $(KIT_CELLS)
 	for corner in $(KIT_CORNERS); do \
 	  $(FANOS) lib --corner $$corner --cells $(KIT_SET) --with-left-out --prove \
 	    --build $(KIT_BUILD) -o $(KIT_BUILD)/ $(JOBS) || exit 1; \

@@ -67,6 +67,11 @@ def main(argv=None):
         kit = kit_rows(arguments.signoff, corner_name)
         for name in cells.read_set(arguments.cells):
             cell = cells.load(name)
+            if cell.constraints and corner_name in cell.left_out:
+                lines.append(f"{cell.name} is left out at {corner_name}: "
+                             f"{cell.left_out[corner_name]}.")
+                lines.append("")
+                continue
             for constraint in cell.constraints:
                 results = point_results(arguments.build, corner_name, cell, constraint)
                 lines.append(f"{cell.name} {constraint.name} ({constraint.type}, "

@@ -186,12 +186,13 @@ each row states, and the row names what now covers it.
        waveforms and on an ngspice deck of ideal delay lines);
        tests/test_constraints.py (the criteria just inside and past their
        limits, a garbled criterion name refused, and a second simulation
-       on both sides of each boundary of dlxtn_1); the constraint items of
-       signoff's arcs check. dlxtn_1 setup (D-to-Q push-out) and hold
-       (glitch) are built and written, and dfrtp_1's setup, hold and
-       recovery (clock-to-Q push-out) and removal (glitch) are described;
-       the other cells' constraint arcs are not (setup:criterion in
-       signoff/pending).
+       on both sides of each boundary of dlxtn_1, with the other edge of
+       the same transient on either side of its own); the constraint items
+       of signoff's arcs check. dlxtn_1 setup (D-to-Q push-out) and hold
+       (glitch), and dfrtp_1 setup, hold and recovery (clock-to-Q
+       push-out) and removal (glitch), are built and written at cold40 and
+       hot125. The other four cells' constraint arcs are not described yet
+       (their cell rows in signoff/pending).
    * - R17
      - Constraint tables carried sigma without the mean shift.
      - Not built yet: setup:mean_shift in signoff/pending.
@@ -235,9 +236,11 @@ each row states, and the row names what now covers it.
    * - R23
      - Constraint searches at two corners would push CI past its limit. In
        CI each search starts from -50 to +50 ps about the committed value,
-       must hold a pass/fail edge and closes in 3 rounds, to 0.195 ps. The
-       whole-bracket search runs in the study (fanos lib --prove), and its
-       results are committed under reports/data/constraints.
+       must hold a pass/fail edge and closes in 3 rounds, to 0.195 ps, and
+       each transient places the rising and the falling edge at offsets of
+       their own, so a round is one deck of 7. The whole-bracket search
+       runs in the study (fanos lib --prove), and its results are
+       committed under reports/data/constraints.
      - tests/test_constraints.py (three rounds close, a committed value
        more than 50 ps off fails, a missing or garbled committed file
        fails); the CI budget table in the README.

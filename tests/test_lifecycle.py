@@ -139,6 +139,19 @@ def test_ngspice_ended_by_a_signal_fails_its_point_without_a_retry(tmp_path, mon
     assert not (tmp_path / "run" / spice.RETRY).exists()
 
 
+def test_ngspice_crash_is_a_failed_run_and_is_retried_once(tmp_path, monkeypatch):
+    tools = fake_ngspice(tmp_path / "tools", "kill -SEGV $$")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(spice.SpiceError) as error:
+        spice.simulate(tmp_path / "run", "point", lambda scale: "* deck\n.end\n", 1e-9, ["time"])
+    assert not isinstance(error.value, spice.SpiceKilled)
+    first = tmp_path / "run" / "point.sp"
+    retry = tmp_path / "run" / spice.RETRY / "point.sp"
+    assert one_line(str(error.value)) == (f"ngspice crashed with SIGSEGV on {retry} (after a "
+                                          f"retry at half the step; first: ngspice crashed "
+                                          f"with SIGSEGV on {first})")
+
+
 def test_retried_sample_is_marked_in_the_table_and_the_report():
     figures = {"A_Y/fall/delay": 1e-10}
     nominal = {"sample": -1, "figures": figures}

@@ -147,6 +147,13 @@ def memory_holds(resident_mb, bound=WORKER_MEMORY_MB):
     return resident_mb <= bound
 
 
+# Signals that ngspice raises on itself. A crash is a failed run, retried
+# once like any other, while a signal from outside stops the point. A
+# clean-clone CI run of commit 37030ee lost a batch of ideal delay lines to
+# a SIGSEGV that 1,200 runs of the same deck did not repeat.
+CRASHES = {signal.SIGSEGV, signal.SIGBUS, signal.SIGABRT, signal.SIGFPE, signal.SIGILL}
+
+
 def run_ngspice(folder, name, deck_text):
     """Writes the deck into folder and runs ngspice -b on it. Raises
     SpiceError on a non-zero exit or on an error line in the log."""
@@ -166,6 +173,8 @@ def run_ngspice(folder, name, deck_text):
             stderr=subprocess.STDOUT, env=environment,
             preexec_fn=functools.partial(end_with_parent, os.getpid())))
     text = log.read_text(errors="replace")
+    if status < 0 and -status in CRASHES:
+        raise SpiceError(f"ngspice crashed with {signal.Signals(-status).name} on {deck}")
     if status < 0:
         raise SpiceKilled(f"ngspice ended by signal {signal.Signals(-status).name} on {deck}")
     if status != 0:
@@ -239,7 +248,7 @@ def simulate(folder, name, make_deck, stop, vectors):
     """Runs one transient deck; make_deck(step_scale) gives its text. A
     failed run is retried once at half the maximum step, and the retry
     is recorded; a second failure fails the point, and so does a run that
-    a signal ended. The retry runs in the
+    a signal from outside ended. The retry runs in the
     subfolder retry, so that the first attempt's files stay as they were."""
     _point_runs.clear()
     first_error = None

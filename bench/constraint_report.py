@@ -91,10 +91,10 @@ def main(argv=None):
                                      f"{kit_value:>10} {data['grid'][edge] * 1e12:10.2f} "
                                      f"{error:10.3f} {step:6.2f}")
                 lines.append("")
-            if kit is None:
-                lines.append(f"signoff holds no reference table at {corner_name}, where the "
-                             f"kit ships none.")
-                lines.append("")
+        if kit is None:
+            lines.append(f"signoff holds no reference table at {corner_name}, where the "
+                         f"kit ships none.")
+            lines.append("")
     if not worst:
         raise SystemExit("constraint_report: no constraint arc in the set")
     top = max(worst)

@@ -522,25 +522,24 @@ def ideal_deck(trials, name, scale):
         raise SearchError(f"offsets {trials} lie beyond the ideal deck's reach")
     number = spice.spice_number
 
-    def data_points(trial):
-        points = [(0.0, 0.0)]
-        for edge, clock, after in (("rise", CLOCK_RISES[0], VDD), ("fall", CLOCK_RISES[1], 0.0)):
-            start = clock - trial[edge] - EDGE_RAMP / 2
-            points += [(start, VDD - after), (start + EDGE_RAMP, after)]
-        return " ".join(f"{number(time)} {number(value)}" for time, value in points)
+    def data_pulse(trial):
+        rise = CLOCK_RISES[0] - trial["rise"] - EDGE_RAMP / 2
+        fall = CLOCK_RISES[1] - trial["fall"] - EDGE_RAMP / 2
+        return " ".join(number(value) for value in (0.0, VDD, rise, EDGE_RAMP, EDGE_RAMP,
+                                                    fall - rise - EDGE_RAMP, 0.0))
 
     runs = []
     for index, trial in enumerate(trials):
-        runs += [f"alter @vdata[pwl] = [ {data_points(trial)} ]",
+        runs += [f"alter @vdata[pulse] = [ {data_pulse(trial)} ]",
                  f"tran {number(1 * PS * scale)} {number(IDEAL_STOP)} 0 {number(2 * PS * scale)}",
                  f"write {name}_{index}.raw {' '.join(IDEAL_SAVES)}",
-                 "destroy all"]
+                 "destroy all", "reset"]
     return string.Template((CASES / "ideal.sp").read_text()).substitute(
         vdd=number(VDD), ramp=number(EDGE_RAMP),
         clock_start=number(CLOCK_RISES[0] - EDGE_RAMP / 2),
         clock_width=number(CLOCK_HIGH - EDGE_RAMP),
         clock_period=number(CLOCK_RISES[1] - CLOCK_RISES[0]),
-        data_points=data_points(trials[0]), saves=" ".join(IDEAL_SAVES), runs="\n".join(runs))
+        data_pulse=data_pulse(trials[0]), saves=" ".join(IDEAL_SAVES), runs="\n".join(runs))
 
 
 def clock_edges(plot):

@@ -15,8 +15,13 @@
 Vclock clock 0 PULSE(0 $vdd $clock_start $ramp $ramp $clock_width $clock_period)
 
 * Data, rising before the first clock edge and falling before the second,
-* each edge at an offset of its own
-Vdata data 0 PWL($data_points)
+* each edge at an offset of its own, where the pulse's width places the
+* fall. ngspice 45 carried state of these lines from one transient of a
+* deck to the next, so that one transient of seven gave another output
+* with another environment, and an altered PWL here ended in a heap error.
+* Each transient is therefore followed by a reset, and the data source is
+* a pulse.
+Vdata data 0 PULSE($data_pulse)
 
 * Lines
 Rdata data data_s {z0}

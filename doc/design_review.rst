@@ -232,7 +232,9 @@ each row states, and the row names what now covers it.
        The bracket doubles at most three times.
      - tests/test_search.py (a bracket that needs one doubling to reach
        4.39 ns, one that finds no edge after three, one that does not close
-       in its round limit).
+       in its round limit); the study of dfrtp_1 at cold40, whose removal
+       needed one doubling at (2.5, 5 ns) and (5, 5 ns), where it lies at
+       3551 and 4010 ps (reports/constraints.txt).
    * - R23
      - Constraint searches at two corners would push CI past its limit. In
        CI each search starts from -50 to +50 ps about the committed value,

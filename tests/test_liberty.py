@@ -770,10 +770,16 @@ def test_yosys_maps_the_design_of_the_cells_written(tmp_path, cells, design):
     assert f"map: {design} mapped" in run.stdout
 
 
+def test_yosys_maps_a_flip_flop_onto_the_committed_dfrtp_1_library(tmp_path):
+    run = yosys_map(tmp_path, ROOT / "lib" / "hot125" / "sky130_fd_sc_hd__dfrtp_1.lib")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "map: flop mapped" in run.stdout
+
+
 def test_yosys_map_fails(tmp_path):
     other = liberty.write_cell(results(INV), HEADER, HOT125).replace(INV, "sky130_fd_sc_hd__nokit_1")
     run = yosys_map(tmp_path, write(tmp_path, other, "other.lib"))
-    assert run.returncode != 0 and "holds neither" in run.stderr
+    assert run.returncode != 0 and "holds none of" in run.stderr
 
     merged = liberty.merge([results(LATCH), results(INV)], HEADER, HOT125)
     run = yosys_map(tmp_path, write(tmp_path, merged[:len(merged) // 3]))

@@ -4,7 +4,7 @@ fanos measures how far random-telegraph-noise (RTN) threshold shifts widen the c
 
 ## 1. Design
 
-Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction, except the ring runs of the five sequential cells other than dlxtn_1, which ran on C-only extraction (section 6.7). ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells. Setup and hold are found by bisection with a criterion for each constraint arc, so far for dlxtn_1 (section 6.9).
+Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction, except the ring runs of the five sequential cells other than dlxtn_1, which ran on C-only extraction (section 6.7). ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells. Setup, hold, recovery and removal are found by bisection with a criterion for each constraint arc, so far for dlxtn_1 and dfrtp_1 (section 6.9).
 
 | Method | What it does | State |
 |---|---|---|
@@ -30,13 +30,13 @@ A fresh machine needs the tools that the chip image carries: ngspice 45, OpenSTA
 |---|---|
 | `make demo` | installs the package in .venv, extracts the cells with `signoff extract`, and runs the whole chain at hot125 on the default cell set: `fanos sens`, then `fanos mc --samples 200 --seed 11`, then `fanos lib` |
 | `make test` | installs and extracts likewise, then runs the test suite |
-| `make kit-median` | writes the libraries of both cells at cold40 and hot100 into build/kitmedian, inv_1 included, and gives each cell's own median against the kit's tables in reports/kit_median.txt (section 6.1) |
+| `make kit-median` | writes the libraries of the cells of sets/kitmedian.txt at cold40 and hot100 into build/kitmedian, those left out included, and gives each cell's own median against the kit's tables in reports/kit_median.txt (section 6.1) |
 
 The three commands of the chain go in that order, because `fanos mc` compares its samples with the sensitivities and `fanos lib` writes LVF tables only for the arcs that passed that comparison. On a fresh clone of commit c027cb0, before the step repair of section 6.5, `make demo WORKERS=6` on six cores took 1751 s, most of it the sensitivities of dlxtn_1. The demo has not been timed since. The sensitivities of dlxtn_1 at hot125 now cost 1734 core-seconds in all, against 3529 for the code of commit bd466cd on the same machine. `fanos lib` at hot125 writes the nominal tables and the LVF tables of both cells (section 6.4).
 
 The command line has five subcommands, each writing under build/ and ending with a one-line reason and a non-zero status on any failed run or bad input. Finished points are kept, and a rerun computes only the missing ones or those whose inputs changed.
 
-A run holds its command's folder under the build folder (build/sens, build/mc, build/ro, and build/char for `fanos lib`), so a second run of the same command on the same build folder is refused with one line naming the process that holds it. The hold ends with the process, however it ends. Workers and their ngspice runs end with the command, whether it is killed or interrupted. One Ctrl-C stops the command within seconds, ends its ngspice runs, keeps every finished point and exits with status 130 and one line. An ngspice run ended by a signal fails its point rather than being retried, and a point retried at half the step after a failed run is named in the fanos sens and fanos mc reports and marked in the Monte Carlo table's retried column. `fanos mc` checks its arguments before it touches a file and writes a cell's table, verdict and report together once all three are known.
+A run holds its command's folder under the build folder (build/sens, build/mc, build/ro, and build/char for `fanos lib`), so a second run of the same command on the same build folder is refused with one line naming the process that holds it. The hold ends with the process, however it ends. Workers and their ngspice runs end with the command, whether it is killed or interrupted. One Ctrl-C stops the command within seconds, ends its ngspice runs, keeps every finished point and exits with status 130 and one line. An ngspice run ended by a signal from outside fails its point rather than being retried. A crash of ngspice itself (SIGSEGV, SIGBUS, SIGABRT, SIGFPE or SIGILL) is a failed run and is retried once at half the step like any other, and a point retried at half the step after a failed run is named in the fanos sens and fanos mc reports and marked in the Monte Carlo table's retried column. `fanos mc` checks its arguments before it touches a file and writes a cell's table, verdict and report together once all three are known.
 
 fanos finds its project folder, the one holding corners.toml and cells/, by looking upward from the current folder and then in the checkout it was installed from. `fanos --project DIR` names another. Paths given with `--cells`, `--build` and `-o` are taken from the folder fanos runs in, while their defaults lie in the project folder. While points run, a line on stderr gives the point and worker counts, the points done and failed, the elapsed time and an estimate from the core-seconds that earlier runs of the same points stored. A terminal sees it rewritten in place, and a log gets a line at most every 30 seconds.
 
@@ -47,7 +47,7 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos sens --corner hot125 --prove` | the same, with each point also run at half its step and halved again where a figure moves past its bound, at most twice. The report prints each point's step and moves, and the cell's step file takes the step each point settled at and any label left unconverged |
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner, with the constraint tables of every constraint arc, each search started about the committed whole-bracket value (section 6.9) |
 | `fanos lib --corner cold40 -o build/kitmedian/ --with-left-out` | the same, with the cells that their descriptions leave out at that corner as well, into any folder but the default |
-| `fanos lib --corner hot125 -o build/ --prove` | the same, with the whole-bracket constraint searches and the grid about them, written to build/constraints/CORNER/CELL.json for `make commit-samples`, and with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
+| `fanos lib --corner hot125 --cells sets/library.txt -o build/ --prove` | the cells of the committed libraries, with the whole-bracket constraint searches and the grid about them, written to build/constraints/CORNER/CELL.json for `make commit-samples`, and with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
 | `fanos compare` | exits 2 with "not built yet" |
@@ -103,7 +103,7 @@ signoff's kit-table median is one figure over every entry of a corner, so a cell
 | cold40 | 7.33% | 13.94% | 8.25% | 8.42% |
 | hot100 | 7.25% | 17.54% | 11.27% | 14.03% |
 
-dfrtp_1 is not in the committed libraries yet. At hot100 its CLK to Q arc lies at 10.73% and its reset arc at 14.20%, while its tables lie within about 1% of signoff's own ngspice, so the gap lies between the kit's tables and the device models, as with inv_1.
+dfrtp_1 is in the cold40 and hot125 libraries and is left out at hot100, where its own median misses the specification's 10%, and signoff/pending lists it there. At hot100 its CLK to Q arc lies at 10.73% and its reset arc at 14.20%, while its tables lie within about 1% of signoff's own ngspice, so the gap lies between the kit's tables and the device models, as with inv_1. With dfrtp_1 in the cold40 library, `signoff run signoff/fanos.toml --only reference,liberty,arcs` at commit e3a780b reports the library median as 7.50% at cold40 over 686 entries and 7.25% at hot100 over 392.
 
 inv_1 misses the specification's 10% at both corners, so its description leaves it out of the cold40 and hot100 libraries, and signoff/pending lists it there. Its rise is the outlier, and the cause was measured with `python bench/plain_netlist.py` (reports/inv_1_plain_netlist.txt). At 0.224 ns and 0.326 pF and -40 C signoff reads a rise delay of 3783 ps from the kit's table, against 4967 ps on the extracted netlist and 4700 ps on the kit's own plain netlist with the same device models. Most of the gap therefore lies between the kit's table and the device models, not in the extraction. inv_1 stays in the hot125 library, where the kit ships no table, and its netlist serves the ring. With inv_1 left out, `signoff run signoff/fanos.toml` at commit aed97a2 reports the library medians as 7.33% at cold40 and 7.23% at hot100, and ends SIGNOFF OPEN with only listed items open.
 
@@ -337,20 +337,45 @@ The ring drives and loads the pair otherwise than the reference point does, so t
 
 tests/test_ring_sigma.py compares the equation 3 shift of one sample with a second simulation. On a five-stage dlxtn_1 ring at hot125, sample 0 of seed 11 moved the stage by 10.450 ps by equation 3 and by 10.534 ps in the two chains opened from the rings and carrying the same shifts.
 
-### 6.9 Setup and hold of dlxtn_1
+### 6.9 Setup, hold, recovery and removal
 
-`fanos lib` finds every constraint arc of a cell on the kit's constraint index, related by constrained transition at 0.01, 2.5 and 5 ns, and writes rise_constraint and fall_constraint. Each arc names its criterion in the cell's description. dlxtn_1 closes on GATE_N rising. Its setup of D holds where Q takes the new value of D within 10% of its delay from D at a 3 ns setup and keeps it once the latch has closed, and its hold of D holds where Q stays within 10% of VDD of the rail it held at the closing edge. One deck of up to 7 offsets alters the PWL of D before each transient, and each transient captures the rising and the falling edge of D. With `--prove` the search is the whole bracket of section 11, from -3 to +3 ns, doubling at most three times and closing to 0.05 ps in at most 8 rounds, followed by the grid of 12 offsets about the result. Without it, as in CI, each search starts from -50 to +50 ps about the committed whole-bracket value (reports/data/constraints), must hold a pass/fail edge there, and closes in 3 rounds, to 0.195 ps.
+`fanos lib` finds every constraint arc of a cell on the kit's constraint index, related by constrained transition at 0.01, 2.5 and 5 ns, and writes rise_constraint and fall_constraint, or rise_constraint alone for a recovery or removal, as the kit's tables do. Each arc names its criterion in the cell's description. The table below gives the arcs of both cells.
 
-The study ran `fanos lib --corner CORNER -o build/ --prove` at cold40, hot125 and hot100 on the search code that commit e45bd53 holds, and commit d109c81 wrote the libraries again from its stored searches. Every search closed in 6 rounds with no doubling, in 65 to 79 transients, and the 18 searches of a corner took 49.5 core-minutes at cold40, 45.1 at hot125 and 49.1 at hot100. The table below gives three points of the index in ps, ours at cold40, the kit's at cold40 and ours at hot125, from reports/constraints.txt, which lists every point with the grid result.
-
-| Arc and edge of D | (0.01, 0.01 ns) | (2.5, 2.5 ns) | (5, 5 ns) |
+| Cell | Arc | Liberty type | Criterion |
 |---|---|---|---|
-| setup, rise | 372.7, 415.8, 285.9 | 224.6, 265.7, 160.6 | 145.8, 175.9, 116.6 |
-| setup, fall | 256.1, 234.5, 228.6 | 1147.9, 902.9, 694.7 | 1947.5, 1465.0, 1005.8 |
-| hold, rise | -322.5, -371.5, -255.2 | -191.8, -232.4, -143.4 | -118.7, -148.1, -98.3 |
-| hold, fall | -226.3, -203.1, -203.5 | -1114.7, -853.1, -632.9 | -1904.7, -1402.4, -912.6 |
+| dlxtn_1 | setup of D against GATE_N rising | setup_rising | Q takes the new value of D within 10% of its D-to-Q delay at a 3 ns setup, and keeps it once the latch has closed |
+| dlxtn_1 | hold of D against GATE_N rising | hold_rising | glitch peak under 10% of VDD from the rail Q held at the closing edge |
+| dfrtp_1 | setup and hold of D against CLK rising | setup_rising, hold_rising | clock-to-Q push-out by 10% over its value at a 3 ns setup or hold |
+| dfrtp_1 | recovery of RESET_B against CLK rising, D at 1 | recovery_rising | clock-to-Q push-out by 10% |
+| dfrtp_1 | removal of RESET_B against CLK rising, D at 1 | removal_rising | glitch peak under 10% of VDD, Q held low |
 
-Our values follow the kit's across the index, with the largest gaps on the falling edge of D under slow ramps, up to 0.5 ns at (5, 5 ns), where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point, since its innermost offsets lie 0.25 ps either side of the bisection result. signoff's arcs check, which simulates each setup and hold at one grid point with the cell working at the value and disturbed 30% short of it, passed all 75 of its items at cold40, hot100 and hot125 in the CI run of commit eb89cb7, the setup and hold of dlxtn_1 among them. dfrtp_1's description now holds its setup and hold of D, recovery of RESET_B (clock-to-Q push-out, D at 1) and removal of RESET_B (glitch, Q held low), each against CLK rising, where a recovery or removal carries rise_constraint alone, as the kit's do. A study at hot125 searched 13 of its 36 points before it was stopped for time, at 145 to 924 core-seconds a search, since each of its transients carries up to 12 steps. At 0.01 ns and 0.01 ns its setup lies at 155.9 ps (rise) and 212.0 ps (fall) and its hold at -88.6 and -50.0 ps. dfrtp_1 is not in the library yet, so the rows setup:bisection, setup:grid, setup:criterion, liberty:constraint_tables and cell:sky130_fd_sc_hd__dfrtp_1 of signoff/pending stay.
+One deck of up to 7 transients alters the PWL of the constrained pin before each transient. Each transient captures the rising and the falling edge of that pin, each at an offset of its own, so that a round of both edges costs one deck of 7 even once their brackets part. Steps that only set the cell's state ramp at 0.01 ns whatever the arc's slews. With `--prove` each search is the whole bracket of section 11, from -3 to +3 ns, doubling at most three times and closing to 0.05 ps in at most 8 rounds, followed by the grid of 12 offsets about the result. Without it, as in CI, each search starts from -50 to +50 ps about the committed whole-bracket value (reports/data/constraints), must hold a pass/fail edge there, and closes in 3 rounds, to 0.195 ps. A stored search is keyed by the text of its deck at the long offset, so a change to the stimulus runs it again.
+
+The edges of one transient must not see each other's outcome. In dlxtn_1's first description the fall edge of the hold came straight after the latch reopened, and at hot125 and 0.01 ns its boundary lay about 3 ps earlier after a failed rise than after a passed one, whatever the settling time and at a quarter of the step alike. That came out of scans of single decks, which are not kept. The latch now closes and opens once more between the two edges, and `python bench/edge_coupling.py` (reports/edge_coupling.txt, commit d4d8494) places each edge 0.2 ps to either side of its stored result, in all four pairings with the other edge. Every verdict of both cells follows its own edge alone at (0.01, 0.01 ns) and (5, 5 ns), at cold40 and hot125.
+
+The study ran `fanos lib --corner CORNER --prove` on the search code of commit 37030ee, and commit 7c6a9e2 wrote the libraries again from its stored searches with `--cells sets/library.txt`. Every search closed in 6 rounds in 44 to 46 transients, and only dfrtp_1's removal at cold40 needed a doubling, at (2.5, 5 ns) and (5, 5 ns), where it lies at 3551 and 4010 ps. The table below gives the cost of the whole-bracket searches in core-minutes.
+
+| Cell | Searches a corner | cold40 | hot100 | hot125 |
+|---|---|---|---|---|
+| dlxtn_1 | 18 | 20.6 | 21.3 | 18.7 |
+| dfrtp_1 | 36 | 56.6 | left out | 57.4 |
+
+Before each edge took its own offset, the 18 searches of dlxtn_1 took 49.5, 49.1 and 45.1 core-minutes at the same corners (commit e45bd53). The table below gives three points of the index in ps, ours at cold40, the kit's at cold40 and ours at hot125, from reports/constraints.txt, which lists every point with the grid result.
+
+| Cell, arc and edge | (0.01, 0.01 ns) | (2.5, 2.5 ns) | (5, 5 ns) |
+|---|---|---|---|
+| dlxtn_1 setup, rise | 372.7, 415.8, 285.9 | 224.6, 265.7, 160.6 | 145.8, 175.9, 116.6 |
+| dlxtn_1 setup, fall | 257.3, 234.5, 230.2 | 1147.8, 902.9, 694.7 | 1947.0, 1465.0, 1005.4 |
+| dlxtn_1 hold, rise | -322.5, -371.5, -255.2 | -191.8, -232.4, -143.4 | -118.7, -148.1, -98.3 |
+| dlxtn_1 hold, fall | -229.8, -203.1, -207.0 | -1114.5, -853.1, -632.8 | -1904.1, -1402.4, -912.2 |
+| dfrtp_1 setup, rise | 180.1, 128.3, 155.9 | 388.5, 296.8, 334.8 | 567.8, 412.2, 415.2 |
+| dfrtp_1 setup, fall | 267.7, 351.7, 212.0 | 964.2, 871.8, 671.6 | 1717.5, 1455.9, 1094.1 |
+| dfrtp_1 hold, rise | -77.4, -60.3, -88.6 | -302.0, -217.7, -272.8 | -463.6, -316.6, -355.1 |
+| dfrtp_1 hold, fall | -40.1, -93.2, -50.2 | -684.2, -679.2, -457.4 | -1381.0, -1248.6, -827.1 |
+| dfrtp_1 recovery, rise | -383.1, -503.4, -369.8 | -420.3, -624.2, -279.0 | -229.0, -565.6, 56.7 |
+| dfrtp_1 removal, rise | 545.5, 685.0, 489.6 | 2473.1, 2717.4, 1757.7 | 4009.9, 4389.2, 2507.4 |
+
+Our values follow the kit's across the index. The largest gaps lie on the falling edge of D of the latch under slow ramps, up to 0.5 ns at (5, 5 ns), and on recovery of the flip-flop, up to 0.34 ns, where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point of both cells and every corner, since its innermost offsets lie 0.25 ps either side of the bisection result. signoff's arcs check, which simulates each setup, hold, recovery and removal at one grid point with the cell working at the value and disturbed 30% short of it, passed all 24 constraint items of both cells, dlxtn_1 at cold40, hot100 and hot125 and dfrtp_1 at cold40 and hot125, in `signoff run signoff/fanos.toml --only reference,liberty,arcs` at commit e3a780b.
 
 ## 7. Open items
 

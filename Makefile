@@ -49,7 +49,7 @@ demo: extract
 TEST_WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 test: extract
-	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS)
+	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
 
 # ----------------------------------------------------------------------------
 # CI sample: nominal tables at cold40 and hot125, sensitivities and Monte

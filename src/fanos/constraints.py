@@ -2,6 +2,7 @@
 # constraints.py    constraint arcs searched on a cell's transients
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanos import cells, jobs, netlist, search, spice, tables, transient
+from fanos import cells, jobs, netlist, search, sens, spice, tables, transient
 
 # The kit's constraint index, related by constrained transition, ns
 CONSTRAINT_INDEX = (0.01, 2.5, 5.0)
@@ -160,11 +161,13 @@ def pairs(points):
 
 
 def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, pin_slew,
-         thresholds, trials, name, step_scale=1.0):
+         thresholds, trials, name, step_scale=1.0, shifts=None):
     """One transient a trial, each after an alter of the constrained
     pin's PWL, written to NAME_0.raw onwards. The offsets are written out
     in full, since ngspice's own arithmetic in a control loop keeps six
-    digits."""
+    digits. Given shifts, a list of threshold shifts by transistor, the
+    deck holds one instance of the cell with series shift sources for
+    each, all driven by the same pins; otherwise one plain instance."""
     layout = plan(cell, constraint, related_slew, pin_slew, corner.vdd, thresholds,
                   every_offset(trials))
     moving = [pin_points(cell, constraint, layout, trial, pin_slew, corner.vdd, thresholds)
@@ -173,12 +176,15 @@ def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, p
     sources[constraint.pin] = moving[0]
     stimulus = transient.Plan(related_slew, layout.load, 0.0, [], sources, layout.stop,
                               layout.tmax)
+    instances = ([transient.Variant(layout.load)] if shifts is None else
+                 [transient.Variant(layout.load, dict(shift)) for shift in shifts])
     text = transient.deck(f"{cell.name} {corner.name} {constraint.name} {name}", corner,
-                          corner.vdd, stimulus, subckt, cell,
-                          [transient.Variant(layout.load)], [netlist_path], f"{name}_0.raw",
-                          step_scale, models=list(models))
+                          corner.vdd, stimulus, subckt, cell, instances, [netlist_path],
+                          f"{name}_0.raw", step_scale, models=list(models),
+                          shift_sources=shifts is not None)
     saves = [f"v({transient.node(pin)})" for pin in cell.inputs]
-    saves += [f"v({transient.output_node(pin, 0)})" for pin in cell.outputs]
+    saves += [f"v({transient.output_node(pin, number)})" for number in range(len(instances))
+              for pin in cell.outputs]
     tmax = spice.spice_number(layout.tmax * step_scale)
     runs = []
     for index, points in enumerate(moving):
@@ -241,6 +247,7 @@ class Setting:
     subckt:      object
     netlist:     Path
     models:      tuple
+    shifts:      tuple = None
 
 
 def every_offset(trials):
@@ -264,7 +271,7 @@ class Evaluator:
 
         def make(scale):
             return deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models,
-                        s.related, s.pin, s.thresholds, trials, name, scale)[0]
+                        s.related, s.pin, s.thresholds, trials, name, scale, s.shifts)[0]
 
         vectors = ["time", f"v({transient.output_node(s.constraint.output, 0)})"]
         first = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds,
@@ -317,6 +324,146 @@ def search_point(folder, setting, centre=0.0, half_width=search.START_HALF_WIDTH
         result["grid_error"] = errors
     result["core_seconds"] = tables.core_seconds(started)
     return result
+
+
+# ----------------------------------------------------------------------------
+# Sensitivities of a boundary
+# ----------------------------------------------------------------------------
+
+# dt of the implicit form, the specification's section 8
+SLOPE_STEP = 0.5e-12
+
+# Search about the nominal boundary of a glitch criterion, section 8
+GLITCH_HALF_WIDTH = 5e-12
+GLITCH_ROUNDS     = 4
+GLITCH_RESOLUTION = 0.02e-12
+
+
+def instance_delays(folder, setting, trials, shifts):
+    """Output delay of each edge in each trial for every instance of a
+    deck holding one instance a shift, by edge, trial and instance. A
+    missing output edge fails, since no push-out follows from it."""
+    s = setting
+    name = "delays"
+    layout = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds,
+                  every_offset(trials))
+    vectors = ["time"] + [f"v({transient.output_node(s.constraint.output, number)})"
+                          for number in range(len(shifts))]
+
+    def make(scale):
+        return deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models, s.related,
+                    s.pin, s.thresholds, trials, name, scale, shifts)[0]
+
+    batch = search.run_batch(folder, name, make, len(trials), layout.stop, vectors)
+    found = {edge: [] for edge in s.constraint.edges}
+    for plot, trial in zip(batch.plots, trials):
+        time = plot.vector("time").real
+        for edge, window in windows(s.constraint, layout, trial).items():
+            start = window.related if s.constraint.timed_from == "related" else window.moved
+            row = []
+            for number in range(len(shifts)):
+                output = plot.vector(vectors[1 + number]).real
+                rail = held_rail(time, output, window.start, s.corner.vdd)
+                if rail is None:
+                    raise ConstraintError(f"{s.constraint.name} {edge}: instance {number} lies "
+                                          f"between the rails before the edges")
+                direction = "rise" if rail == "low" else "fall"
+                level = search.output_level(direction, s.corner.vdd, s.thresholds)
+                delay = search.output_delay(time, output, level, direction, start, window.stop)
+                if delay is None:
+                    raise ConstraintError(f"{s.constraint.name} {edge}: instance {number} has no "
+                                          f"{direction} output edge at "
+                                          f"{trial[edge] / search.PS:.4f} ps")
+                row.append(delay)
+            found[edge].append(row)
+    return found, batch.run
+
+
+def implicit_sensitivities(folder, setting, boundary, passing):
+    """k in s/V of every transistor on each edge's push-out boundary, by
+    the implicit form of section 8: the push-out's change with the shift
+    over its change with the offset, both at the boundary. Each instance's
+    push-out is its delay over its own delay at the long offset, since a
+    shift moves that reference too."""
+    s = setting
+    if s.constraint.criterion != "push_out":
+        raise ConstraintError(f"{s.cell.name} {s.constraint.name}: a {s.constraint.criterion} "
+                              f"boundary has no slope; it takes a search a transistor")
+    edges = s.constraint.edges
+    boundary = search.per_edge("boundary", boundary, edges)
+    if not isinstance(passing, dict) or set(passing) != set(edges) \
+            or not set(passing.values()) <= {"low", "high"}:
+        raise ConstraintError(f"{s.constraint.name}: passing sides {passing!r} are not low or "
+                              f"high for each of {', '.join(edges)}")
+    names = [transistor.name for transistor in s.subckt.transistors]
+    shifts = [{}] + [{name: sens.STEP} for name in names]
+    moves = {edge: SLOPE_STEP if passing[edge] == "high" else -SLOPE_STEP for edge in edges}
+    trials = [dict(boundary), {edge: boundary[edge] + moves[edge] for edge in edges},
+              {edge: LONG_OFFSET for edge in edges}]
+
+    started = tables.core_clock()
+    delays, run = instance_delays(folder, s, trials, shifts)
+    found = implicit_k(delays, moves, sens.STEP)
+    found.update(transistors=names, boundary=boundary, retried=run.retried,
+                 core_seconds=tables.core_seconds(started))
+    return found
+
+
+def implicit_k(delays, moves, step):
+    """k by edge from the delays of each instance at the boundary, at the
+    boundary moved by moves[edge] into the passing side, and at the long
+    offset, the nominal instance first and then one a transistor shifted
+    by step."""
+    k, slopes, push_out = {}, {}, {}
+    for edge, (at, moved, long) in delays.items():
+        if not len(at) == len(moved) == len(long) >= 2:
+            raise ConstraintError(f"{edge}: delays of {len(at)}, {len(moved)} and {len(long)} "
+                                  f"instances, not one nominal and one a transistor in each")
+        ratio = [delay / reference for delay, reference in zip(at, long)]
+        fall = moved[0] / long[0] - ratio[0]
+        if not fall < 0.0:
+            raise ConstraintError(f"{edge}: push-out does not fall "
+                                  f"{abs(moves[edge]) / search.PS:g} ps into the passing "
+                                  f"side ({fall:+.4g})")
+        slope = fall / moves[edge]
+        k[edge] = [-(shifted - ratio[0]) / step / slope for shifted in ratio[1:]]
+        slopes[edge] = slope
+        push_out[edge] = ratio[0] - 1.0
+    return {"k": k, "slope": slopes, "push_out": push_out}
+
+
+def shifted_setting(setting, shift):
+    """The setting on the netlist with series shift sources, its one
+    instance shifted by a {transistor: volts} table, or unshifted for
+    None."""
+    return dataclasses.replace(setting, shifts=(dict(shift or {}),))
+
+
+def boundary_search(folder, setting, centre, half_width, rounds, resolution):
+    found = search_point(folder, setting, centre, half_width, 0, rounds, resolution, grid=False)
+    return found["bisection"]
+
+
+def glitch_sensitivities(folder, setting, boundary):
+    """k in s/V of every transistor on each edge's glitch boundary, from
+    one search a shifted transistor about the nominal boundary, each
+    against the same search on the unshifted instance."""
+    s = setting
+    edges = s.constraint.edges
+    boundary = search.per_edge("boundary", boundary, edges)
+    started = tables.core_clock()
+    settings = (GLITCH_HALF_WIDTH, GLITCH_ROUNDS, GLITCH_RESOLUTION)
+    nominal = boundary_search(Path(folder) / "nominal", shifted_setting(s, None), boundary,
+                              *settings)
+    names = [transistor.name for transistor in s.subckt.transistors]
+    k = {edge: [] for edge in edges}
+    for name in names:
+        moved = boundary_search(Path(folder) / name, shifted_setting(s, {name: sens.STEP}),
+                                nominal, *settings)
+        for edge in edges:
+            k[edge].append((moved[edge] - nominal[edge]) / sens.STEP)
+    return {"transistors": names, "k": k, "boundary": nominal,
+            "core_seconds": tables.core_seconds(started)}
 
 
 # ----------------------------------------------------------------------------
@@ -389,7 +536,7 @@ def deck_key(setting):
     s = setting
     long = {edge: LONG_OFFSET for edge in s.constraint.edges}
     text, _ = deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models, s.related,
-                   s.pin, s.thresholds, [long], "key")
+                   s.pin, s.thresholds, [long], "key", shifts=s.shifts)
     return tables.point_key("", text)
 
 

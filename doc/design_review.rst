@@ -219,8 +219,15 @@ each row states, and the row names what now covers it.
    * - R20
      - A glitch peak is a step, so an implicit setup sensitivity divided
        by its slope comes out too small. Glitch boundaries take one search
-       a shifted transistor.
-     - Not built yet: setup:bisection in signoff/pending.
+       a shifted transistor, in a -5 to +5 ps bracket about the nominal
+       boundary.
+     - tests/test_constraint_sens.py (the implicit form refuses a glitch
+       boundary; glitch k from one search a transistor about the nominal
+       result; the implicit form by hand and against a full search on the
+       shifted netlist of dlxtn_1, whose rise edge misses as
+       check:setup_k:sky130_fd_sc_hd__dlxtn_1:D_setup:rise in
+       signoff/pending); reports/setup_k_shift.txt. No study has run
+       either form over the constraint index yet (setup:mean_shift).
    * - R21
      - edfxtp_1 DE falling with D unequal to Q has no passing side under a
        push-out rule. It takes the glitch-peak criterion.

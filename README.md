@@ -68,27 +68,27 @@ A label whose sigma or mean shift still moves past 1% or 0.01 ps after two furth
 
 ## 5. Tests and CI
 
-`make test` runs the suite on as many pytest-xdist workers as the process has cores. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
+`make test` runs the suite on as many pytest-xdist workers as the process has cores, with `--dist loadgroup`, so that the tests of one xdist group share one worker and its costly fixture. `.ci/run` installs what it uses, runs `make test`, rebuilds the CI sample (`make sample`), maps a small design with Yosys onto every library written, built and committed, checks the LVF of every cell that carries it with OpenSTA, runs `signoff run signoff/fanos.toml` whole, and prints signoff/pending. It fails when signoff fails or when an accuracy check stands on the list.
 
 The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 at hot125 only), dlxtn_1's setup and hold searched about their committed values at both corners, sensitivities over each cell's sigma index and at its unseen points at hot125, and 200 Monte Carlo samples at the reference point. CI reads no stored point, and the constraint searches read only their committed starting values. It runs every point once, at the step its cell's step file gives, and the halving runs of `--prove` belong to the study alone.
 
-`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit eb89cb7, with an empty HOME and `taskset -c 2,3` while a clean clone of commit c953140 ran CI on cores 0 and 1 for all but its last 15 minutes and the dfrtp_1 study ran on four other cores for its first 20, it ended green in 3326 s (55.4 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1330 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, beside the clean clone of commit bf440a1, before the constraint searches joined.
+`.ci/run` times each of its parts and prints them as its budget before its total. On a clean clone of commit fc93763, with an empty HOME and `taskset -c 0,1` while a study ran on the other six cores for the last 11 minutes, it ended green in 1879 s (31.3 minutes) with SIGNOFF OPEN and only listed items open. The unit tests ran on two xdist workers, 1346 passed and two listed misses. The table below gives its budget against the specification's target of 40 minutes on two cores, beside the clean clone of commit eb89cb7, before each edge of a constraint took its own offset.
 
-| Part of .ci/run | Seconds, eb89cb7 | Seconds, bf440a1 |
+| Part of .ci/run | Seconds, fc93763 | Seconds, eb89cb7 |
 |---|---|---|
-| set-up and extraction (`make extract`) | 50 | 41 |
-| unit tests (`make test`, two workers) | 225 | 143 |
-| nominal tables, constraint searches and library at cold40 | 789 | 48 (no searches) |
-| sensitivities at hot125, 53 points of dlxtn_1 and 200 of inv_1 | 1202 | 1261 |
-| Monte Carlo at hot125, 200 samples of each cell | 138 | 138 |
-| nominal tables, constraint searches and library at hot125 | 772 | 69 (no searches) |
+| set-up and extraction (`make extract`) | 27 | 50 |
+| unit tests (`make test`, two workers) | 163 | 225 |
+| nominal tables, constraint searches and library at cold40 | 303 | 789 |
+| sensitivities at hot125, 53 points of dlxtn_1 and 200 of inv_1 | 876 | 1202 |
+| Monte Carlo at hot125, 200 samples of each cell | 97 | 138 |
+| nominal tables, constraint searches and library at hot125 | 303 | 772 |
 | Yosys on every library | 1 | 1 |
 | OpenSTA LVF and transition sigma checks | 0 | 0 |
-| signoff, less its faults | 12 | 11 |
-| signoff's three planted faults | 135 | 138 |
-| measured in all | 3326 | 1851 |
+| signoff, less its faults | 16 | 12 |
+| signoff's three planted faults | 92 | 135 |
+| measured in all | 1879 | 3326 |
 
-The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) take about 24 minutes of the run against the specification's estimate of 13, because each round evaluates the rising and the falling edge of D in two decks of 7 once their brackets part, and the transients at 5 ns ramps are long. The clone of commit c953140 took 3439 s on cores 0 and 1. The run misses the 40-minute target and stays within the 60-minute limit, and signoff/pending lists that as budget:ci_time with its remedy. With one xdist worker the unit tests took 267 s in an earlier clone of commit 612e08f, which stopped there.
+The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) now take about 8 minutes of the run, since each round of both edges is one deck of 7 and the steps that only set the cell's state ramp at 0.01 ns. The eb89cb7 clone ran on cores 2 and 3 beside another clone, which is why its sensitivities and faults took longer at the same code. dfrtp_1 is judged by signoff from its committed libraries, and CI does not rebuild it. The unit tests of commit 9da4a17 add a search on the shifted netlist of dlxtn_1 of about 90 s on one worker (tests/test_constraint_sens.py), which the run of commit fc93763 did not hold.
 
 ## 6. Results
 

@@ -30,10 +30,17 @@ class Task:
 
 
 def point(folder, task):
+    """One point's k and moments, or the one line of a point the implicit
+    form cannot read, which the report lists and which is never stored."""
     if task.output.is_file():
         return json.loads(task.output.read_text())
-    found = constraints.implicit_sensitivities(folder, task.setting, task.stored["bisection"],
-                                               task.stored["passing"])
+    started = tables.core_clock()
+    try:
+        found = constraints.implicit_sensitivities(folder, task.setting,
+                                                   task.stored["bisection"],
+                                                   task.stored["passing"])
+    except constraints.ConstraintError as error:
+        return {"error": str(error), "core_seconds": tables.core_seconds(started)}
     transistors = task.setting.subckt.transistors
     found["moments"] = {}
     for edge, k in found["k"].items():
@@ -100,7 +107,7 @@ def main(argv=None):
              "index, related transition down and constrained transition across. Glitch",
              "arcs take one search a transistor and are not run here.",
              ""]
-    cost = 0.0
+    cost, failed = 0.0, 0
     current = None
     for task, found in zip(tasks, results):
         s = task.setting
@@ -110,6 +117,10 @@ def main(argv=None):
                       f"{'point':8} {'edge':5} {'boundary':>10} {'mean':>8} {'sigma':>8} "
                       f"{'skew':>6} {'largest k':>10} {'on':>5}"]
         cost += found["core_seconds"]
+        if "error" in found:
+            failed += 1
+            lines.append(f"({task.row + 1},{task.column + 1})    not read: {found['error']}")
+            continue
         for edge, moments in found["moments"].items():
             k = found["k"][edge]
             strongest = max(range(len(k)), key=lambda number: abs(k[number]))
@@ -119,7 +130,8 @@ def main(argv=None):
                          f"{k[strongest] * sens.STEP / PS:10.3f} "
                          f"{found['transistors'][strongest]:>5}")
     lines += ["", "Boundary, mean and sigma in ps; largest k as the move for 10 mV on that "
-              "transistor.", f"Core-seconds in all: {cost:.0f}."]
+              "transistor.", f"Points not read by the implicit form: {failed} of {len(tasks)}.",
+              f"Core-seconds in all: {cost:.0f}."]
     text = "\n".join(lines) + "\n"
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(text)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import constraint_report  # noqa: E402
 import edge_coupling      # noqa: E402
+import setup_sigma        # noqa: E402
 
 from fanos import cells, constraints, corners  # noqa: E402
 
@@ -115,3 +116,51 @@ def test_report_names_a_cell_left_out_and_a_corner_without_kit_tables(tmp_path, 
         constraint_report.main(["--build", str(build), "--signoff", str(tmp_path / "none"),
                                 "--cells", "sets/library.txt", "--corners", "cold40",
                                 "-o", str(output)])
+
+
+# ----------------------------------------------------------------------------
+# Setup sigma
+# ----------------------------------------------------------------------------
+
+class Transistor:
+    def __init__(self, name, kind, width_m):
+        self.name, self.kind, self.width_m = name, kind, width_m
+
+
+def sigma_task(tmp_path):
+    subckt = type("Subckt", (), {"transistors": [Transistor("X1", "n", 0.42e-6),
+                                                 Transistor("X2", "p", 0.42e-6)]})()
+    setting = type("Setting", (), {"subckt": subckt})()
+    stored = {"bisection": {"rise": 100 * PS}, "passing": {"rise": "high"}}
+    return setup_sigma.Task(setting, stored, 0, 1, tmp_path / "point.json")
+
+
+def test_point_the_implicit_form_cannot_read_is_listed_and_not_stored(tmp_path, monkeypatch):
+    def refuse(folder, setting, boundary, passing):
+        raise constraints.ConstraintError("D_setup rise: instance 12 has no rise output edge")
+
+    monkeypatch.setattr(setup_sigma.constraints, "implicit_sensitivities", refuse)
+    task = sigma_task(tmp_path)
+    found = setup_sigma.point(tmp_path / "run", task)
+    assert found["error"] == "D_setup rise: instance 12 has no rise output edge"
+    assert not task.output.exists()
+
+
+def test_point_moments_follow_k_and_are_stored(tmp_path, monkeypatch):
+    def implicit(folder, setting, boundary, passing):
+        return {"k": {"rise": [2e-10, 0.0]}, "transistors": ["X1", "X2"],
+                "boundary": boundary, "core_seconds": 1.0}
+
+    monkeypatch.setattr(setup_sigma.constraints, "implicit_sensitivities", implicit)
+    task = sigma_task(tmp_path)
+    found = setup_sigma.point(tmp_path / "run", task)
+
+    # By hand: an nMOS of 0.42 um shifts by 10.3 mV in the mean with a
+    # standard deviation of 5.6 mV, times 0.2 ps a millivolt
+    assert found["moments"]["rise"]["mean"] / PS == pytest.approx(2.06, rel=0.01)
+    assert found["moments"]["rise"]["std"] / PS == pytest.approx(1.12, rel=0.01)
+    assert json.loads(task.output.read_text())["row"] == 0
+
+    # A stored point is read back, not run again
+    monkeypatch.setattr(setup_sigma.constraints, "implicit_sensitivities", None)
+    assert setup_sigma.point(tmp_path / "run", task)["moments"] == found["moments"]

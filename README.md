@@ -377,6 +377,14 @@ Before each edge took its own offset, the 18 searches of dlxtn_1 took 49.5, 49.1
 
 Our values follow the kit's across the index. The largest gaps lie on the falling edge of D of the latch under slow ramps, up to 0.5 ns at (5, 5 ns), and on recovery of the flip-flop, up to 0.34 ns, where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point of both cells and every corner, since its innermost offsets lie 0.25 ps either side of the bisection result. signoff's arcs check, which simulates each setup, hold, recovery and removal at one grid point with the cell working at the value and disturbed 30% short of it, passed all 24 constraint items of both cells, dlxtn_1 at cold40, hot100 and hot125 and dfrtp_1 at cold40 and hot125, in `signoff run signoff/fanos.toml --only reference,liberty,arcs` at commit e3a780b.
 
+### 6.10 Setup sensitivities
+
+constraints.py takes the sensitivity of a push-out boundary by the implicit form of section 8. One deck holds the nominal instance and one instance a transistor shifted by 10 mV, all driven by the same pins, and runs three transients: at the boundary, 0.5 ps into the passing side, and at the long offset. Each instance's push-out is its delay over its own delay at the long offset, and k is the push-out's change with the shift over its change with the offset. A glitch boundary takes one search a shifted transistor instead, from -5 to +5 ps about the nominal boundary to 0.02 ps or 4 rounds, which tests/test_constraint_sens.py checks on a stand-in search and which no study has run yet.
+
+At hot125 and 0.01 ns, 0.01 ns the implicit form was set against a full search on the netlist with its strongest transistor shifted (tests/test_constraint_sens.py). The fall setup of dlxtn_1 holds the specification's 10% or 0.2 ps on X1. The rise setup misses it on X15, 5.84 ps for 10 mV against 5.06 ps from the search, and signoff/pending lists it as check:setup_k:sky130_fd_sc_hd__dlxtn_1:D_setup:rise. `python bench/setup_k_shift.py` (reports/setup_k_shift.txt, commit eb76423) measured the cause. At the boundary the delay is convex in the shift, 4.12, 8.48, 18.02 and 41.40 ps for 2.5, 5, 10 and 20 mV, so the implicit k read at a shift grows with it, while the searched move stays at 5.06 ps for 10 mV down to 2.5 mV.
+
+`python bench/setup_sigma.py` (reports/hot125/setup_sigma.txt, commit 05ed136) ran the implicit form over the constraint index of every push-out arc of both cells at hot125 in 10296 core-seconds, and gives each point's mean shift, sigma and skewness of the setup shift. It read 21 of the 36 points. At the other 15, among them every point of dlxtn_1 with a D ramp of 2.5 or 5 ns, one shifted instance has no output edge at the nominal boundary, since 10 mV on that transistor takes it past capture, and the report lists each with its reason. No Monte Carlo sample searches a constraint yet, so none of these figures is compared with method 2 and none is written to a library.
+
 ## 7. Open items
 
 signoff/pending lists every figure not yet met and every item of the specification not built yet, each with its reason. doc/design_review.rst lists the design review's findings with the test or run that covers each.

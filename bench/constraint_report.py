@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import json
 import sys
 from pathlib import Path
 
@@ -31,17 +30,13 @@ def kit_rows(folder, corner):
 
 
 def point_results(build, corner, cell, constraint):
-    folder = Path(build) / "constraints" / corner / cell.name / constraint.name
     size = len(constraints.CONSTRAINT_INDEX)
-    found = {}
-    for row in range(size):
-        for column in range(size):
-            path = folder / f"{constraints.point_name(row, column)}.json"
-            if not path.is_file():
-                raise SystemExit(f"constraint_report: {path} not found; run fanos lib "
-                                 f"--corner {corner} --prove")
-            found[(row, column)] = json.loads(path.read_text())
-    return found
+    try:
+        return {(row, column): constraints.stored_search(build, corner, cell, constraint, row,
+                                                         column)
+                for row in range(size) for column in range(size)}
+    except constraints.ConstraintError as error:
+        raise SystemExit(f"constraint_report: {error}") from None
 
 
 def main(argv=None):
@@ -73,7 +68,7 @@ def main(argv=None):
                 lines.append("")
                 continue
             for constraint in cell.constraints:
-                results = point_results(arguments.build, corner_name, cell, constraint)
+                results = point_results(arguments.build, corner, cell, constraint)
                 lines.append(f"{cell.name} {constraint.name} ({constraint.type}, "
                              f"{constraint.criterion}) at {corner.note}")
                 lines.append(f"{'point':8} {'edge':5} {'bisection':>10} {'kit':>10} "

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -19,12 +18,10 @@ MARGIN   = 0.2 * PS
 
 
 def stored_point(build, corner, cell, constraint, row, column):
-    path = (Path(build) / "constraints" / corner.name / cell.name / constraint.name /
-            f"{constraints.point_name(row, column)}.json")
-    if not path.is_file():
-        raise SystemExit(f"edge_coupling: {path} not found; run fanos lib --corner "
-                         f"{corner.name} --prove")
-    return json.loads(path.read_text())
+    try:
+        return constraints.stored_search(build, corner, cell, constraint, row, column)
+    except constraints.ConstraintError as error:
+        raise SystemExit(f"edge_coupling: {error}") from None
 
 
 def verdicts(folder, setting, stored):

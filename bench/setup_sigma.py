@@ -53,12 +53,10 @@ def point(folder, task):
 
 
 def stored_point(build, corner, cell, constraint, row, column):
-    path = (Path(build) / "constraints" / corner.name / cell.name / constraint.name /
-            f"{constraints.point_name(row, column)}.json")
-    if not path.is_file():
-        raise SystemExit(f"setup_sigma: {path} not found; run fanos lib --corner "
-                         f"{corner.name} --prove")
-    return json.loads(path.read_text())
+    try:
+        return constraints.stored_search(build, corner, cell, constraint, row, column)
+    except constraints.ConstraintError as error:
+        raise SystemExit(f"setup_sigma: {error}") from None
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here liberty_read.tcl]
 
 proc fail {reason} {
     puts stderr "constraint_sigma: $reason"
@@ -56,16 +57,9 @@ if {[info exists ::env(FANOS_LVF_CLOCK_TRANSITION)]} {
 # Library reading, no warning allowed
 # ----------------------------------------------------------------------------
 
-sta::redirect_string_begin
-set code [catch {read_liberty $library} message]
-set report [sta::redirect_string_end]
-if {$code} {
-    fail "read_liberty failed: [lindex [split $message \n] 0]"
-}
-foreach line [split $report \n] {
-    if {[regexp {^(Warning|Error)} $line]} {
-        fail "read_liberty: $line"
-    }
+set problem [liberty_read::read_quietly $library]
+if {$problem ne ""} {
+    fail $problem
 }
 if {[get_lib_cells -quiet */$cell] eq ""} {
     fail "library $library holds no $cell"

@@ -11,6 +11,27 @@
 namespace eval liberty_read {}
 
 # ----------------------------------------------------------------------------
+# Reading into OpenSTA
+# ----------------------------------------------------------------------------
+
+# OpenSTA reads the library, and a warning or error it prints counts as a
+# failure. Returns the failure's one line, or an empty string.
+proc liberty_read::read_quietly {library} {
+    sta::redirect_string_begin
+    set code [catch {read_liberty $library} message]
+    set report [sta::redirect_string_end]
+    if {$code} {
+        return "read_liberty failed: [lindex [split $message \n] 0]"
+    }
+    foreach line [split $report \n] {
+        if {[regexp {^(Warning|Error)} $line]} {
+            return "read_liberty: $line"
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
 

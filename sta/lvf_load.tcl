@@ -84,16 +84,9 @@ if {[info exists ::env(FANOS_LVF_EXPECTED)]} {
 # Library reading, no warning allowed
 # ----------------------------------------------------------------------------
 
-sta::redirect_string_begin
-set code [catch {read_liberty $library} message]
-set report [sta::redirect_string_end]
-if {$code} {
-    fail "read_liberty failed: [lindex [split $message \n] 0]"
-}
-foreach line [split $report \n] {
-    if {[regexp {^(Warning|Error)} $line]} {
-        fail "read_liberty: $line"
-    }
+set problem [liberty_read::read_quietly $library]
+if {$problem ne ""} {
+    fail $problem
 }
 
 # ----------------------------------------------------------------------------

@@ -331,3 +331,20 @@ def test_fixed_edges_of_the_constrained_pin_start_from_the_moved_level(hot125):
     edges = [(b > a, t1 - t0) for (t0, a), (t1, b) in zip(points, points[1:]) if a != b]
     assert [rising for rising, _ in edges] == [True, False] * 3
     assert all(length == pytest.approx(ramp, rel=1e-6) for _, length in edges)
+
+
+def test_stored_search_missing_or_garbled_fails(tmp_path, hot125):
+    corner, _ = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint("D_hold")
+    with pytest.raises(constraints.ConstraintError, match="1_2.json not found; run fanos lib"):
+        constraints.stored_search(tmp_path, corner, cell, constraint, 1, 2)
+    path = tmp_path / "constraints" / "hot125" / LATCH / "D_hold" / "1_2.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"bisection": ')
+    with pytest.raises(constraints.ConstraintError) as error:
+        constraints.stored_search(tmp_path, corner, cell, constraint, 1, 2)
+    assert str(error.value).startswith(f"{path}: ") and "\n" not in str(error.value)
+    path.write_text('{"bisection": {"rise": 1e-10}}')
+    assert constraints.stored_search(tmp_path, corner, cell, constraint, 1, 2) == \
+        {"bisection": {"rise": 1e-10}}

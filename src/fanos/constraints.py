@@ -494,6 +494,18 @@ def point_name(row, column):
     return f"{row}_{column}"
 
 
+def stored_search(build, corner, cell, constraint, row, column):
+    """The stored search of one point in a build folder."""
+    path = (Path(build) / "constraints" / corner.name / cell.name / constraint.name /
+            f"{point_name(row, column)}.json")
+    if not path.is_file():
+        raise ConstraintError(f"{path} not found; run fanos lib --corner {corner.name} --prove")
+    try:
+        return json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise ConstraintError(f"{path}: {error}") from None
+
+
 def committed_path(corner, cell, root=COMMITTED):
     return Path(root) / corner.name / f"{cell.name}.json"
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# setup_sigma.py    method 1 setup shift over the constraint index
+# setup_sigma.py    method 1 constraint shift over the constraint index
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fanos import cells, constraints, corners, jobs, library, netlist, sens, tables
+from fanos import cells, constraints, corners, jobs, library, netlist, search, sens, tables
 
 NS = 1e-9
 PS = 1e-12
@@ -30,16 +30,20 @@ class Task:
 
 
 def point(folder, task):
-    """One point's k and moments, or the one line of a point the implicit
-    form cannot read, which the report lists and which is never stored."""
+    """One point's k and moments, or the one line of a point that its form
+    cannot read, which the report lists and which is never stored."""
     if task.output.is_file():
         return json.loads(task.output.read_text())
     started = tables.core_clock()
     try:
-        found = constraints.implicit_sensitivities(folder, task.setting,
-                                                   task.stored["bisection"],
-                                                   task.stored["passing"])
-    except constraints.ConstraintError as error:
+        if task.setting.constraint.criterion == "push_out":
+            found = constraints.implicit_sensitivities(folder, task.setting,
+                                                       task.stored["bisection"],
+                                                       task.stored["passing"])
+        else:
+            found = constraints.glitch_sensitivities(folder, task.setting,
+                                                     task.stored["bisection"])
+    except (constraints.ConstraintError, search.SearchError) as error:
         return {"error": str(error), "core_seconds": tables.core_seconds(started)}
     transistors = task.setting.subckt.transistors
     found["moments"] = {}
@@ -60,7 +64,7 @@ def stored_point(build, corner, cell, constraint, row, column):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Method 1 setup shift over the constraint index")
+    parser = argparse.ArgumentParser(description="Method 1 constraint shift over the index")
     parser.add_argument("--build", default="build")
     parser.add_argument("--cells", default="sets/library.txt")
     parser.add_argument("--corner", default="hot125")
@@ -74,13 +78,12 @@ def main(argv=None):
     tasks = []
     for name in cells.read_set(arguments.cells):
         cell = cells.load(name)
-        pushed = [c for c in cell.constraints if c.criterion == "push_out"]
-        if corner.name in cell.left_out or not pushed:
+        if corner.name in cell.left_out or not cell.constraints:
             continue
         path = tables.extracted_path(cell.name)
         subckt = netlist.read_subckt(path, cell.name)
         _, models = tables.cell_models(subckt, corner)
-        for constraint in pushed:
+        for constraint in cell.constraints:
             for row in range(size):
                 for column in range(size):
                     related, pin = (constraints.CONSTRAINT_INDEX[i] * NS for i in (row, column))
@@ -91,19 +94,20 @@ def main(argv=None):
                     stored = stored_point(arguments.build, corner, cell, constraint, row, column)
                     tasks.append(Task(setting, stored, row, column, output))
     if not tasks:
-        raise SystemExit("setup_sigma: no push-out constraint arc in the set")
+        raise SystemExit("setup_sigma: no constraint arc in the set")
     results = jobs.run(point, tasks, Path(arguments.build) / "setup_sigma" / "runs",
                        arguments.workers, label=f"{corner.name} setup k")
 
     command = "python bench/setup_sigma.py " + " ".join(
         argv if argv is not None else sys.argv[1:])
     lines = [f"# {command.strip()}; commit {library.commit()}",
-             f"Setup shift by method 1 at {corner.note}, from k of every transistor by the",
-             "implicit form (section 8) at the stored whole-bracket boundary, with the exact",
-             "mean and sigma of the sum over each transistor's shift model and the skewness",
-             "of the moment-matched lognormal. Points count from 1 along the constraint",
-             "index, related transition down and constrained transition across. Glitch",
-             "arcs take one search a transistor and are not run here.",
+             f"Constraint shift by method 1 at {corner.note}, from k of every transistor:",
+             "by the implicit form (section 8) at the stored whole-bracket boundary for",
+             "push-out arcs, and by one search a shifted transistor from -5 to +5 ps about",
+             "the nominal boundary for glitch arcs. The exact mean and sigma of the sum over",
+             "each transistor's shift model go with the skewness of the moment-matched",
+             "lognormal. Points count from 1 along the constraint index, related transition",
+             "down and constrained transition across.",
              ""]
     cost, failed = 0.0, 0
     current = None
@@ -111,7 +115,8 @@ def main(argv=None):
         s = task.setting
         if (s.cell.name, s.constraint.name) != current:
             current = (s.cell.name, s.constraint.name)
-            lines += ["", f"{s.cell.name} {s.constraint.name} ({s.constraint.type})",
+            lines += ["", f"{s.cell.name} {s.constraint.name} ({s.constraint.type}, "
+                          f"{s.constraint.criterion})",
                       f"{'point':8} {'edge':5} {'boundary':>10} {'mean':>8} {'sigma':>8} "
                       f"{'skew':>6} {'largest k':>10} {'on':>5}"]
         cost += found["core_seconds"]
@@ -128,7 +133,7 @@ def main(argv=None):
                          f"{k[strongest] * sens.STEP / PS:10.3f} "
                          f"{found['transistors'][strongest]:>5}")
     lines += ["", "Boundary, mean and sigma in ps; largest k as the move for 10 mV on that "
-              "transistor.", f"Points not read by the implicit form: {failed} of {len(tasks)}.",
+              "transistor.", f"Points not read: {failed} of {len(tasks)}.",
               f"Core-seconds in all: {cost:.0f}."]
     text = "\n".join(lines) + "\n"
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)

@@ -127,10 +127,11 @@ class Transistor:
         self.name, self.kind, self.width_m = name, kind, width_m
 
 
-def sigma_task(tmp_path):
+def sigma_task(tmp_path, criterion="push_out"):
     subckt = type("Subckt", (), {"transistors": [Transistor("X1", "n", 0.42e-6),
                                                  Transistor("X2", "p", 0.42e-6)]})()
-    setting = type("Setting", (), {"subckt": subckt})()
+    constraint = type("Constraint", (), {"criterion": criterion})()
+    setting = type("Setting", (), {"subckt": subckt, "constraint": constraint})()
     stored = {"bisection": {"rise": 100 * PS}, "passing": {"rise": "high"}}
     return setup_sigma.Task(setting, stored, 0, 1, tmp_path / "point.json")
 
@@ -164,3 +165,18 @@ def test_point_moments_follow_k_and_are_stored(tmp_path, monkeypatch):
     # A stored point is read back, not run again
     monkeypatch.setattr(setup_sigma.constraints, "implicit_sensitivities", None)
     assert setup_sigma.point(tmp_path / "run", task)["moments"] == found["moments"]
+
+
+def test_glitch_point_takes_the_search_a_transistor(tmp_path, monkeypatch):
+    def glitch(folder, setting, boundary):
+        return {"k": {"rise": [0.0, -2e-10]}, "transistors": ["X1", "X2"],
+                "boundary": boundary, "core_seconds": 1.0}
+
+    monkeypatch.setattr(setup_sigma.constraints, "implicit_sensitivities", None)
+    monkeypatch.setattr(setup_sigma.constraints, "glitch_sensitivities", glitch)
+    found = setup_sigma.point(tmp_path / "run", sigma_task(tmp_path, "glitch"))
+
+    # By hand: a pMOS of 0.42 um has s = 0.75 (420 / 120)^-0.41 = 0.449 and
+    # a mean shift of exp(1.1 + 0.449^2 / 2) = 3.32 mV, times -0.2 ps a
+    # millivolt
+    assert found["moments"]["rise"]["mean"] / PS == pytest.approx(-0.664, rel=0.01)

@@ -186,3 +186,24 @@ def test_implicit_k_against_a_search_on_the_shifted_netlist(latch_setup_k, edge)
     assert abs(searched) > 1 * PS
     assert abs(predicted - searched) <= max(0.1 * abs(searched), 0.2 * PS), (name, predicted,
                                                                              searched)
+
+
+def test_glitch_k_names_every_transistor_that_leaves_the_bracket(hot125, tmp_path, monkeypatch):
+    setting = latch_setting(hot125, "D_hold")
+    names = [transistor.name for transistor in setting.subckt.transistors]
+    far = {names[2], names[5]}
+
+    def fake_search(folder, shifted, centre, half_width, rounds, resolution):
+        (shift,) = shifted.shifts
+        if set(shift) & far:
+            raise search.SearchError("rise: no pass/fail edge in -260.0000 to -250.0000 ps "
+                                     "after 0 doublings")
+        return dict(centre)
+
+    monkeypatch.setattr(constraints, "boundary_search", fake_search)
+    with pytest.raises(constraints.ConstraintError) as error:
+        constraints.glitch_sensitivities(tmp_path, setting, {"rise": -255 * PS, "fall": -207 * PS})
+    text = str(error.value)
+    assert f"2 of {len(names)} shifted transistors move the boundary out of the 5 ps bracket" in text
+    assert f"{names[2]}, {names[5]} (first: rise: no pass/fail edge" in text
+    assert "\n" not in text

@@ -457,11 +457,25 @@ def glitch_sensitivities(folder, setting, boundary):
                               *settings)
     names = [transistor.name for transistor in s.subckt.transistors]
     k = {edge: [] for edge in edges}
+    outside = []
     for name in names:
-        moved = boundary_search(Path(folder) / name, shifted_setting(s, {name: sens.STEP}),
-                                nominal, *settings)
+        try:
+            moved = boundary_search(Path(folder) / name, shifted_setting(s, {name: sens.STEP}),
+                                    nominal, *settings)
+        except search.SearchError as error:
+            outside.append((name, str(error)))
+            continue
         for edge in edges:
             k[edge].append((moved[edge] - nominal[edge]) / sens.STEP)
+
+    # Every transistor is searched before a miss is raised, so that the
+    # message names all that left the bracket
+    if outside:
+        raise ConstraintError(f"{s.constraint.name}: {len(outside)} of {len(names)} shifted "
+                              f"transistors move the boundary out of the "
+                              f"{GLITCH_HALF_WIDTH / search.PS:g} ps bracket about it, "
+                              f"{', '.join(name for name, _ in outside)} (first: "
+                              f"{outside[0][1]})")
     return {"transistors": names, "k": k, "boundary": nominal,
             "core_seconds": tables.core_seconds(started)}
 

@@ -379,11 +379,22 @@ Our values follow the kit's across the index. The largest gaps lie on the fallin
 
 ### 6.10 Setup sensitivities
 
-constraints.py takes the sensitivity of a push-out boundary by the implicit form of section 8. One deck holds the nominal instance and one instance a transistor shifted by 10 mV, all driven by the same pins, and runs three transients: at the boundary, 0.5 ps into the passing side, and at the long offset. Each instance's push-out is its delay over its own delay at the long offset, and k is the push-out's change with the shift over its change with the offset. A glitch boundary takes one search a shifted transistor instead, from -5 to +5 ps about the nominal boundary to 0.02 ps or 4 rounds, which tests/test_constraint_sens.py checks on a stand-in search and which no study has run yet.
+constraints.py takes the sensitivity of a push-out boundary by the implicit form of section 8. One deck holds the nominal instance and one instance a transistor shifted by 10 mV, all driven by the same pins, and runs three transients: at the boundary, 0.5 ps into the passing side, and at the long offset. Each instance's push-out is its delay over its own delay at the long offset, and k is the push-out's change with the shift over its change with the offset. A glitch boundary takes one search a shifted transistor instead, from -5 to +5 ps about the nominal boundary to 0.02 ps or 4 rounds, which tests/test_constraint_sens.py checks on a stand-in search.
 
 At hot125 and 0.01 ns, 0.01 ns the implicit form was set against a full search on the netlist with its strongest transistor shifted (tests/test_constraint_sens.py). The fall setup of dlxtn_1 holds the specification's 10% or 0.2 ps on X1. The rise setup misses it on X15, 5.84 ps for 10 mV against 5.06 ps from the search, and signoff/pending lists it as check:setup_k:sky130_fd_sc_hd__dlxtn_1:D_setup:rise. `python bench/setup_k_shift.py` (reports/setup_k_shift.txt, commit eb76423) measured the cause. At the boundary the delay is convex in the shift, 4.12, 8.48, 18.02 and 41.40 ps for 2.5, 5, 10 and 20 mV, so the implicit k read at a shift grows with it, while the searched move stays at 5.06 ps for 10 mV down to 2.5 mV.
 
-`python bench/setup_sigma.py` (reports/hot125/setup_sigma.txt, commit 05ed136) ran the implicit form over the constraint index of every push-out arc of both cells at hot125 in 10296 core-seconds, and gives each point's mean shift, sigma and skewness of the setup shift. It read 21 of the 36 points. At the other 15, among them every point of dlxtn_1 with a D ramp of 2.5 or 5 ns, one shifted instance has no output edge at the nominal boundary, since 10 mV on that transistor takes it past capture, and the report lists each with its reason. No Monte Carlo sample searches a constraint yet, so none of these figures is compared with method 2 and none is written to a library.
+`python bench/setup_sigma.py --workers 6` (reports/hot125/setup_sigma.txt, commit 2c3e6ce) ran both forms over the constraint index of every constraint arc of both cells at hot125, and gives each point's mean shift, sigma and skewness of the constraint shift. The push-out points took 10296 core-seconds in an earlier run of the same points, whose results the last run read back, and the glitch points most of the rest of its 18390. The table below gives what was read.
+
+| Cell and arc | Form | Points read | Why the others were not |
+|---|---|---|---|
+| dlxtn_1 setup | implicit | 3 of 9 | at every D ramp of 2.5 or 5 ns the instance of X11 has no output edge at the nominal boundary |
+| dlxtn_1 hold | a search a transistor | 1 of 9 | 2 to 8 of 18 shifted transistors move the boundary out of the 5 ps bracket |
+| dfrtp_1 setup | implicit | 6 of 9 | the instance of X8, or at (5, 5 ns) of X15, has no output edge at the boundary |
+| dfrtp_1 hold | implicit | 3 of 9 | the instance of X26 has no output edge at the boundary at every related ramp of 2.5 or 5 ns |
+| dfrtp_1 recovery | implicit | 9 of 9 | |
+| dfrtp_1 removal | a search a transistor | 0 of 9 | 1 to 6 of 28 shifted transistors move the boundary out of the 5 ps bracket |
+
+A shifted instance without an output edge is one that 10 mV on that transistor takes past capture at the nominal boundary, and a transistor outside the bracket moves the boundary by more than 5 ps for 10 mV. The report names an instance by its number, the nominal instance being 0 and instance n the n-th transistor of the netlist. signoff/pending lists both as measured misses. No Monte Carlo sample searches a constraint yet, so none of these figures is compared with method 2 and none is written to a library.
 
 ## 7. Open items
 

@@ -383,7 +383,7 @@ constraints.py takes the sensitivity of a push-out boundary by the implicit form
 
 At hot125 and 0.01 ns, 0.01 ns the implicit form was set against a full search on the netlist with its strongest transistor shifted (tests/test_constraint_sens.py). The fall setup of dlxtn_1 holds the specification's 10% or 0.2 ps on X1. The rise setup misses it on X15, 5.84 ps for 10 mV against 5.06 ps from the search, and signoff/pending lists it as check:setup_k:sky130_fd_sc_hd__dlxtn_1:D_setup:rise. `python bench/setup_k_shift.py` (reports/setup_k_shift.txt, commit eb76423) measured the cause. At the boundary the delay is convex in the shift, 4.12, 8.48, 18.02 and 41.40 ps for 2.5, 5, 10 and 20 mV, so the implicit k read at a shift grows with it, while the searched move stays at 5.06 ps for 10 mV down to 2.5 mV.
 
-`python bench/setup_sigma.py --workers 6` (reports/hot125/setup_sigma.txt, commit 2c3e6ce) ran both forms over the constraint index of every constraint arc of both cells at hot125, and gives each point's mean shift, sigma and skewness of the constraint shift. The push-out points took 10296 core-seconds in an earlier run of the same points, whose results the last run read back, and the glitch points most of the rest of its 18390. The table below gives what was read.
+`python bench/setup_sigma.py --workers 6` (reports/hot125/setup_sigma.txt, commit 2c3e6ce) ran both forms over the constraint index of every constraint arc of both cells at hot125, and gives each point's mean shift, sigma and skewness of the constraint shift. Its core-seconds over all 54 points come to 18390, with the 21 push-out points that an earlier run of commit 05ed136 had read taken back from that run's files. The table below gives what was read.
 
 | Cell and arc | Form | Points read | Why the others were not |
 |---|---|---|---|

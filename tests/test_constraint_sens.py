@@ -6,11 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from fanos import cells, constraints, corners, netlist, search, sens, tables
+from fanos import constraints, corners, search, sens
+from test_constraints import latch_setting
 
 ROOT  = Path(__file__).resolve().parents[1]
-LATCH = "sky130_fd_sc_hd__dlxtn_1"
-NS    = 1e-9
 PS    = 1e-12
 STEP  = sens.STEP
 
@@ -19,16 +18,6 @@ STEP  = sens.STEP
 def hot125():
     table = corners.load(ROOT / "corners.toml")
     return table.get("hot125"), table.thresholds()
-
-
-def latch_setting(hot125, name):
-    corner, thresholds = hot125
-    cell = cells.load(LATCH)
-    path = tables.extracted_path(cell.name)
-    subckt = netlist.read_subckt(path, cell.name)
-    _, lines = tables.cell_models(subckt, corner)
-    return constraints.Setting(cell, cell.constraint(name), corner, thresholds, 0.01 * NS,
-                               0.01 * NS, subckt, path, lines)
 
 
 # ----------------------------------------------------------------------------
@@ -84,7 +73,7 @@ def test_instances_missing_from_a_trial_fail():
 # ----------------------------------------------------------------------------
 
 def test_implicit_form_refuses_a_glitch_boundary(hot125, tmp_path):
-    setting = latch_setting(hot125, "D_hold")
+    setting = latch_setting(*hot125, "D_hold")
     with pytest.raises(constraints.ConstraintError, match="glitch boundary has no slope"):
         constraints.implicit_sensitivities(tmp_path, setting, {"rise": 0.0, "fall": 0.0},
                                            {"rise": "high", "fall": "high"})
@@ -97,7 +86,7 @@ def test_implicit_form_refuses_a_glitch_boundary(hot125, tmp_path):
     ({"rise": 280 * PS, "fall": 230 * PS}, {"rise": "high", "fall": "up"}, "passing sides"),
 ])
 def test_garbled_boundary_fails(hot125, tmp_path, boundary, passing, words):
-    setting = latch_setting(hot125, "D_setup")
+    setting = latch_setting(*hot125, "D_setup")
     with pytest.raises((constraints.ConstraintError, search.SearchError)) as error:
         constraints.implicit_sensitivities(tmp_path, setting, boundary, passing)
     assert words in str(error.value) and "\n" not in str(error.value)
@@ -109,7 +98,7 @@ def test_garbled_boundary_fails(hot125, tmp_path, boundary, passing, words):
 # ----------------------------------------------------------------------------
 
 def test_glitch_k_comes_from_one_search_a_transistor(hot125, tmp_path, monkeypatch):
-    setting = latch_setting(hot125, "D_hold")
+    setting = latch_setting(*hot125, "D_hold")
     names = [transistor.name for transistor in setting.subckt.transistors]
     moves = {name: (number - 3) * 0.25 * PS for number, name in enumerate(names)}
     calls = []
@@ -150,7 +139,7 @@ def latch_setup_k(hot125, tmp_path_factory):
     """The nominal D_setup boundary of dlxtn_1 at 0.01 ns and 0.01 ns on
     the netlist with shift sources, and implicit k there."""
     folder = tmp_path_factory.mktemp("implicit")
-    setting = latch_setting(hot125, "D_setup")
+    setting = latch_setting(*hot125, "D_setup")
     corner, _ = hot125
     committed = constraints.read_committed(corner, setting.cell)
     centre = {edge: committed["D_setup"][edge][0][0] for edge in ("rise", "fall")}
@@ -189,7 +178,7 @@ def test_implicit_k_against_a_search_on_the_shifted_netlist(latch_setup_k, edge)
 
 
 def test_glitch_k_names_every_transistor_that_leaves_the_bracket(hot125, tmp_path, monkeypatch):
-    setting = latch_setting(hot125, "D_hold")
+    setting = latch_setting(*hot125, "D_hold")
     names = [transistor.name for transistor in setting.subckt.transistors]
     far = {names[2], names[5]}
 

@@ -2,6 +2,7 @@
 # support.py    helpers shared by several test files
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 
@@ -24,3 +25,38 @@ def data_section(path):
     marker = b"\nBinary:\n"
     assert data.count(marker) == 1, f"{path} holds more than one binary plot"
     return data[data.index(marker) + len(marker):]
+
+
+# ----------------------------------------------------------------------------
+# Liberty read back
+# ----------------------------------------------------------------------------
+
+def block(text, opening):
+    start = text.index(opening)
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[start:position + 1]
+    raise AssertionError(f"{opening} is not closed")
+
+
+def timing_block(text, cell, pin, related, kind=None):
+    body = block(block(text, f'cell ("{cell}")'), f'pin ("{pin}")')
+    for match in re.finditer(r"timing \(\)", body):
+        group = block(body[match.start():], "timing ()")
+        if f'related_pin : "{related}";' in group and \
+                (kind is None or f"timing_type : {kind};" in group):
+            return group
+    raise AssertionError(f"{cell} {pin} has no {kind or 'timing'} from {related}")
+
+
+def table_values(group):
+    text = re.search(r"values \((.*?)\);", group, re.S).group(1)
+    return [[float(value) for value in row.split(",")]
+            for row in re.findall(r'"([^"]*)"', text)]
+
+
+def group_of(timing, name):
+    match = re.search(rf"^\s*{name} \(", timing, re.M)
+    return block(timing[match.start():], f"{name} (")

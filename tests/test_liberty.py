@@ -15,6 +15,7 @@ import pytest
 from fanos import liberty
 from fanos.corners import Corner, load
 from fanos.liberty import LibertyError
+from support import block, group_of, table_values, timing_block
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty" / "hot125"
@@ -64,36 +65,6 @@ def error_of(call, *arguments):
 # ----------------------------------------------------------------------------
 # Reading back
 # ----------------------------------------------------------------------------
-
-def block(text, opening):
-    start = text.index(opening)
-    depth = 0
-    for position in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            return text[start:position + 1]
-    raise AssertionError(f"{opening} is not closed")
-
-
-def timing_block(text, cell, pin, related):
-    body = block(block(text, f'cell ("{cell}")'), f'pin ("{pin}")')
-    for match in re.finditer(r"timing \(\)", body):
-        group = block(body[match.start():], "timing ()")
-        if f'related_pin : "{related}";' in group:
-            return group
-    raise AssertionError(f"{cell} {pin} has no timing from {related}")
-
-
-def table_values(group):
-    text = re.search(r"values \((.*?)\);", group, re.S).group(1)
-    return [[float(value) for value in row.split(",")]
-            for row in re.findall(r'"([^"]*)"', text)]
-
-
-def group_of(timing, name):
-    match = re.search(rf"^\s*{name} \(", timing, re.M)
-    return block(timing[match.start():], f"{name} (")
-
 
 def attribute(text, name):
     return re.search(rf"^\s*{name} : ([^;]*);", text, re.M).group(1)

@@ -61,17 +61,20 @@ TIMED_FROM       = ("related", "pin")
 
 @dataclass(frozen=True)
 class ConstraintStep:
-    pin:   str
-    to:    int
-    edge:  str  = ""
-    moved: bool = False
+    pin:     str
+    to:      int
+    edge:    str  = ""
+    moved:   bool = False
+    history: bool = False
 
 
 @dataclass(frozen=True)
 class Constraint:
     """One constraint arc and its search stimulus. A moved step is the
     constrained pin's edge, placed by the search's offset about the next
-    or previous step of the same edge, which is the related pin's."""
+    or previous step of the same edge, which is the related pin's. A
+    history step sets the constrained pin's old value just before the
+    related edge that follows it."""
     name:       str
     type:       str
     related:    str
@@ -415,16 +418,20 @@ def parse_constraint(entry, path, inputs, outputs):
 
     steps, state = [], dict(start)
     for item in entry["steps"]:
-        if not isinstance(item, dict) or set(item) - {"pin", "to", "edge", "moved"}:
+        if not isinstance(item, dict) or set(item) - {"pin", "to", "edge", "moved", "history"}:
             raise CellError(f"{path}: {where} step {item!r} is not a pin, a level, an edge "
                             f"and whether it moves")
         step = ConstraintStep(item.get("pin"), item.get("to"), item.get("edge", ""),
-                              item.get("moved", False))
+                              item.get("moved", False), item.get("history", False))
         if step.pin not in inputs or step.to not in (0, 1) or state[step.pin] == step.to:
             raise CellError(f"{path}: {where} step {item} moves an unknown pin, to a level "
                             f"other than 0 or 1, or not at all")
         if step.edge not in ("", "rise", "fall") or not isinstance(step.moved, bool):
             raise CellError(f"{path}: {where} step {item} names an edge other than rise or fall")
+        if not isinstance(step.history, bool) or step.history and (
+                step.edge or step.moved or step.pin != entry["pin"]):
+            raise CellError(f"{path}: {where} step {item} sets a history but is not an "
+                            f"untimed step of {entry['pin']}")
         state[step.pin] = step.to
         steps.append(step)
     for edge in ("rise", "fall"):
@@ -444,9 +451,23 @@ def parse_constraint(entry, path, inputs, outputs):
             raise CellError(f"{path}: {where} {edge} step moves {pin_step.pin} the other way")
     if not any(step.moved for step in steps):
         raise CellError(f"{path}: {where} moves no step")
+    check_history(entry, steps, path, where)
     return Constraint(entry["name"], entry["type"], entry["related"], entry["pin"],
                       entry["output"], entry["criterion"], entry["timed_from"], dict(start),
                       tuple(steps))
+
+
+def check_history(entry, steps, path, where):
+    """A history step stands just before the related step of an edge of a
+    hold or removal."""
+    follows = CONSTRAINT_TYPES[entry["type"]] == "follow"
+    for number, step in enumerate(steps):
+        if not step.history:
+            continue
+        after = steps[number + 1] if number + 1 < len(steps) else None
+        if not follows or after is None or after.pin != entry["related"] or not after.edge:
+            raise CellError(f"{path}: {where} step {number + 1} sets a history, which only "
+                            f"stands just before a related edge of a hold or removal")
 
 
 def parse_sigma(table, path, refine=1):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import functools
 import json
 import math
 from dataclasses import dataclass
@@ -48,6 +49,8 @@ class Plan:
     stop:     float
     tmax:     float
     load:     float
+    history:  dict   = dataclasses.field(default_factory=dict)
+    lead:     object = None
 
 
 def constraint_load(cell):
@@ -55,7 +58,20 @@ def constraint_load(cell):
     return cell.load_index[cells.REFERENCE_POINT[1]]
 
 
-def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
+def history_lead(constraint, related_ramp, pin_ramp, fast_ramp, settle, fixed, offset):
+    """Time from a history step's middle back to its related edge's middle.
+    The step ends one fast ramp before the related ramp begins, or earlier
+    where the output would not settle before the edge's window opens, or
+    where the moved edge's own ramp would begin first."""
+    if fixed is not None:
+        return fixed
+    moved = moved_middle(constraint, 0.0, offset)
+    return max(0.5 * related_ramp + 1.5 * fast_ramp,
+               settle + 0.5 * fast_ramp - min(0.0, moved),
+               0.5 * pin_ramp + 1.5 * fast_ramp - moved)
+
+
+def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets, history=None):
     """Step times for one batch, whose offsets of every edge are given
     together, slews in s. The related pin's edges sit at the same times in
     every transient of the batch, and each moved edge of the constrained
@@ -63,7 +79,8 @@ def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
     recovery and after it for hold and removal. Each window opens at the
     earlier of the two edges' midpoints. A step that times no edge only
     sets the cell's state, and ramps at the fastest slew of the constraint
-    index."""
+    index. A history step is placed by its trial's offset too, history
+    seconds ahead of the related edge where that is given."""
     load = constraint_load(cell) * 1e-12
     related_ramp = transient.ramp_time(related_slew, thresholds)
     pin_ramp = transient.ramp_time(pin_slew, thresholds)
@@ -80,21 +97,34 @@ def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
             return fast_ramp
         return pin_ramp if step.pin == constraint.pin else related_ramp
 
+    # Room ahead of a related edge for the history step before it
+    settle = cell.delay_ns * 1e-9 + 0.5 * fast_ramp + 0.7 * rc + 3.0 * out_edge
+    lead = functools.partial(history_lead, constraint, related_ramp, pin_ramp, fast_ramp,
+                             settle, history)
+    room = max(lead(offset) for offset in offsets) + 0.5 * fast_ramp - 0.5 * related_ramp
+
     levels = {pin: constraint.start[pin] * vdd for pin in cell.inputs}
     fixed = {pin: [(0.0, levels[pin])] for pin in cell.inputs}
     moved = {edge: None for edge in constraint.edges}
-    windows = {}
+    windows, histories = {}, {}
     time = transient.FIRST_EDGE - transient.SETTLE
+    pending = None
     for step in constraint.steps:
-        if step.moved:
+        if step.moved or step.history:
             levels[step.pin] = step.to * vdd
+            pending = step.to * vdd if step.history else pending
             continue
         ramp = ramp_of(step)
         paired = bool(step.edge)
         delay = cell.delay_ns * 1e-9 + 0.5 * (max(related_ramp, pin_ramp) if paired else ramp) \
             + 0.7 * rc
         start = time
-        ramp_start = start + transient.SETTLE + (ahead if paired else 0.0)
+        early = ahead
+        if paired and pending is not None:
+            histories[step.edge] = pending
+            early = max(ahead, room)
+            pending = None
+        ramp_start = start + transient.SETTLE + (early if paired else 0.0)
         stop = ramp_start + ramp + delay + 3.0 * out_edge + (behind if paired else 0.0)
         after = step.to * vdd
         fixed[step.pin] += [(ramp_start, levels[step.pin]), (ramp_start + ramp, after)]
@@ -105,7 +135,8 @@ def plan(cell, constraint, related_slew, pin_slew, vdd, thresholds, offsets):
             windows[step.edge] = (start, stop)
         time = stop
     stop = math.ceil(round((time + transient.SETTLE) / 1e-12, 6)) * 1e-12
-    return Plan(fixed, moved, windows, stop, fastest_out / transient.STEPS_AN_EDGE, load)
+    return Plan(fixed, moved, windows, stop, fastest_out / transient.STEPS_AN_EDGE, load,
+                histories, lead)
 
 
 def moved_middle(constraint, related_middle, offset):
@@ -116,16 +147,19 @@ def pin_points(cell, constraint, layout, trial, pin_slew, vdd, thresholds):
     """The constrained pin's PWL points in one transient: its fixed steps
     and each moved edge about its related edge, at that edge's offset."""
     pin_ramp = transient.ramp_time(pin_slew, thresholds)
+    fast_ramp = transient.ramp_time(CONSTRAINT_INDEX[0] * 1e-9, thresholds)
     points = list(layout.fixed[constraint.pin])
-    level = constraint.start[constraint.pin] * vdd
     moves = []
     for step in constraint.steps:
         if step.moved:
             middle = moved_middle(constraint, layout.moved[step.edge], trial[step.edge])
-            moves.append((middle - 0.5 * pin_ramp, step.to * vdd))
-    for begin, after in moves:
+            moves.append((middle - 0.5 * pin_ramp, pin_ramp, step.to * vdd))
+    for edge, after in layout.history.items():
+        middle = layout.moved[edge] - layout.lead(trial[edge])
+        moves.append((middle - 0.5 * fast_ramp, fast_ramp, after))
+    for begin, ramp, after in moves:
         points.append((begin, None))
-        points.append((begin + pin_ramp, after))
+        points.append((begin + ramp, after))
     points.sort(key=lambda point: point[0])
 
     # Each ramp holds the level reached before it
@@ -136,6 +170,15 @@ def pin_points(cell, constraint, layout, trial, pin_slew, vdd, thresholds):
             level = value
     times = [when for when, _ in filled]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ConstraintError(f"{cell.name} {constraint.name}: offsets {search.placement(trial)} "
+                              f"put two edges of {constraint.pin} at one time")
+
+    # A ramp that begins before the one ahead of it has ended
+    ramps = sorted((begin, begin + ramp) for begin, ramp, _ in moves)
+    ramps += [(begin, end) for (begin, _), (end, _) in zip(layout.fixed[constraint.pin][1::2],
+                                                           layout.fixed[constraint.pin][2::2])]
+    ramps.sort()
+    if any(later[0] <= earlier[1] for earlier, later in zip(ramps, ramps[1:])):
         raise ConstraintError(f"{cell.name} {constraint.name}: offsets {search.placement(trial)} "
                               f"put two edges of {constraint.pin} at one time")
     return filled
@@ -161,7 +204,7 @@ def pairs(points):
 
 
 def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, pin_slew,
-         thresholds, trials, name, step_scale=1.0, shifts=None):
+         thresholds, trials, name, step_scale=1.0, shifts=None, history=None):
     """One transient a trial, each after an alter of the constrained
     pin's PWL, written to NAME_0.raw onwards. The offsets are written out
     in full, since ngspice's own arithmetic in a control loop keeps six
@@ -169,7 +212,7 @@ def deck(cell, constraint, corner, subckt, netlist_path, models, related_slew, p
     deck holds one instance of the cell with series shift sources for
     each, all driven by the same pins; otherwise one plain instance."""
     layout = plan(cell, constraint, related_slew, pin_slew, corner.vdd, thresholds,
-                  every_offset(trials))
+                  every_offset(trials), history)
     moving = [pin_points(cell, constraint, layout, trial, pin_slew, corner.vdd, thresholds)
               for trial in trials]
     sources = dict(layout.fixed)
@@ -248,6 +291,7 @@ class Setting:
     netlist:     Path
     models:      tuple
     shifts:      tuple = None
+    history:     float = None
 
 
 def every_offset(trials):
@@ -271,11 +315,12 @@ class Evaluator:
 
         def make(scale):
             return deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models,
-                        s.related, s.pin, s.thresholds, trials, name, scale, s.shifts)[0]
+                        s.related, s.pin, s.thresholds, trials, name, scale, s.shifts,
+                        s.history)[0]
 
         vectors = ["time", f"v({transient.output_node(s.constraint.output, 0)})"]
         first = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds,
-                     every_offset(trials))
+                     every_offset(trials), s.history)
         batch = search.run_batch(self.folder, name, make, len(trials), first.stop, vectors)
         self.runs.append(batch.run)
         found = {edge: [] for edge in s.constraint.edges}
@@ -346,13 +391,13 @@ def instance_delays(folder, setting, trials, shifts):
     s = setting
     name = "delays"
     layout = plan(s.cell, s.constraint, s.related, s.pin, s.corner.vdd, s.thresholds,
-                  every_offset(trials))
+                  every_offset(trials), s.history)
     vectors = ["time"] + [f"v({transient.output_node(s.constraint.output, number)})"
                           for number in range(len(shifts))]
 
     def make(scale):
         return deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models, s.related,
-                    s.pin, s.thresholds, trials, name, scale, shifts)[0]
+                    s.pin, s.thresholds, trials, name, scale, shifts, s.history)[0]
 
     batch = search.run_batch(folder, name, make, len(trials), layout.stop, vectors)
     found = {edge: [] for edge in s.constraint.edges}
@@ -562,7 +607,7 @@ def deck_key(setting):
     s = setting
     long = {edge: LONG_OFFSET for edge in s.constraint.edges}
     text, _ = deck(s.cell, s.constraint, s.corner, s.subckt, s.netlist, s.models, s.related,
-                   s.pin, s.thresholds, [long], "key", shifts=s.shifts)
+                   s.pin, s.thresholds, [long], "key", shifts=s.shifts, history=s.history)
     return tables.point_key("", text)
 
 

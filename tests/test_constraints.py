@@ -348,3 +348,101 @@ def test_stored_search_missing_or_garbled_fails(tmp_path, hot125):
     path.write_text('{"bisection": {"rise": 1e-10}}')
     assert constraints.stored_search(tmp_path, corner, cell, constraint, 1, 2) == \
         {"bisection": {"rise": 1e-10}}
+
+
+# ----------------------------------------------------------------------------
+# History steps
+# ----------------------------------------------------------------------------
+
+def hold_steps(data):
+    return next(entry for entry in data["constraint"] if entry["name"] == "D_hold")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda hold: hold["steps"].__delitem__(slice(0, 2)),
+     "rise needs a history step of D just before"),
+    (lambda hold: hold["steps"].__delitem__(slice(7, 9)),
+     "fall needs a history step of D just before"),
+    (lambda hold: hold["steps"][1].update(edge="rise"), "sets a history but is not an untimed"),
+    (lambda hold: hold["steps"][1].update(history="yes"), "sets a history but is not an untimed"),
+    (lambda hold: hold.update(steps=[{"pin": "GATE_N", "to": 1, "history": True}]
+                              + hold["steps"][2:]), "sets a history but is not an untimed"),
+])
+def test_glitch_hold_without_a_history_step_fails(edit, words):
+    def change(data):
+        edit(hold_steps(data))
+    with pytest.raises(CellError) as error:
+        parsed(change)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_history_step_on_a_setup_or_before_a_state_step_fails():
+    def on_setup(data):
+        data["constraint"][0]["steps"][:0] = [{"pin": "D", "to": 1, "history": True},
+                                              {"pin": "D", "to": 0}]
+
+    def before_a_state_step(data):
+        hold_steps(data)["steps"][2:2] = [{"pin": "GATE_N", "to": 1},
+                                          {"pin": "GATE_N", "to": 0}]
+    for edit in (on_setup, before_a_state_step):
+        with pytest.raises(CellError, match="only stands just before a related edge of a hold"):
+            parsed(edit)
+
+
+def history_ramps(cell, constraint, layout, trial, pin_slew, corner, thresholds):
+    """Begin and end of every ramp of the constrained pin."""
+    points = constraints.pin_points(cell, constraint, layout, trial, pin_slew, corner.vdd,
+                                    thresholds)
+    return [(t0, t1) for (t0, a), (t1, b) in zip(points, points[1:]) if a != b]
+
+
+@pytest.mark.parametrize("related, pin, offset, binding", [
+    (5.0,  0.01, -60 * PS, "ramp"),
+    (0.01, 0.01, -60 * PS, "settle"),
+    (0.01, 5.0,  -60 * PS, "moved"),
+])
+def test_history_step_ends_before_the_related_ramp_and_the_output_settles(
+        hot125, related, pin, offset, binding):
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint("D_hold")
+    trial = {"rise": offset, "fall": offset}
+    layout = constraints.plan(cell, constraint, related * NS, pin * NS, corner.vdd, thresholds,
+                              [offset])
+    related_ramp = constraints.transient.ramp_time(related * NS, thresholds)
+    pin_ramp = constraints.transient.ramp_time(pin * NS, thresholds)
+    fast = constraints.transient.ramp_time(0.01 * NS, thresholds)
+    rc = cell.drive_kohm * 1e3 * layout.load
+    settle = cell.delay_ns * NS + 0.5 * fast + 0.7 * rc + 3 * (50 * PS + 2.5 * rc)
+    ramps = history_ramps(cell, constraint, layout, trial, pin * NS, corner, thresholds)
+    assert len(ramps) == 6
+    for edge, (begin, end) in (("rise", ramps[1]), ("fall", ramps[4])):
+        middle = layout.moved[edge]
+        moved_begin = middle + offset - 0.5 * pin_ramp
+        gaps = {"ramp":   middle - 0.5 * related_ramp - end,
+                "settle": min(middle, middle + offset) - end - settle,
+                "moved":  moved_begin - end}
+        assert end - begin == pytest.approx(fast, rel=1e-9)
+        assert gaps["ramp"] >= fast * (1 - 1e-9) and gaps["moved"] >= fast * (1 - 1e-9)
+        assert gaps["settle"] >= -1e-18
+        limit = 0.0 if binding == "settle" else fast
+        assert gaps[binding] == pytest.approx(limit, abs=1e-15)
+
+
+def test_history_given_in_seconds_is_kept_and_a_crossing_ramp_is_refused(hot125):
+    corner, thresholds = hot125
+    cell = cells.load(LATCH)
+    constraint = cell.constraint("D_hold")
+    trial = {"rise": -60 * PS, "fall": -60 * PS}
+    layout = constraints.plan(cell, constraint, 5 * NS, 0.01 * NS, corner.vdd, thresholds,
+                              [-60 * PS], history=4.5 * NS)
+    ramps = history_ramps(cell, constraint, layout, trial, 0.01 * NS, corner, thresholds)
+    for edge, (begin, end) in (("rise", ramps[1]), ("fall", ramps[4])):
+        assert layout.moved[edge] - 0.5 * (begin + end) == pytest.approx(4.5 * NS, abs=1e-18)
+
+    # The history ramp laid across the moved edge's ramp
+    crossing = constraints.plan(cell, constraint, 5 * NS, 0.01 * NS, corner.vdd, thresholds,
+                                [-60 * PS], history=60 * PS)
+    with pytest.raises(constraints.ConstraintError, match="two edges of D at one time"):
+        constraints.pin_points(cell, constraint, crossing, trial, 0.01 * NS, corner.vdd,
+                               thresholds)

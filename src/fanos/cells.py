@@ -459,7 +459,9 @@ def parse_constraint(entry, path, inputs, outputs):
 
 def check_history(entry, steps, path, where):
     """A history step stands just before the related step of an edge of a
-    hold or removal."""
+    hold or removal. A hold or removal of the glitch criterion needs one
+    before each of its edges, since its boundary moves with the time since
+    the constrained pin last changed."""
     follows = CONSTRAINT_TYPES[entry["type"]] == "follow"
     for number, step in enumerate(steps):
         if not step.history:
@@ -468,6 +470,12 @@ def check_history(entry, steps, path, where):
         if not follows or after is None or after.pin != entry["related"] or not after.edge:
             raise CellError(f"{path}: {where} step {number + 1} sets a history, which only "
                             f"stands just before a related edge of a hold or removal")
+    if follows and entry["criterion"] == "glitch":
+        for number, step in enumerate(steps):
+            if step.edge and step.pin == entry["related"] and \
+                    (number == 0 or not steps[number - 1].history):
+                raise CellError(f"{path}: {where} {step.edge} needs a history step of "
+                                f"{entry['pin']} just before its related edge")
 
 
 def parse_sigma(table, path, refine=1):

@@ -328,6 +328,12 @@ is measured, and the row says what now covers it.
        bench/step_routes.py (reports/step_routes.txt) reproduces the case:
        at the output step and the default trtol the nominal delays of
        that point lie 5.4 ps from the fine step's.
+   * - B7
+     - dlxtn_1's hold was searched with D set two latch cycles early, and
+       lay 3.9 ps optimistic at hot100 with D set 4.5 ns before a 5 ns
+       closing ramp. Glitch holds and removals now set the pin just before
+       the related ramp.
+     - tests/test_hold_history.py; tests/test_constraints.py.
 
 6. Findings after the ring and the repairs
 ==========================================

@@ -88,7 +88,7 @@ The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 a
 | signoff's three planted faults | 92 | 135 |
 | measured in all | 1879 | 3326 |
 
-The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) now take about 8 minutes of the run, since each round of both edges is one deck of 7 and the steps that only set the cell's state ramp at 0.01 ns. The eb89cb7 clone ran on cores 2 and 3 beside another clone, which is why its sensitivities and faults took longer at the same code. dfrtp_1 is judged by signoff from its committed libraries, and CI does not rebuild it. The unit tests of commit 9da4a17 add a search on the shifted netlist of dlxtn_1 of about 90 s on one worker (tests/test_constraint_sens.py), which the run of commit fc93763 did not hold.
+The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) now take about 8 minutes of the run, since each round of both edges is one deck of 7 and the steps that only set the cell's state ramp at 0.01 ns. The eb89cb7 clone ran on cores 2 and 3 beside another clone, which is why its sensitivities and faults took longer at the same code. dfrtp_1 is judged by signoff from its committed libraries, and CI does not rebuild it. The unit tests of commit 9da4a17 add a search on the shifted netlist of dlxtn_1 of about 90 s on one worker (tests/test_constraint_sens.py), which the run of commit fc93763 did not hold. tests/test_hold_history.py adds two more searches about the written values, dlxtn_1's hold at hot100 and dfrtp_1's removal at hot125 (section 6.9), which took 17 and 48 s on one worker.
 
 ## 6. Results
 
@@ -349,11 +349,11 @@ tests/test_ring_sigma.py compares the equation 3 shift of one sample with a seco
 | dfrtp_1 | recovery of RESET_B against CLK rising, D at 1 | recovery_rising | clock-to-Q push-out by 10% |
 | dfrtp_1 | removal of RESET_B against CLK rising, D at 1 | removal_rising | glitch peak under 10% of VDD, Q held low |
 
-One deck of up to 7 transients alters the PWL of the constrained pin before each transient. Each transient captures the rising and the falling edge of that pin, each at an offset of its own, so that a round of both edges costs one deck of 7 even once their brackets part. Steps that only set the cell's state ramp at 0.01 ns whatever the arc's slews. With `--prove` each search is the whole bracket of section 11, from -3 to +3 ns, doubling at most three times and closing to 0.05 ps in at most 8 rounds, followed by the grid of 12 offsets about the result. Without it, as in CI, each search starts from -50 to +50 ps about the committed whole-bracket value (reports/data/constraints), must hold a pass/fail edge there, and closes in 3 rounds, to 0.195 ps. A stored search is keyed by the text of its deck at the long offset, so a change to the stimulus runs it again.
+One deck of up to 7 transients alters the PWL of the constrained pin before each transient. Each transient captures the rising and the falling edge of that pin, each at an offset of its own, so that a round of both edges costs one deck of 7 even once their brackets part. Steps that only set the cell's state ramp at 0.01 ns whatever the arc's slews. Each hold and removal of the glitch criterion sets the constrained pin to its old value, after an edge the other way, in a 0.01 ns history step that ends one such ramp before the related ramp begins, or earlier where the output needs longer to settle by the description's delay guesses, which puts the step's middle 2.37 ns ahead of the related edge's middle for dlxtn_1 under related ramps of 0.01 and 2.5 ns and 4.19 ns ahead under 5 ns. With `--prove` each search is the whole bracket of section 11, from -3 to +3 ns, doubling at most three times and closing to 0.05 ps in at most 8 rounds, followed by the grid of 12 offsets about the result. Without it, as in CI, each search starts from -50 to +50 ps about the committed whole-bracket value (reports/data/constraints), must hold a pass/fail edge there, and closes in 3 rounds, to 0.195 ps. A stored search is keyed by the text of its deck at the long offset, so a change to the stimulus runs it again.
 
-The edges of one transient must not see each other's outcome. In dlxtn_1's first description the fall edge of the hold came straight after the latch reopened, and at hot125 and 0.01 ns its boundary lay about 3 ps earlier after a failed rise than after a passed one, whatever the settling time and at a quarter of the step alike. That came out of scans of single decks, which are not kept. The latch now closes and opens once more between the two edges, and `python bench/edge_coupling.py` (reports/edge_coupling.txt, commit d4d8494) places each edge 0.2 ps to either side of its stored result, in all four pairings with the other edge. Every verdict of both cells follows its own edge alone at (0.01, 0.01 ns) and (5, 5 ns), at cold40 and hot125.
+The edges of one transient must not see each other's outcome. In dlxtn_1's first description the fall edge of the hold came straight after the latch reopened, and at hot125 and 0.01 ns its boundary lay about 3 ps earlier after a failed rise than after a passed one, whatever the settling time and at a quarter of the step alike. That came out of scans of single decks, which are not kept. The latch now closes and opens once more between the two edges, and `python bench/edge_coupling.py --build build/study` (reports/edge_coupling.txt, on the searches of commit 0474062, whose local changes were documents and comments alone) places each edge 0.2 ps to either side of its stored result, in all four pairings with the other edge. Every verdict of both cells follows its own edge alone at (0.01, 0.01 ns) and (5, 5 ns), at cold40 and hot125.
 
-The study ran `fanos lib --corner CORNER --prove` on the search code of commit 37030ee, and commit 7c6a9e2 wrote the libraries again from its stored searches with `--cells sets/library.txt`. Every search closed in 6 rounds in 44 to 46 transients, and only dfrtp_1's removal at cold40 needed a doubling, at (2.5, 5 ns) and (5, 5 ns), where it lies at 3551 and 4010 ps. The table below gives the cost of the whole-bracket searches in core-minutes.
+The study ran `fanos lib --corner CORNER --prove` on the search code of commit 37030ee, and commit 7c6a9e2 wrote the libraries again from its stored searches with `--cells sets/library.txt`. Every search closed in 6 rounds in 44 to 46 transients, and only dfrtp_1's removal at cold40 needed a doubling, at (2.5, 5 ns) and (5, 5 ns). The glitch holds and removals were searched again with their history steps by `fanos lib --corner CORNER --cells sets/library.txt --prove` on commit fe220bb, which wrote the libraries of commit 0474062 and left every other table as it was. They closed in the same rounds and doublings, with dfrtp_1's removal at cold40 lying at 3597 and 4058 ps at those two points, and took 19.2, 21.6 and 24.3 core-minutes for dlxtn_1's hold at cold40, hot100 and hot125 and 22.5 and 21.3 for dfrtp_1's removal at cold40 and hot125, while every core of the machine was busy. The table below gives the cost of the first study's whole-bracket searches in core-minutes.
 
 | Cell | Searches a corner | cold40 | hot100 | hot125 |
 |---|---|---|---|---|
@@ -366,14 +366,14 @@ Before each edge took its own offset, the 18 searches of dlxtn_1 took 49.5, 49.1
 |---|---|---|---|
 | dlxtn_1 setup, rise | 372.7, 415.8, 285.9 | 224.6, 265.7, 160.6 | 145.8, 175.9, 116.6 |
 | dlxtn_1 setup, fall | 257.3, 234.5, 230.2 | 1147.8, 902.9, 694.7 | 1947.0, 1465.0, 1005.4 |
-| dlxtn_1 hold, rise | -322.5, -371.5, -255.2 | -191.8, -232.4, -143.4 | -118.7, -148.1, -98.3 |
-| dlxtn_1 hold, fall | -229.8, -203.1, -207.0 | -1114.5, -853.1, -632.8 | -1904.1, -1402.4, -912.2 |
+| dlxtn_1 hold, rise | -306.3, -371.5, -243.0 | -173.6, -232.4, -128.3 | -97.8, -148.1, -83.6 |
+| dlxtn_1 hold, fall | -226.2, -203.1, -203.4 | -1110.1, -853.1, -627.4 | -1898.4, -1402.4, -906.5 |
 | dfrtp_1 setup, rise | 180.1, 128.3, 155.9 | 388.5, 296.8, 334.8 | 567.8, 412.2, 415.2 |
 | dfrtp_1 setup, fall | 267.7, 351.7, 212.0 | 964.2, 871.8, 671.6 | 1717.5, 1455.9, 1094.1 |
 | dfrtp_1 hold, rise | -77.4, -60.3, -88.6 | -302.0, -217.7, -272.8 | -463.6, -316.6, -355.1 |
 | dfrtp_1 hold, fall | -40.1, -93.2, -50.2 | -684.2, -679.2, -457.4 | -1381.0, -1248.6, -827.1 |
 | dfrtp_1 recovery, rise | -383.1, -503.4, -369.8 | -420.3, -624.2, -279.0 | -229.0, -565.6, 56.7 |
-| dfrtp_1 removal, rise | 545.5, 685.0, 489.6 | 2473.1, 2717.4, 1757.7 | 4009.9, 4389.2, 2507.4 |
+| dfrtp_1 removal, rise | 573.6, 685.0, 513.5 | 2507.1, 2717.4, 1794.2 | 4058.3, 4389.2, 2556.2 |
 
 Our values follow the kit's across the index. The largest gaps lie on the falling edge of D of the latch under slow ramps, up to 0.5 ns at (5, 5 ns), and on recovery of the flip-flop, up to 0.34 ns, where the kit's driver waveform and criterion are not ours. The grid adds 0.25 ps at a local step of 0.5 ps at every point of both cells and every corner, since its innermost offsets lie 0.25 ps either side of the bisection result. signoff's arcs check, which simulates each setup, hold, recovery and removal at one grid point with the cell working at the value and disturbed 30% short of it, passed all 24 constraint items of both cells, dlxtn_1 at cold40, hot100 and hot125 and dfrtp_1 at cold40 and hot125, in `signoff run signoff/fanos.toml --only reference,liberty,arcs` at commit e3a780b.
 

@@ -174,10 +174,9 @@ def pin_points(cell, constraint, layout, trial, pin_slew, vdd, thresholds):
                               f"put two edges of {constraint.pin} at one time")
 
     # A ramp that begins before the one ahead of it has ended
-    ramps = sorted((begin, begin + ramp) for begin, ramp, _ in moves)
-    ramps += [(begin, end) for (begin, _), (end, _) in zip(layout.fixed[constraint.pin][1::2],
-                                                           layout.fixed[constraint.pin][2::2])]
-    ramps.sort()
+    fixed = layout.fixed[constraint.pin]
+    ramps = sorted([(begin, begin + ramp) for begin, ramp, _ in moves] +
+                   [(begin, end) for (begin, _), (end, _) in zip(fixed[1::2], fixed[2::2])])
     if any(later[0] <= earlier[1] for earlier, later in zip(ramps, ramps[1:])):
         raise ConstraintError(f"{cell.name} {constraint.name}: offsets {search.placement(trial)} "
                               f"put two edges of {constraint.pin} at one time")

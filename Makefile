@@ -27,11 +27,12 @@ $(VENV)/.installed: pyproject.toml
 install: $(VENV)/.installed
 
 # Cells that only method 3 runs so far, and the ring's edge-to-pulse stage
-RING_CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_2 \
-              sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__xnor2_1
+RING_CELLS := sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__dlclkp_2 \
+              sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__xnor2_1
 
 extract: install
-	signoff extract signoff/fanos.toml $(CELLS) $(RING_CELLS)
+	signoff extract signoff/fanos.toml $(CELLS) sky130_fd_sc_hd__dfrtp_1
+	signoff extract signoff/ring.toml $(RING_CELLS) --out build/signoff/ring
 
 # ----------------------------------------------------------------------------
 # Main job and tests

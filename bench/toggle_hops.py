@@ -78,8 +78,9 @@ def main(argv=None):
         start, stop = rises[HOP_WINDOW[0]], rises[HOP_WINDOW[1]]
         hops = {which: hop_delays(time, vectors, names[which], level, start, stop)
                 for which in ring.RINGS}
-        direct, delays, chain = ring.simulate_chains(Path(scratch) / "chains", run, found,
-                                                     the_plan.tmax, thresholds)
+        chains = ring.simulate_chains(Path(scratch) / "chains", run, found, the_plan.tmax,
+                                      thresholds)
+        direct = chains.own
 
     pair = found["with"].period - found["without"].period
     labels = (["clock to stage output"] + [f"stage {stage}" for stage in range(run.stages)]
@@ -105,7 +106,7 @@ def main(argv=None):
     print(f"{'ring pair less the direct figure':52} {(pair - direct) * 1e12:10.2f}")
     print(f"{'twice the toggle element delay':52} {2 * hops['without'][0] * 1e12:10.2f}")
     print(f"{'twice the other hops slowed by the flip-flop':52} {neighbours * 1e12:10.2f}")
-    print(f"{'core-seconds':52} {result.core_seconds + chain.core_seconds:10.1f}")
+    print(f"{'core-seconds':52} {result.core_seconds + chains.result.core_seconds:10.1f}")
 
 
 if __name__ == "__main__":

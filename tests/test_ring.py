@@ -302,6 +302,130 @@ def test_chain_with_a_cycle_too_few_fails():
                                f"{ring.CHAIN_CYCLES - 1} measured cycles")
 
 
+def cell_waveforms(cycles, rise_delay, fall_delay, period=1.2 * NS, edge=30 * PS):
+    """An input of `cycles` pulses and an output that follows it,
+    rise_delay after each rising and fall_delay after each falling input."""
+    stop = 1.0 * NS + (cycles + 1) * period
+    time = np.concatenate(([0.0], np.arange(0.13 * PS, stop, 1.7 * PS), [stop]))
+    input_t, input_v, output_t, output_v = [0.0], [0.0], [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = 1.0 * NS + cycle * period
+        fall = rise + period / 2
+        input_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        input_v += [0.0, 0.8, 0.8, 0.0]
+        output_t += [rise + rise_delay - edge / 2, rise + rise_delay + edge / 2,
+                     fall + fall_delay - edge / 2, fall + fall_delay + edge / 2]
+        output_v += [0.0, 0.8, 0.8, 0.0]
+    input_t.append(stop)
+    input_v.append(0.0)
+    output_t.append(stop)
+    output_v.append(0.0)
+    return time, np.interp(time, input_t, input_v), np.interp(time, output_t, output_v)
+
+
+LEVELS = {"rise": (LEVEL, LEVEL), "fall": (LEVEL, LEVEL)}
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(0.26 * NS, 0.19 * NS),
+                                                    (0.19 * NS, 0.26 * NS)])
+def test_cell_pair_is_its_own_rise_and_fall(rise_delay, fall_delay):
+    time, source, output = cell_waveforms(ring.CHAIN_CYCLES, rise_delay, fall_delay)
+    edges = ring.cell_pair(time, source, output, LEVELS)
+    assert edges["rise"] == pytest.approx(rise_delay, abs=1e-3 * PS)
+    assert edges["fall"] == pytest.approx(fall_delay, abs=1e-3 * PS)
+
+
+def test_cell_pair_takes_each_edge_at_its_own_levels():
+    time, source, output = cell_waveforms(ring.CHAIN_CYCLES, 0.26 * NS, 0.19 * NS,
+                                          edge=100 * PS)
+    levels = {"rise": (0.2, 0.6), "fall": (0.6, 0.2)}
+    edges = ring.cell_pair(time, source, output, levels)
+    assert edges["rise"] == pytest.approx(0.26 * NS + 50 * PS, abs=1e-3 * PS)
+    assert edges["fall"] == pytest.approx(0.19 * NS + 50 * PS, abs=1e-3 * PS)
+
+
+def test_cell_pair_with_a_cycle_too_few_fails():
+    time, source, output = cell_waveforms(ring.CHAIN_CYCLES - 1, 0.26 * NS, 0.19 * NS)
+    with pytest.raises(RingError) as error:
+        ring.cell_pair(time, source, output, LEVELS)
+    assert one_line(error) == (f"the cell in the chain gave {ring.CHAIN_CYCLES - 2} of "
+                               f"{ring.CHAIN_CYCLES - 1} measured rise delays")
+
+
+def test_cell_pair_of_an_output_stuck_after_its_first_edge_fails():
+    time, source, output = cell_waveforms(ring.CHAIN_CYCLES, 0.26 * NS, 0.19 * NS)
+    output = np.where(time > 1.3 * NS, 0.8, output)
+    with pytest.raises(RingError, match="gave 0 of .* measured rise delays"):
+        ring.cell_pair(time, source, output, LEVELS)
+
+
+@pytest.mark.parametrize("garbled", ["input", "output"])
+def test_cell_pair_of_a_garbled_waveform_fails(garbled):
+    time, source, output = cell_waveforms(ring.CHAIN_CYCLES, 0.26 * NS, 0.19 * NS)
+    {"input": source, "output": output}[garbled][400] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.cell_pair(time, source, output, LEVELS)
+
+
+def toggled_section(cycles, sections, period=2.0 * NS, edge=20 * PS):
+    """A drive of `cycles` pulses and a last stage that toggles a section
+    after each drive edge, the two sections taken in turn."""
+    stop = 1.0 * NS + (cycles + 1) * period
+    time = np.concatenate(([0.0], np.arange(0.13 * PS, stop, 1.7 * PS), [stop]))
+    drive_t, drive_v, end_t, end_v = [0.0], [0.0], [0.0], [0.0]
+    level = 0.0
+    for index in range(2 * cycles):
+        at = 1.0 * NS + index * period / 2
+        drive_t += [at - edge / 2, at + edge / 2]
+        drive_v += [drive_v[-1], 0.8 - drive_v[-1]]
+        toggle = at + sections[index % 2]
+        end_t += [toggle - edge / 2, toggle + edge / 2]
+        end_v += [level, 0.8 - level]
+        level = 0.8 - level
+    drive_t.append(stop)
+    drive_v.append(drive_v[-1])
+    end_t.append(stop)
+    end_v.append(end_v[-1])
+    return time, np.interp(time, drive_t, drive_v), np.interp(time, end_t, end_v), period
+
+
+@pytest.mark.parametrize("sections", [(0.93 * NS, 1.08 * NS), (1.08 * NS, 0.93 * NS)])
+def test_toggle_section_pair_is_two_toggles(sections):
+    time, drive, end, period = toggled_section(ring.CHAIN_CYCLES, sections)
+    found = ring.toggle_section_pair(time, drive, end, LEVEL, period)
+    assert found == pytest.approx(sum(sections), abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("section, holds", [(0.74, True), (0.76, False), (0.26, True),
+                                            (0.24, False)])
+def test_toggle_section_window(section, holds):
+    time, drive, end, period = toggled_section(ring.CHAIN_CYCLES, (section * 2.0 * NS,) * 2)
+    if holds:
+        assert ring.toggle_section_pair(time, drive, end, LEVEL, period) == pytest.approx(
+            2 * section * period, abs=1e-3 * PS)
+        return
+    with pytest.raises(RingError) as error:
+        ring.toggle_section_pair(time, drive, end, LEVEL, period)
+    assert re.fullmatch(r"the opened toggle loop's section of \d+\.\d ps lies outside a "
+                        r"quarter to three quarters of its 2000\.0 ps period", one_line(error))
+
+
+def test_toggle_section_with_a_cycle_too_few_fails():
+    time, drive, end, period = toggled_section(ring.CHAIN_CYCLES - 1, (0.93 * NS, 1.08 * NS))
+    with pytest.raises(RingError) as error:
+        ring.toggle_section_pair(time, drive, end, LEVEL, period)
+    assert one_line(error) == (f"the opened toggle loop gave {2 * (ring.CHAIN_CYCLES - 2)} of "
+                               f"{2 * (ring.CHAIN_CYCLES - 1)} measured toggles")
+
+
+@pytest.mark.parametrize("garbled", ["drive", "end"])
+def test_toggle_section_of_a_garbled_waveform_fails(garbled):
+    time, drive, end, period = toggled_section(ring.CHAIN_CYCLES, (0.93 * NS, 1.08 * NS))
+    {"drive": drive, "end": end}[garbled][500] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.toggle_section_pair(time, drive, end, LEVEL, period)
+
+
 def test_ring_that_stopped_is_no_period():
     time, value = square(1.0 * NS, [0.5 * NS, 1.5 * NS, 2.5 * NS], 3.2 * NS, 3.7 * PS)
     with pytest.raises(RingError) as error:
@@ -341,12 +465,14 @@ def test_ring_pair_of_a_short_ring_matches_the_direct_transient(latch_ring, tmp_
     run, thresholds = latch_ring
     found, _, _, the_plan = ring.simulate_rings(tmp_path / "rings", run, thresholds)
     pair = measure.stage_pair(found["with"].period, found["without"].period)
-    direct, sections, _ = ring.simulate_chains(tmp_path / "chains", run, found, the_plan.tmax,
-                                               thresholds)
+    chains = ring.simulate_chains(tmp_path / "chains", run, found, the_plan.tmax, thresholds)
     for name in ring.RINGS:
-        assert sections[name] == pytest.approx(found[name].period, rel=0.02), name
-    assert 0.5 * NS < direct < 1.5 * NS
-    assert ring.pair_holds(pair, direct), f"ring {pair / PS:.2f} ps, direct {direct / PS:.2f} ps"
+        assert chains.sections[name] == pytest.approx(found[name].period, rel=0.02), name
+    assert chains.difference == pytest.approx(pair, rel=0.01)
+    assert 0.5 * NS < chains.own < 1.5 * NS
+    assert chains.own == pytest.approx(chains.edges["rise"] + chains.edges["fall"])
+    assert ring.pair_holds(pair, chains.own), (f"ring {pair / PS:.2f} ps, own pair "
+                                               f"{chains.own / PS:.2f} ps")
 
 
 # ----------------------------------------------------------------------------
@@ -573,14 +699,14 @@ def flop_loop(flop_ring, tmp_path_factory):
     run, thresholds = flop_ring
     folder = tmp_path_factory.mktemp("flop_loop")
     found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds, periods=7)
-    pair, delays, _ = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax,
-                                           thresholds)
-    return found, pair, delays
+    chains = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
+    return found, chains
 
 
 @pytest.mark.ngspice
 def test_toggle_loop_against_the_flop_alone(flop_loop):
-    found, pair, delays = flop_loop
+    found, chains = flop_loop
+    pair, delays = chains.own, chains.edges
     for name in ring.RINGS:
         assert found[name].rises >= measure.DISCARDED_PERIODS + 2, name
     assert 2 * PS < found["without"].element < 5 * PS
@@ -590,12 +716,18 @@ def test_toggle_loop_against_the_flop_alone(flop_loop):
     assert 0.3 * NS < delays["fall"] < 1.0 * NS
     assert pair == pytest.approx(delays["rise"] + delays["fall"])
 
+    ring_pair = found["with"].period - found["without"].period
+    for name in ring.RINGS:
+        assert chains.sections[name] == pytest.approx(found[name].period, rel=0.02), name
+    assert chains.difference == pytest.approx(ring_pair, rel=0.01)
+
 
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss method:ring:sky130_fd_sc_hd__dfrtp_1, "
                    "the reference loop's 1 ps ramp into stage 0 and its unloaded pulse stage")
 def test_toggle_ring_pair_matches_the_flop_alone(flop_loop):
-    found, direct, _ = flop_loop
+    found, chains = flop_loop
+    direct = chains.own
     pair = measure.stage_pair(found["with"].period, found["without"].period)
     assert ring.pair_holds(pair, direct), f"ring {pair / PS:.2f} ps, direct {direct / PS:.2f} ps"
 

@@ -449,8 +449,8 @@ def test_equation_3_matches_the_shifted_chains(latch_ring, table, tmp_path):
     # chains, each at its own ring's periods
     direct = {}
     for name, shifts in (("nominal", {}), ("sample", sample)):
-        direct[name], _, _ = ring.simulate_chains(tmp_path / f"chains_{name}", run, found[name],
-                                                  tmax[name], thresholds, shifts=shifts)
+        direct[name] = ring.simulate_chains(tmp_path / f"chains_{name}", run, found[name],
+                                            tmax[name], thresholds, shifts=shifts).difference
     direct_shift = direct["sample"] - direct["nominal"]
 
     figures = (f"equation 3 {ring_shift / PS:.3f} ps, chains {direct_shift / PS:.3f} ps "

@@ -397,10 +397,11 @@ def ring_report(found, corner, command):
     if toggle:
         design = (f"toggle loops of {found['stages']} inv_1 stages and an xnor2_1 edge-to-pulse "
                   f"stage, with the flip-flop and with an XSPICE d_tff in its place")
-        direct_name = "clock-to-Q rise plus fall, opened loop (ps)"
+        direct_name, edge_name = "clock-to-Q rise plus fall, opened loop (ps)", "clock-to-Q"
     else:
         design = f"rings of {found['stages']} inv_1 stages with and without the cell's stage"
-        direct_name = "stage pair by the direct transient (ps)"
+        direct_name, edge_name = "cell's own pair, opened chain (ps)", "own"
+    difference = found["difference"] * 1e12
     lines = [f"# {command}; commit {library.commit()}",
              f"Method 3 for {found['cell']} at {corner.note}: {design}, maximum step "
              f"{found['tmax'] * 1e12:.3f} ps.",
@@ -409,12 +410,15 @@ def ring_report(found, corner, command):
              f"{'period with the stage (ps)':44} {found['periods']['with'] * 1e12:12.3f}",
              f"{'period without the stage (ps)':44} {found['periods']['without'] * 1e12:12.3f}",
              f"{'stage pair by equation 1 (ps)':44} {pair:12.3f}",
-             f"{direct_name:44} {direct:12.3f}"]
+             f"{direct_name:44} {direct:12.3f}",
+             f"{'  of which ' + edge_name + ' rise (ps)':44} {found['edges']['rise'] * 1e12:12.3f}",
+             f"{'  of which ' + edge_name + ' fall (ps)':44} {found['edges']['fall'] * 1e12:12.3f}",
+             f"{'interface term, pair less own pair (ps)':44} {found['interface'] * 1e12:12.3f}",
+             f"{'chain section difference (ps)':44} {difference:12.3f}",
+             f"{'pair against the chain difference':44} {(pair - difference) / difference:12.3%}"]
     if toggle:
-        lines += [f"{'  of which clock-to-Q rise (ps)':44} {found['sections']['rise'] * 1e12:12.3f}",
-                  f"{'  of which clock-to-Q fall (ps)':44} {found['sections']['fall'] * 1e12:12.3f}",
-                  f"{'toggle element delay, worst (ps)':44} {found['element'] * 1e12:12.3f}"]
-    lines += [f"{'error of the ring pair':44} {found['error']:12.2%}",
+        lines.append(f"{'toggle element delay, worst (ps)':44} {found['element'] * 1e12:12.3f}")
+    lines += [f"{'error of the pair against the own pair':44} {found['error']:12.2%}",
               f"{'frequency from periods (MHz)':44} {counter['period_frequency'] / 1e6:12.4f}",
               f"{'frequency from the counter (MHz)':44} {counter['frequency'] / 1e6:12.4f}",
               f"{'counter against periods':44} {counter['difference']:12.3%}",
@@ -425,7 +429,7 @@ def ring_report(found, corner, command):
               f"{'core-seconds':44} {found['core_seconds']:12.1f}",
               "",
               f"The ring pair {'holds' if found['holds'] else 'misses'} the specification's "
-              f"5% or 2 ps against the direct transient."]
+              f"5% or 2 ps against the cell's own pair."]
     if found["retried"]:
         lines.append(f"Retried at half the maximum step after a failed run: "
                      f"{', '.join(found['retried'])}.")
@@ -522,7 +526,7 @@ def run_ro(arguments, names, corner, table, command):
     tables.write_atomic(folder / "result.json", found)
     emit(ring_report(found, corner, command), folder / "report.txt")
     if not found["holds"]:
-        print(f"fanos ro: the ring pair of {cell_name} misses the direct transient by "
+        print(f"fanos ro: the ring pair of {cell_name} misses its own pair by "
               f"{found['error']:.2%}, against the specification's 5% or 2 ps")
         return 1
     return 0

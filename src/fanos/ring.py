@@ -472,6 +472,7 @@ def chain_deck(run, found, tmax, raw, step_scale=1.0, shifts=None):
         stop = max(stop, start + (CHAIN_CYCLES + 1) * period)
     saves = [f"v({name})" for ring in RINGS
              for name in (drive_node(ring), node(ring, run.stages - 1))]
+    saves += [f"v({node('with', 0)})", f"v({cell_node('with')})"]
     stop = math.ceil(round(stop / 1e-12, 6)) * 1e-12
     return spice.render(
         "ring", title=f"{run.cell.name} {run.corner.name} chains of {run.stages} stages",
@@ -510,16 +511,55 @@ def section_pair(time, driven, last, level, cycles=CHAIN_CYCLES):
     return float(np.mean(pairs))
 
 
+@dataclass
+class Chains:
+    own:        float
+    edges:      dict
+    sections:   dict
+    difference: float
+    result:     object
+
+
+def edge_levels(thresholds, vdd):
+    return {"rise": (thresholds.input_rise * vdd, thresholds.output_rise * vdd),
+            "fall": (thresholds.input_fall * vdd, thresholds.output_fall * vdd)}
+
+
+def cell_pair(time, input, output, levels, cycles=CHAIN_CYCLES):
+    """The cell's own rise and fall delay along a non-inverting path, from
+    each input crossing to the output crossing of the same direction that
+    follows it, averaged over the cycles from the second on. levels gives
+    the input and output level of each edge."""
+    delays = {}
+    for edge in ("rise", "fall"):
+        input_level, output_level = levels[edge]
+        starts = measure.crossings(time, input, input_level, edge)
+        ends = measure.crossings(time, output, output_level, edge)
+        found = []
+        for start in starts[1:cycles]:
+            after = ends[ends > start]
+            if after.size == 0:
+                break
+            found.append(after[0] - start)
+        if len(found) < cycles - 1:
+            raise RingError(f"the cell in the chain gave {len(found)} of {cycles - 1} measured "
+                            f"{edge} delays")
+        delays[edge] = float(np.mean(found))
+    return delays
+
+
 def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=None):
-    """The stage pair from the direct transient: the difference of the two
-    chains' section pairs, or for a flip-flop its own clock-to-output rise
-    plus fall in the opened loop."""
+    """The direct transient: the cell's own arc pair in the opened chain
+    with it, for a flip-flop its clock-to-output rise plus fall in the
+    opened loop, and the difference of the two chains' section pairs."""
     if run.path.toggle:
         if shifts is not None:
             raise RingError("the opened toggle loop takes no shifts")
         return simulate_toggle_chain(folder, run, found, tmax, thresholds, name)
     _, stop = chain_deck(run, found, tmax, f"{name}.raw", shifts=shifts)
-    vectors = ["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
+    vectors = (["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
+               + [f"v({node(ring, run.stages - 1)})" for ring in RINGS]
+               + [f"v({node('with', 0)})", f"v({cell_node('with')})"])
 
     def make(scale):
         return chain_deck(run, found, tmax, f"{name}.raw", scale, shifts)[0]
@@ -530,45 +570,80 @@ def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=N
     sections = {ring: section_pair(time, plot.vector(f"v({drive_node(ring)})").real,
                                    plot.vector(f"v({node(ring, run.stages - 1)})").real, level)
                 for ring in RINGS}
-    return sections["with"] - sections["without"], sections, result
+    levels = edge_levels(thresholds, run.corner.vdd)
+    edges = cell_pair(time, plot.vector(f"v({node('with', 0)})").real,
+                      plot.vector(f"v({cell_node('with')})").real, levels)
+    return Chains(edges["rise"] + edges["fall"], edges, sections,
+                  sections["with"] - sections["without"], result)
 
 
 # ----------------------------------------------------------------------------
 # Direct transient of a flip-flop
 # ----------------------------------------------------------------------------
 
-OPEN_STAGES = 3
-
-
 def toggle_chain_deck(run, found, tmax, raw, step_scale=1.0):
-    """The flip-flop's loop opened at the far input of the edge-to-pulse
-    stage, which a pulse train at the ring's own period drives through
+    """Both toggle loops opened at the far input of the edge-to-pulse
+    stage, which a pulse train at each loop's own period drives through
     two inverters. The clock then rises once for each drive edge, and the
-    flip-flop sees the drive and load it sees in the loop."""
+    flip-flop sees the drive and load it sees in the loop. The last stage
+    drives one inverter in place of the pulse stage's far input."""
     inverter = run.parts[INVERTER]
-    ring = "with"
-    period, high = found[ring].period, found[ring].high
     netlists = [f'.include "{path}"' for path in run.netlists]
     vdd = spice.spice_number(run.corner.vdd)
-    sources = [f"VIN_{ring} {ring}_source 0 PULSE(0 {vdd} {spice.spice_number(SETTLE)} "
-               f"{spice.spice_number(DRIVE_EDGE)} {spice.spice_number(DRIVE_EDGE)} "
-               f"{spice.spice_number(high - DRIVE_EDGE)} {spice.spice_number(period)})"]
-    instances = [instance(f"{ring}_d1", inverter, {"A": f"{ring}_source", "Y": f"{ring}_d1"}),
-                 instance(f"{ring}_d2", inverter, {"A": f"{ring}_d1", "Y": drive_node(ring)})]
-    instances += toggle_lines(ring, run, drive=drive_node(ring), stages=OPEN_STAGES)
-    initial = (f".ic v({cell_node(ring)})=0 v({toggle_node(ring)})={vdd} "
-               f"v({node(ring, 0)})={vdd}")
-    saves = [f"v({clock_node(ring)})", f"v({cell_node(ring)})"]
-    stop = math.ceil(round((SETTLE + (CHAIN_CYCLES + 1) * period) / 1e-12, 6)) * 1e-12
+    sources, instances, initial = [], [], []
+    stop = 0.0
+    for ring in RINGS:
+        period, high = found[ring].period, found[ring].high
+        sources.append(f"VIN_{ring} {ring}_source 0 PULSE(0 {vdd} {spice.spice_number(SETTLE)} "
+                       f"{spice.spice_number(DRIVE_EDGE)} {spice.spice_number(DRIVE_EDGE)} "
+                       f"{spice.spice_number(high - DRIVE_EDGE)} {spice.spice_number(period)})")
+        instances += [instance(f"{ring}_d1", inverter,
+                               {"A": f"{ring}_source", "Y": f"{ring}_d1"}),
+                      instance(f"{ring}_d2", inverter,
+                               {"A": f"{ring}_d1", "Y": drive_node(ring)})]
+        instances += toggle_lines(ring, run, drive=drive_node(ring))
+        instances.append(instance(f"{ring}_load", inverter,
+                                  {"A": node(ring, run.stages - 1), "Y": f"{ring}_load"}))
+        initial.append(initial_lines(ring, run.stages, run.corner.vdd, toggle=True))
+        stop = max(stop, SETTLE + (CHAIN_CYCLES + 1) * period)
+    saves = [f"v({name})" for ring in RINGS
+             for name in (drive_node(ring), node(ring, run.stages - 1))]
+    saves += [f"v({clock_node('with')})", f"v({cell_node('with')})"]
+    stop = math.ceil(round(stop / 1e-12, 6)) * 1e-12
     return spice.render(
-        "ring", title=f"{run.cell.name} {run.corner.name} toggle loop opened",
+        "ring", title=f"{run.cell.name} {run.corner.name} toggle loops opened",
         models="\n".join(run.models), netlists="\n".join(netlists),
         temp=spice.spice_number(run.corner.temp), vdd=vdd,
-        sources="\n".join(sources), instances="\n".join(instances), initial=initial,
-        saves=" ".join(saves), tstep=spice.spice_number(tmax * step_scale),
-        tstop=spice.spice_number(stop), tmax=spice.spice_number(tmax * step_scale),
-        trtol=spice.spice_number(transient.step_options(step_scale)),
-        raw=raw), stop
+        sources="\n".join(sources), instances="\n".join(instances),
+        initial="\n".join(initial), saves=" ".join(saves),
+        tstep=spice.spice_number(tmax * step_scale), tstop=spice.spice_number(stop),
+        tmax=spice.spice_number(tmax * step_scale),
+        trtol=spice.spice_number(transient.step_options(step_scale)), raw=raw), stop
+
+
+def toggle_section_pair(time, driven, last, level, period, cycles=CHAIN_CYCLES):
+    """Twice the mean delay from a drive edge across the opened toggle loop
+    to its last stage, over the drive edges from the second cycle on. Each
+    drive edge toggles the loop once, so the last stage's edges, which
+    take no fixed direction, are matched to the drive edges in turn. In
+    the loop each edge reaches the last stage half a period after the one
+    before, so a section outside a quarter to three quarters of a period
+    means a lost or spurious edge."""
+    drives = np.sort(np.concatenate([measure.crossings(time, driven, level, "rise"),
+                                     measure.crossings(time, driven, level, "fall")]))
+    ends = np.sort(np.concatenate([measure.crossings(time, last, level, "rise"),
+                                   measure.crossings(time, last, level, "fall")]))
+    count = min(drives.size, ends.size, 2 * cycles)
+    sections = ends[2:count] - drives[2:count]
+    if sections.size < 2 * (cycles - 1):
+        raise RingError(f"the opened toggle loop gave {sections.size} of {2 * (cycles - 1)} "
+                        f"measured toggles")
+    stray = sections[(sections <= period / 4) | (sections >= 3 * period / 4)]
+    if stray.size:
+        raise RingError(f"the opened toggle loop's section of {stray[0] / 1e-12:.1f} ps lies "
+                        f"outside a quarter to three quarters of its {period / 1e-12:.1f} ps "
+                        f"period")
+    return 2.0 * float(np.mean(sections))
 
 
 def clock_to_output(time, clock, output, level, cycles=CHAIN_CYCLES):
@@ -596,7 +671,9 @@ def clock_to_output(time, clock, output, level, cycles=CHAIN_CYCLES):
 
 def simulate_toggle_chain(folder, run, found, tmax, thresholds, name="chain"):
     _, stop = toggle_chain_deck(run, found, tmax, f"{name}.raw")
-    vectors = ["time", f"v({clock_node('with')})", f"v({cell_node('with')})"]
+    vectors = (["time", f"v({clock_node('with')})", f"v({cell_node('with')})"]
+               + [f"v({drive_node(ring)})" for ring in RINGS]
+               + [f"v({node(ring, run.stages - 1)})" for ring in RINGS])
 
     def make(scale):
         return toggle_chain_deck(run, found, tmax, f"{name}.raw", scale)[0]
@@ -604,9 +681,14 @@ def simulate_toggle_chain(folder, run, found, tmax, thresholds, name="chain"):
     result, plot = spice.simulate(folder, name, make, stop, vectors)
     time = plot.vector("time").real
     level = thresholds.output_rise * run.corner.vdd
-    delays = clock_to_output(time, plot.vector(f"v({clock_node('with')})").real,
-                             plot.vector(f"v({cell_node('with')})").real, level)
-    return delays["rise"] + delays["fall"], delays, result
+    edges = clock_to_output(time, plot.vector(f"v({clock_node('with')})").real,
+                            plot.vector(f"v({cell_node('with')})").real, level)
+    sections = {ring: toggle_section_pair(time, plot.vector(f"v({drive_node(ring)})").real,
+                                          plot.vector(f"v({node(ring, run.stages - 1)})").real,
+                                          level, found[ring].period)
+                for ring in RINGS}
+    return Chains(edges["rise"] + edges["fall"], edges, sections,
+                  sections["with"] - sections["without"], result)
 
 
 def pair_holds(ring_pair, direct_pair):
@@ -648,15 +730,14 @@ def simulate_counter(folder, run, period, tmax, thresholds, name="counter"):
 # ----------------------------------------------------------------------------
 
 def study(cell_name, corner, stages, thresholds, folder):
-    """Equation 1's stage pair from the two rings against the direct
-    transient, and the ring's frequency from its periods and from the
+    """Equation 1's stage pair from the two rings against the cell's own
+    pair in the direct transient, and the ring's frequency from its periods and from the
     counter, as one record."""
     run = setup(cell_name, corner, stages)
     folder = Path(folder)
     found, rings_run, _, the_plan = simulate_rings(folder / "rings", run, thresholds)
     pair = measure.stage_pair(found["with"].period, found["without"].period)
-    direct, sections, chains_run = simulate_chains(folder / "chains", run, found, the_plan.tmax,
-                                                   thresholds)
+    chains = simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
     counter, long_period, cycles, counter_run = simulate_counter(
         folder / "counter", run, found["with"].period, the_plan.tmax, thresholds)
     frequency = 1.0 / long_period
@@ -664,17 +745,19 @@ def study(cell_name, corner, stages, thresholds, folder):
         "cell": cell_name, "corner": corner.name, "stages": stages,
         "periods": {ring: found[ring].period for ring in RINGS},
         "highs": {ring: found[ring].high for ring in RINGS},
-        "pair": pair, "direct_pair": direct, "sections": sections,
+        "pair": pair, "direct_pair": chains.own, "edges": chains.edges,
+        "sections": chains.sections, "difference": chains.difference,
+        "interface": pair - chains.own,
         "toggle": run.path.toggle, "element": found["without"].element,
-        "error": (pair - direct) / direct, "holds": pair_holds(pair, direct),
+        "error": (pair - chains.own) / chains.own, "holds": pair_holds(pair, chains.own),
         "counter": {"reference_hz": REFERENCE, "cycles": cycles, "counts": counter.counts,
                     "frequency": counter.frequency, "quantisation": counter.quantisation,
                     "period_frequency": frequency,
                     "difference": (counter.frequency - frequency) / frequency},
         "tmax": the_plan.tmax,
-        "retried": [name for name, result in (("rings", rings_run), ("chains", chains_run),
+        "retried": [name for name, result in (("rings", rings_run), ("chains", chains.result),
                                               ("counter", counter_run)) if result.retried],
-        "core_seconds": round(rings_run.core_seconds + chains_run.core_seconds
+        "core_seconds": round(rings_run.core_seconds + chains.result.core_seconds
                               + counter_run.core_seconds, 1),
     }
 

@@ -10,12 +10,19 @@ from pathlib import Path
 CORNERS = ("hot125", "cold40")
 FIGURES = {
     "pair":     "stage pair by equation 1 (ps)",
-    "direct":   ("stage pair by the direct transient (ps)",
+    "direct":   ("cell's own pair, opened chain (ps)",
                  "clock-to-Q rise plus fall, opened loop (ps)"),
-    "error":    "error of the ring pair",
+    "error":    ("error of the pair against the own pair", "error of the ring pair"),
     "counter":  "counter against periods",
     "quantum":  "counter quantisation, one count",
     "core":     "core-seconds",
+}
+
+# Reports of runs before the chain difference was printed lack these lines,
+# and the table says so in their place.
+LATER = {
+    "interface":  "interface term, pair less own pair (ps)",
+    "difference": "chain section difference (ps)",
 }
 
 
@@ -41,6 +48,9 @@ def read_report(path):
     if not lines or not lines[0].startswith("# fanos ro "):
         raise ReportError(f"{path}: the first line does not name a fanos ro run")
     found = {key: figure(lines, names, path) for key, names in FIGURES.items()}
+    for key, name in LATER.items():
+        found[key] = (figure(lines, name, path) if any(line.startswith(name + " ")
+                                                       for line in lines) else "not run")
     stages = STAGES.search(lines[1] if len(lines) > 1 else "")
     if stages is None:
         raise ReportError(f"{path}: the second line gives no stage count")
@@ -65,17 +75,21 @@ def main(argv=None):
 
     print(f"# python bench/ring_pairs.py {arguments.reports}; generated from the fanos ro "
           f"reports it names")
-    print("The stage pair of each cell's ring by equation 1 against its direct transient. For the latch and the clock gates the direct figure is the "
-          "difference of the two rings opened into chains, and for the flip-flops it is the "
-          "flip-flop's own clock-to-Q rise plus fall in its opened toggle loop. The bound is "
-          "the specification's 5% or 2 ps.")
+    print("The stage pair of each cell's ring by equation 1 against the cell's own arc pair "
+          "in the direct transient, its rise plus fall along the ring path in the opened chain "
+          "(clock to Q in the opened toggle loop for the flip-flops). The interface term is the "
+          "pair less the own pair, and the chain difference, the two opened chains' section "
+          "pairs less each other, checks the period arithmetic. The bound is the "
+          "specification's 5% or 2 ps.")
     print()
-    print(f"{'cell':12} {'corner':7} {'stages':>6} {'pair (ps)':>10} {'direct (ps)':>12} "
-          f"{'error':>8} {'counter':>8} {'one count':>9} {'verdict':>8} {'core-s':>8}")
+    print(f"{'cell':12} {'corner':7} {'stages':>6} {'pair (ps)':>10} {'own (ps)':>10} "
+          f"{'error':>8} {'interface':>10} {'chains (ps)':>11} {'counter':>8} {'one count':>9} "
+          f"{'verdict':>8} {'core-s':>8}")
     for path, row in rows:
         cell = path.name.removesuffix(".ro.txt").removeprefix("sky130_fd_sc_hd__")
         print(f"{cell:12} {path.parent.name:7} {row['stages']:>6} {row['pair']:>10} "
-              f"{row['direct']:>12} {row['error']:>8} {row['counter']:>8} {row['quantum']:>9} "
+              f"{row['direct']:>10} {row['error']:>8} {row['interface']:>10} "
+              f"{row['difference']:>11} {row['counter']:>8} {row['quantum']:>9} "
               f"{'holds' if row['holds'] else 'misses':>8} {row['core']:>8}")
     print()
     print("The counter column is the counter's frequency against the frequency from periods, "

@@ -4,6 +4,7 @@
 
 import re
 import string
+import tomllib
 from dataclasses import replace
 from functools import partial
 from pathlib import Path
@@ -439,40 +440,202 @@ def latch_ring():
     return ring.setup(LATCH, table.get("hot125"), 5), table.thresholds()
 
 
+RAMPS = {"rise": 61 * PS, "fall": 43 * PS}
+
+
 def test_ring_deck_holds_both_rings_and_the_open_latch(latch_ring):
     run, _ = latch_ring
-    text = ring.ring_deck(run, ring.plan(run), "ring.raw")
+    text = ring.ring_deck(replace(run, ramps=RAMPS), ring.plan(run), "ring.raw")
     stages = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(stages) == 2 * 5 + 1
-    latch = next(line for line in stages if line.startswith("Xwith_c "))
+    assert len(stages) == 2 * 5 + 3
     subckt = run.parts[LATCH]
-    pins = dict(zip(subckt.ports, latch.split()[1:1 + len(subckt.ports)]))
-    assert pins["D"] == "with_0" and pins["Q"] == "with_c" and pins["GATE_N"] == "vgnd"
-    first = next(line for line in stages if line.startswith("Xwith_1 "))
-    assert first.split()[1] == "with_c"
-    assert next(line for line in stages if line.startswith("Xwithout_1 ")).split()[1] == "without_0"
+    for name, output in (("Xwith_c ", "with_c"), ("Xwithout_copy ", "without_copy")):
+        latch = next(line for line in stages if line.startswith(name))
+        pins = dict(zip(subckt.ports, latch.split()[1:1 + len(subckt.ports)]))
+        assert pins["Q"] == output and pins["GATE_N"] == "vgnd", name
+        assert pins["D"] == latch.split()[0][1:].split("_")[0] + "_0", name
+    assert next(line for line in stages if line.startswith("Xwith_1 ")).split()[1] == "with_c"
+    assert next(line for line in stages if line.startswith("Xwithout_1 ")).split()[1] == "without_e"
     assert next(line for line in stages if line.startswith("Xwithout_0 ")).split()[1] == "without_4"
+    assert next(line for line in stages
+                if line.startswith("Xwithout_copy_load ")).split()[1] == "without_copy"
+    assert "Awithout_adc [without_0] [without_ed] buffer_adc" in text
+    assert "Awithout_dac [without_ed] [without_e] buffer_dac" in text
+    assert "t_rise=6.1e-11 t_fall=4.3e-11" in text
     assert text.count(".ic ") == 2
     assert "reltol=1e-4" in text
+
+
+def test_ring_without_the_ramps_is_refused(latch_ring):
+    run, _ = latch_ring
+    with pytest.raises(RingError) as error:
+        ring.ring_deck(run, ring.plan(run), "ring.raw")
+    assert one_line(error) == (f"{LATCH}: the ring without the cell needs the ramps of the "
+                               f"cell's output edge from a first run")
+
+
+# ----------------------------------------------------------------------------
+# Buffer element
+# ----------------------------------------------------------------------------
+
+def trapezoids(count, rise, fall, period=1.0 * NS, stop=None):
+    """Pulses of straight edges, rise and fall long from rail to rail."""
+    stop = stop or (count + 1) * period
+    time = grid(stop, step=0.7 * PS)
+    corners_t, corners_v = [0.0], [0.0]
+    for index in range(count):
+        start = 0.5 * NS + index * period
+        corners_t += [start, start + rise, start + period / 2, start + period / 2 + fall]
+        corners_v += [0.0, 0.8, 0.8, 0.0]
+    corners_t.append(stop)
+    corners_v.append(0.0)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("rise, fall", [(50 * PS, 80 * PS), (80 * PS, 50 * PS)])
+def test_edge_times_and_ramps_by_hand(rise, fall):
+    thresholds = corners.load(ROOT / "corners.toml").thresholds()
+    time, value = trapezoids(6, rise, fall)
+    times = ring.edge_times(time, value, 0.8, thresholds)
+    share_rise = thresholds.slew_upper_rise - thresholds.slew_lower_rise
+    share_fall = thresholds.slew_upper_fall - thresholds.slew_lower_fall
+    assert times["rise"] == pytest.approx(share_rise * rise, abs=1e-3 * PS)
+    assert times["fall"] == pytest.approx(share_fall * fall, abs=1e-3 * PS)
+    assert ring.full_ramp(times["rise"], thresholds, "rise") == pytest.approx(rise, abs=1e-3 * PS)
+    assert ring.full_ramp(times["fall"], thresholds, "fall") == pytest.approx(fall, abs=1e-3 * PS)
+
+
+def test_edge_times_by_hand_at_twenty_and_eighty_percent():
+    thresholds = corners.load(ROOT / "corners.toml").thresholds()
+    assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise) == (0.2, 0.8)
+    assert ring.full_ramp(30 * PS, thresholds, "rise") == pytest.approx(50 * PS)
+
+
+def test_edge_times_with_too_few_edges_fail():
+    thresholds = corners.load(ROOT / "corners.toml").thresholds()
+    time, value = trapezoids(measure.DISCARDED_PERIODS + 1, 50 * PS, 80 * PS)
+    with pytest.raises(RingError) as error:
+        ring.edge_times(time, value, 0.8, thresholds)
+    assert one_line(error) == "the cell's output in the ring gave 1 rise edges to time, 2 needed"
+
+
+def test_edge_times_of_a_garbled_waveform_fail():
+    thresholds = corners.load(ROOT / "corners.toml").thresholds()
+    time, value = trapezoids(6, 50 * PS, 80 * PS)
+    value[900] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.edge_times(time, value, 0.8, thresholds)
+
+
+def delayed(rise_delay, fall_delay, count=6):
+    """Pulses at stage 0 and the element's copy of them, each edge late by
+    its own delay."""
+    time, source = trapezoids(count, 30 * PS, 30 * PS)
+    corners_t, corners_v = [0.0], [0.0]
+    for index in range(count):
+        start = 0.5 * NS + index * NS
+        corners_t += [start + rise_delay, start + rise_delay + 30 * PS,
+                      start + NS / 2 + fall_delay, start + NS / 2 + fall_delay + 30 * PS]
+        corners_v += [0.0, 0.8, 0.8, 0.0]
+    corners_t.append(time[-1])
+    corners_v.append(0.0)
+    return time, source, np.interp(time, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("rise, fall", [(31 * PS, 24 * PS), (24 * PS, 31 * PS)])
+def test_element_delays_by_edge(rise, fall):
+    time, source, output = delayed(rise, fall)
+    delays = ring.element_delays(time, source, output, 0.4)
+    assert delays["rise"] == pytest.approx(rise, abs=1e-3 * PS)
+    assert delays["fall"] == pytest.approx(fall, abs=1e-3 * PS)
+
+
+def test_element_with_no_output_edge_fails():
+    time, source, _ = delayed(31 * PS, 24 * PS)
+    with pytest.raises(RingError) as error:
+        ring.element_delays(time, source, np.zeros_like(source), 0.4)
+    assert one_line(error) == "the buffer element gave no rise edge after stage 0"
+
+
+@pytest.mark.parametrize("garbled", ["source", "output"])
+def test_element_of_a_garbled_waveform_fails(garbled):
+    time, source, output = delayed(31 * PS, 24 * PS)
+    {"source": source, "output": output}[garbled][700] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        ring.element_delays(time, source, output, 0.4)
+
+
+@pytest.mark.parametrize("digital, holds", [(4.99 * PS, True), (5.01 * PS, False)])
+def test_element_limit(digital, holds):
+    delays = {"rise": RAMPS["rise"] / 2 + digital, "fall": RAMPS["fall"] / 2 + 2 * PS}
+    if holds:
+        assert ring.element_holds(delays, RAMPS) == pytest.approx(digital)
+        return
+    with pytest.raises(RingError) as error:
+        ring.element_holds(delays, RAMPS)
+    assert one_line(error) == ("the buffer element's delay less half its ramp, 5.01 ps, is not "
+                               "under 5 ps, so the ring without the cell is void")
+
+
+@pytest.mark.parametrize("rise, fall", [(3.1 * PS, 2.2 * PS), (2.2 * PS, 3.1 * PS)])
+def test_element_takes_the_worse_edge(rise, fall):
+    delays = {"rise": RAMPS["rise"] / 2 + rise, "fall": RAMPS["fall"] / 2 + fall}
+    assert ring.element_holds(delays, RAMPS) == pytest.approx(3.1 * PS)
+
+
+def test_element_limit_of_a_garbled_delay_fails():
+    with pytest.raises(RingError) as error:
+        ring.element_holds({"rise": np.nan, "fall": 30 * PS}, RAMPS)
+    assert one_line(error) == "the buffer element gave no finite delay to judge"
 
 
 # ----------------------------------------------------------------------------
 # A short ring of the latch against its direct transient
 # ----------------------------------------------------------------------------
 
+def short_ring(run, thresholds, folder):
+    """The pair of a short ring by equation 1, with its element added back,
+    and the chains it opens into."""
+    run, _ = ring.measure_ramps(folder / "edges", run, thresholds)
+    found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds)
+    periods = measure.stage_pair(found["with"].period, found["without"].period)
+    chains = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
+    return found, periods, periods + found["without"].added, chains
+
+
 @pytest.mark.ngspice
 def test_ring_pair_of_a_short_ring_matches_the_direct_transient(latch_ring, tmp_path):
     run, thresholds = latch_ring
-    found, _, _, the_plan = ring.simulate_rings(tmp_path / "rings", run, thresholds)
-    pair = measure.stage_pair(found["with"].period, found["without"].period)
-    chains = ring.simulate_chains(tmp_path / "chains", run, found, the_plan.tmax, thresholds)
+    found, periods, pair, chains = short_ring(run, thresholds, tmp_path)
     for name in ring.RINGS:
         assert chains.sections[name] == pytest.approx(found[name].period, rel=0.02), name
-    assert chains.difference == pytest.approx(pair, rel=0.01)
+    assert chains.difference == pytest.approx(periods, rel=0.01)
+    assert 0 < found["without"].element < 5 * PS
     assert 0.5 * NS < chains.own < 1.5 * NS
     assert chains.own == pytest.approx(chains.edges["rise"] + chains.edges["fall"])
     assert ring.pair_holds(pair, chains.own), (f"ring {pair / PS:.2f} ps, own pair "
                                                f"{chains.own / PS:.2f} ps")
+
+
+# The clock gates' stage 0 drives a CLK pin heavier than an inv_1 input, and
+# these short rings hold the cases where that interface term broke the bound.
+def own_pair_cases():
+    table = tomllib.loads((CASES / "own_pairs.toml").read_text())
+    return [pytest.param(case["cell"], case["corner"], case["stages"],
+                         id=f"{case['cell'].removeprefix('sky130_fd_sc_hd__')}-{case['corner']}")
+            for case in table["case"]]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell, corner, stages", own_pair_cases())
+def test_short_ring_against_the_cells_own_pair(cell, corner, stages, tmp_path):
+    table = corners.load(ROOT / "corners.toml")
+    run = ring.setup(cell, table.get(corner), stages, folder=tmp_path / "models")
+    found, periods, pair, chains = short_ring(run, table.thresholds(), tmp_path)
+    figures = (f"ring {pair / PS:.2f} ps, own pair {chains.own / PS:.2f} ps, "
+               f"chain difference {chains.difference / PS:.2f} ps")
+    assert chains.difference == pytest.approx(periods, rel=0.01), figures
+    assert ring.pair_holds(pair, chains.own), figures
 
 
 # ----------------------------------------------------------------------------

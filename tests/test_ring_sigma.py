@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +41,8 @@ def table():
 @pytest.fixture(scope="module")
 def latch_ring(table, tmp_path_factory):
     folder = tmp_path_factory.mktemp("latch_models")
-    return ring.setup(LATCH, table.get("hot125"), 5, folder=folder)
+    run = ring.setup(LATCH, table.get("hot125"), 5, folder=folder)
+    return replace(run, ramps={"rise": 61 * PS, "fall": 43 * PS})
 
 
 @pytest.fixture(scope="module")
@@ -383,7 +385,8 @@ SHIFT_FLOOR = 0.3e-12
 # ----------------------------------------------------------------------------
 
 def test_sigma_report_sets_the_three_methods_side_by_side(latch_ring, table):
-    nominal = {"sample": -1, "periods": {"with": 1600 * PS, "without": 600 * PS}}
+    nominal = {"sample": -1, "periods": {"with": 1600 * PS, "without": 600 * PS},
+               "added": 31 * PS}
     rows = [{"sample": 0, "periods": {"with": 1610 * PS, "without": 603 * PS}},
             {"sample": 1, "periods": {"with": 1606 * PS, "without": 602 * PS}, "retried": True}]
     shifts = ring.sample_stage_shifts(nominal, rows)
@@ -398,7 +401,7 @@ def test_sigma_report_sets_the_three_methods_side_by_side(latch_ring, table):
     # shifts 10 - 3 = 7 ps and 6 - 2 = 4 ps: mean 5.5 ps, sigma 1.5 sqrt(2) ps
     assert rows_by_method["1 linear sensitivity"] == ["1268.000", "7.500", "1.250", "exact"]
     assert rows_by_method["2 Monte Carlo"] == ["1268.000", "7.000", "1.500", "200"]
-    assert rows_by_method["3 ring, equation 3"] == ["1000.000", "5.500",
+    assert rows_by_method["3 ring, equation 3"] == ["1031.000", "5.500",
                                                     f"{1.5 * math.sqrt(2):.3f}", "2"]
     assert "D_Q pair, rise plus fall" in text and rtn.MODEL_STATEMENT in text
     assert lines[-1] == "Retried at half the maximum step after a failed run: 1."
@@ -431,7 +434,8 @@ def test_fanos_ro_samples_refuses_before_any_ring_runs(tmp_path, capsys):
 
 @pytest.mark.ngspice
 def test_equation_3_matches_the_shifted_chains(latch_ring, table, tmp_path):
-    run, thresholds = latch_ring, table.thresholds()
+    thresholds = table.thresholds()
+    run, _ = ring.measure_ramps(tmp_path / "edges", latch_ring, thresholds)
     sample = ring.sample_shifts(run, SEED, 1)[0]
 
     # rings, nominal and sample 0

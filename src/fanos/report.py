@@ -399,7 +399,9 @@ def ring_report(found, corner, command):
                   f"stage, with the flip-flop and with an XSPICE d_tff in its place")
         direct_name, edge_name = "clock-to-Q rise plus fall, opened loop (ps)", "clock-to-Q"
     else:
-        design = f"rings of {found['stages']} inv_1 stages with and without the cell's stage"
+        design = (f"rings of {found['stages']} inv_1 stages with and without the cell's stage, "
+                  f"the one without it holding a copy of the cell's input and a buffer "
+                  f"element with the cell's output ramps")
         direct_name, edge_name = "cell's own pair, opened chain (ps)", "own"
     difference = found["difference"] * 1e12
     lines = [f"# {command}; commit {library.commit()}",
@@ -415,9 +417,15 @@ def ring_report(found, corner, command):
              f"{'  of which ' + edge_name + ' fall (ps)':44} {found['edges']['fall'] * 1e12:12.3f}",
              f"{'interface term, pair less own pair (ps)':44} {found['interface'] * 1e12:12.3f}",
              f"{'chain section difference (ps)':44} {difference:12.3f}",
-             f"{'pair against the chain difference':44} {(pair - difference) / difference:12.3%}"]
+             f"{'period difference against it':44} {found['arithmetic']:12.3%}"]
     if toggle:
         lines.append(f"{'toggle element delay, worst (ps)':44} {found['element'] * 1e12:12.3f}")
+    else:
+        lines += [f"{'buffer element delays added (ps)':44} {found['added'] * 1e12:12.3f}",
+                  f"{'buffer element less half its ramp (ps)':44} "
+                  f"{found['element'] * 1e12:12.3f}",
+                  f"{'buffer ramp, rise (ps)':44} {found['ramps']['rise'] * 1e12:12.3f}",
+                  f"{'buffer ramp, fall (ps)':44} {found['ramps']['fall'] * 1e12:12.3f}"]
     lines += [f"{'error of the pair against the own pair':44} {found['error']:12.2%}",
               f"{'frequency from periods (MHz)':44} {counter['period_frequency'] / 1e6:12.4f}",
               f"{'frequency from the counter (MHz)':44} {counter['frequency'] / 1e6:12.4f}",
@@ -466,7 +474,7 @@ def method_pairs(arguments, run, corner):
 
 def ring_sigma_report(run, corner, command, arguments, nominal, rows, shifts, others):
     arc, linear, carlo, reference_pair = others
-    ring_pair = nominal["periods"]["with"] - nominal["periods"]["without"]
+    ring_pair = nominal["periods"]["with"] - nominal["periods"]["without"] + nominal["added"]
     slew, load = run.cell.reference
     retried = ["nominal" if row["sample"] < 0 else str(row["sample"])
                for row in [nominal] + rows if row.get("retried")]

@@ -57,6 +57,7 @@ class Setup:
     models:   tuple
     netlists: tuple
     parts:    dict
+    ramps:    dict = None
 
 
 # ----------------------------------------------------------------------------
@@ -166,32 +167,54 @@ def instance(name, subckt, pins, shifts=None):
     return f"X{name} {' '.join(ports)} {transient.shifted_name(subckt)} {values}".rstrip()
 
 
+def element_node(ring):
+    return f"{ring}_e"
+
+
+def cell_pins(run, source, output, name):
+    pins = {run.path.input: source, run.path.output: output}
+    for pin, level in run.path.conditions.items():
+        pins[pin] = "vpwr" if level else "vgnd"
+    for pin in run.cell.outputs:
+        pins.setdefault(pin, f"{name}_{pin.lower()}")
+    return pins
+
+
 def stage_lines(ring, run, drive=None, shifts=None):
     """Instances of one ring, or with drive, of the chain it opens into:
     the ring's inverters, with the cell after stage 0 in the ring that
     holds it. A chain takes its input at drive, and its last stage drives
-    one more inverter, as it drives stage 0 in the ring."""
+    one more inverter, as it drives stage 0 in the ring.
+
+    In the ring without the cell, stage 0 drives an unshifted copy of the
+    cell's input, itself loaded by one inverter, and stage 1 takes its
+    edge from the buffer element, whose ramps are those of the cell's
+    output in the ring. Stage 0 and stage 1 then see in both rings the
+    load and the edge that the cell gives them, and the element's delay
+    is added back to the pair."""
     inverter = run.parts[INVERTER]
     cell = run.parts[run.cell.name]
     lines = []
     for stage in range(run.stages):
         if stage == 0:
             source = drive if drive is not None else node(ring, run.stages - 1)
-        elif stage == 1 and ring == "with":
-            source = cell_node(ring)
+        elif stage == 1:
+            source = cell_node(ring) if ring == "with" else element_node(ring)
         else:
             source = node(ring, stage - 1)
         name = f"{ring}_{stage}"
         lines.append(instance(name, inverter, {"A": source, "Y": node(ring, stage)},
                               None if shifts is None else shifts.get(name, {})))
     if ring == "with":
-        pins = {run.path.input: node(ring, 0), run.path.output: cell_node(ring)}
-        for pin, level in run.path.conditions.items():
-            pins[pin] = "vpwr" if level else "vgnd"
-        for pin in run.cell.outputs:
-            pins.setdefault(pin, f"{ring}_c_{pin.lower()}")
         name = f"{ring}_c"
-        lines.append(instance(name, cell, pins, None if shifts is None else shifts.get(name, {})))
+        lines.append(instance(name, cell, cell_pins(run, node(ring, 0), cell_node(ring), name),
+                              None if shifts is None else shifts.get(name, {})))
+    else:
+        name = f"{ring}_copy"
+        lines.append(instance(name, cell, cell_pins(run, node(ring, 0), f"{ring}_copy", name)))
+        lines.append(instance(f"{ring}_copy_load", inverter,
+                              {"A": f"{ring}_copy", "Y": f"{ring}_copy_load"}))
+        lines += buffer_lines(ring, run)
     if drive is not None:
         lines.append(instance(f"{ring}_load", inverter,
                               {"A": node(ring, run.stages - 1), "Y": f"{ring}_load"}))
@@ -213,8 +236,118 @@ def initial_lines(ring, stages, vdd, toggle=False):
         values = {node(ring, stage): (vdd if stage % 2 else 0.0) for stage in range(stages)}
         if ring == "with":
             values[cell_node(ring)] = 0.0
+        else:
+            values[element_node(ring)] = 0.0
+            values[f"{ring}_copy"] = 0.0
     return ".ic " + " ".join(f"v({name})={spice.spice_number(value)}"
                              for name, value in values.items())
+
+
+# ----------------------------------------------------------------------------
+# Buffer element of the ring without the cell
+# ----------------------------------------------------------------------------
+
+def buffer_lines(ring, run):
+    """An XSPICE buffer from stage 0 to stage 1: a bridge that switches at
+    VDD/2 after 1 ps, and a ramp of the cell's own output edge in the
+    ring, rise and fall apart."""
+    if not run.ramps:
+        raise RingError(f"{run.cell.name}: the ring without the cell needs the ramps of the "
+                        f"cell's output edge from a first run")
+    vdd = run.corner.vdd
+    level = spice.spice_number(vdd / 2)
+    delay = spice.spice_number(TOGGLE_DELAY)
+    return [f".model buffer_adc adc_bridge(in_low={level} in_high={level} "
+            f"rise_delay={delay} fall_delay={delay})",
+            f".model buffer_dac dac_bridge(out_low=0 out_high={spice.spice_number(vdd)} "
+            f"out_undef={level} t_rise={spice.spice_number(run.ramps['rise'])} "
+            f"t_fall={spice.spice_number(run.ramps['fall'])})",
+            f"A{ring}_adc [{node(ring, 0)}] [{ring}_ed] buffer_adc",
+            f"A{ring}_dac [{ring}_ed] [{element_node(ring)}] buffer_dac"]
+
+
+def full_ramp(edge_time, thresholds, edge):
+    """The length of a straight ramp whose time between the slew
+    thresholds is the edge's."""
+    if edge == "rise":
+        share = thresholds.slew_upper_rise - thresholds.slew_lower_rise
+    else:
+        share = thresholds.slew_upper_fall - thresholds.slew_lower_fall
+    return edge_time / share
+
+
+def edge_times(time, value, vdd, thresholds):
+    """Mean time between the slew thresholds of the rising and the falling
+    edges of one node, over the periods after the discarded ones."""
+    found = {}
+    for edge in ("rise", "fall"):
+        if edge == "rise":
+            low, high = thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd
+            starts = measure.crossings(time, value, low, "rise")
+            ends = measure.crossings(time, value, high, "rise")
+        else:
+            low, high = thresholds.slew_lower_fall * vdd, thresholds.slew_upper_fall * vdd
+            starts = measure.crossings(time, value, high, "fall")
+            ends = measure.crossings(time, value, low, "fall")
+        times = []
+        for start in starts[measure.DISCARDED_PERIODS:]:
+            after = ends[ends > start]
+            if after.size:
+                times.append(after[0] - start)
+        if len(times) < 2:
+            raise RingError(f"the cell's output in the ring gave {len(times)} {edge} edges to "
+                            f"time, 2 needed")
+        found[edge] = float(np.mean(times))
+    return found
+
+
+EDGE_PERIODS = measure.DISCARDED_PERIODS + 4
+
+
+def measure_ramps(folder, run, thresholds):
+    """The ramps of the buffer element, from a first run of the ring with
+    the cell alone."""
+    the_plan = plan(run, EDGE_PERIODS)
+    vectors = ["time", f"v({cell_node('with')})"]
+
+    def make(scale):
+        return ring_deck(run, the_plan, "edges.raw", None, scale, rings=("with",),
+                         extra_saves=(f"v({cell_node('with')})",))
+
+    result, plot = spice.simulate(folder, "edges", make, the_plan.stop, vectors)
+    times = edge_times(plot.vector("time").real, plot.vector(f"v({cell_node('with')})").real,
+                       run.corner.vdd, thresholds)
+    ramps = {edge: full_ramp(times[edge], thresholds, edge) for edge in times}
+    return replace(run, ramps=ramps), result
+
+
+def element_delays(time, source, output, level):
+    """Delay of the buffer element from each crossing of stage 0 to the
+    element's crossing of the same direction that follows it, over the
+    measured periods."""
+    delays = {}
+    for edge in ("rise", "fall"):
+        starts = measure.crossings(time, source, level, edge)
+        ends = measure.crossings(time, output, level, edge)
+        found = [ends[ends > start][0] - start for start in starts[measure.DISCARDED_PERIODS:]
+                 if np.any(ends > start)]
+        if not found:
+            raise RingError(f"the buffer element gave no {edge} edge after stage 0")
+        delays[edge] = float(np.mean(found))
+    return delays
+
+
+def element_holds(delays, ramps, limit=TOGGLE_LIMIT):
+    """The element's digital part, its delay less half its ramp, must stay
+    far under any cell's delay."""
+    worst = max(delays[edge] - ramps[edge] / 2 for edge in ("rise", "fall"))
+    if not np.isfinite(worst):
+        raise RingError("the buffer element gave no finite delay to judge")
+    if worst >= limit:
+        raise RingError(f"the buffer element's delay less half its ramp, {worst / 1e-12:.2f} "
+                        f"ps, is not under {limit / 1e-12:g} ps, so the ring without the cell "
+                        f"is void")
+    return worst
 
 
 # ----------------------------------------------------------------------------
@@ -358,6 +491,8 @@ def ring_saves(ring, run):
     saves = [f"v({node(ring, 0)})"]
     if run.path.toggle and ring == "without":
         saves += [f"v({clock_node(ring)})", f"v({cell_node(ring)})"]
+    elif ring == "without":
+        saves.append(f"v({element_node(ring)})")
     return saves
 
 
@@ -398,6 +533,7 @@ class Periods:
     high:      float
     rises:     int
     element:   float = None
+    added:     float = 0.0
 
 
 def ring_periods(time, value, level, ring):
@@ -421,6 +557,8 @@ def simulate_rings(folder, run, thresholds, shifts=None, periods=None, name="rin
     """Periods of both rings from one transient."""
     the_plan = plan(run) if periods is None else plan(run, periods)
     vectors = ["time"] + [f"v({node(ring, 0)})" for ring in RINGS]
+    if not run.path.toggle:
+        vectors.append(f"v({element_node('without')})")
 
     def make(scale):
         return ring_deck(run, the_plan, f"{name}.raw", shifts, scale)
@@ -435,6 +573,12 @@ def simulate_rings(folder, run, thresholds, shifts=None, periods=None, name="rin
                                plot.vector(f"v({cell_node('without')})").real,
                                run.corner.vdd / 2)
         found["without"] = replace(found["without"], element=toggle_holds(delays))
+    else:
+        delays = element_delays(time, plot.vector(f"v({node('without', 0)})").real,
+                                plot.vector(f"v({element_node('without')})").real,
+                                run.corner.vdd / 2)
+        found["without"] = replace(found["without"], element=element_holds(delays, run.ramps),
+                                   added=delays["rise"] + delays["fall"])
     return found, result, plot, the_plan
 
 
@@ -735,8 +879,13 @@ def study(cell_name, corner, stages, thresholds, folder):
     counter, as one record."""
     run = setup(cell_name, corner, stages)
     folder = Path(folder)
+    runs = []
+    if not run.path.toggle:
+        run, edges_run = measure_ramps(folder / "edges", run, thresholds)
+        runs.append(("edges", edges_run))
     found, rings_run, _, the_plan = simulate_rings(folder / "rings", run, thresholds)
-    pair = measure.stage_pair(found["with"].period, found["without"].period)
+    periods = measure.stage_pair(found["with"].period, found["without"].period)
+    pair = periods + found["without"].added
     chains = simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
     counter, long_period, cycles, counter_run = simulate_counter(
         folder / "counter", run, found["with"].period, the_plan.tmax, thresholds)
@@ -745,8 +894,10 @@ def study(cell_name, corner, stages, thresholds, folder):
         "cell": cell_name, "corner": corner.name, "stages": stages,
         "periods": {ring: found[ring].period for ring in RINGS},
         "highs": {ring: found[ring].high for ring in RINGS},
-        "pair": pair, "direct_pair": chains.own, "edges": chains.edges,
+        "pair": pair, "added": found["without"].added, "ramps": run.ramps,
+        "direct_pair": chains.own, "edges": chains.edges,
         "sections": chains.sections, "difference": chains.difference,
+        "arithmetic": (periods - chains.difference) / chains.difference,
         "interface": pair - chains.own,
         "toggle": run.path.toggle, "element": found["without"].element,
         "error": (pair - chains.own) / chains.own, "holds": pair_holds(pair, chains.own),
@@ -755,9 +906,12 @@ def study(cell_name, corner, stages, thresholds, folder):
                     "period_frequency": frequency,
                     "difference": (counter.frequency - frequency) / frequency},
         "tmax": the_plan.tmax,
-        "retried": [name for name, result in (("rings", rings_run), ("chains", chains.result),
-                                              ("counter", counter_run)) if result.retried],
-        "core_seconds": round(rings_run.core_seconds + chains.result.core_seconds
+        "retried": [name for name, result in runs + [("rings", rings_run),
+                                                     ("chains", chains.result),
+                                                     ("counter", counter_run)]
+                    if result.retried],
+        "core_seconds": round(sum(result.core_seconds for _, result in runs)
+                              + rings_run.core_seconds + chains.result.core_seconds
                               + counter_run.core_seconds, 1),
     }
 
@@ -853,6 +1007,7 @@ def ring_sample(folder, task):
                                          periods=SAMPLE_PERIODS, name="sample")
     record = {"sample": task.sample, "key": task.key, "retried": result.retried,
               "periods": {ring: found[ring].period for ring in RINGS},
+              "added": found["without"].added,
               "core_seconds": tables.core_seconds(started)}
     tables.write_atomic(task.output, record)
     return record
@@ -868,6 +1023,8 @@ def run_samples(cell_name, corner, stages, thresholds, root, samples, seed, work
     netlist. Returns the nominal record and the samples' records."""
     run = setup(cell_name, corner, stages)
     folder = sample_folder(root, corner, cell_name)
+    if not run.path.toggle:
+        run, _ = measure_ramps(folder / "edges", run, thresholds)
     draws = sample_shifts(run, seed, samples)
     the_plan = plan(run, SAMPLE_PERIODS)
 

@@ -334,6 +334,12 @@ is measured, and the row says what now covers it.
        closing ramp. Glitch holds and removals now set the pin just before
        the related ramp.
      - tests/test_hold_history.py; tests/test_constraints.py.
+   * - B8
+     - The clock gates' ring pairs were judged against the chains'
+       difference, which holds the ring's interface term, and missed their
+       own CLK-to-GCLK pairs by 7%.
+     - The ring without the cell holds its input copy and a matched
+       buffer; tests/test_ring.py.
 
 6. Findings after the ring and the repairs
 ==========================================

@@ -267,12 +267,15 @@ def test_stage_pairs_that_cannot_be_compared(ring_pair, direct):
         ring.pair_holds(ring_pair, direct)
 
 
-def chain_waveforms(cycles, rise_delay, fall_delay, period=1.0 * NS, edge=20 * PS):
+def chain_waveforms(cycles, rise_delay, fall_delay, period=1.0 * NS, edge=20 * PS,
+                    follows=False):
     """A drive of `cycles` pulses and an end that falls rise_delay after
-    each rising drive and rises fall_delay after each falling one."""
+    each rising drive and rises fall_delay after each falling one, or
+    that follows the drive the same way round."""
     stop = 1.0 * NS + (cycles + 1) * period
     time = np.concatenate(([0.0], np.arange(0.13 * PS, stop, 1.7 * PS), [stop]))
-    drive_t, drive_v, end_t, end_v = [0.0], [0.0], [0.0], [0.8]
+    rest = 0.0 if follows else 0.8
+    drive_t, drive_v, end_t, end_v = [0.0], [0.0], [0.0], [rest]
     for cycle in range(cycles):
         rise = 1.0 * NS + cycle * period
         fall = rise + period / 2
@@ -280,11 +283,11 @@ def chain_waveforms(cycles, rise_delay, fall_delay, period=1.0 * NS, edge=20 * P
         drive_v += [0.0, 0.8, 0.8, 0.0]
         end_t += [rise + rise_delay - edge / 2, rise + rise_delay + edge / 2,
                   fall + fall_delay - edge / 2, fall + fall_delay + edge / 2]
-        end_v += [0.8, 0.0, 0.0, 0.8]
+        end_v += [rest, 0.8 - rest, 0.8 - rest, rest]
     drive_t.append(stop)
     drive_v.append(0.0)
     end_t.append(stop)
-    end_v.append(0.8)
+    end_v.append(rest)
     return time, np.interp(time, drive_t, drive_v), np.interp(time, end_t, end_v)
 
 
@@ -303,25 +306,7 @@ def test_chain_with_a_cycle_too_few_fails():
                                f"{ring.CHAIN_CYCLES - 1} measured cycles")
 
 
-def cell_waveforms(cycles, rise_delay, fall_delay, period=1.2 * NS, edge=30 * PS):
-    """An input of `cycles` pulses and an output that follows it,
-    rise_delay after each rising and fall_delay after each falling input."""
-    stop = 1.0 * NS + (cycles + 1) * period
-    time = np.concatenate(([0.0], np.arange(0.13 * PS, stop, 1.7 * PS), [stop]))
-    input_t, input_v, output_t, output_v = [0.0], [0.0], [0.0], [0.0]
-    for cycle in range(cycles):
-        rise = 1.0 * NS + cycle * period
-        fall = rise + period / 2
-        input_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        input_v += [0.0, 0.8, 0.8, 0.0]
-        output_t += [rise + rise_delay - edge / 2, rise + rise_delay + edge / 2,
-                     fall + fall_delay - edge / 2, fall + fall_delay + edge / 2]
-        output_v += [0.0, 0.8, 0.8, 0.0]
-    input_t.append(stop)
-    input_v.append(0.0)
-    output_t.append(stop)
-    output_v.append(0.0)
-    return time, np.interp(time, input_t, input_v), np.interp(time, output_t, output_v)
+cell_waveforms = partial(chain_waveforms, period=1.2 * NS, edge=30 * PS, follows=True)
 
 
 LEVELS = {"rise": (LEVEL, LEVEL), "fall": (LEVEL, LEVEL)}
@@ -598,18 +583,18 @@ def short_ring(run, thresholds, folder):
     and the chains it opens into."""
     run, _ = ring.measure_ramps(folder / "edges", run, thresholds)
     found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds)
-    periods = measure.stage_pair(found["with"].period, found["without"].period)
+    pair = measure.stage_pair(found["with"].period, found["without"].period)
     chains = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
-    return found, periods, periods + found["without"].added, chains
+    return found, pair + found["without"].added, chains
 
 
 @pytest.mark.ngspice
 def test_ring_pair_of_a_short_ring_matches_the_direct_transient(latch_ring, tmp_path):
     run, thresholds = latch_ring
-    found, periods, pair, chains = short_ring(run, thresholds, tmp_path)
+    found, pair, chains = short_ring(run, thresholds, tmp_path)
     for name in ring.RINGS:
         assert chains.sections[name] == pytest.approx(found[name].period, rel=0.02), name
-    assert chains.difference == pytest.approx(periods, rel=0.01)
+    assert chains.difference == pytest.approx(pair, rel=0.01)
     assert 0 < found["without"].element < 5 * PS
     assert 0.5 * NS < chains.own < 1.5 * NS
     assert chains.own == pytest.approx(chains.edges["rise"] + chains.edges["fall"])
@@ -631,10 +616,10 @@ def own_pair_cases():
 def test_short_ring_against_the_cells_own_pair(cell, corner, stages, tmp_path):
     table = corners.load(ROOT / "corners.toml")
     run = ring.setup(cell, table.get(corner), stages, folder=tmp_path / "models")
-    found, periods, pair, chains = short_ring(run, table.thresholds(), tmp_path)
+    _, pair, chains = short_ring(run, table.thresholds(), tmp_path)
     figures = (f"ring {pair / PS:.2f} ps, own pair {chains.own / PS:.2f} ps, "
                f"chain difference {chains.difference / PS:.2f} ps")
-    assert chains.difference == pytest.approx(periods, rel=0.01), figures
+    assert chains.difference == pytest.approx(pair, rel=0.01), figures
     assert ring.pair_holds(pair, chains.own), figures
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fanos import cli, corners, mc, measure, netlist, report, ring, rtn, sens, transient
+from fanos import cli, corners, mc, netlist, report, ring, rtn, sens, transient
 from fanos.measure import MeasureError
 from fanos.ring import RingError
 
@@ -143,8 +143,9 @@ def test_toggle_loop_shares_the_pulse_stage_and_keeps_the_feedback(flop_ring):
 # Equation 3 by hand
 # ----------------------------------------------------------------------------
 
-def record(sample, period_with, period_without):
-    return {"sample": sample, "periods": {"with": period_with, "without": period_without}}
+def record(sample, period_with, period_without, added=0.0):
+    return {"sample": sample, "periods": {"with": period_with, "without": period_without},
+            "added": added}
 
 
 def test_sample_stage_shifts_by_hand():
@@ -155,6 +156,15 @@ def test_sample_stage_shifts_by_hand():
     rows = [record(0, 4461.5 * PS, 3501.9 * PS), record(1, 4457.0 * PS, 3504.1 * PS)]
     shifts = ring.sample_stage_shifts(nominal, rows)
     assert shifts == pytest.approx([3.4 * PS, -3.3 * PS], abs=1e-6 * PS)
+
+
+def test_sample_stage_shift_takes_each_runs_element_out():
+    # The ring without the cell moves by 7.3 ps, of which its buffer
+    # element's own delay takes 0.7 ps, so the stage shifts by 17.7 less
+    # 6.6 ps.
+    nominal = record(-1, 1558.0 * PS, 682.7 * PS, 93.0 * PS)
+    rows = [record(0, 1575.7 * PS, 690.0 * PS, 93.7 * PS)]
+    assert ring.sample_stage_shifts(nominal, rows) == pytest.approx([11.1 * PS], abs=1e-6 * PS)
 
 
 @pytest.mark.parametrize("nominal, row", [
@@ -387,8 +397,10 @@ SHIFT_FLOOR = 0.3e-12
 def test_sigma_report_sets_the_three_methods_side_by_side(latch_ring, table):
     nominal = {"sample": -1, "periods": {"with": 1600 * PS, "without": 600 * PS},
                "added": 31 * PS}
-    rows = [{"sample": 0, "periods": {"with": 1610 * PS, "without": 603 * PS}},
-            {"sample": 1, "periods": {"with": 1606 * PS, "without": 602 * PS}, "retried": True}]
+    rows = [{"sample": 0, "periods": {"with": 1610 * PS, "without": 603 * PS},
+             "added": 31 * PS},
+            {"sample": 1, "periods": {"with": 1606 * PS, "without": 602 * PS},
+             "added": 31 * PS, "retried": True}]
     shifts = ring.sample_stage_shifts(nominal, rows)
     arguments = argparse.Namespace(samples=2, seed=SEED)
     others = (ARC, (7.5 * PS, 1.25 * PS), (7.0 * PS, 1.5 * PS, 200), 1268.0 * PS)
@@ -445,10 +457,10 @@ def test_equation_3_matches_the_shifted_chains(latch_ring, table, tmp_path):
             tmp_path / f"rings_{name}", run, thresholds, shifts, periods=ring.SAMPLE_PERIODS,
             name="sample")
         tmax[name] = the_plan.tmax
-    ring_shift = measure.stage_shift(found["sample"]["with"].period,
-                                     found["nominal"]["with"].period,
-                                     found["sample"]["without"].period,
-                                     found["nominal"]["without"].period)
+    rows = {name: {"periods": {ring_name: found[name][ring_name].period
+                               for ring_name in ring.RINGS},
+                   "added": found[name]["without"].added} for name in found}
+    ring_shift, = ring.sample_stage_shifts(rows["nominal"], [rows["sample"]])
 
     # chains, each at its own ring's periods
     direct = {}

@@ -417,7 +417,7 @@ def ring_report(found, corner, command):
              f"{'  of which ' + edge_name + ' fall (ps)':44} {found['edges']['fall'] * 1e12:12.3f}",
              f"{'interface term, pair less own pair (ps)':44} {found['interface'] * 1e12:12.3f}",
              f"{'chain section difference (ps)':44} {difference:12.3f}",
-             f"{'period difference against it':44} {found['arithmetic']:12.3%}"]
+             f"{'pair against the chain difference':44} {found['arithmetic']:12.3%}"]
     if toggle:
         lines.append(f"{'toggle element delay, worst (ps)':44} {found['element'] * 1e12:12.3f}")
     else:

@@ -279,26 +279,16 @@ def full_ramp(edge_time, thresholds, edge):
 def edge_times(time, value, vdd, thresholds):
     """Mean time between the slew thresholds of the rising and the falling
     edges of one node, over the periods after the discarded ones."""
-    found = {}
+    low = {"rise": thresholds.slew_lower_rise * vdd, "fall": thresholds.slew_lower_fall * vdd}
+    high = {"rise": thresholds.slew_upper_rise * vdd, "fall": thresholds.slew_upper_fall * vdd}
+    found = same_edge_delays(time, value, value, {"rise": (low["rise"], high["rise"]),
+                                                  "fall": (high["fall"], low["fall"])},
+                             measure.DISCARDED_PERIODS)
     for edge in ("rise", "fall"):
-        if edge == "rise":
-            low, high = thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd
-            starts = measure.crossings(time, value, low, "rise")
-            ends = measure.crossings(time, value, high, "rise")
-        else:
-            low, high = thresholds.slew_lower_fall * vdd, thresholds.slew_upper_fall * vdd
-            starts = measure.crossings(time, value, high, "fall")
-            ends = measure.crossings(time, value, low, "fall")
-        times = []
-        for start in starts[measure.DISCARDED_PERIODS:]:
-            after = ends[ends > start]
-            if after.size:
-                times.append(after[0] - start)
-        if len(times) < 2:
-            raise RingError(f"the cell's output in the ring gave {len(times)} {edge} edges to "
-                            f"time, 2 needed")
-        found[edge] = float(np.mean(times))
-    return found
+        if len(found[edge]) < 2:
+            raise RingError(f"the cell's output in the ring gave {len(found[edge])} {edge} "
+                            f"edges to time, 2 needed")
+    return {edge: float(np.mean(values)) for edge, values in found.items()}
 
 
 EDGE_PERIODS = measure.DISCARDED_PERIODS + 4
@@ -321,20 +311,31 @@ def measure_ramps(folder, run, thresholds):
     return replace(run, ramps=ramps), result
 
 
-def element_delays(time, source, output, level):
-    """Delay of the buffer element from each crossing of stage 0 to the
-    element's crossing of the same direction that follows it, over the
-    measured periods."""
+def same_edge_delays(time, source, output, levels, first, last=None):
+    """Delays from each crossing of source, from the first-th to before
+    the last-th, to the crossing of output in the same direction that
+    follows it, by edge. levels gives the source and output level of
+    each edge."""
     delays = {}
     for edge in ("rise", "fall"):
-        starts = measure.crossings(time, source, level, edge)
-        ends = measure.crossings(time, output, level, edge)
-        found = [ends[ends > start][0] - start for start in starts[measure.DISCARDED_PERIODS:]
-                 if np.any(ends > start)]
-        if not found:
-            raise RingError(f"the buffer element gave no {edge} edge after stage 0")
-        delays[edge] = float(np.mean(found))
+        source_level, output_level = levels[edge]
+        starts = measure.crossings(time, source, source_level, edge)[first:last]
+        ends = measure.crossings(time, output, output_level, edge)
+        delays[edge] = [ends[ends > start][0] - start for start in starts
+                        if np.any(ends > start)]
     return delays
+
+
+def element_delays(time, source, output, level):
+    """Delay of the buffer element from each crossing of stage 0 to the
+    element's crossing of the same direction, over the measured periods."""
+    found = same_edge_delays(time, source, output, {"rise": (level, level),
+                                                    "fall": (level, level)},
+                             measure.DISCARDED_PERIODS)
+    for edge in ("rise", "fall"):
+        if not found[edge]:
+            raise RingError(f"the buffer element gave no {edge} edge after stage 0")
+    return {edge: float(np.mean(values)) for edge, values in found.items()}
 
 
 def element_holds(delays, ramps, limit=TOGGLE_LIMIT):
@@ -616,7 +617,8 @@ def chain_deck(run, found, tmax, raw, step_scale=1.0, shifts=None):
         stop = max(stop, start + (CHAIN_CYCLES + 1) * period)
     saves = [f"v({name})" for ring in RINGS
              for name in (drive_node(ring), node(ring, run.stages - 1))]
-    saves += [f"v({node('with', 0)})", f"v({cell_node('with')})"]
+    saves += [f"v({node(ring, 0)})" for ring in RINGS]
+    saves += [f"v({cell_node('with')})", f"v({element_node('without')})"]
     stop = math.ceil(round(stop / 1e-12, 6)) * 1e-12
     return spice.render(
         "ring", title=f"{run.cell.name} {run.corner.name} chains of {run.stages} stages",
@@ -674,28 +676,19 @@ def cell_pair(time, input, output, levels, cycles=CHAIN_CYCLES):
     each input crossing to the output crossing of the same direction that
     follows it, averaged over the cycles from the second on. levels gives
     the input and output level of each edge."""
-    delays = {}
+    found = same_edge_delays(time, input, output, levels, 1, cycles)
     for edge in ("rise", "fall"):
-        input_level, output_level = levels[edge]
-        starts = measure.crossings(time, input, input_level, edge)
-        ends = measure.crossings(time, output, output_level, edge)
-        found = []
-        for start in starts[1:cycles]:
-            after = ends[ends > start]
-            if after.size == 0:
-                break
-            found.append(after[0] - start)
-        if len(found) < cycles - 1:
-            raise RingError(f"the cell in the chain gave {len(found)} of {cycles - 1} measured "
-                            f"{edge} delays")
-        delays[edge] = float(np.mean(found))
-    return delays
+        if len(found[edge]) < cycles - 1:
+            raise RingError(f"the cell in the chain gave {len(found[edge])} of {cycles - 1} "
+                            f"measured {edge} delays")
+    return {edge: float(np.mean(values)) for edge, values in found.items()}
 
 
 def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=None):
     """The direct transient: the cell's own arc pair in the opened chain
     with it, for a flip-flop its clock-to-output rise plus fall in the
-    opened loop, and the difference of the two chains' section pairs."""
+    opened loop, and the difference of the two chains' section pairs, with
+    the buffer element's delay in the chain added back as in the ring."""
     if run.path.toggle:
         if shifts is not None:
             raise RingError("the opened toggle loop takes no shifts")
@@ -703,7 +696,8 @@ def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=N
     _, stop = chain_deck(run, found, tmax, f"{name}.raw", shifts=shifts)
     vectors = (["time"] + [f"v({drive_node(ring)})" for ring in RINGS]
                + [f"v({node(ring, run.stages - 1)})" for ring in RINGS]
-               + [f"v({node('with', 0)})", f"v({cell_node('with')})"])
+               + [f"v({node(ring, 0)})" for ring in RINGS]
+               + [f"v({cell_node('with')})", f"v({element_node('without')})"])
 
     def make(scale):
         return chain_deck(run, found, tmax, f"{name}.raw", scale, shifts)[0]
@@ -717,8 +711,12 @@ def simulate_chains(folder, run, found, tmax, thresholds, name="chain", shifts=N
     levels = edge_levels(thresholds, run.corner.vdd)
     edges = cell_pair(time, plot.vector(f"v({node('with', 0)})").real,
                       plot.vector(f"v({cell_node('with')})").real, levels)
+    element = element_delays(time, plot.vector(f"v({node('without', 0)})").real,
+                             plot.vector(f"v({element_node('without')})").real,
+                             run.corner.vdd / 2)
+    added = element["rise"] + element["fall"]
     return Chains(edges["rise"] + edges["fall"], edges, sections,
-                  sections["with"] - sections["without"], result)
+                  sections["with"] - sections["without"] + added, result)
 
 
 # ----------------------------------------------------------------------------
@@ -730,7 +728,11 @@ def toggle_chain_deck(run, found, tmax, raw, step_scale=1.0):
     stage, which a pulse train at each loop's own period drives through
     two inverters. The clock then rises once for each drive edge, and the
     flip-flop sees the drive and load it sees in the loop. The last stage
-    drives one inverter in place of the pulse stage's far input."""
+    drives the far input of a second pulse stage, whose other input takes
+    the inverse of the drive through one more inverter. The last stage
+    switches just before the drive edge that stands for it, so that input
+    then holds the level stage 0 holds in the loop, and the pin loads the
+    last stage alike."""
     inverter = run.parts[INVERTER]
     netlists = [f'.include "{path}"' for path in run.netlists]
     vdd = spice.spice_number(run.corner.vdd)
@@ -746,8 +748,11 @@ def toggle_chain_deck(run, found, tmax, raw, step_scale=1.0):
                       instance(f"{ring}_d2", inverter,
                                {"A": f"{ring}_d1", "Y": drive_node(ring)})]
         instances += toggle_lines(ring, run, drive=drive_node(ring))
-        instances.append(instance(f"{ring}_load", inverter,
-                                  {"A": node(ring, run.stages - 1), "Y": f"{ring}_load"}))
+        instances += [instance(f"{ring}_d3", inverter,
+                               {"A": drive_node(ring), "Y": f"{ring}_d3"}),
+                      instance(f"{ring}_load", run.parts[PULSER],
+                               {"A": node(ring, run.stages - 1), "B": f"{ring}_d3",
+                                "Y": f"{ring}_load"})]
         initial.append(initial_lines(ring, run.stages, run.corner.vdd, toggle=True))
         stop = max(stop, SETTLE + (CHAIN_CYCLES + 1) * period)
     saves = [f"v({name})" for ring in RINGS
@@ -897,7 +902,7 @@ def study(cell_name, corner, stages, thresholds, folder):
         "pair": pair, "added": found["without"].added, "ramps": run.ramps,
         "direct_pair": chains.own, "edges": chains.edges,
         "sections": chains.sections, "difference": chains.difference,
-        "arithmetic": (periods - chains.difference) / chains.difference,
+        "arithmetic": (pair - chains.difference) / chains.difference,
         "interface": pair - chains.own,
         "toggle": run.path.toggle, "element": found["without"].element,
         "error": (pair - chains.own) / chains.own, "holds": pair_holds(pair, chains.own),
@@ -1042,20 +1047,30 @@ def run_samples(cell_name, corner, stages, thresholds, root, samples, seed, work
     return run, nominal, [kept[sample] for sample in range(samples)]
 
 
+def bare_period(row):
+    """The period of the ring without the cell less its buffer element's
+    rise and fall delay, as measured in the same run."""
+    return row["periods"]["without"] - row["added"]
+
+
 def sample_stage_shifts(nominal, rows):
-    """Equation 3 for each sample, from interpolated periods only."""
+    """Equation 3 for each sample, from interpolated periods only. The
+    buffer element switches on the step after its input crosses, so its
+    delay moves by a fraction of a step from run to run, and each run's
+    own measured delay is taken out of its ring without the cell."""
     return np.array([measure.stage_shift(row["periods"]["with"], nominal["periods"]["with"],
-                                         row["periods"]["without"],
-                                         nominal["periods"]["without"]) for row in rows])
+                                         bare_period(row), bare_period(nominal))
+                     for row in rows])
 
 
 def sample_table(header, nominal, rows, shifts):
-    lines = [f"# {header}", "sample,period_with,period_without,stage_shift,retried",
-             f"nominal,{nominal['periods']['with']:.9e},{nominal['periods']['without']:.9e},0,"
-             f"{int(bool(nominal.get('retried')))}"]
+    lines = [f"# {header}", "sample,period_with,period_without,element,stage_shift,retried",
+             f"nominal,{nominal['periods']['with']:.9e},{nominal['periods']['without']:.9e},"
+             f"{nominal['added']:.9e},0,{int(bool(nominal.get('retried')))}"]
     for row, shift in zip(rows, shifts):
         lines.append(f"{row['sample']},{row['periods']['with']:.9e},"
-                     f"{row['periods']['without']:.9e},{shift:.6e},{int(bool(row.get('retried')))}")
+                     f"{row['periods']['without']:.9e},{row['added']:.9e},{shift:.6e},"
+                     f"{int(bool(row.get('retried')))}")
     return "\n".join(lines) + "\n"
 
 

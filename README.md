@@ -339,7 +339,7 @@ tests/test_ring_sigma.py compares the equation 3 shift of one sample with a seco
 
 ### 6.9 Setup, hold, recovery and removal
 
-`fanos lib` finds every constraint arc of a cell on the kit's constraint index, related by constrained transition at 0.01, 2.5 and 5 ns, and writes rise_constraint and fall_constraint, or rise_constraint alone for a recovery or removal, as the kit's tables do. Each arc names its criterion in the cell's description. The table below gives the arcs of both cells.
+`fanos lib` finds every constraint arc of a cell on the kit's constraint index, related by constrained transition at 0.01, 2.5 and 5 ns, and writes rise_constraint and fall_constraint, or rise_constraint alone for a recovery or removal, as the kit's tables do. Each arc names its criterion in the cell's description. Every search loads the output with the cell's reference load, position 3 of its load index (11.49 fF for dlxtn_1, 12.12 fF for dfrtp_1), and a push-out boundary lies later at a lighter load. The table below gives the arcs of both cells.
 
 | Cell | Arc | Liberty type | Criterion |
 |---|---|---|---|

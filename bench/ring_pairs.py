@@ -80,7 +80,8 @@ def main(argv=None):
           "(clock to Q in the opened toggle loop for the flip-flops). The interface term is the "
           "pair less the own pair, and the chain difference, the two opened chains' section "
           "pairs less each other, checks the period arithmetic. The bound is the "
-          "specification's 5% or 2 ps.")
+          "specification's 5% or 2 ps. A report from a run before fanos ro printed the "
+          "interface term and the chain difference shows 'not run' in their columns.")
     print()
     print(f"{'cell':12} {'corner':7} {'stages':>6} {'pair (ps)':>10} {'own (ps)':>10} "
           f"{'error':>8} {'interface':>10} {'chains (ps)':>11} {'counter':>8} {'one count':>9} "

@@ -4,7 +4,7 @@ fanos measures how far random-telegraph-noise (RTN) threshold shifts widen the c
 
 ## 1. Design
 
-Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction, except the ring runs of the five sequential cells other than dlxtn_1, which ran on C-only extraction (section 6.7). ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells. Setup, hold, recovery and removal are found by bisection with a criterion for each constraint arc, so far for dlxtn_1 and dfrtp_1 (section 6.9).
+Every figure comes from fanos's own ngspice runs on the kit layout with RC extraction, except the ring runs of the three flip-flops, which ran on C-only extraction (section 6.7). ngspice 45 runs in batch mode and writes binary raw files, and every crossing, delay, slew and charge is read from them by the project's NumPy reader. Three methods run on the same cells, shift model and random draws. The first two are built for the cells of the library, and the third for all six sequential cells. Setup, hold, recovery and removal are found by bisection with a criterion for each constraint arc, so far for dlxtn_1 and dfrtp_1 (section 6.9).
 
 | Method | What it does | State |
 |---|---|---|
@@ -48,7 +48,7 @@ fanos finds its project folder, the one holding corners.toml and cells/, by look
 | `fanos lib --corner hot125 -o build/` | build/lib/CORNER/CELL.lib and the merged build/lib/fanos_CORNER.lib, leaving out each cell that its description leaves out at that corner, with the constraint tables of every constraint arc, each search started about the committed whole-bracket value (section 6.9) |
 | `fanos lib --corner cold40 -o build/kitmedian/ --with-left-out` | the same, with the cells that their descriptions leave out at that corner as well, into any folder but the default |
 | `fanos lib --corner hot125 --cells sets/library.txt -o build/ --prove` | the cells of the committed libraries, with the whole-bracket constraint searches and the grid about them, written to build/constraints/CORNER/CELL.json for `make commit-samples`, and with the halving of every nominal table point, the step table in build/char/CORNER/CELL/steps.txt and the step file |
-| `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the direct transient, and the frequency from periods and from the counter |
+| `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --stages 25 --corner hot125` | the periods of the inv_1 ring with and without the cell's stage, the stage pair against the cell's own pair in the direct transient, and the frequency from periods and from the counter |
 | `fanos ro --cell sky130_fd_sc_hd__dlxtn_1 --samples 200 --seed 11 --corner hot125` | both rings of every Monte Carlo sample, the stage's delay shift by equation 3, and its mean and sigma beside those of methods 1 and 2 on the same path pair, which it reads from the build folder's fanos sens and fanos mc results |
 | `fanos compare` | exits 2 with "not built yet" |
 
@@ -288,22 +288,32 @@ The largest changes lie at the slow corner of each index, where the earlier step
 
 ### 6.7 The heterogeneous ring
 
-`fanos ro --cell CELL --stages 25 --corner CORNER` builds two rings in one transient, one with the cell's path as a stage and one without it, so that both share a time grid. The latch and the clock gates sit after stage 0 of 25 inv_1 stages as transparent stages (dlxtn_1 D to Q with GATE_N at 0, dlclkp_2 and sdlclkp_4 CLK to GCLK with GATE latched high and SCE at 0). Their direct transient opens both rings into chains driven by a pulse train at each ring's own period and high time.
+`fanos ro --cell CELL --stages 25 --corner CORNER` builds two rings in one transient, one with the cell's path as a stage and one without it, so that both share a time grid. The latch and the clock gates sit after stage 0 of 25 inv_1 stages as transparent stages (dlxtn_1 D to Q with GATE_N at 0, dlclkp_2 and sdlclkp_4 CLK to GCLK with GATE latched high and SCE at 0).
 
-A flip-flop runs as a toggle loop. Its Q drives 25 inv_1 stages, an xnor2_1 compares stage 0 with stage 24 and drives CLK, and D takes Q through one more inv_1, so that each Q edge gives one low clock pulse whose rising end stage 24 times. The loop without the flip-flop holds an XSPICE d_tff behind bridges that switch at VDD/2, with every delay and ramp at 1 ps. Its measured delay was 3.9 to 4.1 ps, under the 5 ps at which the run fails. The direct figure is the flip-flop's own clock-to-Q rise plus fall in the loop opened at the xnor2_1's far input, which a pulse train at the ring's own period drives through two inv_1 stages. The counter runs the ring with the stage alone for at least 220 periods.
+The ring without the cell takes the cell's interface, so that equation 1's pair counts the cell alone. Its stage 0 drives an unshifted copy of the cell's input, loaded by one inv_1 as the cell is, and its stage 1 takes its edge from an XSPICE buffer. The buffer's bridge switches at VDD/2 after 1 ps, and its ramps are the cell's own output edges in the ring, each the 20-80% time over 0.6, rise and fall apart, from a first run of the ring with the cell alone. The buffer's delay is measured in every run and added back to the pair, and its delay less half its ramp must stay under 5 ps, or the run fails.
 
-The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit. These rings ran before the step repair of section 6.5, on decks at ngspice's default trtol with linear crossings, and have not been run again since. The five sequential cells other than dlxtn_1 ran on C-only netlists, because `make extract` gives RC extraction only to the cells that signoff/fanos.toml names (extract:ring_cells_c_only in signoff/pending). tests/test_ring.py runs the current decks.
+A flip-flop runs as a toggle loop. Its Q drives 25 inv_1 stages, an xnor2_1 compares stage 0 with stage 24 and drives CLK, and D takes Q through one more inv_1, so that each Q edge gives one low clock pulse whose rising end stage 24 times. The loop without the flip-flop holds an XSPICE d_tff behind bridges that switch at VDD/2, with every delay and ramp at 1 ps. Its measured delay was 3.9 to 4.1 ps, under the 5 ps at which the run fails.
 
-| Cell | hot125 pair (ps) | hot125 direct (ps) | hot125 error | cold40 pair (ps) | cold40 direct (ps) | cold40 error |
+The direct figure is the cell's own arc pair, its rise plus fall delay along the ring path driven and loaded as in the ring. Both rings are opened into chains, each driven through two inv_1 stages by a pulse train at its own ring's period and high time, and the pair is timed in the chain with the cell from its input pin's crossing to its output pin's, averaged over three cycles from the second. For a flip-flop it is the clock-to-Q rise plus fall in the loop opened at the xnor2_1's far input, whose last stage drives the far input of a second xnor2_1. The same chains give the difference of their section pairs, which `fanos ro` prints as the check of the period arithmetic, and the ring pair less the own pair is printed as the interface term. The counter runs the ring with the stage alone for at least 220 periods.
+
+The table below gives the stage pairs from reports/ring_pairs.txt, which `python bench/ring_pairs.py` generates from the per-cell reports under reports/hot125 and reports/cold40, each naming its command and commit. The latch and the clock gates ran at commit a014b2f on RC netlists. The flip-flops ran before the step repair of section 6.5, on decks at ngspice's default trtol with linear crossings and on C-only netlists (extract:ring_cells_c_only in signoff/pending), and their reports predate the interface term and the chain difference, which the table marks as not run.
+
+| Cell | Corner | Pair (ps) | Own pair (ps) | Error | Interface term (ps) | Chain difference (ps) |
 |---|---|---|---|---|---|---|
-| dlxtn_1 | 956.149 | 956.296 | -0.02% | 1112.054 | 1112.321 | -0.02% |
-| dlclkp_2 | 482.374 | 482.037 | 0.07% | 550.908 | 550.403 | 0.09% |
-| sdlclkp_4 | 466.409 | 466.082 | 0.07% | 525.042 | 524.545 | 0.09% |
-| dfrtp_1 | 1459.061 | 1306.187 | 11.70% | 1629.049 | 1447.520 | 12.54% |
-| edfxtp_1 | 1494.047 | 1314.508 | 13.66% | 1676.397 | 1460.302 | 14.80% |
-| sdfxtp_2 | 1216.188 | 1103.542 | 10.21% | 1389.077 | 1252.179 | 10.93% |
+| dlxtn_1 | hot125 | 971.937 | 960.669 | 1.17% | 11.267 | 972.002 |
+| dlxtn_1 | cold40 | 1128.526 | 1116.743 | 1.06% | 11.783 | 1128.725 |
+| dlclkp_2 | hot125 | 483.875 | 477.090 | 1.42% | 6.785 | 483.870 |
+| dlclkp_2 | cold40 | 560.090 | 551.540 | 1.55% | 8.550 | 560.104 |
+| sdlclkp_4 | hot125 | 480.811 | 474.753 | 1.28% | 6.059 | 480.815 |
+| sdlclkp_4 | cold40 | 553.993 | 546.049 | 1.45% | 7.944 | 553.988 |
+| dfrtp_1 | hot125 | 1459.061 | 1306.187 | 11.70% | not run | not run |
+| dfrtp_1 | cold40 | 1629.049 | 1447.520 | 12.54% | not run | not run |
+| edfxtp_1 | hot125 | 1494.047 | 1314.508 | 13.66% | not run | not run |
+| edfxtp_1 | cold40 | 1676.397 | 1460.302 | 14.80% | not run | not run |
+| sdfxtp_2 | hot125 | 1216.188 | 1103.542 | 10.21% | not run | not run |
+| sdfxtp_2 | cold40 | 1389.077 | 1252.179 | 10.93% | not run | not run |
 
-The latch and the clock gates hold the specification's 5% or 2 ps within 0.1%. The three flip-flops miss it by 10 to 15%, and signoff/pending lists each with its figures. The counter's frequency lay within 0.085% of the frequency from periods in every run, against a quantisation of 0.455% a count.
+The latch and the clock gates hold the specification's 5% or 2 ps against their own pairs at both corners, between 1.06% and 1.55% above them. Their interface term is 6.1 to 11.8 ps, what remains of the cell's effect on its neighbours once the copy and the buffer stand in the other ring. The buffer's ramps are straight where the cell's edges are not, and the term has not been broken down further. The chain difference lies within 0.02% of the pair in every run, and the buffer's delay less half its ramp was 1.4 to 1.8 ps. The three flip-flops miss by 10 to 15%, and signoff/pending lists each with its figures. The counter's frequency lay within 0.085% of the frequency from periods in every run, against a quantisation of 0.455% a count.
 
 The cause of the flip-flops' miss was measured with `python bench/toggle_hops.py`, which times every hop round both loops (reports/hot125/CELL.hops.txt, and reports/cold40 for dfrtp_1). Equation 1's pair counts what the flip-flop does to its neighbours, while the specification's direct figure is the flip-flop alone. Its Q edge reaches stage 0 more slowly than the toggle element's 1 ps ramp, and its clock pin loads the xnor2_1, which drives nothing but a bridge in the other loop. The table below gives these hops of dfrtp_1 at hot125, each the mean over both edge directions.
 
@@ -314,15 +324,15 @@ The cause of the flip-flops' miss was measured with `python bench/toggle_hops.py
 | Stage 1 | 80.78 | 77.70 | 3.08 |
 | xnor2_1 | 174.96 | 145.66 | 29.30 |
 
-A period holds two toggles, so these hops add 162 ps to the pair and the element takes 8 ps from it, against a measured gap of 153 ps. The specification fixes both the reference loop and the direct figure, so the miss stands as measured.
+A period holds two toggles, so these hops add 162 ps to the pair and the element takes 8 ps from it, against a measured gap of 153 ps. The specification's matched toggle element, whose ramps follow the flip-flop's Q edges and whose edge-to-pulse stage carries the flip-flop's CLK pin capacitance, is not built yet, so the miss stands as measured (method:ring:toggle_element in signoff/pending).
 
-In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 against its chains, and a toggle loop of 11 stages with dfrtp_1 (five stages leave the clock's low pulse too short for the flip-flop's master latch). The loop's element delay, its clock-to-Q and a toggle element of 10 ps, which fails the run, are tested there, and its pair against the direct figure stands as a listed miss. signoff's fault ring_full_period, which takes the stage delay from the full period, makes the dlxtn_1 ring test fail. The 25-stage runs above ran outside CI.
+In CI, tests/test_ring.py runs a ring of five stages with dlxtn_1 and the five-stage rings of dlclkp_2 and sdlclkp_4 at hot125 and cold40 that tests/cases/ring/own_pairs.toml lists, each against the cell's own pair and its chains, and a toggle loop of 11 stages with dfrtp_1 (five stages leave the clock's low pulse too short for the flip-flop's master latch). The loop's element delay, its clock-to-Q, its opened loops against its periods and a toggle element of 10 ps, which fails the run, are tested there, and its pair against the direct figure stands as a listed miss. signoff's fault ring_full_period, which takes the stage delay from the full period, makes the dlxtn_1 ring test fail. The 25-stage runs above ran outside CI.
 
 ### 6.8 The ring's sigma by equation 3
 
 `fanos ro --cell CELL --samples 200 --seed 11 --corner hot125` runs both rings of every Monte Carlo sample and takes the stage's delay shift by equation 3 from interpolated periods, four of them after two discarded. The cell's transistors take the very shifts of the Monte Carlo samples, and every stage that stands in both rings takes the same shifts in each, drawn from the first child of the sample's seed. The nominal rings carry the shift sources at zero, so that every run shares one netlist. The command reads methods 1 and 2 on the same path pair from the build folder's fanos sens and fanos mc results before any ring runs, and refuses with one line a missing result or a Monte Carlo table of another seed or sample count.
 
-The table below gives the rise-plus-fall delay shift of each cell's ring path at hot125 by the three methods, from reports/hot125/CELL.ring_sigma.txt (per-sample tables in reports/data/ro/hot125). Methods 1 and 2 time the pair at the reference point, 0.224 ns and about 12 fF, and the ring times it driven and loaded by inv_1 stages.
+The table below gives the rise-plus-fall delay shift of each cell's ring path at hot125 by the three methods, from reports/hot125/CELL.ring_sigma.txt (per-sample tables in reports/data/ro/hot125). Methods 1 and 2 time the pair at the reference point, 0.224 ns and about 12 fF, and the ring times it driven and loaded by inv_1 stages. These samples ran on the rings of section 6.7 as they stood before the copy of the cell's input and the buffer element went into dlxtn_1's ring without it, and have not been run again.
 
 | Cell and pair | Method | Nominal pair (ps) | Mean shift (ps) | Sigma (ps) |
 |---|---|---|---|---|
@@ -333,9 +343,9 @@ The table below gives the rise-plus-fall delay shift of each cell's ring path at
 | | 2, Monte Carlo | 1532.311 | 18.390 | 3.781 |
 | | 3, toggle loop by equation 3 | 1459.057 | 18.367 | 3.554 |
 
-The ring drives and loads the pair otherwise than the reference point does, so the figures differ by more than sampling. dlxtn_1's pair in the ring is 25% shorter, with a shift 19% smaller in mean and 16% in sigma. dfrtp_1's toggle-loop pair also counts the flip-flop's effect on its neighbours (section 6.7), and its sigma lies 6% under Monte Carlo's. The specification sets the three side by side and gates none of them. For dfrtp_1, methods 1 and 2 ran for this comparison only, with `--cells` naming a one-line set that holds dfrtp_1, at commit ac28ab0 (reports/hot125/sky130_fd_sc_hd__dfrtp_1.sens.txt and .mc.txt). The dlxtn_1 rings took 6.9 core-hours for 201 runs and the dfrtp_1 loops 8.4, none retried. The dfrtp_1 run was stopped and resumed three times to change its worker count, and each resumed run took up the stored samples.
+The ring drives and loads the pair otherwise than the reference point does, so the figures differ by more than sampling. dlxtn_1's pair in the ring is 25% shorter, with a shift 19% smaller in mean and 16% in sigma. dfrtp_1's toggle-loop pair also counts the flip-flop's effect on its neighbours (section 6.7), and its sigma lies 6% under Monte Carlo's. Its shifts also carry the toggle element's own move from run to run, which was -0.23 to -0.83 ps a sample in the first three samples (method:ring:toggle_element in signoff/pending). The specification sets the three side by side and gates none of them. For dfrtp_1, methods 1 and 2 ran for this comparison only, with `--cells` naming a one-line set that holds dfrtp_1, at commit ac28ab0 (reports/hot125/sky130_fd_sc_hd__dfrtp_1.sens.txt and .mc.txt). The dlxtn_1 rings took 6.9 core-hours for 201 runs and the dfrtp_1 loops 8.4, none retried. The dfrtp_1 run was stopped and resumed three times to change its worker count, and each resumed run took up the stored samples.
 
-tests/test_ring_sigma.py compares the equation 3 shift of one sample with a second simulation. On a five-stage dlxtn_1 ring at hot125, sample 0 of seed 11 moved the stage by 10.450 ps by equation 3 and by 10.534 ps in the two chains opened from the rings and carrying the same shifts.
+tests/test_ring_sigma.py compares the equation 3 shift of one sample with a second simulation. On a five-stage dlxtn_1 ring at hot125 with the buffer element of section 6.7, sample 0 of seed 11 moved the stage by 11.167 ps by equation 3 and by 11.138 ps in the two chains opened from the rings and carrying the same shifts. Each run's ring without the cell has its own measured buffer delay taken out, since the bridge switches on the step after its input crosses and its delay moves by a fraction of a step from run to run.
 
 ### 6.9 Setup, hold, recovery and removal
 

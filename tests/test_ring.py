@@ -580,9 +580,11 @@ def test_element_limit_of_a_garbled_delay_fails():
 
 def short_ring(run, thresholds, folder):
     """The pair of a short ring by equation 1, with its element added back,
-    and the chains it opens into."""
+    and the chains it opens into. The rings run the sample decks' periods,
+    two discarded and four measured."""
     run, _ = ring.measure_ramps(folder / "edges", run, thresholds)
-    found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds)
+    found, _, _, the_plan = ring.simulate_rings(folder / "rings", run, thresholds,
+                                                periods=ring.SAMPLE_PERIODS)
     pair = measure.stage_pair(found["with"].period, found["without"].period)
     chains = ring.simulate_chains(folder / "chains", run, found, the_plan.tmax, thresholds)
     return found, pair + found["without"].added, chains
@@ -852,6 +854,7 @@ def flop_loop(flop_ring, tmp_path_factory):
 
 
 @pytest.mark.ngspice
+@pytest.mark.xdist_group("flop_loop")
 def test_toggle_loop_against_the_flop_alone(flop_loop):
     found, chains = flop_loop
     pair, delays = chains.own, chains.edges
@@ -871,6 +874,7 @@ def test_toggle_loop_against_the_flop_alone(flop_loop):
 
 
 @pytest.mark.ngspice
+@pytest.mark.xdist_group("flop_loop")
 @pytest.mark.xfail(strict=True, reason="listed miss method:ring:sky130_fd_sc_hd__dfrtp_1, "
                    "the reference loop's 1 ps ramp into stage 0 and its unloaded pulse stage")
 def test_toggle_ring_pair_matches_the_flop_alone(flop_loop):

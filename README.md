@@ -90,6 +90,8 @@ The CI sample is dlxtn_1 and inv_1: nominal tables at cold40 and hot125 (inv_1 a
 
 The 36 constraint searches about the committed values (18 a corner, 3 rounds from -50 to +50 ps) now take about 8 minutes of the run, since each round of both edges is one deck of 7 and the steps that only set the cell's state ramp at 0.01 ns. The eb89cb7 clone ran on cores 2 and 3 beside another clone, which is why its sensitivities and faults took longer at the same code. dfrtp_1 is judged by signoff from its committed libraries, and CI does not rebuild it. The unit tests of commit 9da4a17 add a search on the shifted netlist of dlxtn_1 of about 90 s on one worker (tests/test_constraint_sens.py), which the run of commit fc93763 did not hold. tests/test_hold_history.py adds two more searches about the written values, dlxtn_1's hold at hot100 and dfrtp_1's removal at hot125 (section 6.9), which took 17 and 48 s on one worker.
 
+A later clean clone of commit 936d561, on cores 0 and 1 with the rest of the machine idle, ended green in 4169 s (69.5 minutes), over both the 40-minute target and the 60-minute bound. Its unit tests took 652 s, the cold40 and hot125 parts 588 and 746 s, the sensitivities 1670 s, Monte Carlo 207 s and signoff 255 s. signoff/pending lists the miss as budget:ci_two_cores, and the sample has not been shrunk yet.
+
 ## 6. Results
 
 The figures below come from the runs named with each table. The reports and per-sample tables that hold them are committed under reports/, each with its command and commit in its first line.
